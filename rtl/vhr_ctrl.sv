@@ -30,7 +30,7 @@ module vhr_ctrl (
             park    <= 1'b0;
             light_n <= 1'b1;
         end else begin
-            unique case (state)
+            case (state)
                 ACTIVE: begin
                     if (sleep) begin
                         state  <= ENTERING;

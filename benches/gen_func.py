@@ -1,0 +1,77 @@
+#!/usr/bin/env python3
+"""Types out benches/func.sp and its schedule benches/func.json: the specification's write, sleep, wake and read
+sequence at its awkward edges."""
+
+import json
+from pathlib import Path
+
+from stimulus import Stimulus, macro_lines, save_lines, supplies
+
+PERIOD_NS = 10.0
+HOLD_NS = 1000.0
+HERE = Path(__file__).resolve().parent
+
+
+def checkerboard(word, inverse=False):
+    return sum((((word + bit) % 2) ^ inverse) << bit for bit in range(16))
+
+
+def schedule():
+    stim = Stimulus(PERIOD_NS)
+    stim.reset(release_ns=2.0)
+    stim.edge()
+    plan = {"period_ns": PERIOD_NS, "reads": [], "writes": [], "holds": []}
+
+    for phase, (deep, inverse) in enumerate(((1, False), (0, True))):
+        for word in range(16):
+            last = word == 15
+            edge = stim.access(word, write=True, data=checkerboard(word, inverse), sleep=last, deep=deep if last else None)
+            plan["writes"].append({"edge_ns": edge, "row": word})
+        entry = stim.edge(sleep=True)
+        stim.stop_clock(HOLD_NS - PERIOD_NS)
+        release = stim.edge(sleep=False)
+        plan["holds"].append({"mode": "deep" if deep else "light", "start_ns": entry, "end_ns": release})
+        if deep:
+            stim.edge()
+        for word in range(16):
+            edge = stim.access(word, read=True)
+            plan["reads"].append({"edge_ns": edge, "row": word, "word": checkerboard(word, inverse)})
+    stim.edge()
+    plan["stop_ns"] = stim.now + 1.0
+    return stim, plan
+
+
+def deck(stim, plan):
+    nodes = (["clk", "rdy"] + [f"q{bit}" for bit in range(16)]
+             + [f"xdut.xcore.wwl{row}" for row in range(16)] + [f"xdut.xcore.rwl{row}" for row in range(16)]
+             + [f"xdut.xcore.xarray.xt{tile}_{tile}.vgnd" for tile in range(4)] + ["xdut.xcore.slp"])
+    lines = [
+        "* func: checkerboard, 1 us deep sleep, read; inverse, 1 us light sleep, read",
+        "* typed out by benches/gen_func.py, edit the generator and not this file",
+        "",
+        ".include macro/vhr_tile4x4.sp",
+        ".include macro/vhr_array.sp",
+        ".include macro/vhr_sram16x16.sp",
+        "",
+        *supplies(),
+        *macro_lines(),
+        "",
+        *stim.sources(),
+        "",
+        ".option method=gear reltol=1e-4",
+        *save_lines(nodes),
+        ".control",
+        f"tran 1n {plan['stop_ns']:.1f}n 0 0.5n",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "wrdata $SIGNOFF_DIR/func.txt " + " ".join(f"v({node})" for node in nodes),
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+if __name__ == "__main__":
+    stim, plan = schedule()
+    (HERE / "func.sp").write_text(deck(stim, plan))
+    (HERE / "func.json").write_text(json.dumps(plan, indent=1) + "\n")

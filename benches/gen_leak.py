@@ -1,0 +1,96 @@
+#!/usr/bin/env python3
+"""Types out benches/leak.sp: the whole macro settled in deep sleep, once with every cell at 0 and once at 1."""
+
+from pathlib import Path
+
+from stimulus import Stimulus, macro_lines, supplies
+
+PERIOD_NS = 10.0
+SETTLE_S = 0.05
+PATTERNS = {"zeros": 0, "ones": 1}
+HERE = Path(__file__).resolve().parent
+
+
+def macro(name, pattern):
+    lines = [f"* cells all at {pattern}, array supply and ground on their own sources"]
+    lines += macro_lines(f"X{name}", f"_{name}", "vhr_sram16x16_core", f"vdd 0 vdda_{name} vssa_{name}", shared_inputs=True)
+    lines += [f"VDDA_{name} vdda_{name} 0 {{vdd}}", f"VSSA_{name} vssa_{name} 0 0"]
+    states = []
+    for tile_row in range(4):
+        for tile_column in range(4):
+            for row in range(4):
+                for column in range(4):
+                    cell = f"v(x{name}.xarray.xt{tile_row}_{tile_column}.xc{row}_{column}"
+                    states += [f"{cell}.q)={'{vdd}' if pattern else 0}", f"{cell}.qb)={0 if pattern else '{vdd}'}"]
+    lines += [".ic " + " ".join(states[start:start + 6]) for start in range(0, len(states), 6)]
+    return lines
+
+
+def deck():
+    stim = Stimulus(PERIOD_NS)
+    stim.reset(release_ns=2.0)
+    stim.edge()
+    stim.edge(sleep=True, deep=True)
+    stim.edge(sleep=True)
+    stim.edge(sleep=True)
+    lines = [
+        "* leak: deep-sleep current of the array and of the periphery, settled",
+        "* typed out by benches/gen_leak.py, edit the generator and not this file",
+        "",
+        ".include macro/vhr_tile4x4.sp",
+        ".include macro/vhr_array.sp",
+        ".include macro/vhr_sram16x16.sp",
+        "",
+        *supplies(),
+        *stim.sources(),
+        "",
+    ]
+    for name, pattern in PATTERNS.items():
+        lines += macro(name, pattern) + [""]
+    nodes = [f"x{name}.xarray.xt{tile}_{tile}.vgnd" for name in PATTERNS for tile in range(4)]
+    lines += [
+        ".option method=gear reltol=1e-4",
+        ".save " + " ".join(f"v({node})" for node in nodes) + " i(vdd) " + " ".join(
+            f"i(vdda_{name}) i(vssa_{name})" for name in PATTERNS),
+        ".control",
+        "* the clock stops after sleep entry; VGND then settles over milliseconds at the cold corners",
+        f"tran 1n {SETTLE_S * 1e3:g}m 0 {SETTLE_S * 1e3 / 20:g}m",
+        f"let late = {SETTLE_S * 0.5:g}",
+        "let total = 0",
+        "let array = 0",
+        "let worst = 0",
+    ]
+    for name in PATTERNS:
+        lines += [
+            f"meas tran vgnd_{name} find v(x{name}.xarray.xt0_0.vgnd) at={SETTLE_S:g}",
+            f"meas tran vgnd_{name}_half find v(x{name}.xarray.xt0_0.vgnd) at=$&late",
+            f"meas tran supply_{name} find i(vdda_{name}) at={SETTLE_S:g}",
+            f"meas tran ground_{name} find i(vssa_{name}) at={SETTLE_S:g}",
+            "* the larger of the two counts what enters or leaves through the bitlines",
+            f"let in_{name} = -supply_{name}",
+            f"let out_{name} = ground_{name}",
+            f"let cells_{name} = (in_{name} + out_{name} + abs(in_{name} - out_{name})) / 2",
+            f"let worst = (cells_{name} + worst + abs(cells_{name} - worst)) / 2",
+            f"let array = array + cells_{name}",
+            f"let total = total + in_{name}",
+            f"let drift_{name} = 1e3 * (vgnd_{name} - vgnd_{name}_half)",
+            f"let i_bit_{name}_pa = 1e12 * cells_{name} / 256",
+            f"let vgnd_{name}_mv = 1e3 * vgnd_{name}",
+            f'echo "i_bit_{name}_pa = $&i_bit_{name}_pa"',
+            f'echo "vgnd_{name}_mv = $&vgnd_{name}_mv"',
+            f'echo "vgnd_{name}_drift_mv = $&drift_{name}"',
+        ]
+    lines += [
+        f"meas tran periphery find i(vdd) at={SETTLE_S:g}",
+        "let i_bit_pa = 1e12 * worst / 256",
+        f"let i_periph_pa = 1e12 * (-periphery + total - array) / {len(PATTERNS)}",
+        'echo "i_bit_pa = $&i_bit_pa"',
+        'echo "i_periph_pa = $&i_periph_pa"',
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+if __name__ == "__main__":
+    (HERE / "leak.sp").write_text(deck())

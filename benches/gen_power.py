@@ -1,0 +1,72 @@
+#!/usr/bin/env python3
+"""Types out benches/power.sp and benches/power.json: alternating checkerboard writes and reads at 100 MHz."""
+
+import json
+from pathlib import Path
+
+from stimulus import Stimulus, macro_lines, save_lines, supplies
+
+PERIOD_NS = 10.0
+PAIRS = 16
+HERE = Path(__file__).resolve().parent
+
+
+def checkerboard(word, inverse=False):
+    return sum((((word + bit) % 2) ^ inverse) << bit for bit in range(16))
+
+
+def deck():
+    stim = Stimulus(PERIOD_NS)
+    stim.reset(release_ns=2.0)
+    stim.edge()
+    stim.edge()
+    start = stim.now
+    for pair in range(PAIRS):
+        word = pair % 16
+        stim.access(word, write=True, data=checkerboard(word, inverse=True))
+        stim.access(word, read=True)
+    stop = stim.now
+    stim.edge()
+    plan = {"period_ns": PERIOD_NS, "start_ns": start, "stop_ns": stop, "cycles": 2 * PAIRS}
+    states = []
+    for tile_row in range(4):
+        for tile_column in range(4):
+            for row in range(4):
+                for column in range(4):
+                    bit = checkerboard(4 * tile_row + row) >> (4 * tile_column + column) & 1
+                    cell = f"v(xdut.xcore.xarray.xt{tile_row}_{tile_column}.xc{row}_{column}"
+                    states += [f"{cell}.q)={'{vdd}' if bit else 0}", f"{cell}.qb)={0 if bit else '{vdd}'}"]
+    lines = [
+        "* power: alternating checkerboard writes and reads at 100 MHz, macro supply only",
+        "* typed out by benches/gen_power.py, edit the generator and not this file",
+        "",
+        ".include macro/vhr_tile4x4.sp",
+        ".include macro/vhr_array.sp",
+        ".include macro/vhr_sram16x16.sp",
+        "",
+        *supplies(),
+        *macro_lines(),
+        "",
+        *stim.sources(),
+        "",
+        "* every cell starts on the checkerboard that the writes invert",
+        *[".ic " + " ".join(states[index:index + 6]) for index in range(0, len(states), 6)],
+        "",
+        ".option method=gear reltol=1e-4",
+        *save_lines(["vdd", "clk", "q0", "q1"]),
+        ".save i(vdd)",
+        ".control",
+        f"tran 0.1n {stim.now + 1:.1f}n 0 0.1n",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "wrdata power.txt v(vdd) i(vdd) v(clk) v(q0) v(q1)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n", plan
+
+
+if __name__ == "__main__":
+    text, plan = deck()
+    (HERE / "power.sp").write_text(text)
+    (HERE / "power.json").write_text(json.dumps(plan, indent=1) + "\n")

@@ -1,0 +1,108 @@
+#!/usr/bin/env python3
+"""Types out benches/wake.sp and its schedule benches/wake.json: release from a settled deep and a settled light
+sleep, the first read as early as RDY allows, then every word read back."""
+
+import json
+from pathlib import Path
+
+from stimulus import Stimulus, macro_lines, save_lines, supplies
+
+PERIOD_NS = 10.0
+SETTLE_NS = 20e6
+MODES = {"deep": 1, "light": 0}
+HERE = Path(__file__).resolve().parent
+
+
+def checkerboard(word):
+    return sum(((word + bit) % 2) << bit for bit in range(16))
+
+
+def schedule(deep):
+    """The same pins for either mode but DEEP: Q is left holding word 1, the complement of word 0."""
+    stim = Stimulus(PERIOD_NS)
+    stim.reset(release_ns=2.0)
+    stim.set(0.0, DEEP=deep)
+    stim.edge()
+    stim.access(1, read=True)
+    stim.edge(sleep=True)
+    stim.edge(sleep=True)
+    stim.stop_clock(SETTLE_NS)
+    for _ in range(3):
+        stim.edge(sleep=True)
+
+    # released just after a rise, so that SLEEP is seen a whole period later; RE stays high from then on
+    release = stim.now + 0.1
+    stim.set(release, SLEEP=0, RE=1)
+    first = []
+    for _ in range(4):
+        first.append(stim.now + PERIOD_NS)
+        stim._rise()
+    reads = []
+    for word in range(16):
+        edge = stim.access(word, read=True)
+        reads.append({"edge_ns": edge, "row": word, "word": checkerboard(word)})
+    stim.edge()
+    plan = {"release_ns": release, "first_edges_ns": first, "first_word": checkerboard(0), "reads": reads}
+    return stim, plan
+
+
+def deck():
+    lines = [
+        "* wake: release from settled deep and light sleep, first valid read, then every word",
+        "* typed out by benches/gen_wake.py, edit the generator and not this file",
+        "",
+        ".include macro/vhr_tile4x4.sp",
+        ".include macro/vhr_array.sp",
+        ".include macro/vhr_sram16x16.sp",
+        "",
+        *supplies(),
+    ]
+    plan = {"period_ns": PERIOD_NS, "modes": {}}
+    nodes = []
+    for mode, deep in MODES.items():
+        stim, plan["modes"][mode] = schedule(deep)
+        plan["stop_ns"] = stim.now + 1.0
+        lines += ["", f"* {mode} sleep", *stim.sources(f"_{mode}"), *macro_lines(f"X{mode}", f"_{mode}")]
+        states = []
+        for tile_row in range(4):
+            for tile_column in range(4):
+                for row in range(4):
+                    for column in range(4):
+                        bit = checkerboard(4 * tile_row + row) >> (4 * tile_column + column) & 1
+                        cell = f"v(x{mode}.xcore.xarray.xt{tile_row}_{tile_column}.xc{row}_{column}"
+                        states += [f"{cell}.q)={'{vdd}' if bit else 0}", f"{cell}.qb)={0 if bit else '{vdd}'}"]
+        lines += [".ic " + " ".join(states[start:start + 6]) for start in range(0, len(states), 6)]
+        nodes += [f"clk_{mode}", f"rdy_{mode}"] + [f"q{bit}_{mode}" for bit in range(16)]
+        nodes += [f"x{mode}.xcore.xarray.xt0_0.vgnd", f"x{mode}.xcore.slp"]
+    settle_end = plan["modes"]["deep"]["release_ns"] - 3 * PERIOD_NS
+    lines += [
+        "",
+        ".option method=gear reltol=1e-4",
+        *save_lines(nodes),
+        ".control",
+        "* the clock stops for 20 ms so that VGND settles; the release then runs with the steps its edges force",
+        f"tran 1n {plan['stop_ns']:.1f}n 0 {SETTLE_NS / 1000:g}n",
+    ]
+    for mode in MODES:
+        lines += [
+            f"meas tran vgnd_{mode}_end find v(x{mode}.xcore.xarray.xt0_0.vgnd) at={settle_end:.1f}n",
+            f"meas tran vgnd_{mode}_half find v(x{mode}.xcore.xarray.xt0_0.vgnd) at={settle_end / 2:.1f}n",
+            f"let vgnd_{mode}_mv = 1e3 * vgnd_{mode}_end",
+            f"let vgnd_{mode}_drift_mv = 1e3 * (vgnd_{mode}_end - vgnd_{mode}_half)",
+            f'echo "vgnd_{mode}_mv = $&vgnd_{mode}_mv"',
+            f'echo "vgnd_{mode}_drift_mv = $&vgnd_{mode}_drift_mv"',
+        ]
+    lines += [
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "wrdata wake.txt " + " ".join(f"v({node})" for node in nodes),
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n", plan
+
+
+if __name__ == "__main__":
+    text, plan = deck()
+    (HERE / "wake.sp").write_text(text)
+    (HERE / "wake.json").write_text(json.dumps(plan, indent=1) + "\n")

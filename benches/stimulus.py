@@ -1,0 +1,116 @@
+"""Pin waveforms for the whole-macro benches: PWL sources behind sg13g2 buffers, the macro, and the loads on Q."""
+
+EDGE_NS = 0.05
+SKEW_NS = 0.1
+PINS = ["A0", "A1", "A2", "A3", "RE", "WE"] + [f"D{bit}" for bit in range(16)] + ["SLEEP", "DEEP", "RST_N"]
+
+
+class Stimulus:
+    """Tracks every input pin as a list of (time, level) steps around a clock of one period."""
+
+    def __init__(self, period_ns):
+        self.period = period_ns
+        self.rises = []
+        self.now = 0.0
+        self.steps = {pin: [(0.0, 0)] for pin in PINS}
+        self.steps["DEEP"] = [(0.0, 1)]
+
+    def set(self, time, **levels):
+        for pin, level in levels.items():
+            steps = self.steps[pin]
+            if steps[-1][0] > time:
+                raise ValueError(f"{pin} would step back in time at {time} ns")
+            if steps[-1][1] != level:
+                steps.append((time, level))
+
+    def address(self, time, row, write, read, data):
+        levels = {f"A{bit}": (row >> bit) & 1 for bit in range(4)}
+        levels |= {f"D{bit}": (data >> bit) & 1 for bit in range(16)}
+        self.set(time, RE=int(read), WE=int(write), **levels)
+
+    def reset(self, release_ns):
+        self.set(0.0, RST_N=0)
+        self.set(release_ns, RST_N=1)
+
+    def edge(self, sleep=None, deep=None):
+        """One more rising edge with the enables low; SLEEP and DEEP move just after the last fall."""
+        time = self.now + self.period / 2 + SKEW_NS
+        self.address(time, 0, False, False, 0)
+        if sleep is not None:
+            self.set(time, SLEEP=int(sleep))
+        if deep is not None:
+            self.set(time, DEEP=int(deep))
+        return self._rise()
+
+    def access(self, row, write=False, read=False, data=0, sleep=None, deep=None):
+        """An access at the next edge. A decoy (another row, the inverse data, both enables) is applied just after
+        the previous rise, while the latches must be closed, and the real inputs just after the previous fall."""
+        if self.rises:
+            self.address(self.now + SKEW_NS, row ^ 0b1010, True, True, ~data & 0xFFFF)
+        time = self.now + self.period / 2 + SKEW_NS
+        self.address(time, row, write, read, data)
+        if sleep is not None:
+            self.set(time, SLEEP=int(sleep))
+        if deep is not None:
+            self.set(time, DEEP=int(deep))
+        return self._rise()
+
+    def stop_clock(self, duration_ns):
+        """CLK stays low for this long after the last fall; the next edge comes one period later."""
+        self.now += duration_ns
+
+    def _rise(self):
+        self.now += self.period
+        self.rises.append(self.now)
+        return self.now
+
+    def pwl(self, steps):
+        points = []
+        for time, level in steps:
+            if points:
+                points.append((time, points[-1][1]))
+            points.append((time + EDGE_NS, level))
+        points[0] = (0.0, steps[0][1])
+        return " ".join(f"{time:.3f}n {'{vdd}' if level else '0'}" for time, level in points)
+
+    def clock_pwl(self):
+        points = ["0n 0"]
+        for rise in self.rises:
+            fall = rise + self.period / 2
+            points += [f"{rise - EDGE_NS / 2:.3f}n 0", f"{rise + EDGE_NS / 2:.3f}n {{vdd}}",
+                       f"{fall - EDGE_NS / 2:.3f}n {{vdd}}", f"{fall + EDGE_NS / 2:.3f}n 0"]
+        return " ".join(points)
+
+    def sources(self, suffix=""):
+        """The PWL sources and their buffers; a suffix keeps two stimuli apart in one deck."""
+        lines = ["* pins from PWL sources through kit buffers, on the bench's own supply",
+                 f"VCLK{suffix} clk_src{suffix} 0 PWL({self.clock_pwl()})",
+                 f"XBCLK{suffix} clk{suffix} clk_src{suffix} vbench 0 sg13g2_buf_4"]
+        for pin in PINS:
+            net = pin.lower()
+            lines.append(f"V{pin}{suffix} {net}_src{suffix} 0 PWL({self.pwl(self.steps[pin])})")
+            lines.append(f"XB{pin}{suffix} {net}{suffix} {net}_src{suffix} vbench 0 sg13g2_buf_1")
+        return lines
+
+
+def supplies():
+    return ["VDD vdd 0 {vdd}", "VBENCH vbench 0 {vdd}"]
+
+
+PIN_NETS = (["clk", "a0", "a1", "a2", "a3", "re", "we"] + [f"d{bit}" for bit in range(16)]
+            + ["sleep", "deep", "rst_n"] + [f"q{bit}" for bit in range(16)] + ["rdy"])
+
+
+def macro_lines(name="XDUT", suffix="", subcircuit="vhr_sram16x16", supply="vdd 0", shared_inputs=False):
+    """The macro and the loads on its outputs: an inverter and 10 fF on each."""
+    outputs = [f"q{bit}" for bit in range(16)] + ["rdy"]
+    nets = [f"{net}{suffix}" if net in outputs or not shared_inputs else net for net in PIN_NETS]
+    lines = [f"{name} " + " ".join(nets) + f" {supply} {subcircuit}",
+             "", "* each output loaded by its next stage"]
+    for net in outputs:
+        lines += [f"XL{net}{suffix} {net}_load{suffix} {net}{suffix} vbench 0 sg13g2_inv_1", f"C{net}{suffix} {net}{suffix} 0 10f"]
+    return lines
+
+
+def save_lines(nodes):
+    return [".save " + " ".join(f"v({node})" for node in nodes[start:start + 8]) for start in range(0, len(nodes), 8)]

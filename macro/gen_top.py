@@ -1,0 +1,68 @@
+#!/usr/bin/env python3
+"""Types out the macro top, macro/vhr_sram16x16.sp: sixteen columns around the array and the row decoder."""
+
+from pathlib import Path
+
+WORDS = 16
+BITS = 16
+
+# estimated until the periphery is drawn: control lines run the width of 16 columns
+COLUMN_PITCH_UM = 3.6
+WIRE_FF_PER_UM = 0.2
+
+HERE = Path(__file__).resolve().parent
+
+
+def pins():
+    return (["CLK", "A0", "A1", "A2", "A3", "RE", "WE"] + [f"D{bit}" for bit in range(BITS)]
+            + ["SLEEP", "DEEP", "RST_N"] + [f"Q{bit}" for bit in range(BITS)] + ["RDY"])
+
+
+def top():
+    rows = range(WORDS)
+    columns = range(BITS)
+    line_ff = BITS * COLUMN_PITCH_UM * WIRE_FF_PER_UM
+    array_pins = ([f"WWL{r}" for r in rows] + [f"RWL{r}" for r in rows] + [f"WBL{c}" for c in columns]
+                  + [f"WBLB{c}" for c in columns] + [f"RBL{c}" for c in columns])
+    lines = [
+        "* vhr_sram16x16: 16 x 16 retention SRAM macro",
+        "* typed out by macro/gen_top.py, edit the generator and not this file",
+        "",
+        "* one supply at the pins",
+        f".subckt vhr_sram16x16 {' '.join(pins())} VDD VSS",
+        f"XCORE {' '.join(pins())} VDD VSS VDD VSS vhr_sram16x16_core",
+        ".ends vhr_sram16x16",
+        "",
+        "* the array's own supply and ground are ports here so that the leakage bench can split them",
+        f".subckt vhr_sram16x16_core {' '.join(pins())} VDD VSS VDDA VSSA",
+        "",
+        "* sleep controller and its drivers across the array",
+        "XCTRL CLK RST_N SLEEP DEEP RDY_I SLP_I LIGHT_N_I PARK_I VDD VSS vhr_ctrl",
+        "XBRDY RDY RDY_I VDD VSS sg13g2_buf_1",
+        "XBSLP SLP SLP_I VDD VSS sg13g2_buf_4",
+        "XBLIGHT LIGHT_N LIGHT_N_I VDD VSS sg13g2_buf_4",
+        "XBPARK PARK PARK_I VDD VSS sg13g2_buf_4",
+        "",
+        "* row decoder",
+        "XDEC A0 A1 A2 A3 RE WE RDY_I CLK " + " ".join([f"RWL{r}" for r in rows] + [f"WWL{r}" for r in rows])
+        + " WSTB RSTB LOPEN VDD VSS vhr_rowdec",
+        "",
+        "* write drivers",
+    ]
+    lines += [f"XWD{c} D{c} LOPEN WSTB WBL{c} WBLB{c} VDD VSS vhr_wdrv" for c in columns]
+    lines += ["", "* read columns"]
+    lines += [f"XRS{c} RBL{c} LOPEN PARK RSTB Q{c} VDD VSS vhr_rdsense" for c in columns]
+    lines += [
+        "",
+        "* array",
+        f"XARRAY {' '.join(array_pins)} SLP LIGHT_N VDDA VSSA vhr_array",
+        "",
+        f"* control lines across the columns, estimated at {line_ff:.1f} fF each",
+    ]
+    lines += [f"C{net} {net} VSS {line_ff:.2f}f" for net in ("LOPEN", "WSTB", "RSTB", "PARK", "SLP", "LIGHT_N")]
+    lines += ["", ".ends vhr_sram16x16_core"]
+    return "\n".join(lines) + "\n"
+
+
+if __name__ == "__main__":
+    (HERE / "vhr_sram16x16.sp").write_text(top())

@@ -1,0 +1,64 @@
+"""Bits read back, wordline isolation and VGND at the end of each hold, from the func bench's table and schedule."""
+
+import json
+import sys
+from pathlib import Path
+
+from vhr.waves import WaveError, at, main, peak, read_table, run_dir, supply
+
+SAMPLE_BEFORE_FALL_NS = 0.1
+WINDOW_AFTER_FALL_NS = 1.0
+
+
+def bits_ok(table, plan, vdd):
+    """Bits that read correctly just before CLK falls in each read cycle."""
+    half = plan["period_ns"] / 2
+    good = 0
+    for read in plan["reads"]:
+        time = (read["edge_ns"] + half - SAMPLE_BEFORE_FALL_NS) * 1e-9
+        for bit in range(16):
+            level = at(table, f"q{bit}", time) > vdd / 2
+            good += level == bool((read["word"] >> bit) & 1)
+    return good
+
+
+def unselected_wordline(table, plan):
+    """The highest level reached by any wordline other than the addressed one, during any access cycle."""
+    worst = 0.0
+    half = plan["period_ns"] / 2
+    for kind, accesses in (("wwl", plan["writes"]), ("rwl", plan["reads"])):
+        for access in accesses:
+            start = access["edge_ns"] * 1e-9
+            stop = (access["edge_ns"] + half + WINDOW_AFTER_FALL_NS) * 1e-9
+            for line in ("wwl", "rwl"):
+                for row in range(16):
+                    if line == kind and row == access["row"]:
+                        continue
+                    worst = max(worst, peak(table, f"xdut.xcore.{line}{row}", start, stop))
+    return worst
+
+
+def hold_vgnd(table, plan, mode):
+    """The highest tile VGND just before the hold of this mode ends."""
+    holds = [hold for hold in plan["holds"] if hold["mode"] == mode]
+    if len(holds) != 1:
+        raise WaveError(f"the schedule has {len(holds)} {mode} holds")
+    time = (holds[0]["end_ns"] - 1.0) * 1e-9
+    return max(at(table, f"xdut.xcore.xarray.xt{tile}_{tile}.vgnd", time) for tile in range(4))
+
+
+def measure(folder=None, plan_path="benches/func.json", vdd=None):
+    folder = Path(folder) if folder else run_dir()
+    plan = json.loads(Path(plan_path).read_text())
+    table = read_table(folder / "func.txt")
+    vdd = supply() if vdd is None else vdd
+    return {
+        "bits_ok": bits_ok(table, plan, vdd),
+        "wl_unselected_max_mv": 1e3 * unselected_wordline(table, plan),
+        "vgnd_deep_end_mv": 1e3 * hold_vgnd(table, plan, "deep"),
+        "vgnd_light_end_mv": 1e3 * hold_vgnd(table, plan, "light"),
+    }
+
+
+if __name__ == "__main__":
+    sys.exit(main(measure))

@@ -1,0 +1,69 @@
+import json
+
+import numpy as np
+import pytest
+
+from tables import step, write_table
+from vhr import func
+from vhr.waves import WaveError
+
+VDD = 1.2
+
+
+def case(tmp_path, flips=(), glitch=0.0, vgnd=(0.30, 0.25)):
+    """Two reads of 0x00ff then 0xff00 at 20 and 30 ns; flips lists (read, bit) pairs that read wrong."""
+    time = np.linspace(0, 60e-9, 6001)
+    words = [0x00FF, 0xFF00]
+    columns = {}
+    for bit in range(16):
+        levels = []
+        for index, word in enumerate(words):
+            value = bool((word >> bit) & 1) ^ ((index, bit) in flips)
+            levels.append(VDD if value else 0.0)
+        wave = step(time, 21e-9, 0.0, levels[0]) + step(time, 31e-9, 0.0, levels[1] - levels[0])
+        columns[f"v(q{bit})"] = wave
+    for line in ("wwl", "rwl"):
+        for row in range(16):
+            columns[f"v(xdut.xcore.{line}{row})"] = np.zeros_like(time)
+    columns["v(xdut.xcore.rwl0)"] = step(time, 20.5e-9, 0.0, VDD) - step(time, 25e-9, 0.0, VDD)
+    columns["v(xdut.xcore.rwl1)"] = step(time, 30.5e-9, 0.0, VDD) - step(time, 35e-9, 0.0, VDD)
+    columns["v(xdut.xcore.wwl5)"] = step(time, 21e-9, 0.0, glitch) - step(time, 22e-9, 0.0, glitch)
+    for tile in range(4):
+        columns[f"v(xdut.xcore.xarray.xt{tile}_{tile}.vgnd)"] = (
+            step(time, 2e-9, 0.0, vgnd[0]) - step(time, 10e-9, 0.0, vgnd[0]) + step(time, 40e-9, 0.0, vgnd[1]))
+    write_table(tmp_path / "func.txt", time, columns)
+    plan = {"period_ns": 10.0, "writes": [],
+            "reads": [{"edge_ns": 20.0, "row": 0, "word": words[0]}, {"edge_ns": 30.0, "row": 1, "word": words[1]}],
+            "holds": [{"mode": "deep", "start_ns": 1.0, "end_ns": 9.0}, {"mode": "light", "start_ns": 41.0, "end_ns": 55.0}]}
+    path = tmp_path / "func.json"
+    path.write_text(json.dumps(plan))
+    return path
+
+
+def test_all_bits_right(tmp_path):
+    figures = func.measure(tmp_path, case(tmp_path), vdd=VDD)
+    assert figures["bits_ok"] == 32
+    assert figures["wl_unselected_max_mv"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_wrong_bits_counted(tmp_path):
+    figures = func.measure(tmp_path, case(tmp_path, flips=[(0, 3), (1, 15), (1, 0)]), vdd=VDD)
+    assert figures["bits_ok"] == 29
+
+
+def test_unselected_wordline_glitch(tmp_path):
+    figures = func.measure(tmp_path, case(tmp_path, glitch=0.25), vdd=VDD)
+    assert figures["wl_unselected_max_mv"] == pytest.approx(250.0, rel=0.01)
+
+
+def test_hold_vgnd_by_mode(tmp_path):
+    figures = func.measure(tmp_path, case(tmp_path, vgnd=(0.31, 0.22)), vdd=VDD)
+    assert figures["vgnd_deep_end_mv"] == pytest.approx(310.0, rel=0.01)
+    assert figures["vgnd_light_end_mv"] == pytest.approx(220.0, rel=0.01)
+
+
+def test_garbled_table_fails(tmp_path):
+    path = case(tmp_path)
+    (tmp_path / "func.txt").write_text("time v(q0)\n0 0\nzero 1\n")
+    with pytest.raises(WaveError):
+        func.measure(tmp_path, path, vdd=VDD)

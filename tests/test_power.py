@@ -1,0 +1,48 @@
+import json
+
+import numpy as np
+import pytest
+
+from tables import write_table
+from vhr import power
+from vhr.waves import WaveError
+
+
+def plan(tmp_path, start_ns, stop_ns):
+    path = tmp_path / "power.json"
+    path.write_text(json.dumps({"period_ns": 10.0, "start_ns": start_ns, "stop_ns": stop_ns, "cycles": 2}))
+    return path
+
+
+def pulses(time, amplitude):
+    """1 mA pulses lasting 1 ns at the start of each 10 ns period: 100 uA mean."""
+    return -amplitude * ((time % 10e-9) < 1e-9)
+
+
+def test_known_mean_power(tmp_path):
+    time = np.linspace(0, 40e-9, 40001)
+    write_table(tmp_path / "power.txt", time, {"v(vdd)": np.full_like(time, 1.2), "i(vdd)": pulses(time, 1e-3)})
+    figures = power.measure(tmp_path, plan(tmp_path, 10.0, 30.0))
+    assert figures["p_active_uw"] == pytest.approx(120.0, rel=0.01)
+
+
+def test_sign_and_scale(tmp_path):
+    time = np.linspace(0, 40e-9, 40001)
+    write_table(tmp_path / "power.txt", time, {"v(vdd)": np.full_like(time, 1.2), "i(vdd)": pulses(time, 2e-3)})
+    figures = power.measure(tmp_path, plan(tmp_path, 10.0, 30.0))
+    assert figures["p_active_uw"] == pytest.approx(240.0, rel=0.01)
+
+
+def test_window_outside_table_fails(tmp_path):
+    time = np.linspace(0, 20e-9, 201)
+    write_table(tmp_path / "power.txt", time, {"v(vdd)": np.full_like(time, 1.2), "i(vdd)": pulses(time, 1e-3)})
+    with pytest.raises(WaveError):
+        power.measure(tmp_path, plan(tmp_path, 10.0, 30.0))
+
+
+def test_missing_and_garbled_tables_fail(tmp_path):
+    with pytest.raises(WaveError):
+        power.measure(tmp_path, plan(tmp_path, 10.0, 30.0))
+    (tmp_path / "power.txt").write_text("time v(vdd) i(vdd)\n0 1.2\n1e-9 1.2 x\n")
+    with pytest.raises(WaveError):
+        power.measure(tmp_path, plan(tmp_path, 10.0, 30.0))
