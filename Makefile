@@ -25,8 +25,10 @@ build/ctrl/vhr_ctrl.sp: build/ctrl/vhr_ctrl.json scripts/netlist_to_spice.py
 	$(PYTHON) scripts/check_cells.py build/ctrl/cells.txt signoff/sram.toml
 
 netlists:
+	$(PYTHON) macro/gen_top.py
+	cd benches && $(PYTHON) gen_func.py && $(PYTHON) gen_leak.py && $(PYTHON) gen_wake.py && $(PYTHON) gen_power.py
 	$(PYTHON) macro/gen_netlists.py
-	git diff --exit-code -- macro/vhr_tile4x4.sp macro/vhr_array.sp
+	git diff --exit-code -- macro benches
 
 test:
 	PYTHONPATH=python $(PYTHON) -m pytest tests -q

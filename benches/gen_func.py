@@ -64,7 +64,7 @@ def deck(stim, plan):
         f"tran 1n {plan['stop_ns']:.1f}n 0 0.5n",
         "set wr_singlescale",
         "set wr_vecnames",
-        "wrdata $SIGNOFF_DIR/func.txt " + " ".join(f"v({node})" for node in nodes),
+        "wrdata func.txt " + " ".join(f"v({node})" for node in nodes),
         ".endc",
         ".end",
     ]

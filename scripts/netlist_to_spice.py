@@ -33,10 +33,15 @@ def convert(netlist, top, ports, order, supplies):
     names = net_names(module)
     constants = {"0": supplies[1], "1": supplies[0]}
     pin_nets = {}
+    aliases = []
     for name, port in module["ports"].items():
         if len(port["bits"]) != 1:
             raise SystemExit(f"port {name} is a bus; only single-bit ports are written")
-        pin_nets[names[port["bits"][0]]] = name
+        bit = port["bits"][0]
+        if isinstance(bit, str) or names[bit] in pin_nets:
+            aliases.append((name, bit))
+        else:
+            pin_nets[names[bit]] = name
 
     def node(bit):
         if isinstance(bit, str):
@@ -63,6 +68,11 @@ def convert(netlist, top, ports, order, supplies):
             else:
                 raise SystemExit(f"cell {name} ({kind}) leaves pin {pin} unconnected")
         lines.append(f"X{index} {' '.join(nodes)} {kind}")
+    # an output that shares its net with another port, or is constant, gets a buffer of its own
+    for index, (name, bit) in enumerate(aliases):
+        if module["ports"][name]["direction"] != "output":
+            raise SystemExit(f"input {name} shares a net with another port")
+        lines.append(f"XALIAS{index} {name.upper()} {node(bit)} {supplies[0]} {supplies[1]} sg13g2_buf_1")
     lines.append(f".ends {top}")
     return "\n".join(lines) + "\n"
 
@@ -81,7 +91,7 @@ def main():
     text = convert(netlist, args.top, kit_ports(args.kit_spice), order, ("VDD", "VSS"))
     Path(args.output).write_text(text)
     if args.cells:
-        used = sorted({cell["type"] for cell in netlist["modules"][args.top]["cells"].values()})
+        used = sorted({line.split()[-1] for line in text.split("\n") if line.startswith("X")})
         Path(args.cells).write_text("\n".join(used) + "\n")
     return 0
 
