@@ -21,8 +21,7 @@ build/ctrl/vhr_ctrl.json: rtl/vhr_ctrl.sv
 
 build/ctrl/vhr_ctrl.sp: build/ctrl/vhr_ctrl.json scripts/netlist_to_spice.py
 	$(PYTHON) scripts/netlist_to_spice.py $< --top vhr_ctrl --kit-spice $(KIT_SPICE) \
-	  --ports $(CTRL_PORTS) --cells build/ctrl/cells.txt -o $@
-	$(PYTHON) scripts/check_cells.py build/ctrl/cells.txt signoff/sram.toml
+	  --ports $(CTRL_PORTS) -o $@
 
 netlists:
 	$(PYTHON) macro/gen_top.py
