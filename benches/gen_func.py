@@ -5,7 +5,7 @@ sequence at its awkward edges."""
 import json
 from pathlib import Path
 
-from stimulus import Stimulus, macro_lines, save_lines, supplies
+from stimulus import Stimulus, cell_states, macro_lines, save_lines, supplies
 
 PERIOD_NS = 10.0
 HOLD_NS = 1000.0
@@ -57,6 +57,9 @@ def deck(stim, plan):
         *macro_lines(),
         "",
         *stim.sources(),
+        "",
+        "* every cell starts at the inverse of the first pattern, so that each write flips it",
+        *cell_states("xdut.xcore", lambda word: checkerboard(word, inverse=True)),
         "",
         ".option method=gear reltol=1e-4",
         *save_lines(nodes),

@@ -3,7 +3,7 @@
 
 from pathlib import Path
 
-from stimulus import Stimulus, macro_lines, supplies
+from stimulus import Stimulus, cell_states, macro_lines, supplies
 
 PERIOD_NS = 10.0
 SETTLE_S = 0.05
@@ -15,14 +15,7 @@ def macro(name, pattern):
     lines = [f"* cells all at {pattern}, array supply and ground on their own sources"]
     lines += macro_lines(f"X{name}", f"_{name}", "vhr_sram16x16_core", f"vdd 0 vdda_{name} vssa_{name}", shared_inputs=True)
     lines += [f"VDDA_{name} vdda_{name} 0 {{vdd}}", f"VSSA_{name} vssa_{name} 0 0"]
-    states = []
-    for tile_row in range(4):
-        for tile_column in range(4):
-            for row in range(4):
-                for column in range(4):
-                    cell = f"v(x{name}.xarray.xt{tile_row}_{tile_column}.xc{row}_{column}"
-                    states += [f"{cell}.q)={'{vdd}' if pattern else 0}", f"{cell}.qb)={0 if pattern else '{vdd}'}"]
-    lines += [".ic " + " ".join(states[start:start + 6]) for start in range(0, len(states), 6)]
+    lines += cell_states(f"x{name}", lambda row: 0xFFFF * pattern)
     return lines
 
 

@@ -4,7 +4,7 @@
 import json
 from pathlib import Path
 
-from stimulus import Stimulus, macro_lines, save_lines, supplies
+from stimulus import Stimulus, cell_states, macro_lines, save_lines, supplies
 
 PERIOD_NS = 10.0
 PAIRS = 16
@@ -28,14 +28,6 @@ def deck():
     stop = stim.now
     stim.edge()
     plan = {"period_ns": PERIOD_NS, "start_ns": start, "stop_ns": stop, "cycles": 2 * PAIRS}
-    states = []
-    for tile_row in range(4):
-        for tile_column in range(4):
-            for row in range(4):
-                for column in range(4):
-                    bit = checkerboard(4 * tile_row + row) >> (4 * tile_column + column) & 1
-                    cell = f"v(xdut.xcore.xarray.xt{tile_row}_{tile_column}.xc{row}_{column}"
-                    states += [f"{cell}.q)={'{vdd}' if bit else 0}", f"{cell}.qb)={0 if bit else '{vdd}'}"]
     lines = [
         "* power: alternating checkerboard writes and reads at 100 MHz, macro supply only",
         "* typed out by benches/gen_power.py, edit the generator and not this file",
@@ -50,7 +42,7 @@ def deck():
         *stim.sources(),
         "",
         "* every cell starts on the checkerboard that the writes invert",
-        *[".ic " + " ".join(states[index:index + 6]) for index in range(0, len(states), 6)],
+        *cell_states("xdut.xcore", checkerboard),
         "",
         ".option method=gear reltol=1e-4",
         *save_lines(["vdd", "clk", "q0", "q1"]),

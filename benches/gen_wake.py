@@ -5,7 +5,7 @@ sleep, the first read as early as RDY allows, then every word read back."""
 import json
 from pathlib import Path
 
-from stimulus import Stimulus, macro_lines, save_lines, supplies
+from stimulus import Stimulus, cell_states, macro_lines, save_lines, supplies
 
 PERIOD_NS = 10.0
 SETTLE_NS = 20e6
@@ -63,15 +63,7 @@ def deck():
         stim, plan["modes"][mode] = schedule(deep)
         plan["stop_ns"] = stim.now + 1.0
         lines += ["", f"* {mode} sleep", *stim.sources(f"_{mode}"), *macro_lines(f"X{mode}", f"_{mode}")]
-        states = []
-        for tile_row in range(4):
-            for tile_column in range(4):
-                for row in range(4):
-                    for column in range(4):
-                        bit = checkerboard(4 * tile_row + row) >> (4 * tile_column + column) & 1
-                        cell = f"v(x{mode}.xcore.xarray.xt{tile_row}_{tile_column}.xc{row}_{column}"
-                        states += [f"{cell}.q)={'{vdd}' if bit else 0}", f"{cell}.qb)={0 if bit else '{vdd}'}"]
-        lines += [".ic " + " ".join(states[start:start + 6]) for start in range(0, len(states), 6)]
+        lines += cell_states(f"x{mode}.xcore", checkerboard)
         nodes += [f"clk_{mode}", f"rdy_{mode}"] + [f"q{bit}_{mode}" for bit in range(16)]
         nodes += [f"x{mode}.xcore.xarray.xt0_0.vgnd", f"x{mode}.xcore.slp"]
     settle_end = plan["modes"]["deep"]["release_ns"] - 3 * PERIOD_NS

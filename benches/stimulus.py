@@ -114,3 +114,16 @@ def macro_lines(name="XDUT", suffix="", subcircuit="vhr_sram16x16", supply="vdd 
 
 def save_lines(nodes):
     return [".save " + " ".join(f"v({node})" for node in nodes[start:start + 8]) for start in range(0, len(nodes), 8)]
+
+
+def cell_states(instance, word_of_row):
+    """.ic lines that start every cell of the array at the bits given for each row."""
+    states = []
+    for tile_row in range(4):
+        for tile_column in range(4):
+            for row in range(4):
+                for column in range(4):
+                    bit = word_of_row(4 * tile_row + row) >> (4 * tile_column + column) & 1
+                    cell = f"v({instance}.xarray.xt{tile_row}_{tile_column}.xc{row}_{column}"
+                    states += [f"{cell}.q)={'{vdd}' if bit else 0}", f"{cell}.qb)={0 if bit else '{vdd}'}"]
+    return [".ic " + " ".join(states[start:start + 6]) for start in range(0, len(states), 6)]
