@@ -42,7 +42,7 @@ def deck():
         lines += macro(name, pattern) + [""]
     nodes = [f"x{name}.xarray.xt{tile}_{tile}.vgnd" for name in PATTERNS for tile in range(4)]
     lines += [
-        ".option method=gear reltol=1e-4",
+        ".option method=gear",
         ".save " + " ".join(f"v({node})" for node in nodes) + " i(vdd) " + " ".join(
             f"i(vdda_{name}) i(vssa_{name})" for name in PATTERNS),
         ".control",

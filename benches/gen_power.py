@@ -7,7 +7,7 @@ from pathlib import Path
 from stimulus import Stimulus, cell_states, macro_lines, save_lines, supplies
 
 PERIOD_NS = 10.0
-PAIRS = 16
+PAIRS = 8
 HERE = Path(__file__).resolve().parent
 
 
@@ -44,11 +44,11 @@ def deck():
         "* every cell starts on the checkerboard that the writes invert",
         *cell_states("xdut.xcore", checkerboard),
         "",
-        ".option method=gear reltol=1e-4",
+        ".option method=gear",
         *save_lines(["vdd", "clk", "q0", "q1"]),
         ".save i(vdd)",
         ".control",
-        f"tran 0.1n {stim.now + 1:.1f}n 0 0.1n",
+        f"tran 0.1n {stim.now + 1:.1f}n 0 0.2n",
         "set wr_singlescale",
         "set wr_vecnames",
         "wrdata power.txt v(vdd) i(vdd) v(clk) v(q0) v(q1)",

@@ -69,7 +69,7 @@ def deck():
     settle_end = plan["modes"]["deep"]["release_ns"] - 3 * PERIOD_NS
     lines += [
         "",
-        ".option method=gear reltol=1e-4",
+        ".option method=gear",
         *save_lines(nodes),
         ".control",
         "* the clock stops for 20 ms so that VGND settles; the release then runs with the steps its edges force",

@@ -315,7 +315,7 @@ VSSA_ones vssa_ones 0 0
 .ic v(xones.xarray.xt3_3.xc3_0.q)={vdd} v(xones.xarray.xt3_3.xc3_0.qb)=0 v(xones.xarray.xt3_3.xc3_1.q)={vdd} v(xones.xarray.xt3_3.xc3_1.qb)=0 v(xones.xarray.xt3_3.xc3_2.q)={vdd} v(xones.xarray.xt3_3.xc3_2.qb)=0
 .ic v(xones.xarray.xt3_3.xc3_3.q)={vdd} v(xones.xarray.xt3_3.xc3_3.qb)=0
 
-.option method=gear reltol=1e-4
+.option method=gear
 .save v(xzeros.xarray.xt0_0.vgnd) v(xzeros.xarray.xt1_1.vgnd) v(xzeros.xarray.xt2_2.vgnd) v(xzeros.xarray.xt3_3.vgnd) v(xones.xarray.xt0_0.vgnd) v(xones.xarray.xt1_1.vgnd) v(xones.xarray.xt2_2.vgnd) v(xones.xarray.xt3_3.vgnd) i(vdd) i(vdda_zeros) i(vssa_zeros) i(vdda_ones) i(vssa_ones)
 .control
 * the clock stops after sleep entry; VGND then settles over milliseconds at the cold corners

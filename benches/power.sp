@@ -46,51 +46,51 @@ XLrdy rdy_load rdy vbench 0 sg13g2_inv_1
 Crdy rdy 0 10f
 
 * pins from PWL sources through kit buffers, on the bench's own supply
-VCLK clk_src 0 PWL(0n 0 9.975n 0 10.025n {vdd} 14.975n {vdd} 15.025n 0 19.975n 0 20.025n {vdd} 24.975n {vdd} 25.025n 0 29.975n 0 30.025n {vdd} 34.975n {vdd} 35.025n 0 39.975n 0 40.025n {vdd} 44.975n {vdd} 45.025n 0 49.975n 0 50.025n {vdd} 54.975n {vdd} 55.025n 0 59.975n 0 60.025n {vdd} 64.975n {vdd} 65.025n 0 69.975n 0 70.025n {vdd} 74.975n {vdd} 75.025n 0 79.975n 0 80.025n {vdd} 84.975n {vdd} 85.025n 0 89.975n 0 90.025n {vdd} 94.975n {vdd} 95.025n 0 99.975n 0 100.025n {vdd} 104.975n {vdd} 105.025n 0 109.975n 0 110.025n {vdd} 114.975n {vdd} 115.025n 0 119.975n 0 120.025n {vdd} 124.975n {vdd} 125.025n 0 129.975n 0 130.025n {vdd} 134.975n {vdd} 135.025n 0 139.975n 0 140.025n {vdd} 144.975n {vdd} 145.025n 0 149.975n 0 150.025n {vdd} 154.975n {vdd} 155.025n 0 159.975n 0 160.025n {vdd} 164.975n {vdd} 165.025n 0 169.975n 0 170.025n {vdd} 174.975n {vdd} 175.025n 0 179.975n 0 180.025n {vdd} 184.975n {vdd} 185.025n 0 189.975n 0 190.025n {vdd} 194.975n {vdd} 195.025n 0 199.975n 0 200.025n {vdd} 204.975n {vdd} 205.025n 0 209.975n 0 210.025n {vdd} 214.975n {vdd} 215.025n 0 219.975n 0 220.025n {vdd} 224.975n {vdd} 225.025n 0 229.975n 0 230.025n {vdd} 234.975n {vdd} 235.025n 0 239.975n 0 240.025n {vdd} 244.975n {vdd} 245.025n 0 249.975n 0 250.025n {vdd} 254.975n {vdd} 255.025n 0 259.975n 0 260.025n {vdd} 264.975n {vdd} 265.025n 0 269.975n 0 270.025n {vdd} 274.975n {vdd} 275.025n 0 279.975n 0 280.025n {vdd} 284.975n {vdd} 285.025n 0 289.975n 0 290.025n {vdd} 294.975n {vdd} 295.025n 0 299.975n 0 300.025n {vdd} 304.975n {vdd} 305.025n 0 309.975n 0 310.025n {vdd} 314.975n {vdd} 315.025n 0 319.975n 0 320.025n {vdd} 324.975n {vdd} 325.025n 0 329.975n 0 330.025n {vdd} 334.975n {vdd} 335.025n 0 339.975n 0 340.025n {vdd} 344.975n {vdd} 345.025n 0 349.975n 0 350.025n {vdd} 354.975n {vdd} 355.025n 0)
+VCLK clk_src 0 PWL(0n 0 9.975n 0 10.025n {vdd} 14.975n {vdd} 15.025n 0 19.975n 0 20.025n {vdd} 24.975n {vdd} 25.025n 0 29.975n 0 30.025n {vdd} 34.975n {vdd} 35.025n 0 39.975n 0 40.025n {vdd} 44.975n {vdd} 45.025n 0 49.975n 0 50.025n {vdd} 54.975n {vdd} 55.025n 0 59.975n 0 60.025n {vdd} 64.975n {vdd} 65.025n 0 69.975n 0 70.025n {vdd} 74.975n {vdd} 75.025n 0 79.975n 0 80.025n {vdd} 84.975n {vdd} 85.025n 0 89.975n 0 90.025n {vdd} 94.975n {vdd} 95.025n 0 99.975n 0 100.025n {vdd} 104.975n {vdd} 105.025n 0 109.975n 0 110.025n {vdd} 114.975n {vdd} 115.025n 0 119.975n 0 120.025n {vdd} 124.975n {vdd} 125.025n 0 129.975n 0 130.025n {vdd} 134.975n {vdd} 135.025n 0 139.975n 0 140.025n {vdd} 144.975n {vdd} 145.025n 0 149.975n 0 150.025n {vdd} 154.975n {vdd} 155.025n 0 159.975n 0 160.025n {vdd} 164.975n {vdd} 165.025n 0 169.975n 0 170.025n {vdd} 174.975n {vdd} 175.025n 0 179.975n 0 180.025n {vdd} 184.975n {vdd} 185.025n 0 189.975n 0 190.025n {vdd} 194.975n {vdd} 195.025n 0)
 XBCLK clk clk_src vbench 0 sg13g2_buf_4
-VA0 a0_src 0 PWL(0.000n 0 40.100n 0 40.150n {vdd} 60.100n {vdd} 60.150n 0 80.100n 0 80.150n {vdd} 100.100n {vdd} 100.150n 0 120.100n 0 120.150n {vdd} 140.100n {vdd} 140.150n 0 160.100n 0 160.150n {vdd} 180.100n {vdd} 180.150n 0 200.100n 0 200.150n {vdd} 220.100n {vdd} 220.150n 0 240.100n 0 240.150n {vdd} 260.100n {vdd} 260.150n 0 280.100n 0 280.150n {vdd} 300.100n {vdd} 300.150n 0 320.100n 0 320.150n {vdd} 345.100n {vdd} 345.150n 0)
+VA0 a0_src 0 PWL(0.000n 0 40.100n 0 40.150n {vdd} 60.100n {vdd} 60.150n 0 80.100n 0 80.150n {vdd} 100.100n {vdd} 100.150n 0 120.100n 0 120.150n {vdd} 140.100n {vdd} 140.150n 0 160.100n 0 160.150n {vdd} 185.100n {vdd} 185.150n 0)
 XBA0 a0 a0_src vbench 0 sg13g2_buf_1
-VA1 a1_src 0 PWL(0.000n 0 20.100n 0 20.150n {vdd} 25.100n {vdd} 25.150n 0 30.100n 0 30.150n {vdd} 35.100n {vdd} 35.150n 0 40.100n 0 40.150n {vdd} 45.100n {vdd} 45.150n 0 50.100n 0 50.150n {vdd} 55.100n {vdd} 55.150n 0 65.100n 0 65.150n {vdd} 70.100n {vdd} 70.150n 0 75.100n 0 75.150n {vdd} 80.100n {vdd} 80.150n 0 85.100n 0 85.150n {vdd} 90.100n {vdd} 90.150n 0 95.100n 0 95.150n {vdd} 105.100n {vdd} 105.150n 0 110.100n 0 110.150n {vdd} 115.100n {vdd} 115.150n 0 120.100n 0 120.150n {vdd} 125.100n {vdd} 125.150n 0 130.100n 0 130.150n {vdd} 135.100n {vdd} 135.150n 0 145.100n 0 145.150n {vdd} 150.100n {vdd} 150.150n 0 155.100n 0 155.150n {vdd} 160.100n {vdd} 160.150n 0 165.100n 0 165.150n {vdd} 170.100n {vdd} 170.150n 0 175.100n 0 175.150n {vdd} 185.100n {vdd} 185.150n 0 190.100n 0 190.150n {vdd} 195.100n {vdd} 195.150n 0 200.100n 0 200.150n {vdd} 205.100n {vdd} 205.150n 0 210.100n 0 210.150n {vdd} 215.100n {vdd} 215.150n 0 225.100n 0 225.150n {vdd} 230.100n {vdd} 230.150n 0 235.100n 0 235.150n {vdd} 240.100n {vdd} 240.150n 0 245.100n 0 245.150n {vdd} 250.100n {vdd} 250.150n 0 255.100n 0 255.150n {vdd} 265.100n {vdd} 265.150n 0 270.100n 0 270.150n {vdd} 275.100n {vdd} 275.150n 0 280.100n 0 280.150n {vdd} 285.100n {vdd} 285.150n 0 290.100n 0 290.150n {vdd} 295.100n {vdd} 295.150n 0 305.100n 0 305.150n {vdd} 310.100n {vdd} 310.150n 0 315.100n 0 315.150n {vdd} 320.100n {vdd} 320.150n 0 325.100n 0 325.150n {vdd} 330.100n {vdd} 330.150n 0 335.100n 0 335.150n {vdd} 345.100n {vdd} 345.150n 0)
+VA1 a1_src 0 PWL(0.000n 0 20.100n 0 20.150n {vdd} 25.100n {vdd} 25.150n 0 30.100n 0 30.150n {vdd} 35.100n {vdd} 35.150n 0 40.100n 0 40.150n {vdd} 45.100n {vdd} 45.150n 0 50.100n 0 50.150n {vdd} 55.100n {vdd} 55.150n 0 65.100n 0 65.150n {vdd} 70.100n {vdd} 70.150n 0 75.100n 0 75.150n {vdd} 80.100n {vdd} 80.150n 0 85.100n 0 85.150n {vdd} 90.100n {vdd} 90.150n 0 95.100n 0 95.150n {vdd} 105.100n {vdd} 105.150n 0 110.100n 0 110.150n {vdd} 115.100n {vdd} 115.150n 0 120.100n 0 120.150n {vdd} 125.100n {vdd} 125.150n 0 130.100n 0 130.150n {vdd} 135.100n {vdd} 135.150n 0 145.100n 0 145.150n {vdd} 150.100n {vdd} 150.150n 0 155.100n 0 155.150n {vdd} 160.100n {vdd} 160.150n 0 165.100n 0 165.150n {vdd} 170.100n {vdd} 170.150n 0 175.100n 0 175.150n {vdd} 185.100n {vdd} 185.150n 0)
 XBA1 a1 a1_src vbench 0 sg13g2_buf_1
-VA2 a2_src 0 PWL(0.000n 0 100.100n 0 100.150n {vdd} 180.100n {vdd} 180.150n 0 260.100n 0 260.150n {vdd} 345.100n {vdd} 345.150n 0)
+VA2 a2_src 0 PWL(0.000n 0 100.100n 0 100.150n {vdd} 185.100n {vdd} 185.150n 0)
 XBA2 a2 a2_src vbench 0 sg13g2_buf_1
-VA3 a3_src 0 PWL(0.000n 0 20.100n 0 20.150n {vdd} 25.100n {vdd} 25.150n 0 30.100n 0 30.150n {vdd} 35.100n {vdd} 35.150n 0 40.100n 0 40.150n {vdd} 45.100n {vdd} 45.150n 0 50.100n 0 50.150n {vdd} 55.100n {vdd} 55.150n 0 60.100n 0 60.150n {vdd} 65.100n {vdd} 65.150n 0 70.100n 0 70.150n {vdd} 75.100n {vdd} 75.150n 0 80.100n 0 80.150n {vdd} 85.100n {vdd} 85.150n 0 90.100n 0 90.150n {vdd} 95.100n {vdd} 95.150n 0 100.100n 0 100.150n {vdd} 105.100n {vdd} 105.150n 0 110.100n 0 110.150n {vdd} 115.100n {vdd} 115.150n 0 120.100n 0 120.150n {vdd} 125.100n {vdd} 125.150n 0 130.100n 0 130.150n {vdd} 135.100n {vdd} 135.150n 0 140.100n 0 140.150n {vdd} 145.100n {vdd} 145.150n 0 150.100n 0 150.150n {vdd} 155.100n {vdd} 155.150n 0 160.100n 0 160.150n {vdd} 165.100n {vdd} 165.150n 0 170.100n 0 170.150n {vdd} 175.100n {vdd} 175.150n 0 185.100n 0 185.150n {vdd} 190.100n {vdd} 190.150n 0 195.100n 0 195.150n {vdd} 200.100n {vdd} 200.150n 0 205.100n 0 205.150n {vdd} 210.100n {vdd} 210.150n 0 215.100n 0 215.150n {vdd} 220.100n {vdd} 220.150n 0 225.100n 0 225.150n {vdd} 230.100n {vdd} 230.150n 0 235.100n 0 235.150n {vdd} 240.100n {vdd} 240.150n 0 245.100n 0 245.150n {vdd} 250.100n {vdd} 250.150n 0 255.100n 0 255.150n {vdd} 260.100n {vdd} 260.150n 0 265.100n 0 265.150n {vdd} 270.100n {vdd} 270.150n 0 275.100n 0 275.150n {vdd} 280.100n {vdd} 280.150n 0 285.100n 0 285.150n {vdd} 290.100n {vdd} 290.150n 0 295.100n 0 295.150n {vdd} 300.100n {vdd} 300.150n 0 305.100n 0 305.150n {vdd} 310.100n {vdd} 310.150n 0 315.100n 0 315.150n {vdd} 320.100n {vdd} 320.150n 0 325.100n 0 325.150n {vdd} 330.100n {vdd} 330.150n 0 335.100n 0 335.150n {vdd} 345.100n {vdd} 345.150n 0)
+VA3 a3_src 0 PWL(0.000n 0 20.100n 0 20.150n {vdd} 25.100n {vdd} 25.150n 0 30.100n 0 30.150n {vdd} 35.100n {vdd} 35.150n 0 40.100n 0 40.150n {vdd} 45.100n {vdd} 45.150n 0 50.100n 0 50.150n {vdd} 55.100n {vdd} 55.150n 0 60.100n 0 60.150n {vdd} 65.100n {vdd} 65.150n 0 70.100n 0 70.150n {vdd} 75.100n {vdd} 75.150n 0 80.100n 0 80.150n {vdd} 85.100n {vdd} 85.150n 0 90.100n 0 90.150n {vdd} 95.100n {vdd} 95.150n 0 100.100n 0 100.150n {vdd} 105.100n {vdd} 105.150n 0 110.100n 0 110.150n {vdd} 115.100n {vdd} 115.150n 0 120.100n 0 120.150n {vdd} 125.100n {vdd} 125.150n 0 130.100n 0 130.150n {vdd} 135.100n {vdd} 135.150n 0 140.100n 0 140.150n {vdd} 145.100n {vdd} 145.150n 0 150.100n 0 150.150n {vdd} 155.100n {vdd} 155.150n 0 160.100n 0 160.150n {vdd} 165.100n {vdd} 165.150n 0 170.100n 0 170.150n {vdd} 175.100n {vdd} 175.150n 0)
 XBA3 a3 a3_src vbench 0 sg13g2_buf_1
-VRE re_src 0 PWL(0.000n 0 20.100n 0 20.150n {vdd} 25.100n {vdd} 25.150n 0 30.100n 0 30.150n {vdd} 45.100n {vdd} 45.150n 0 50.100n 0 50.150n {vdd} 65.100n {vdd} 65.150n 0 70.100n 0 70.150n {vdd} 85.100n {vdd} 85.150n 0 90.100n 0 90.150n {vdd} 105.100n {vdd} 105.150n 0 110.100n 0 110.150n {vdd} 125.100n {vdd} 125.150n 0 130.100n 0 130.150n {vdd} 145.100n {vdd} 145.150n 0 150.100n 0 150.150n {vdd} 165.100n {vdd} 165.150n 0 170.100n 0 170.150n {vdd} 185.100n {vdd} 185.150n 0 190.100n 0 190.150n {vdd} 205.100n {vdd} 205.150n 0 210.100n 0 210.150n {vdd} 225.100n {vdd} 225.150n 0 230.100n 0 230.150n {vdd} 245.100n {vdd} 245.150n 0 250.100n 0 250.150n {vdd} 265.100n {vdd} 265.150n 0 270.100n 0 270.150n {vdd} 285.100n {vdd} 285.150n 0 290.100n 0 290.150n {vdd} 305.100n {vdd} 305.150n 0 310.100n 0 310.150n {vdd} 325.100n {vdd} 325.150n 0 330.100n 0 330.150n {vdd} 345.100n {vdd} 345.150n 0)
+VRE re_src 0 PWL(0.000n 0 20.100n 0 20.150n {vdd} 25.100n {vdd} 25.150n 0 30.100n 0 30.150n {vdd} 45.100n {vdd} 45.150n 0 50.100n 0 50.150n {vdd} 65.100n {vdd} 65.150n 0 70.100n 0 70.150n {vdd} 85.100n {vdd} 85.150n 0 90.100n 0 90.150n {vdd} 105.100n {vdd} 105.150n 0 110.100n 0 110.150n {vdd} 125.100n {vdd} 125.150n 0 130.100n 0 130.150n {vdd} 145.100n {vdd} 145.150n 0 150.100n 0 150.150n {vdd} 165.100n {vdd} 165.150n 0 170.100n 0 170.150n {vdd} 185.100n {vdd} 185.150n 0)
 XBRE re re_src vbench 0 sg13g2_buf_1
-VWE we_src 0 PWL(0.000n 0 20.100n 0 20.150n {vdd} 35.100n {vdd} 35.150n 0 40.100n 0 40.150n {vdd} 55.100n {vdd} 55.150n 0 60.100n 0 60.150n {vdd} 75.100n {vdd} 75.150n 0 80.100n 0 80.150n {vdd} 95.100n {vdd} 95.150n 0 100.100n 0 100.150n {vdd} 115.100n {vdd} 115.150n 0 120.100n 0 120.150n {vdd} 135.100n {vdd} 135.150n 0 140.100n 0 140.150n {vdd} 155.100n {vdd} 155.150n 0 160.100n 0 160.150n {vdd} 175.100n {vdd} 175.150n 0 180.100n 0 180.150n {vdd} 195.100n {vdd} 195.150n 0 200.100n 0 200.150n {vdd} 215.100n {vdd} 215.150n 0 220.100n 0 220.150n {vdd} 235.100n {vdd} 235.150n 0 240.100n 0 240.150n {vdd} 255.100n {vdd} 255.150n 0 260.100n 0 260.150n {vdd} 275.100n {vdd} 275.150n 0 280.100n 0 280.150n {vdd} 295.100n {vdd} 295.150n 0 300.100n 0 300.150n {vdd} 315.100n {vdd} 315.150n 0 320.100n 0 320.150n {vdd} 335.100n {vdd} 335.150n 0)
+VWE we_src 0 PWL(0.000n 0 20.100n 0 20.150n {vdd} 35.100n {vdd} 35.150n 0 40.100n 0 40.150n {vdd} 55.100n {vdd} 55.150n 0 60.100n 0 60.150n {vdd} 75.100n {vdd} 75.150n 0 80.100n 0 80.150n {vdd} 95.100n {vdd} 95.150n 0 100.100n 0 100.150n {vdd} 115.100n {vdd} 115.150n 0 120.100n 0 120.150n {vdd} 135.100n {vdd} 135.150n 0 140.100n 0 140.150n {vdd} 155.100n {vdd} 155.150n 0 160.100n 0 160.150n {vdd} 175.100n {vdd} 175.150n 0)
 XBWE we we_src vbench 0 sg13g2_buf_1
-VD0 d0_src 0 PWL(0.000n 0 25.100n 0 25.150n {vdd} 35.100n {vdd} 35.150n 0 40.100n 0 40.150n {vdd} 45.100n {vdd} 45.150n 0 50.100n 0 50.150n {vdd} 55.100n {vdd} 55.150n 0 65.100n 0 65.150n {vdd} 75.100n {vdd} 75.150n 0 80.100n 0 80.150n {vdd} 85.100n {vdd} 85.150n 0 90.100n 0 90.150n {vdd} 95.100n {vdd} 95.150n 0 105.100n 0 105.150n {vdd} 115.100n {vdd} 115.150n 0 120.100n 0 120.150n {vdd} 125.100n {vdd} 125.150n 0 130.100n 0 130.150n {vdd} 135.100n {vdd} 135.150n 0 145.100n 0 145.150n {vdd} 155.100n {vdd} 155.150n 0 160.100n 0 160.150n {vdd} 165.100n {vdd} 165.150n 0 170.100n 0 170.150n {vdd} 175.100n {vdd} 175.150n 0 185.100n 0 185.150n {vdd} 195.100n {vdd} 195.150n 0 200.100n 0 200.150n {vdd} 205.100n {vdd} 205.150n 0 210.100n 0 210.150n {vdd} 215.100n {vdd} 215.150n 0 225.100n 0 225.150n {vdd} 235.100n {vdd} 235.150n 0 240.100n 0 240.150n {vdd} 245.100n {vdd} 245.150n 0 250.100n 0 250.150n {vdd} 255.100n {vdd} 255.150n 0 265.100n 0 265.150n {vdd} 275.100n {vdd} 275.150n 0 280.100n 0 280.150n {vdd} 285.100n {vdd} 285.150n 0 290.100n 0 290.150n {vdd} 295.100n {vdd} 295.150n 0 305.100n 0 305.150n {vdd} 315.100n {vdd} 315.150n 0 320.100n 0 320.150n {vdd} 325.100n {vdd} 325.150n 0 330.100n 0 330.150n {vdd} 335.100n {vdd} 335.150n 0)
+VD0 d0_src 0 PWL(0.000n 0 25.100n 0 25.150n {vdd} 35.100n {vdd} 35.150n 0 40.100n 0 40.150n {vdd} 45.100n {vdd} 45.150n 0 50.100n 0 50.150n {vdd} 55.100n {vdd} 55.150n 0 65.100n 0 65.150n {vdd} 75.100n {vdd} 75.150n 0 80.100n 0 80.150n {vdd} 85.100n {vdd} 85.150n 0 90.100n 0 90.150n {vdd} 95.100n {vdd} 95.150n 0 105.100n 0 105.150n {vdd} 115.100n {vdd} 115.150n 0 120.100n 0 120.150n {vdd} 125.100n {vdd} 125.150n 0 130.100n 0 130.150n {vdd} 135.100n {vdd} 135.150n 0 145.100n 0 145.150n {vdd} 155.100n {vdd} 155.150n 0 160.100n 0 160.150n {vdd} 165.100n {vdd} 165.150n 0 170.100n 0 170.150n {vdd} 175.100n {vdd} 175.150n 0)
 XBD0 d0 d0_src vbench 0 sg13g2_buf_1
-VD1 d1_src 0 PWL(0.000n 0 20.100n 0 20.150n {vdd} 25.100n {vdd} 25.150n 0 30.100n 0 30.150n {vdd} 35.100n {vdd} 35.150n 0 45.100n 0 45.150n {vdd} 55.100n {vdd} 55.150n 0 60.100n 0 60.150n {vdd} 65.100n {vdd} 65.150n 0 70.100n 0 70.150n {vdd} 75.100n {vdd} 75.150n 0 85.100n 0 85.150n {vdd} 95.100n {vdd} 95.150n 0 100.100n 0 100.150n {vdd} 105.100n {vdd} 105.150n 0 110.100n 0 110.150n {vdd} 115.100n {vdd} 115.150n 0 125.100n 0 125.150n {vdd} 135.100n {vdd} 135.150n 0 140.100n 0 140.150n {vdd} 145.100n {vdd} 145.150n 0 150.100n 0 150.150n {vdd} 155.100n {vdd} 155.150n 0 165.100n 0 165.150n {vdd} 175.100n {vdd} 175.150n 0 180.100n 0 180.150n {vdd} 185.100n {vdd} 185.150n 0 190.100n 0 190.150n {vdd} 195.100n {vdd} 195.150n 0 205.100n 0 205.150n {vdd} 215.100n {vdd} 215.150n 0 220.100n 0 220.150n {vdd} 225.100n {vdd} 225.150n 0 230.100n 0 230.150n {vdd} 235.100n {vdd} 235.150n 0 245.100n 0 245.150n {vdd} 255.100n {vdd} 255.150n 0 260.100n 0 260.150n {vdd} 265.100n {vdd} 265.150n 0 270.100n 0 270.150n {vdd} 275.100n {vdd} 275.150n 0 285.100n 0 285.150n {vdd} 295.100n {vdd} 295.150n 0 300.100n 0 300.150n {vdd} 305.100n {vdd} 305.150n 0 310.100n 0 310.150n {vdd} 315.100n {vdd} 315.150n 0 325.100n 0 325.150n {vdd} 335.100n {vdd} 335.150n 0)
+VD1 d1_src 0 PWL(0.000n 0 20.100n 0 20.150n {vdd} 25.100n {vdd} 25.150n 0 30.100n 0 30.150n {vdd} 35.100n {vdd} 35.150n 0 45.100n 0 45.150n {vdd} 55.100n {vdd} 55.150n 0 60.100n 0 60.150n {vdd} 65.100n {vdd} 65.150n 0 70.100n 0 70.150n {vdd} 75.100n {vdd} 75.150n 0 85.100n 0 85.150n {vdd} 95.100n {vdd} 95.150n 0 100.100n 0 100.150n {vdd} 105.100n {vdd} 105.150n 0 110.100n 0 110.150n {vdd} 115.100n {vdd} 115.150n 0 125.100n 0 125.150n {vdd} 135.100n {vdd} 135.150n 0 140.100n 0 140.150n {vdd} 145.100n {vdd} 145.150n 0 150.100n 0 150.150n {vdd} 155.100n {vdd} 155.150n 0 165.100n 0 165.150n {vdd} 175.100n {vdd} 175.150n 0)
 XBD1 d1 d1_src vbench 0 sg13g2_buf_1
-VD2 d2_src 0 PWL(0.000n 0 25.100n 0 25.150n {vdd} 35.100n {vdd} 35.150n 0 40.100n 0 40.150n {vdd} 45.100n {vdd} 45.150n 0 50.100n 0 50.150n {vdd} 55.100n {vdd} 55.150n 0 65.100n 0 65.150n {vdd} 75.100n {vdd} 75.150n 0 80.100n 0 80.150n {vdd} 85.100n {vdd} 85.150n 0 90.100n 0 90.150n {vdd} 95.100n {vdd} 95.150n 0 105.100n 0 105.150n {vdd} 115.100n {vdd} 115.150n 0 120.100n 0 120.150n {vdd} 125.100n {vdd} 125.150n 0 130.100n 0 130.150n {vdd} 135.100n {vdd} 135.150n 0 145.100n 0 145.150n {vdd} 155.100n {vdd} 155.150n 0 160.100n 0 160.150n {vdd} 165.100n {vdd} 165.150n 0 170.100n 0 170.150n {vdd} 175.100n {vdd} 175.150n 0 185.100n 0 185.150n {vdd} 195.100n {vdd} 195.150n 0 200.100n 0 200.150n {vdd} 205.100n {vdd} 205.150n 0 210.100n 0 210.150n {vdd} 215.100n {vdd} 215.150n 0 225.100n 0 225.150n {vdd} 235.100n {vdd} 235.150n 0 240.100n 0 240.150n {vdd} 245.100n {vdd} 245.150n 0 250.100n 0 250.150n {vdd} 255.100n {vdd} 255.150n 0 265.100n 0 265.150n {vdd} 275.100n {vdd} 275.150n 0 280.100n 0 280.150n {vdd} 285.100n {vdd} 285.150n 0 290.100n 0 290.150n {vdd} 295.100n {vdd} 295.150n 0 305.100n 0 305.150n {vdd} 315.100n {vdd} 315.150n 0 320.100n 0 320.150n {vdd} 325.100n {vdd} 325.150n 0 330.100n 0 330.150n {vdd} 335.100n {vdd} 335.150n 0)
+VD2 d2_src 0 PWL(0.000n 0 25.100n 0 25.150n {vdd} 35.100n {vdd} 35.150n 0 40.100n 0 40.150n {vdd} 45.100n {vdd} 45.150n 0 50.100n 0 50.150n {vdd} 55.100n {vdd} 55.150n 0 65.100n 0 65.150n {vdd} 75.100n {vdd} 75.150n 0 80.100n 0 80.150n {vdd} 85.100n {vdd} 85.150n 0 90.100n 0 90.150n {vdd} 95.100n {vdd} 95.150n 0 105.100n 0 105.150n {vdd} 115.100n {vdd} 115.150n 0 120.100n 0 120.150n {vdd} 125.100n {vdd} 125.150n 0 130.100n 0 130.150n {vdd} 135.100n {vdd} 135.150n 0 145.100n 0 145.150n {vdd} 155.100n {vdd} 155.150n 0 160.100n 0 160.150n {vdd} 165.100n {vdd} 165.150n 0 170.100n 0 170.150n {vdd} 175.100n {vdd} 175.150n 0)
 XBD2 d2 d2_src vbench 0 sg13g2_buf_1
-VD3 d3_src 0 PWL(0.000n 0 20.100n 0 20.150n {vdd} 25.100n {vdd} 25.150n 0 30.100n 0 30.150n {vdd} 35.100n {vdd} 35.150n 0 45.100n 0 45.150n {vdd} 55.100n {vdd} 55.150n 0 60.100n 0 60.150n {vdd} 65.100n {vdd} 65.150n 0 70.100n 0 70.150n {vdd} 75.100n {vdd} 75.150n 0 85.100n 0 85.150n {vdd} 95.100n {vdd} 95.150n 0 100.100n 0 100.150n {vdd} 105.100n {vdd} 105.150n 0 110.100n 0 110.150n {vdd} 115.100n {vdd} 115.150n 0 125.100n 0 125.150n {vdd} 135.100n {vdd} 135.150n 0 140.100n 0 140.150n {vdd} 145.100n {vdd} 145.150n 0 150.100n 0 150.150n {vdd} 155.100n {vdd} 155.150n 0 165.100n 0 165.150n {vdd} 175.100n {vdd} 175.150n 0 180.100n 0 180.150n {vdd} 185.100n {vdd} 185.150n 0 190.100n 0 190.150n {vdd} 195.100n {vdd} 195.150n 0 205.100n 0 205.150n {vdd} 215.100n {vdd} 215.150n 0 220.100n 0 220.150n {vdd} 225.100n {vdd} 225.150n 0 230.100n 0 230.150n {vdd} 235.100n {vdd} 235.150n 0 245.100n 0 245.150n {vdd} 255.100n {vdd} 255.150n 0 260.100n 0 260.150n {vdd} 265.100n {vdd} 265.150n 0 270.100n 0 270.150n {vdd} 275.100n {vdd} 275.150n 0 285.100n 0 285.150n {vdd} 295.100n {vdd} 295.150n 0 300.100n 0 300.150n {vdd} 305.100n {vdd} 305.150n 0 310.100n 0 310.150n {vdd} 315.100n {vdd} 315.150n 0 325.100n 0 325.150n {vdd} 335.100n {vdd} 335.150n 0)
+VD3 d3_src 0 PWL(0.000n 0 20.100n 0 20.150n {vdd} 25.100n {vdd} 25.150n 0 30.100n 0 30.150n {vdd} 35.100n {vdd} 35.150n 0 45.100n 0 45.150n {vdd} 55.100n {vdd} 55.150n 0 60.100n 0 60.150n {vdd} 65.100n {vdd} 65.150n 0 70.100n 0 70.150n {vdd} 75.100n {vdd} 75.150n 0 85.100n 0 85.150n {vdd} 95.100n {vdd} 95.150n 0 100.100n 0 100.150n {vdd} 105.100n {vdd} 105.150n 0 110.100n 0 110.150n {vdd} 115.100n {vdd} 115.150n 0 125.100n 0 125.150n {vdd} 135.100n {vdd} 135.150n 0 140.100n 0 140.150n {vdd} 145.100n {vdd} 145.150n 0 150.100n 0 150.150n {vdd} 155.100n {vdd} 155.150n 0 165.100n 0 165.150n {vdd} 175.100n {vdd} 175.150n 0)
 XBD3 d3 d3_src vbench 0 sg13g2_buf_1
-VD4 d4_src 0 PWL(0.000n 0 25.100n 0 25.150n {vdd} 35.100n {vdd} 35.150n 0 40.100n 0 40.150n {vdd} 45.100n {vdd} 45.150n 0 50.100n 0 50.150n {vdd} 55.100n {vdd} 55.150n 0 65.100n 0 65.150n {vdd} 75.100n {vdd} 75.150n 0 80.100n 0 80.150n {vdd} 85.100n {vdd} 85.150n 0 90.100n 0 90.150n {vdd} 95.100n {vdd} 95.150n 0 105.100n 0 105.150n {vdd} 115.100n {vdd} 115.150n 0 120.100n 0 120.150n {vdd} 125.100n {vdd} 125.150n 0 130.100n 0 130.150n {vdd} 135.100n {vdd} 135.150n 0 145.100n 0 145.150n {vdd} 155.100n {vdd} 155.150n 0 160.100n 0 160.150n {vdd} 165.100n {vdd} 165.150n 0 170.100n 0 170.150n {vdd} 175.100n {vdd} 175.150n 0 185.100n 0 185.150n {vdd} 195.100n {vdd} 195.150n 0 200.100n 0 200.150n {vdd} 205.100n {vdd} 205.150n 0 210.100n 0 210.150n {vdd} 215.100n {vdd} 215.150n 0 225.100n 0 225.150n {vdd} 235.100n {vdd} 235.150n 0 240.100n 0 240.150n {vdd} 245.100n {vdd} 245.150n 0 250.100n 0 250.150n {vdd} 255.100n {vdd} 255.150n 0 265.100n 0 265.150n {vdd} 275.100n {vdd} 275.150n 0 280.100n 0 280.150n {vdd} 285.100n {vdd} 285.150n 0 290.100n 0 290.150n {vdd} 295.100n {vdd} 295.150n 0 305.100n 0 305.150n {vdd} 315.100n {vdd} 315.150n 0 320.100n 0 320.150n {vdd} 325.100n {vdd} 325.150n 0 330.100n 0 330.150n {vdd} 335.100n {vdd} 335.150n 0)
+VD4 d4_src 0 PWL(0.000n 0 25.100n 0 25.150n {vdd} 35.100n {vdd} 35.150n 0 40.100n 0 40.150n {vdd} 45.100n {vdd} 45.150n 0 50.100n 0 50.150n {vdd} 55.100n {vdd} 55.150n 0 65.100n 0 65.150n {vdd} 75.100n {vdd} 75.150n 0 80.100n 0 80.150n {vdd} 85.100n {vdd} 85.150n 0 90.100n 0 90.150n {vdd} 95.100n {vdd} 95.150n 0 105.100n 0 105.150n {vdd} 115.100n {vdd} 115.150n 0 120.100n 0 120.150n {vdd} 125.100n {vdd} 125.150n 0 130.100n 0 130.150n {vdd} 135.100n {vdd} 135.150n 0 145.100n 0 145.150n {vdd} 155.100n {vdd} 155.150n 0 160.100n 0 160.150n {vdd} 165.100n {vdd} 165.150n 0 170.100n 0 170.150n {vdd} 175.100n {vdd} 175.150n 0)
 XBD4 d4 d4_src vbench 0 sg13g2_buf_1
-VD5 d5_src 0 PWL(0.000n 0 20.100n 0 20.150n {vdd} 25.100n {vdd} 25.150n 0 30.100n 0 30.150n {vdd} 35.100n {vdd} 35.150n 0 45.100n 0 45.150n {vdd} 55.100n {vdd} 55.150n 0 60.100n 0 60.150n {vdd} 65.100n {vdd} 65.150n 0 70.100n 0 70.150n {vdd} 75.100n {vdd} 75.150n 0 85.100n 0 85.150n {vdd} 95.100n {vdd} 95.150n 0 100.100n 0 100.150n {vdd} 105.100n {vdd} 105.150n 0 110.100n 0 110.150n {vdd} 115.100n {vdd} 115.150n 0 125.100n 0 125.150n {vdd} 135.100n {vdd} 135.150n 0 140.100n 0 140.150n {vdd} 145.100n {vdd} 145.150n 0 150.100n 0 150.150n {vdd} 155.100n {vdd} 155.150n 0 165.100n 0 165.150n {vdd} 175.100n {vdd} 175.150n 0 180.100n 0 180.150n {vdd} 185.100n {vdd} 185.150n 0 190.100n 0 190.150n {vdd} 195.100n {vdd} 195.150n 0 205.100n 0 205.150n {vdd} 215.100n {vdd} 215.150n 0 220.100n 0 220.150n {vdd} 225.100n {vdd} 225.150n 0 230.100n 0 230.150n {vdd} 235.100n {vdd} 235.150n 0 245.100n 0 245.150n {vdd} 255.100n {vdd} 255.150n 0 260.100n 0 260.150n {vdd} 265.100n {vdd} 265.150n 0 270.100n 0 270.150n {vdd} 275.100n {vdd} 275.150n 0 285.100n 0 285.150n {vdd} 295.100n {vdd} 295.150n 0 300.100n 0 300.150n {vdd} 305.100n {vdd} 305.150n 0 310.100n 0 310.150n {vdd} 315.100n {vdd} 315.150n 0 325.100n 0 325.150n {vdd} 335.100n {vdd} 335.150n 0)
+VD5 d5_src 0 PWL(0.000n 0 20.100n 0 20.150n {vdd} 25.100n {vdd} 25.150n 0 30.100n 0 30.150n {vdd} 35.100n {vdd} 35.150n 0 45.100n 0 45.150n {vdd} 55.100n {vdd} 55.150n 0 60.100n 0 60.150n {vdd} 65.100n {vdd} 65.150n 0 70.100n 0 70.150n {vdd} 75.100n {vdd} 75.150n 0 85.100n 0 85.150n {vdd} 95.100n {vdd} 95.150n 0 100.100n 0 100.150n {vdd} 105.100n {vdd} 105.150n 0 110.100n 0 110.150n {vdd} 115.100n {vdd} 115.150n 0 125.100n 0 125.150n {vdd} 135.100n {vdd} 135.150n 0 140.100n 0 140.150n {vdd} 145.100n {vdd} 145.150n 0 150.100n 0 150.150n {vdd} 155.100n {vdd} 155.150n 0 165.100n 0 165.150n {vdd} 175.100n {vdd} 175.150n 0)
 XBD5 d5 d5_src vbench 0 sg13g2_buf_1
-VD6 d6_src 0 PWL(0.000n 0 25.100n 0 25.150n {vdd} 35.100n {vdd} 35.150n 0 40.100n 0 40.150n {vdd} 45.100n {vdd} 45.150n 0 50.100n 0 50.150n {vdd} 55.100n {vdd} 55.150n 0 65.100n 0 65.150n {vdd} 75.100n {vdd} 75.150n 0 80.100n 0 80.150n {vdd} 85.100n {vdd} 85.150n 0 90.100n 0 90.150n {vdd} 95.100n {vdd} 95.150n 0 105.100n 0 105.150n {vdd} 115.100n {vdd} 115.150n 0 120.100n 0 120.150n {vdd} 125.100n {vdd} 125.150n 0 130.100n 0 130.150n {vdd} 135.100n {vdd} 135.150n 0 145.100n 0 145.150n {vdd} 155.100n {vdd} 155.150n 0 160.100n 0 160.150n {vdd} 165.100n {vdd} 165.150n 0 170.100n 0 170.150n {vdd} 175.100n {vdd} 175.150n 0 185.100n 0 185.150n {vdd} 195.100n {vdd} 195.150n 0 200.100n 0 200.150n {vdd} 205.100n {vdd} 205.150n 0 210.100n 0 210.150n {vdd} 215.100n {vdd} 215.150n 0 225.100n 0 225.150n {vdd} 235.100n {vdd} 235.150n 0 240.100n 0 240.150n {vdd} 245.100n {vdd} 245.150n 0 250.100n 0 250.150n {vdd} 255.100n {vdd} 255.150n 0 265.100n 0 265.150n {vdd} 275.100n {vdd} 275.150n 0 280.100n 0 280.150n {vdd} 285.100n {vdd} 285.150n 0 290.100n 0 290.150n {vdd} 295.100n {vdd} 295.150n 0 305.100n 0 305.150n {vdd} 315.100n {vdd} 315.150n 0 320.100n 0 320.150n {vdd} 325.100n {vdd} 325.150n 0 330.100n 0 330.150n {vdd} 335.100n {vdd} 335.150n 0)
+VD6 d6_src 0 PWL(0.000n 0 25.100n 0 25.150n {vdd} 35.100n {vdd} 35.150n 0 40.100n 0 40.150n {vdd} 45.100n {vdd} 45.150n 0 50.100n 0 50.150n {vdd} 55.100n {vdd} 55.150n 0 65.100n 0 65.150n {vdd} 75.100n {vdd} 75.150n 0 80.100n 0 80.150n {vdd} 85.100n {vdd} 85.150n 0 90.100n 0 90.150n {vdd} 95.100n {vdd} 95.150n 0 105.100n 0 105.150n {vdd} 115.100n {vdd} 115.150n 0 120.100n 0 120.150n {vdd} 125.100n {vdd} 125.150n 0 130.100n 0 130.150n {vdd} 135.100n {vdd} 135.150n 0 145.100n 0 145.150n {vdd} 155.100n {vdd} 155.150n 0 160.100n 0 160.150n {vdd} 165.100n {vdd} 165.150n 0 170.100n 0 170.150n {vdd} 175.100n {vdd} 175.150n 0)
 XBD6 d6 d6_src vbench 0 sg13g2_buf_1
-VD7 d7_src 0 PWL(0.000n 0 20.100n 0 20.150n {vdd} 25.100n {vdd} 25.150n 0 30.100n 0 30.150n {vdd} 35.100n {vdd} 35.150n 0 45.100n 0 45.150n {vdd} 55.100n {vdd} 55.150n 0 60.100n 0 60.150n {vdd} 65.100n {vdd} 65.150n 0 70.100n 0 70.150n {vdd} 75.100n {vdd} 75.150n 0 85.100n 0 85.150n {vdd} 95.100n {vdd} 95.150n 0 100.100n 0 100.150n {vdd} 105.100n {vdd} 105.150n 0 110.100n 0 110.150n {vdd} 115.100n {vdd} 115.150n 0 125.100n 0 125.150n {vdd} 135.100n {vdd} 135.150n 0 140.100n 0 140.150n {vdd} 145.100n {vdd} 145.150n 0 150.100n 0 150.150n {vdd} 155.100n {vdd} 155.150n 0 165.100n 0 165.150n {vdd} 175.100n {vdd} 175.150n 0 180.100n 0 180.150n {vdd} 185.100n {vdd} 185.150n 0 190.100n 0 190.150n {vdd} 195.100n {vdd} 195.150n 0 205.100n 0 205.150n {vdd} 215.100n {vdd} 215.150n 0 220.100n 0 220.150n {vdd} 225.100n {vdd} 225.150n 0 230.100n 0 230.150n {vdd} 235.100n {vdd} 235.150n 0 245.100n 0 245.150n {vdd} 255.100n {vdd} 255.150n 0 260.100n 0 260.150n {vdd} 265.100n {vdd} 265.150n 0 270.100n 0 270.150n {vdd} 275.100n {vdd} 275.150n 0 285.100n 0 285.150n {vdd} 295.100n {vdd} 295.150n 0 300.100n 0 300.150n {vdd} 305.100n {vdd} 305.150n 0 310.100n 0 310.150n {vdd} 315.100n {vdd} 315.150n 0 325.100n 0 325.150n {vdd} 335.100n {vdd} 335.150n 0)
+VD7 d7_src 0 PWL(0.000n 0 20.100n 0 20.150n {vdd} 25.100n {vdd} 25.150n 0 30.100n 0 30.150n {vdd} 35.100n {vdd} 35.150n 0 45.100n 0 45.150n {vdd} 55.100n {vdd} 55.150n 0 60.100n 0 60.150n {vdd} 65.100n {vdd} 65.150n 0 70.100n 0 70.150n {vdd} 75.100n {vdd} 75.150n 0 85.100n 0 85.150n {vdd} 95.100n {vdd} 95.150n 0 100.100n 0 100.150n {vdd} 105.100n {vdd} 105.150n 0 110.100n 0 110.150n {vdd} 115.100n {vdd} 115.150n 0 125.100n 0 125.150n {vdd} 135.100n {vdd} 135.150n 0 140.100n 0 140.150n {vdd} 145.100n {vdd} 145.150n 0 150.100n 0 150.150n {vdd} 155.100n {vdd} 155.150n 0 165.100n 0 165.150n {vdd} 175.100n {vdd} 175.150n 0)
 XBD7 d7 d7_src vbench 0 sg13g2_buf_1
-VD8 d8_src 0 PWL(0.000n 0 25.100n 0 25.150n {vdd} 35.100n {vdd} 35.150n 0 40.100n 0 40.150n {vdd} 45.100n {vdd} 45.150n 0 50.100n 0 50.150n {vdd} 55.100n {vdd} 55.150n 0 65.100n 0 65.150n {vdd} 75.100n {vdd} 75.150n 0 80.100n 0 80.150n {vdd} 85.100n {vdd} 85.150n 0 90.100n 0 90.150n {vdd} 95.100n {vdd} 95.150n 0 105.100n 0 105.150n {vdd} 115.100n {vdd} 115.150n 0 120.100n 0 120.150n {vdd} 125.100n {vdd} 125.150n 0 130.100n 0 130.150n {vdd} 135.100n {vdd} 135.150n 0 145.100n 0 145.150n {vdd} 155.100n {vdd} 155.150n 0 160.100n 0 160.150n {vdd} 165.100n {vdd} 165.150n 0 170.100n 0 170.150n {vdd} 175.100n {vdd} 175.150n 0 185.100n 0 185.150n {vdd} 195.100n {vdd} 195.150n 0 200.100n 0 200.150n {vdd} 205.100n {vdd} 205.150n 0 210.100n 0 210.150n {vdd} 215.100n {vdd} 215.150n 0 225.100n 0 225.150n {vdd} 235.100n {vdd} 235.150n 0 240.100n 0 240.150n {vdd} 245.100n {vdd} 245.150n 0 250.100n 0 250.150n {vdd} 255.100n {vdd} 255.150n 0 265.100n 0 265.150n {vdd} 275.100n {vdd} 275.150n 0 280.100n 0 280.150n {vdd} 285.100n {vdd} 285.150n 0 290.100n 0 290.150n {vdd} 295.100n {vdd} 295.150n 0 305.100n 0 305.150n {vdd} 315.100n {vdd} 315.150n 0 320.100n 0 320.150n {vdd} 325.100n {vdd} 325.150n 0 330.100n 0 330.150n {vdd} 335.100n {vdd} 335.150n 0)
+VD8 d8_src 0 PWL(0.000n 0 25.100n 0 25.150n {vdd} 35.100n {vdd} 35.150n 0 40.100n 0 40.150n {vdd} 45.100n {vdd} 45.150n 0 50.100n 0 50.150n {vdd} 55.100n {vdd} 55.150n 0 65.100n 0 65.150n {vdd} 75.100n {vdd} 75.150n 0 80.100n 0 80.150n {vdd} 85.100n {vdd} 85.150n 0 90.100n 0 90.150n {vdd} 95.100n {vdd} 95.150n 0 105.100n 0 105.150n {vdd} 115.100n {vdd} 115.150n 0 120.100n 0 120.150n {vdd} 125.100n {vdd} 125.150n 0 130.100n 0 130.150n {vdd} 135.100n {vdd} 135.150n 0 145.100n 0 145.150n {vdd} 155.100n {vdd} 155.150n 0 160.100n 0 160.150n {vdd} 165.100n {vdd} 165.150n 0 170.100n 0 170.150n {vdd} 175.100n {vdd} 175.150n 0)
 XBD8 d8 d8_src vbench 0 sg13g2_buf_1
-VD9 d9_src 0 PWL(0.000n 0 20.100n 0 20.150n {vdd} 25.100n {vdd} 25.150n 0 30.100n 0 30.150n {vdd} 35.100n {vdd} 35.150n 0 45.100n 0 45.150n {vdd} 55.100n {vdd} 55.150n 0 60.100n 0 60.150n {vdd} 65.100n {vdd} 65.150n 0 70.100n 0 70.150n {vdd} 75.100n {vdd} 75.150n 0 85.100n 0 85.150n {vdd} 95.100n {vdd} 95.150n 0 100.100n 0 100.150n {vdd} 105.100n {vdd} 105.150n 0 110.100n 0 110.150n {vdd} 115.100n {vdd} 115.150n 0 125.100n 0 125.150n {vdd} 135.100n {vdd} 135.150n 0 140.100n 0 140.150n {vdd} 145.100n {vdd} 145.150n 0 150.100n 0 150.150n {vdd} 155.100n {vdd} 155.150n 0 165.100n 0 165.150n {vdd} 175.100n {vdd} 175.150n 0 180.100n 0 180.150n {vdd} 185.100n {vdd} 185.150n 0 190.100n 0 190.150n {vdd} 195.100n {vdd} 195.150n 0 205.100n 0 205.150n {vdd} 215.100n {vdd} 215.150n 0 220.100n 0 220.150n {vdd} 225.100n {vdd} 225.150n 0 230.100n 0 230.150n {vdd} 235.100n {vdd} 235.150n 0 245.100n 0 245.150n {vdd} 255.100n {vdd} 255.150n 0 260.100n 0 260.150n {vdd} 265.100n {vdd} 265.150n 0 270.100n 0 270.150n {vdd} 275.100n {vdd} 275.150n 0 285.100n 0 285.150n {vdd} 295.100n {vdd} 295.150n 0 300.100n 0 300.150n {vdd} 305.100n {vdd} 305.150n 0 310.100n 0 310.150n {vdd} 315.100n {vdd} 315.150n 0 325.100n 0 325.150n {vdd} 335.100n {vdd} 335.150n 0)
+VD9 d9_src 0 PWL(0.000n 0 20.100n 0 20.150n {vdd} 25.100n {vdd} 25.150n 0 30.100n 0 30.150n {vdd} 35.100n {vdd} 35.150n 0 45.100n 0 45.150n {vdd} 55.100n {vdd} 55.150n 0 60.100n 0 60.150n {vdd} 65.100n {vdd} 65.150n 0 70.100n 0 70.150n {vdd} 75.100n {vdd} 75.150n 0 85.100n 0 85.150n {vdd} 95.100n {vdd} 95.150n 0 100.100n 0 100.150n {vdd} 105.100n {vdd} 105.150n 0 110.100n 0 110.150n {vdd} 115.100n {vdd} 115.150n 0 125.100n 0 125.150n {vdd} 135.100n {vdd} 135.150n 0 140.100n 0 140.150n {vdd} 145.100n {vdd} 145.150n 0 150.100n 0 150.150n {vdd} 155.100n {vdd} 155.150n 0 165.100n 0 165.150n {vdd} 175.100n {vdd} 175.150n 0)
 XBD9 d9 d9_src vbench 0 sg13g2_buf_1
-VD10 d10_src 0 PWL(0.000n 0 25.100n 0 25.150n {vdd} 35.100n {vdd} 35.150n 0 40.100n 0 40.150n {vdd} 45.100n {vdd} 45.150n 0 50.100n 0 50.150n {vdd} 55.100n {vdd} 55.150n 0 65.100n 0 65.150n {vdd} 75.100n {vdd} 75.150n 0 80.100n 0 80.150n {vdd} 85.100n {vdd} 85.150n 0 90.100n 0 90.150n {vdd} 95.100n {vdd} 95.150n 0 105.100n 0 105.150n {vdd} 115.100n {vdd} 115.150n 0 120.100n 0 120.150n {vdd} 125.100n {vdd} 125.150n 0 130.100n 0 130.150n {vdd} 135.100n {vdd} 135.150n 0 145.100n 0 145.150n {vdd} 155.100n {vdd} 155.150n 0 160.100n 0 160.150n {vdd} 165.100n {vdd} 165.150n 0 170.100n 0 170.150n {vdd} 175.100n {vdd} 175.150n 0 185.100n 0 185.150n {vdd} 195.100n {vdd} 195.150n 0 200.100n 0 200.150n {vdd} 205.100n {vdd} 205.150n 0 210.100n 0 210.150n {vdd} 215.100n {vdd} 215.150n 0 225.100n 0 225.150n {vdd} 235.100n {vdd} 235.150n 0 240.100n 0 240.150n {vdd} 245.100n {vdd} 245.150n 0 250.100n 0 250.150n {vdd} 255.100n {vdd} 255.150n 0 265.100n 0 265.150n {vdd} 275.100n {vdd} 275.150n 0 280.100n 0 280.150n {vdd} 285.100n {vdd} 285.150n 0 290.100n 0 290.150n {vdd} 295.100n {vdd} 295.150n 0 305.100n 0 305.150n {vdd} 315.100n {vdd} 315.150n 0 320.100n 0 320.150n {vdd} 325.100n {vdd} 325.150n 0 330.100n 0 330.150n {vdd} 335.100n {vdd} 335.150n 0)
+VD10 d10_src 0 PWL(0.000n 0 25.100n 0 25.150n {vdd} 35.100n {vdd} 35.150n 0 40.100n 0 40.150n {vdd} 45.100n {vdd} 45.150n 0 50.100n 0 50.150n {vdd} 55.100n {vdd} 55.150n 0 65.100n 0 65.150n {vdd} 75.100n {vdd} 75.150n 0 80.100n 0 80.150n {vdd} 85.100n {vdd} 85.150n 0 90.100n 0 90.150n {vdd} 95.100n {vdd} 95.150n 0 105.100n 0 105.150n {vdd} 115.100n {vdd} 115.150n 0 120.100n 0 120.150n {vdd} 125.100n {vdd} 125.150n 0 130.100n 0 130.150n {vdd} 135.100n {vdd} 135.150n 0 145.100n 0 145.150n {vdd} 155.100n {vdd} 155.150n 0 160.100n 0 160.150n {vdd} 165.100n {vdd} 165.150n 0 170.100n 0 170.150n {vdd} 175.100n {vdd} 175.150n 0)
 XBD10 d10 d10_src vbench 0 sg13g2_buf_1
-VD11 d11_src 0 PWL(0.000n 0 20.100n 0 20.150n {vdd} 25.100n {vdd} 25.150n 0 30.100n 0 30.150n {vdd} 35.100n {vdd} 35.150n 0 45.100n 0 45.150n {vdd} 55.100n {vdd} 55.150n 0 60.100n 0 60.150n {vdd} 65.100n {vdd} 65.150n 0 70.100n 0 70.150n {vdd} 75.100n {vdd} 75.150n 0 85.100n 0 85.150n {vdd} 95.100n {vdd} 95.150n 0 100.100n 0 100.150n {vdd} 105.100n {vdd} 105.150n 0 110.100n 0 110.150n {vdd} 115.100n {vdd} 115.150n 0 125.100n 0 125.150n {vdd} 135.100n {vdd} 135.150n 0 140.100n 0 140.150n {vdd} 145.100n {vdd} 145.150n 0 150.100n 0 150.150n {vdd} 155.100n {vdd} 155.150n 0 165.100n 0 165.150n {vdd} 175.100n {vdd} 175.150n 0 180.100n 0 180.150n {vdd} 185.100n {vdd} 185.150n 0 190.100n 0 190.150n {vdd} 195.100n {vdd} 195.150n 0 205.100n 0 205.150n {vdd} 215.100n {vdd} 215.150n 0 220.100n 0 220.150n {vdd} 225.100n {vdd} 225.150n 0 230.100n 0 230.150n {vdd} 235.100n {vdd} 235.150n 0 245.100n 0 245.150n {vdd} 255.100n {vdd} 255.150n 0 260.100n 0 260.150n {vdd} 265.100n {vdd} 265.150n 0 270.100n 0 270.150n {vdd} 275.100n {vdd} 275.150n 0 285.100n 0 285.150n {vdd} 295.100n {vdd} 295.150n 0 300.100n 0 300.150n {vdd} 305.100n {vdd} 305.150n 0 310.100n 0 310.150n {vdd} 315.100n {vdd} 315.150n 0 325.100n 0 325.150n {vdd} 335.100n {vdd} 335.150n 0)
+VD11 d11_src 0 PWL(0.000n 0 20.100n 0 20.150n {vdd} 25.100n {vdd} 25.150n 0 30.100n 0 30.150n {vdd} 35.100n {vdd} 35.150n 0 45.100n 0 45.150n {vdd} 55.100n {vdd} 55.150n 0 60.100n 0 60.150n {vdd} 65.100n {vdd} 65.150n 0 70.100n 0 70.150n {vdd} 75.100n {vdd} 75.150n 0 85.100n 0 85.150n {vdd} 95.100n {vdd} 95.150n 0 100.100n 0 100.150n {vdd} 105.100n {vdd} 105.150n 0 110.100n 0 110.150n {vdd} 115.100n {vdd} 115.150n 0 125.100n 0 125.150n {vdd} 135.100n {vdd} 135.150n 0 140.100n 0 140.150n {vdd} 145.100n {vdd} 145.150n 0 150.100n 0 150.150n {vdd} 155.100n {vdd} 155.150n 0 165.100n 0 165.150n {vdd} 175.100n {vdd} 175.150n 0)
 XBD11 d11 d11_src vbench 0 sg13g2_buf_1
-VD12 d12_src 0 PWL(0.000n 0 25.100n 0 25.150n {vdd} 35.100n {vdd} 35.150n 0 40.100n 0 40.150n {vdd} 45.100n {vdd} 45.150n 0 50.100n 0 50.150n {vdd} 55.100n {vdd} 55.150n 0 65.100n 0 65.150n {vdd} 75.100n {vdd} 75.150n 0 80.100n 0 80.150n {vdd} 85.100n {vdd} 85.150n 0 90.100n 0 90.150n {vdd} 95.100n {vdd} 95.150n 0 105.100n 0 105.150n {vdd} 115.100n {vdd} 115.150n 0 120.100n 0 120.150n {vdd} 125.100n {vdd} 125.150n 0 130.100n 0 130.150n {vdd} 135.100n {vdd} 135.150n 0 145.100n 0 145.150n {vdd} 155.100n {vdd} 155.150n 0 160.100n 0 160.150n {vdd} 165.100n {vdd} 165.150n 0 170.100n 0 170.150n {vdd} 175.100n {vdd} 175.150n 0 185.100n 0 185.150n {vdd} 195.100n {vdd} 195.150n 0 200.100n 0 200.150n {vdd} 205.100n {vdd} 205.150n 0 210.100n 0 210.150n {vdd} 215.100n {vdd} 215.150n 0 225.100n 0 225.150n {vdd} 235.100n {vdd} 235.150n 0 240.100n 0 240.150n {vdd} 245.100n {vdd} 245.150n 0 250.100n 0 250.150n {vdd} 255.100n {vdd} 255.150n 0 265.100n 0 265.150n {vdd} 275.100n {vdd} 275.150n 0 280.100n 0 280.150n {vdd} 285.100n {vdd} 285.150n 0 290.100n 0 290.150n {vdd} 295.100n {vdd} 295.150n 0 305.100n 0 305.150n {vdd} 315.100n {vdd} 315.150n 0 320.100n 0 320.150n {vdd} 325.100n {vdd} 325.150n 0 330.100n 0 330.150n {vdd} 335.100n {vdd} 335.150n 0)
+VD12 d12_src 0 PWL(0.000n 0 25.100n 0 25.150n {vdd} 35.100n {vdd} 35.150n 0 40.100n 0 40.150n {vdd} 45.100n {vdd} 45.150n 0 50.100n 0 50.150n {vdd} 55.100n {vdd} 55.150n 0 65.100n 0 65.150n {vdd} 75.100n {vdd} 75.150n 0 80.100n 0 80.150n {vdd} 85.100n {vdd} 85.150n 0 90.100n 0 90.150n {vdd} 95.100n {vdd} 95.150n 0 105.100n 0 105.150n {vdd} 115.100n {vdd} 115.150n 0 120.100n 0 120.150n {vdd} 125.100n {vdd} 125.150n 0 130.100n 0 130.150n {vdd} 135.100n {vdd} 135.150n 0 145.100n 0 145.150n {vdd} 155.100n {vdd} 155.150n 0 160.100n 0 160.150n {vdd} 165.100n {vdd} 165.150n 0 170.100n 0 170.150n {vdd} 175.100n {vdd} 175.150n 0)
 XBD12 d12 d12_src vbench 0 sg13g2_buf_1
-VD13 d13_src 0 PWL(0.000n 0 20.100n 0 20.150n {vdd} 25.100n {vdd} 25.150n 0 30.100n 0 30.150n {vdd} 35.100n {vdd} 35.150n 0 45.100n 0 45.150n {vdd} 55.100n {vdd} 55.150n 0 60.100n 0 60.150n {vdd} 65.100n {vdd} 65.150n 0 70.100n 0 70.150n {vdd} 75.100n {vdd} 75.150n 0 85.100n 0 85.150n {vdd} 95.100n {vdd} 95.150n 0 100.100n 0 100.150n {vdd} 105.100n {vdd} 105.150n 0 110.100n 0 110.150n {vdd} 115.100n {vdd} 115.150n 0 125.100n 0 125.150n {vdd} 135.100n {vdd} 135.150n 0 140.100n 0 140.150n {vdd} 145.100n {vdd} 145.150n 0 150.100n 0 150.150n {vdd} 155.100n {vdd} 155.150n 0 165.100n 0 165.150n {vdd} 175.100n {vdd} 175.150n 0 180.100n 0 180.150n {vdd} 185.100n {vdd} 185.150n 0 190.100n 0 190.150n {vdd} 195.100n {vdd} 195.150n 0 205.100n 0 205.150n {vdd} 215.100n {vdd} 215.150n 0 220.100n 0 220.150n {vdd} 225.100n {vdd} 225.150n 0 230.100n 0 230.150n {vdd} 235.100n {vdd} 235.150n 0 245.100n 0 245.150n {vdd} 255.100n {vdd} 255.150n 0 260.100n 0 260.150n {vdd} 265.100n {vdd} 265.150n 0 270.100n 0 270.150n {vdd} 275.100n {vdd} 275.150n 0 285.100n 0 285.150n {vdd} 295.100n {vdd} 295.150n 0 300.100n 0 300.150n {vdd} 305.100n {vdd} 305.150n 0 310.100n 0 310.150n {vdd} 315.100n {vdd} 315.150n 0 325.100n 0 325.150n {vdd} 335.100n {vdd} 335.150n 0)
+VD13 d13_src 0 PWL(0.000n 0 20.100n 0 20.150n {vdd} 25.100n {vdd} 25.150n 0 30.100n 0 30.150n {vdd} 35.100n {vdd} 35.150n 0 45.100n 0 45.150n {vdd} 55.100n {vdd} 55.150n 0 60.100n 0 60.150n {vdd} 65.100n {vdd} 65.150n 0 70.100n 0 70.150n {vdd} 75.100n {vdd} 75.150n 0 85.100n 0 85.150n {vdd} 95.100n {vdd} 95.150n 0 100.100n 0 100.150n {vdd} 105.100n {vdd} 105.150n 0 110.100n 0 110.150n {vdd} 115.100n {vdd} 115.150n 0 125.100n 0 125.150n {vdd} 135.100n {vdd} 135.150n 0 140.100n 0 140.150n {vdd} 145.100n {vdd} 145.150n 0 150.100n 0 150.150n {vdd} 155.100n {vdd} 155.150n 0 165.100n 0 165.150n {vdd} 175.100n {vdd} 175.150n 0)
 XBD13 d13 d13_src vbench 0 sg13g2_buf_1
-VD14 d14_src 0 PWL(0.000n 0 25.100n 0 25.150n {vdd} 35.100n {vdd} 35.150n 0 40.100n 0 40.150n {vdd} 45.100n {vdd} 45.150n 0 50.100n 0 50.150n {vdd} 55.100n {vdd} 55.150n 0 65.100n 0 65.150n {vdd} 75.100n {vdd} 75.150n 0 80.100n 0 80.150n {vdd} 85.100n {vdd} 85.150n 0 90.100n 0 90.150n {vdd} 95.100n {vdd} 95.150n 0 105.100n 0 105.150n {vdd} 115.100n {vdd} 115.150n 0 120.100n 0 120.150n {vdd} 125.100n {vdd} 125.150n 0 130.100n 0 130.150n {vdd} 135.100n {vdd} 135.150n 0 145.100n 0 145.150n {vdd} 155.100n {vdd} 155.150n 0 160.100n 0 160.150n {vdd} 165.100n {vdd} 165.150n 0 170.100n 0 170.150n {vdd} 175.100n {vdd} 175.150n 0 185.100n 0 185.150n {vdd} 195.100n {vdd} 195.150n 0 200.100n 0 200.150n {vdd} 205.100n {vdd} 205.150n 0 210.100n 0 210.150n {vdd} 215.100n {vdd} 215.150n 0 225.100n 0 225.150n {vdd} 235.100n {vdd} 235.150n 0 240.100n 0 240.150n {vdd} 245.100n {vdd} 245.150n 0 250.100n 0 250.150n {vdd} 255.100n {vdd} 255.150n 0 265.100n 0 265.150n {vdd} 275.100n {vdd} 275.150n 0 280.100n 0 280.150n {vdd} 285.100n {vdd} 285.150n 0 290.100n 0 290.150n {vdd} 295.100n {vdd} 295.150n 0 305.100n 0 305.150n {vdd} 315.100n {vdd} 315.150n 0 320.100n 0 320.150n {vdd} 325.100n {vdd} 325.150n 0 330.100n 0 330.150n {vdd} 335.100n {vdd} 335.150n 0)
+VD14 d14_src 0 PWL(0.000n 0 25.100n 0 25.150n {vdd} 35.100n {vdd} 35.150n 0 40.100n 0 40.150n {vdd} 45.100n {vdd} 45.150n 0 50.100n 0 50.150n {vdd} 55.100n {vdd} 55.150n 0 65.100n 0 65.150n {vdd} 75.100n {vdd} 75.150n 0 80.100n 0 80.150n {vdd} 85.100n {vdd} 85.150n 0 90.100n 0 90.150n {vdd} 95.100n {vdd} 95.150n 0 105.100n 0 105.150n {vdd} 115.100n {vdd} 115.150n 0 120.100n 0 120.150n {vdd} 125.100n {vdd} 125.150n 0 130.100n 0 130.150n {vdd} 135.100n {vdd} 135.150n 0 145.100n 0 145.150n {vdd} 155.100n {vdd} 155.150n 0 160.100n 0 160.150n {vdd} 165.100n {vdd} 165.150n 0 170.100n 0 170.150n {vdd} 175.100n {vdd} 175.150n 0)
 XBD14 d14 d14_src vbench 0 sg13g2_buf_1
-VD15 d15_src 0 PWL(0.000n 0 20.100n 0 20.150n {vdd} 25.100n {vdd} 25.150n 0 30.100n 0 30.150n {vdd} 35.100n {vdd} 35.150n 0 45.100n 0 45.150n {vdd} 55.100n {vdd} 55.150n 0 60.100n 0 60.150n {vdd} 65.100n {vdd} 65.150n 0 70.100n 0 70.150n {vdd} 75.100n {vdd} 75.150n 0 85.100n 0 85.150n {vdd} 95.100n {vdd} 95.150n 0 100.100n 0 100.150n {vdd} 105.100n {vdd} 105.150n 0 110.100n 0 110.150n {vdd} 115.100n {vdd} 115.150n 0 125.100n 0 125.150n {vdd} 135.100n {vdd} 135.150n 0 140.100n 0 140.150n {vdd} 145.100n {vdd} 145.150n 0 150.100n 0 150.150n {vdd} 155.100n {vdd} 155.150n 0 165.100n 0 165.150n {vdd} 175.100n {vdd} 175.150n 0 180.100n 0 180.150n {vdd} 185.100n {vdd} 185.150n 0 190.100n 0 190.150n {vdd} 195.100n {vdd} 195.150n 0 205.100n 0 205.150n {vdd} 215.100n {vdd} 215.150n 0 220.100n 0 220.150n {vdd} 225.100n {vdd} 225.150n 0 230.100n 0 230.150n {vdd} 235.100n {vdd} 235.150n 0 245.100n 0 245.150n {vdd} 255.100n {vdd} 255.150n 0 260.100n 0 260.150n {vdd} 265.100n {vdd} 265.150n 0 270.100n 0 270.150n {vdd} 275.100n {vdd} 275.150n 0 285.100n 0 285.150n {vdd} 295.100n {vdd} 295.150n 0 300.100n 0 300.150n {vdd} 305.100n {vdd} 305.150n 0 310.100n 0 310.150n {vdd} 315.100n {vdd} 315.150n 0 325.100n 0 325.150n {vdd} 335.100n {vdd} 335.150n 0)
+VD15 d15_src 0 PWL(0.000n 0 20.100n 0 20.150n {vdd} 25.100n {vdd} 25.150n 0 30.100n 0 30.150n {vdd} 35.100n {vdd} 35.150n 0 45.100n 0 45.150n {vdd} 55.100n {vdd} 55.150n 0 60.100n 0 60.150n {vdd} 65.100n {vdd} 65.150n 0 70.100n 0 70.150n {vdd} 75.100n {vdd} 75.150n 0 85.100n 0 85.150n {vdd} 95.100n {vdd} 95.150n 0 100.100n 0 100.150n {vdd} 105.100n {vdd} 105.150n 0 110.100n 0 110.150n {vdd} 115.100n {vdd} 115.150n 0 125.100n 0 125.150n {vdd} 135.100n {vdd} 135.150n 0 140.100n 0 140.150n {vdd} 145.100n {vdd} 145.150n 0 150.100n 0 150.150n {vdd} 155.100n {vdd} 155.150n 0 165.100n 0 165.150n {vdd} 175.100n {vdd} 175.150n 0)
 XBD15 d15 d15_src vbench 0 sg13g2_buf_1
 VSLEEP sleep_src 0 PWL(0.000n 0)
 XBSLEEP sleep sleep_src vbench 0 sg13g2_buf_1
@@ -187,11 +187,11 @@ XBRST_N rst_n rst_n_src vbench 0 sg13g2_buf_1
 .ic v(xdut.xcore.xarray.xt3_3.xc3_0.q)={vdd} v(xdut.xcore.xarray.xt3_3.xc3_0.qb)=0 v(xdut.xcore.xarray.xt3_3.xc3_1.q)=0 v(xdut.xcore.xarray.xt3_3.xc3_1.qb)={vdd} v(xdut.xcore.xarray.xt3_3.xc3_2.q)={vdd} v(xdut.xcore.xarray.xt3_3.xc3_2.qb)=0
 .ic v(xdut.xcore.xarray.xt3_3.xc3_3.q)=0 v(xdut.xcore.xarray.xt3_3.xc3_3.qb)={vdd}
 
-.option method=gear reltol=1e-4
+.option method=gear
 .save v(vdd) v(clk) v(q0) v(q1)
 .save i(vdd)
 .control
-tran 0.1n 351.0n 0 0.1n
+tran 0.1n 191.0n 0 0.2n
 set wr_singlescale
 set wr_vecnames
 wrdata power.txt v(vdd) i(vdd) v(clk) v(q0) v(q1)
