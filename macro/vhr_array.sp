@@ -20,86 +20,86 @@ XT3_1 WWL12 WWL13 WWL14 WWL15 RWL12 RWL13 RWL14 RWL15 WBL4 WBL5 WBL6 WBL7 WBLB4 
 XT3_2 WWL12 WWL13 WWL14 WWL15 RWL12 RWL13 RWL14 RWL15 WBL8 WBL9 WBL10 WBL11 WBLB8 WBLB9 WBLB10 WBLB11 RBL8 RBL9 RBL10 RBL11 SLP LIGHT_N VDD VSS vhr_tile4x4
 XT3_3 WWL12 WWL13 WWL14 WWL15 RWL12 RWL13 RWL14 RWL15 WBL12 WBL13 WBL14 WBL15 WBLB12 WBLB13 WBLB14 WBLB15 RBL12 RBL13 RBL14 RBL15 SLP LIGHT_N VDD VSS vhr_tile4x4
 
-* wire per tile crossed: wordlines 2.88 fF, bitlines 1.92 fF
-CWWL0 WWL0 VSS 11.52f
-CWWL1 WWL1 VSS 11.52f
-CWWL2 WWL2 VSS 11.52f
-CWWL3 WWL3 VSS 11.52f
-CWWL4 WWL4 VSS 11.52f
-CWWL5 WWL5 VSS 11.52f
-CWWL6 WWL6 VSS 11.52f
-CWWL7 WWL7 VSS 11.52f
-CWWL8 WWL8 VSS 11.52f
-CWWL9 WWL9 VSS 11.52f
-CWWL10 WWL10 VSS 11.52f
-CWWL11 WWL11 VSS 11.52f
-CWWL12 WWL12 VSS 11.52f
-CWWL13 WWL13 VSS 11.52f
-CWWL14 WWL14 VSS 11.52f
-CWWL15 WWL15 VSS 11.52f
-CRWL0 RWL0 VSS 11.52f
-CRWL1 RWL1 VSS 11.52f
-CRWL2 RWL2 VSS 11.52f
-CRWL3 RWL3 VSS 11.52f
-CRWL4 RWL4 VSS 11.52f
-CRWL5 RWL5 VSS 11.52f
-CRWL6 RWL6 VSS 11.52f
-CRWL7 RWL7 VSS 11.52f
-CRWL8 RWL8 VSS 11.52f
-CRWL9 RWL9 VSS 11.52f
-CRWL10 RWL10 VSS 11.52f
-CRWL11 RWL11 VSS 11.52f
-CRWL12 RWL12 VSS 11.52f
-CRWL13 RWL13 VSS 11.52f
-CRWL14 RWL14 VSS 11.52f
-CRWL15 RWL15 VSS 11.52f
-CWBL0 WBL0 VSS 7.68f
-CWBL1 WBL1 VSS 7.68f
-CWBL2 WBL2 VSS 7.68f
-CWBL3 WBL3 VSS 7.68f
-CWBL4 WBL4 VSS 7.68f
-CWBL5 WBL5 VSS 7.68f
-CWBL6 WBL6 VSS 7.68f
-CWBL7 WBL7 VSS 7.68f
-CWBL8 WBL8 VSS 7.68f
-CWBL9 WBL9 VSS 7.68f
-CWBL10 WBL10 VSS 7.68f
-CWBL11 WBL11 VSS 7.68f
-CWBL12 WBL12 VSS 7.68f
-CWBL13 WBL13 VSS 7.68f
-CWBL14 WBL14 VSS 7.68f
-CWBL15 WBL15 VSS 7.68f
-CWBLB0 WBLB0 VSS 7.68f
-CWBLB1 WBLB1 VSS 7.68f
-CWBLB2 WBLB2 VSS 7.68f
-CWBLB3 WBLB3 VSS 7.68f
-CWBLB4 WBLB4 VSS 7.68f
-CWBLB5 WBLB5 VSS 7.68f
-CWBLB6 WBLB6 VSS 7.68f
-CWBLB7 WBLB7 VSS 7.68f
-CWBLB8 WBLB8 VSS 7.68f
-CWBLB9 WBLB9 VSS 7.68f
-CWBLB10 WBLB10 VSS 7.68f
-CWBLB11 WBLB11 VSS 7.68f
-CWBLB12 WBLB12 VSS 7.68f
-CWBLB13 WBLB13 VSS 7.68f
-CWBLB14 WBLB14 VSS 7.68f
-CWBLB15 WBLB15 VSS 7.68f
-CRBL0 RBL0 VSS 7.68f
-CRBL1 RBL1 VSS 7.68f
-CRBL2 RBL2 VSS 7.68f
-CRBL3 RBL3 VSS 7.68f
-CRBL4 RBL4 VSS 7.68f
-CRBL5 RBL5 VSS 7.68f
-CRBL6 RBL6 VSS 7.68f
-CRBL7 RBL7 VSS 7.68f
-CRBL8 RBL8 VSS 7.68f
-CRBL9 RBL9 VSS 7.68f
-CRBL10 RBL10 VSS 7.68f
-CRBL11 RBL11 VSS 7.68f
-CRBL12 RBL12 VSS 7.68f
-CRBL13 RBL13 VSS 7.68f
-CRBL14 RBL14 VSS 7.68f
-CRBL15 RBL15 VSS 7.68f
+* estimated wire per tile crossed: wordlines 3.36 fF, bitlines 4.44 fF
+CWWL0 WWL0 VSS 13.44f
+CWWL1 WWL1 VSS 13.44f
+CWWL2 WWL2 VSS 13.44f
+CWWL3 WWL3 VSS 13.44f
+CWWL4 WWL4 VSS 13.44f
+CWWL5 WWL5 VSS 13.44f
+CWWL6 WWL6 VSS 13.44f
+CWWL7 WWL7 VSS 13.44f
+CWWL8 WWL8 VSS 13.44f
+CWWL9 WWL9 VSS 13.44f
+CWWL10 WWL10 VSS 13.44f
+CWWL11 WWL11 VSS 13.44f
+CWWL12 WWL12 VSS 13.44f
+CWWL13 WWL13 VSS 13.44f
+CWWL14 WWL14 VSS 13.44f
+CWWL15 WWL15 VSS 13.44f
+CRWL0 RWL0 VSS 13.44f
+CRWL1 RWL1 VSS 13.44f
+CRWL2 RWL2 VSS 13.44f
+CRWL3 RWL3 VSS 13.44f
+CRWL4 RWL4 VSS 13.44f
+CRWL5 RWL5 VSS 13.44f
+CRWL6 RWL6 VSS 13.44f
+CRWL7 RWL7 VSS 13.44f
+CRWL8 RWL8 VSS 13.44f
+CRWL9 RWL9 VSS 13.44f
+CRWL10 RWL10 VSS 13.44f
+CRWL11 RWL11 VSS 13.44f
+CRWL12 RWL12 VSS 13.44f
+CRWL13 RWL13 VSS 13.44f
+CRWL14 RWL14 VSS 13.44f
+CRWL15 RWL15 VSS 13.44f
+CWBL0 WBL0 VSS 17.76f
+CWBL1 WBL1 VSS 17.76f
+CWBL2 WBL2 VSS 17.76f
+CWBL3 WBL3 VSS 17.76f
+CWBL4 WBL4 VSS 17.76f
+CWBL5 WBL5 VSS 17.76f
+CWBL6 WBL6 VSS 17.76f
+CWBL7 WBL7 VSS 17.76f
+CWBL8 WBL8 VSS 17.76f
+CWBL9 WBL9 VSS 17.76f
+CWBL10 WBL10 VSS 17.76f
+CWBL11 WBL11 VSS 17.76f
+CWBL12 WBL12 VSS 17.76f
+CWBL13 WBL13 VSS 17.76f
+CWBL14 WBL14 VSS 17.76f
+CWBL15 WBL15 VSS 17.76f
+CWBLB0 WBLB0 VSS 17.76f
+CWBLB1 WBLB1 VSS 17.76f
+CWBLB2 WBLB2 VSS 17.76f
+CWBLB3 WBLB3 VSS 17.76f
+CWBLB4 WBLB4 VSS 17.76f
+CWBLB5 WBLB5 VSS 17.76f
+CWBLB6 WBLB6 VSS 17.76f
+CWBLB7 WBLB7 VSS 17.76f
+CWBLB8 WBLB8 VSS 17.76f
+CWBLB9 WBLB9 VSS 17.76f
+CWBLB10 WBLB10 VSS 17.76f
+CWBLB11 WBLB11 VSS 17.76f
+CWBLB12 WBLB12 VSS 17.76f
+CWBLB13 WBLB13 VSS 17.76f
+CWBLB14 WBLB14 VSS 17.76f
+CWBLB15 WBLB15 VSS 17.76f
+CRBL0 RBL0 VSS 17.76f
+CRBL1 RBL1 VSS 17.76f
+CRBL2 RBL2 VSS 17.76f
+CRBL3 RBL3 VSS 17.76f
+CRBL4 RBL4 VSS 17.76f
+CRBL5 RBL5 VSS 17.76f
+CRBL6 RBL6 VSS 17.76f
+CRBL7 RBL7 VSS 17.76f
+CRBL8 RBL8 VSS 17.76f
+CRBL9 RBL9 VSS 17.76f
+CRBL10 RBL10 VSS 17.76f
+CRBL11 RBL11 VSS 17.76f
+CRBL12 RBL12 VSS 17.76f
+CRBL13 RBL13 VSS 17.76f
+CRBL14 RBL14 VSS 17.76f
+CRBL15 RBL15 VSS 17.76f
 
 .ends vhr_array

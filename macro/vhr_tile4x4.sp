@@ -22,7 +22,7 @@ XC3_3 WWL3 WBL3 WBLB3 RWL3 RBL3 VGND VDD VSS vhr_cell8t
 
 XG VGND SLP LIGHT_N VDD VSS vhr_gate
 
-* virtual ground rail, one strap a row
-CVGND VGND VSS 11.52f
+* virtual ground, estimated: one strap a row and a spine down to the gate strip
+CVGND VGND VSS 17.28f
 
 .ends vhr_tile4x4
