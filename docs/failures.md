@@ -1,0 +1,61 @@
+# Design failures
+
+Each entry gives what failed, why, and what changed. Figures are from the schematic unless stated.
+
+## Footer leakage swamped the tile in deep sleep
+
+The first gate block used a 2 um wide, 0.5 um long sg13_lv footer. At ff_hot a tile drew 17.9 nA in deep sleep,
+1.1 nA per bit, found with a DC operating point of one tile in a scratch deck. The kit's lv NMOS leaks more as its
+length grows to about 1 um (halo implants), so the long footer was the largest leaker of the tile.
+A single long device does not fit either: at 0.3/10 um it still leaks 1.1 nA at 0.3 V, over a third of the tile's
+cell current. The footer is now a 0.3/1 um long-channel device over a 0.3/0.13 um foot. The stack raises the middle
+node, which puts the long device's gate below its source, and the footer's share fell to 5.8% of the cell current at
+ff_hot. VGND still falls below 50 mV within 3.6 ns of SLP falling at ss_cold (tile_leak bench).
+
+## Pull-downs of 0.26 um leaked six times the minimum length
+
+For the same reason, pull-downs at L = 0.26 um leaked 742 pA each at ff_hot with VGND at 0.3 V, against 116 pA at
+0.13 um. The pull-downs are now minimum length, and the pull-ups, where longer does help, went to 2 um.
+
+## The cell lost its data when its wordline outlived the write
+
+With WWL high and both write bitlines back at VDD, a cell settles at 0.61 V on both nodes at ff_hot. A WSTB that
+falls together with the wordlines would do exactly that at the end of every write. WSTB now follows a replica write
+wordline, so the write bitlines are released only once the wordlines are down (0.29 ns margin at ff_hot in the row
+decoder's bench). The access devices also went to 0.15/0.2 um, weaker than the pull-downs.
+
+## Hold race at CLK rise in the row decoder
+
+The two phases of the latch enable were 73 ps apart at ss_cold and LOPEN came through a two-stage buffer, so data
+moving 0.1 ns after CLK could enter the latches. LOPEN now has its own NOR3 one stage from CLK, and an inverter ahead
+of the address latches and of the write driver's data latch covers the remaining skew.
+
+## Decoder idle leakage
+
+The minimum-length wordline driver pull-ups made the decoder draw 347 nA in sleep at ff_hot. At L = 0.18 um they
+leak a third as much for 0.6 of the drive, and the decoder draws 216 nA at 0.65 ns CLK to wordline at ss_cold.
+
+## A late address writes a third row
+
+A setup violation lets the address latches capture a mix of old and new bits, which can select a row that is
+neither the old nor the new one. The setup measurement in the row decoder's bench therefore checks every wordline.
+
+## Hold bench: nodesets and a forced node
+
+Nodesets with the low nodes at 0 V and VGND at 0.3 V drove the operating point to every cell at its trip point, and
+forcing a cell's internal node from the deck dragged VGND along through the on pull-down. The bench now sets the low
+nodes near the clamp's level, refuses a run in which any tile cell has lost its state, and sweeps an opened copy of
+the cell that sits on the tile's VGND.
+
+## Synthesis merged SLP and PARK
+
+SLP and PARK are set and cleared on the same edges, so Yosys kept one flip-flop for both. The SPICE writer named the
+shared net after one port and left the other port unconnected, so SLP never left 0 V in a first transistor run of
+the controller. The writer now gives every output that shares its net with another port, or is constant, a kit buffer
+of its own.
+
+## Kit cells inside the controller netlist were not simulated
+
+signoff supplies only the kit cells that a deck reaches through its own subcircuits, and it does not read inside a
+netlist given by path, so the first whole-macro run stopped on an unknown sg13g2_nor2b_1. The controller netlist now
+carries copies of the kit cells it uses, verbatim from the kit's SPICE file and local to its subcircuit.
