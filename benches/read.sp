@@ -100,8 +100,11 @@ CRSTB RSTB VSS 11.52f
 CWSTB WSTB VSS 11.52f
 CPARK PARK VSS 11.52f
 
-* read columns, Q loaded as at the macro's pins
+* park held low by its driver
 XBPARK PARK VSS VDD VSS sg13g2_buf_4
+
+* read columns, Q loaded as at the macro's pins
+* the output latches start from the operating point: an initial condition on them stops it converging at ss_cold
 XRS0 RBL0 LOPEN PARK RSTB Q0 VDD VSS vhr_rdsense
 XRS1 RBL1 LOPEN PARK RSTB Q1 VDD VSS vhr_rdsense
 XRS2 RBL2 LOPEN PARK RSTB Q2 VDD VSS vhr_rdsense
@@ -150,7 +153,6 @@ XQL14 QL14 Q14 VDD VSS sg13g2_inv_1
 CQ14 Q14 VSS 10f
 XQL15 QL15 Q15 VDD VSS sg13g2_inv_1
 CQ15 Q15 VSS 10f
-.ic v(xrs0.ln)=0 v(xrs1.ln)={vdd}
 
 * row decoder and its inputs: row 5, row 6, then row 5 again with a 1 us high phase
 XDEC A0 A1 A2 A3 RE WE RDY CLK RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
