@@ -19,6 +19,29 @@ def macro(name, pattern):
     return lines
 
 
+def split_lines():
+    """Per-device split of the first tile of each macro, per bit, pA. The kit's PSP reports a pmos's terminal
+    currents with the opposite sign."""
+    lines = ["* per-device split of tile 0_0, per bit"]
+    for name, pattern in PATTERNS.items():
+        tile = f"x{name}.xarray.xt0_0"
+        off_up, off_down = ("xpu1", "xpd2") if pattern == 0 else ("xpu2", "xpd1")
+        groups = {
+            "pullup_off": [f"-@n.{tile}.xc{r}_{c}.{off_up}.nsg13_lv_pmos[{t}]" for r in range(4) for c in range(4) for t in ("ise", "ibe")],
+            "pulldown_off": [f"@n.{tile}.xc{r}_{c}.{off_down}.nsg13_lv_nmos[ide]" for r in range(4) for c in range(4)],
+            "access": [f"@n.{tile}.xc{r}_{c}.{ax}.nsg13_lv_nmos[ide]" for r in range(4) for c in range(4) for ax in ("xax1", "xax2")],
+            "read_gate": [f"@n.{tile}.xc{r}_{c}.xrd.nsg13_lv_nmos[ige]" for r in range(4) for c in range(4)],
+            "footer": [f"@n.{tile}.xg.xft.nsg13_lv_nmos[ide]"],
+            "footer_driver": [f"-@n.{tile}.xg.xdp.nsg13_lv_pmos[{t}]" for t in ("ise", "ibe")],
+            "clamps": [f"@n.{tile}.xg.{clamp}.nsg13_lv_pmos[ide]" for clamp in ("xcd", "xcl")],
+        }
+        for group, terms in groups.items():
+            figure = f"i_{group}_{name}_pa"
+            lines.append(f"let {figure} = 1e12 * (" + " + ".join(terms).replace("+ -", "- ") + ") / 16")
+            lines.append(f'echo "{figure} = $&{figure}"')
+    return lines
+
+
 def deck():
     stim = Stimulus(PERIOD_NS)
     stim.reset(release_ns=2.0)
@@ -73,6 +96,7 @@ def deck():
             f'echo "vgnd_{name}_mv = $&vgnd_{name}_mv"',
             f'echo "vgnd_{name}_drift_mv = $&drift_{name}"',
         ]
+    lines += split_lines()
     lines += [
         f"meas tran periphery find i(vdd) at={SETTLE_S:g}",
         "let i_bit_pa = 1e12 * worst / 256",
