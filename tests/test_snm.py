@@ -60,7 +60,7 @@ def test_points_after_the_tile_lost_its_state_are_dropped():
     broken = sweep(0.4, 0.6, lost_after=0.45)
     broken["v(qb)"][broken["tile"] < 0.5] = VDD
     figures = snm.snm(broken, sweep(0.4, 0.6, rising=False), VDD)
-    assert figures["snm_q0_mv"] == pytest.approx(snm.snm(good, good, VDD)["snm_q0_mv"], abs=5)
+    assert figures["snm_q0_mv"] == pytest.approx(snm.snm(good, sweep(0.4, 0.6, rising=False), VDD)["snm_q0_mv"], abs=5)
 
 
 def test_no_lobe_reads_zero():
@@ -104,6 +104,15 @@ def test_garbled_sweep_fails(tmp_path):
     (tmp_path / "hold_sweep_down.txt").write_text("\n".join(text))
     with pytest.raises(WaveError):
         snm.measure(tmp_path)
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_sweep_that_stopped_short_fails(rising):
+    # an aborted analysis leaves the points up to where it stopped
+    short = {name: values[:1200] for name, values in sweep(0.4, 0.6, rising=rising).items()}
+    up, down = (short, sweep(0.4, 0.6, rising=False)) if rising else (sweep(0.4, 0.6), short)
+    with pytest.raises(WaveError):
+        snm.snm(up, down, VDD)
 
 
 def test_sweep_lost_from_the_start_fails():

@@ -48,6 +48,14 @@ def read_sweep(path, columns):
     return {name: data[:, names.index(name)] for name in columns}
 
 
+def full_span(sweep, start, end, vdd):
+    """Fails unless the sweep ran from start to end: an analysis that stopped short leaves a short table."""
+    level = sweep["v(in)"]
+    slack = 0.01 * vdd
+    if abs(level[0] - start) > slack or abs(level[-1] - end) > slack:
+        raise WaveError(f"the sweep ran from {level[0]:.4g} V to {level[-1]:.4g} V, not from {start:.4g} V to {end:.4g} V")
+
+
 def valid_prefix(sweep, vdd):
     """The points before the first one at which a cell of the tile held less than half the supply."""
     lost = np.nonzero(sweep["tile"] < vdd / 2)[0]
@@ -99,6 +107,8 @@ def trip_vgnd(sweep):
 def snm(up, down, vdd):
     """Figures from the rising and the falling sweep, in mV."""
     figures = {}
+    full_span(up, 0.0, vdd, vdd)
+    full_span(down, vdd, 0.0, vdd)
     up = valid_prefix(up, vdd)
     down = valid_prefix(down, vdd)
     q0, _ = lobes((up["v(in)"], up["v(qb)"]), (up["v(q)"], up["v(qb)"]))
