@@ -25,9 +25,11 @@ build/ctrl/vhr_ctrl.sp: build/ctrl/vhr_ctrl.json scripts/netlist_to_spice.py
 
 netlists:
 	$(PYTHON) macro/gen_top.py
-	cd benches && $(PYTHON) gen_func.py && $(PYTHON) gen_leak.py && $(PYTHON) gen_wake.py && $(PYTHON) gen_power.py
+	for bench in func leak wake power; do $(PYTHON) benches/gen_$$bench.py || exit 1; done
 	$(PYTHON) macro/gen_netlists.py
-	git diff --exit-code -- macro benches
+	$(PYTHON) cells/gen_rowdec.py
+	$(PYTHON) benches/blocks/gen_rowdec.py
+	git diff --exit-code -- macro benches cells
 
 test:
 	PYTHONPATH=python $(PYTHON) -m pytest tests -q

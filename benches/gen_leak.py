@@ -68,9 +68,11 @@ def deck():
         ".option method=gear",
         ".save " + " ".join(f"v({node})" for node in nodes) + " i(vdd) " + " ".join(
             f"i(vdda_{name}) i(vssa_{name})" for name in PATTERNS),
+        "* no operating point: with every latch of the macro in it, it fell back on gmin stepping for over ten minutes,",
+        "* so the run starts from the cells' initial states under reset, every other node at 0 V",
         ".control",
         "* the clock stops after sleep entry; VGND then settles over milliseconds at the cold corners",
-        f"tran 1n {SETTLE_S * 1e3:g}m 0 {SETTLE_S * 1e3 / 20:g}m",
+        f"tran 1n {SETTLE_S * 1e3:g}m 0 {SETTLE_S * 1e3 / 20:g}m uic",
         f"let late = {SETTLE_S * 0.5:g}",
         "let total = 0",
         "let array = 0",

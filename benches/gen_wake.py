@@ -71,9 +71,11 @@ def deck():
         "",
         ".option method=gear",
         *save_lines(nodes),
+        "* no operating point: with every latch of the macro in it, it fell back on gmin stepping for over ten minutes,",
+        "* so the run starts from the cells' initial states under reset, every other node at 0 V",
         ".control",
         "* the clock stops for 20 ms so that VGND settles; the release then runs with the steps its edges force",
-        f"tran 1n {plan['stop_ns']:.1f}n 0 {SETTLE_NS / 1000:g}n",
+        f"tran 1n {plan['stop_ns']:.1f}n 0 {SETTLE_NS / 1000:g}n uic",
     ]
     for mode in MODES:
         lines += [

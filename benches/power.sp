@@ -190,8 +190,10 @@ XBRST_N rst_n rst_n_src vbench 0 sg13g2_buf_1
 .option method=gear
 .save v(vdd) v(clk) v(q0) v(q1)
 .save i(vdd)
+* no operating point: with every latch of the macro in it, it fell back on gmin stepping for over ten minutes,
+* so the run starts from the cells' initial states under reset, every other node at 0 V
 .control
-tran 0.1n 191.0n 0 0.2n
+tran 0.1n 191.0n 0 0.2n uic
 set wr_singlescale
 set wr_vecnames
 wrdata power.txt v(vdd) i(vdd) v(clk) v(q0) v(q1)

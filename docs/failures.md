@@ -59,3 +59,30 @@ of its own.
 signoff supplies only the kit cells that a deck reaches through its own subcircuits, and it does not read inside a
 netlist given by path, so the first whole-macro run stopped on an unknown sg13g2_nor2b_1. The controller netlist now
 carries copies of the kit cells it uses, verbatim from the kit's SPICE file and local to its subcircuit.
+
+## Sense inverter tripped too low
+
+A single 0.15/0.13 um pull-down gave the sense inverter a trip of only 0.51 to 0.56 VDD. Two stacked minimum-length
+devices raise it to 0.54 to 0.60 VDD across the corners; a longer single device would have leaked more.
+
+## Read column leakage in sleep
+
+The first output latch and Q driver drew 11 nA per column in deep sleep at ff_hot. A smaller Q driver at L = 0.2 um
+and latch pull-ups at L = 0.26 um brought it to 3.9 nA (scratch operating point of one column).
+
+## Read bench: an operating point that never converged
+
+An `.ic` on the output latch's nodes made the operating point fail at ss_cold, after which the run went past its
+time limit. The bench now sets only the cells by `.ic`.
+
+## Hold margin at -40 C is not measured
+
+At -40 C the tile leaks femtoamps a device, and the opened copy of the cell regenerates through the shared VGND:
+as QB rises, the second inverter's crossover current lifts VGND, which weakens the first pull-down and lifts QB
+further. QB then jumps from about 0.65 to 1.05 V in one sweep step, so the second curve is never sampled through its
+transition, and ngspice restarts a failed DC point by gmin stepping, which parks the tile's cells in random states.
+The measurement refuses such runs, so in most samples at -40 C the hold bench gives no value (tt: 17 of 30 valid,
+ss: 4 of 30). A slow transient ramp instead of the DC sweep gave a Q = 1 lobe that moved with the ramp rate
+(293 mV at 100 V/s, 223 to 241 mV at 10 V/s for one sample), so it is not a DC measurement either. The measurement
+now also refuses a sweep that stopped short of its range. A closed-loop method with DC noise sources in series with
+the cross-coupled gates is the next attempt.
