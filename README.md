@@ -27,7 +27,31 @@ in ngspice; nothing is drawn yet.
 
 ## Results
 
-RESULTS_TABLE
+Figures below are from the schematic with estimated wire loads; nothing is extracted yet. Each comes from
+`signoff sim signoff/sram.toml BENCH --corner CORNER` on this configuration, at the corner named, and the bench's own
+figure names are given in brackets. Mismatch rows give mean minus three sigma of 30 fixed-seed samples.
+
+| row | limit | figure | corner | bench [figure] | run time |
+|---|---|---|---|---|---|
+| function_tt: bits read back | 512 | 512 | tt | func [bits_ok] | 26 min |
+| function: bits read back at every corner | 512 | not measured: the run at ss_cold stopped with a timestep too small at 2.58 us | ss_cold | func [bits_ok] | 19 min |
+| read_access: RWL rise to sense output | 4.0 ns | 0.67 ns (0.39 at tt, 0.28 at ff_hot) | ss_cold | read [t_access_ns] | 7.6 min |
+| hold_snm_deep, 1.08 V, 85 C | 60 mV | 192 (tt), 200 (ss), 185 (ff) | tt, ss_cold, ff_hot | hold [snm_deep_mv] | about 10 s a sample |
+| hold_snm_deep, 1.08 V, -40 C | 60 mV | not measured: most samples give no value (design failures) | every corner | hold [snm_deep_mv] | |
+| write_margin | 150 mV | 418 mV | ss_cold | write [write_margin_mv] | |
+| sleep_current: array, footers, clamps per bit | 300 pA | 196 pA (all cells 0; 186 with all 1) | ff_hot | leak [i_bit_pa] | 2 min |
+| sleep_current_stretch | 150 pA | 196 pA, missed | ff_hot | leak [i_bit_pa] | |
+| periphery_leakage | reported | 705 nA for the whole periphery | ff_hot | leak [i_periph_pa] | |
+| wake_time: release to first valid read | 40 ns | 32.1 ns deep, 22.1 ns light | ss_cold | wake [t_first_read_ns] | 19 min |
+| retention_settled (project's row) | 512 | 512 | ss_cold | wake [bits_ok_settled] | |
+| active_power at 100 MHz | 400 uW | 148 uW | tt | power [p_active_uw] | 11 min |
+| model_access, controller rows | | not built | | | |
+
+The deep-sleep split per bit at ff_hot (leak, tile 0_0, all cells 0) is 27 pA in the off pull-ups, 118 pA in the
+off pull-downs, 4 pA in the access devices, 10 pA of read-port gate current, 11 pA in the footer and 3 pA in its
+driver; the clamps return 171 pA. VGND settles at 296 mV at ff_hot and at 370 mV (deep) and 305 mV (light) at
+ss_cold. The periphery's leakage (row decoder, write drivers, read columns, controller and buffers) is more than ten
+times the array's and has no limit in the specification.
 
 ## Pins
 
