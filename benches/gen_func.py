@@ -61,7 +61,7 @@ def deck(stim, plan):
         "* every cell starts at the inverse of the first pattern, so that each write flips it",
         *cell_states("xdut.xcore", lambda word: checkerboard(word, inverse=True)),
         "",
-        ".option method=gear",
+        ".option method=gear reltol=1e-4",
         *save_lines(nodes),
         "* no operating point: with every latch of the macro in it, it fell back on gmin stepping for over ten minutes,",
         "* so the run starts from the cells' initial states under reset, every other node at 0 V",

@@ -69,7 +69,7 @@ def deck():
     settle_end = plan["modes"]["deep"]["release_ns"] - 3 * PERIOD_NS
     lines += [
         "",
-        ".option method=gear",
+        ".option method=gear reltol=1e-4",
         *save_lines(nodes),
         "* no operating point: with every latch of the macro in it, it fell back on gmin stepping for over ten minutes,",
         "* so the run starts from the cells' initial states under reset, every other node at 0 V",

@@ -86,3 +86,10 @@ ss: 4 of 30). A slow transient ramp instead of the DC sweep gave a Q = 1 lobe th
 (293 mV at 100 V/s, 223 to 241 mV at 10 V/s for one sample), so it is not a DC measurement either. The measurement
 now also refuses a sweep that stopped short of its range. A closed-loop method with DC noise sources in series with
 the cross-coupled gates is the next attempt.
+
+## Timestep too small in the function bench at ss_cold
+
+At the default tolerance the function bench at ss_cold stopped 2.58 us into the run, at the CLK fall after a
+light-sleep read, with a timestep too small at an output of the controller's flip-flops. Raising the iteration limit
+(itl4 = 100) stopped it at exactly the same point. With reltol = 1e-4 the run completed with 512 of 512 bits, in
+40 min instead of 18. The function and wake benches now run at reltol = 1e-4.
