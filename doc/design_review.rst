@@ -72,8 +72,8 @@ First review
    * - DR11
      - The swept cell's crossover current lifts VGND during the butterfly, cutting the margin.
      - High
-     - The butterfly leaves VGND to the tile's own gate block at every point.
-     - hold bench, which prints VGND at the trip point.
+     - The margin is taken with VGND left to the tile's own gate block at every point.
+     - hold bench: closed-loop noise sources, bisected, VGND printed at hold and at the last held point.
    * - DR12
      - Without tmax the function bench runs for hours.
      - Medium

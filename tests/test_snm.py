@@ -8,116 +8,161 @@ from vhr import snm
 from vhr.waves import WaveError, main
 
 ROOT = Path(__file__).resolve().parent.parent
-VDD = 1.0
+CASES = ROOT / "tests/cases"
+VDD = 1.08
+LOW = 0.37
 
 
-def step(x, trip, low=0.0, high=VDD, width=0.1):
-    """An inverter's output, falling linearly from high to low across width about trip (a gain of ten)."""
-    return low + (high - low) * np.clip(0.5 - (x - trip) / width, 0, 1)
+def point(stored, start, noise, flipped, tile=0.7, vgnd=LOW, converged=1):
+    """One row as the bench writes it: the copy holds its stored state unless flipped."""
+    q = VDD if (stored == 1) != flipped else vgnd
+    qb = vgnd if q == VDD else VDD
+    return [stored, start, noise, converged, q, qb, vgnd, tile, VDD]
 
 
-def sweep(trip_forward, trip_back, rising=True, back_low=0.0, lost_after=None):
-    """The opened cell: QB = first inverter of IN, Q = second inverter of QB."""
-    level = np.linspace(0, VDD, 2001)
-    if not rising:
-        level = level[::-1]
-    qb = step(level, trip_forward)
-    q = step(qb, trip_back, low=back_low)
-    tile = np.full_like(level, 0.9)
-    if lost_after is not None:
-        tile[(level > lost_after) if rising else (level < lost_after)] = 0.0
-    return {"v(in)": level, "v(qb)": qb, "v(q)": q, "v(xt.vgnd)": np.full_like(level, 0.3), "tile": tile}
+def bisection(stored, margin, lost_first_try=True, resolution=0.001):
+    """The bench's search on a cell that withstands exactly margin volts of noise.
+
+    A flipped point is solved twice when lost_first_try: the first try from the stored state scatters the tile."""
+    rows = []
+    low, high, trial, count = 0.0, 0.6, 0.0, 0
+    while count < 14:
+        if count == 1:
+            trial = high
+        if count > 1:
+            trial = round((low + high) / 2, 6)
+        flipped = trial > margin
+        if flipped and lost_first_try:
+            rows.append(point(stored, stored, trial, True, tile=-0.7))
+            rows.append(point(stored, 1 - stored, trial, True))
+        else:
+            rows.append(point(stored, stored, trial, flipped, vgnd=LOW + 0.1 * trial))
+        if flipped:
+            high = trial
+        else:
+            low = trial
+        if high - low < resolution:
+            break
+        count += 1
+    return rows
 
 
-def test_ideal_lobes_have_known_sides():
-    # the squares run knee to knee: (0, 0.65) to (0.35, 1) and (0.45, 0) to (1, 0.55)
-    data = sweep(0.4, 0.6)
-    q0, q1 = snm.lobes((data["v(in)"], data["v(qb)"]), (data["v(q)"], data["v(qb)"]))
-    assert q0 == pytest.approx(0.35, abs=0.005)
-    assert q1 == pytest.approx(0.55, abs=0.005)
+def table(rows):
+    columns = [list(column) for column in zip(*rows)]
+    return {name: np.array(values, dtype=float) for name, values in zip(snm.COLUMNS, columns)}
 
 
-@pytest.mark.parametrize("forward, back, smaller", [(0.4, 0.6, "snm_q0_mv"), (0.6, 0.4, "snm_q1_mv")])
-def test_smaller_lobe_in_both_orders(forward, back, smaller):
-    figures = snm.snm(sweep(forward, back), sweep(forward, back, rising=False), VDD)
-    assert figures["snm_deep_mv"] == pytest.approx(350, abs=5)
-    assert figures[smaller] == figures["snm_deep_mv"]
-    other = ({"snm_q0_mv", "snm_q1_mv"} - {smaller}).pop()
-    assert figures[other] == pytest.approx(550, abs=5)
+def write(path, rows):
+    text = " ".join(snm.COLUMNS) + "\n" + "\n".join(" ".join(f"{value:g}" for value in row) for row in rows)
+    path.write_text(text + "\n")
 
 
-def test_each_lobe_from_its_own_sweep():
-    # narrow lobes, so each square leans on a ramp: corners (0, 3.5 - 11 s) and (s, 3.5 - 10 s) give s = 2.85 / 11,
-    # and (0.65, 0) to (0.65 + s, s) on the return ramp 0.65 + s = 3 - 10 s gives s = 2.35 / 11
-    figures = snm.snm(sweep(0.3, 0.6), sweep(0.6, 0.25, rising=False), VDD)
-    assert figures["snm_q0_mv"] == pytest.approx(1000 * 2.85 / 11, abs=2)
-    assert figures["snm_q1_mv"] == pytest.approx(1000 * 2.35 / 11, abs=2)
+def test_known_margins():
+    figures = snm.snm(table(bisection(0, 0.240) + bisection(1, 0.180)))
+    assert figures["snm_q0_mv"] == pytest.approx(240, abs=1)
+    assert figures["snm_q1_mv"] == pytest.approx(180, abs=1)
     assert figures["snm_deep_mv"] == figures["snm_q1_mv"]
 
 
-def test_points_after_the_tile_lost_its_state_are_dropped():
-    good = sweep(0.4, 0.6)
-    broken = sweep(0.4, 0.6, lost_after=0.45)
-    broken["v(qb)"][broken["tile"] < 0.5] = VDD
-    figures = snm.snm(broken, sweep(0.4, 0.6, rising=False), VDD)
-    assert figures["snm_q0_mv"] == pytest.approx(snm.snm(good, sweep(0.4, 0.6, rising=False), VDD)["snm_q0_mv"], abs=5)
+def test_half_the_margin_reads_half():
+    full = snm.snm(table(bisection(0, 0.200) + bisection(1, 0.300)))["snm_deep_mv"]
+    half = snm.snm(table(bisection(0, 0.100) + bisection(1, 0.300)))["snm_deep_mv"]
+    assert full == pytest.approx(200, abs=1)
+    assert half == pytest.approx(100, abs=1)
 
 
-def test_no_lobe_reads_zero():
-    # the second inverter never pulls Q below the first one's trip point: no state with Q = 0
-    data = sweep(0.5, 0.5, back_low=0.6)
-    q0, q1 = snm.lobes((data["v(in)"], data["v(qb)"]), (data["v(q)"], data["v(qb)"]))
-    assert q0 == 0.0
-    assert q1 > 0.3
+@pytest.mark.parametrize("q0, q1, smaller", [(0.15, 0.25, "snm_q0_mv"), (0.25, 0.15, "snm_q1_mv")])
+@pytest.mark.parametrize("first", [0, 1])
+def test_smaller_state_in_both_orders(q0, q1, smaller, first):
+    searches = {0: bisection(0, q0), 1: bisection(1, q1)}
+    figures = snm.snm(table(searches[first] + searches[1 - first]))
+    assert figures["snm_deep_mv"] == pytest.approx(150, abs=1)
+    assert figures[smaller] == figures["snm_deep_mv"]
 
 
-def test_vgnd_at_the_trip_point():
-    data = sweep(0.4, 0.6)
-    data["v(xt.vgnd)"] = 0.3 + 0.2 * data["v(in)"]
-    assert snm.trip_vgnd(data) == pytest.approx(0.3 + 0.2 * 0.4, abs=0.005)
+def test_vgnd_at_hold_and_at_the_last_held_point():
+    figures = snm.snm(table(bisection(0, 0.2) + bisection(1, 0.3)))
+    assert figures["vgnd_hold_mv"] == pytest.approx(1000 * LOW)
+    assert figures["vgnd_held_mv"] == pytest.approx(1000 * (LOW + 0.1 * 0.2), abs=0.5)
 
 
-def write(path, data):
-    names = ["v-sweep"] + list(snm.COLUMNS)
-    rows = np.column_stack([data["v(in)"]] + [data[name] for name in snm.COLUMNS])
-    path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{value:.9e}" for value in row) for row in rows))
+def test_point_left_with_the_tile_scattered_fails():
+    rows = bisection(0, 0.2, lost_first_try=True)
+    last_flip = max(index for index, row in enumerate(rows) if row[1] == 1)
+    del rows[last_flip]
+    with pytest.raises(WaveError, match="lost its data"):
+        snm.snm(table(rows + bisection(1, 0.3)))
 
 
-def test_measure_reads_both_files(tmp_path):
-    write(tmp_path / "hold_sweep_up.txt", sweep(0.4, 0.6))
-    write(tmp_path / "hold_sweep_down.txt", sweep(0.4, 0.6, rising=False))
-    assert snm.measure(tmp_path)["snm_deep_mv"] == pytest.approx(350, abs=5)
+def test_point_that_did_not_converge_fails():
+    rows = bisection(0, 0.2)
+    rows[4] = point(0, 0, rows[4][2], False, converged=0)
+    with pytest.raises(WaveError, match="did not converge"):
+        snm.snm(table(rows + bisection(1, 0.3)))
 
 
-def test_missing_sweep_fails(tmp_path):
-    write(tmp_path / "hold_sweep_up.txt", sweep(0.4, 0.6))
+def test_held_above_a_flip_fails():
+    rows = bisection(0, 0.2, lost_first_try=False)
+    rows.append(point(0, 0, 0.45, False))
+    with pytest.raises(WaveError, match="held at"):
+        snm.snm(table(rows + bisection(1, 0.3)))
+
+
+def test_coarse_search_fails():
+    with pytest.raises(WaveError, match="lies between"):
+        snm.snm(table(bisection(0, 0.2, resolution=0.01) + bisection(1, 0.3)))
+
+
+def test_no_flip_fails():
+    rows = [point(0, 0, 0.0, False), point(0, 0, 0.6, False)]
+    with pytest.raises(WaveError, match="no noise"):
+        snm.snm(table(rows + bisection(1, 0.3)))
+
+
+def test_not_held_without_noise_fails():
+    rows = [point(0, 0, 0.0, True), point(0, 1, 0.0, True)]
+    with pytest.raises(WaveError, match="without noise"):
+        snm.snm(table(rows + bisection(1, 0.3)))
+
+
+def test_missing_state_fails():
+    with pytest.raises(WaveError, match="no points"):
+        snm.snm(table(bisection(0, 0.2)))
+
+
+def test_measure_reads_the_points(tmp_path):
+    write(tmp_path / snm.POINTS, bisection(0, 0.2) + bisection(1, 0.3))
+    assert snm.measure(tmp_path)["snm_deep_mv"] == pytest.approx(200, abs=1)
+
+
+def test_recorded_run():
+    # a run of the bench at tt, 1.08 V, -40 C, first mismatch sample: both states gave margins near 300 mV
+    figures = snm.measure(CASES / "snm_tt_cold")
+    assert 250 < figures["snm_deep_mv"] < 350
+    assert figures["snm_deep_mv"] == min(figures["snm_q0_mv"], figures["snm_q1_mv"])
+
+
+def test_missing_table_fails(tmp_path):
     with pytest.raises(WaveError):
         snm.measure(tmp_path)
     assert main(lambda: snm.measure(tmp_path)) == 1
 
 
-def test_garbled_sweep_fails(tmp_path):
-    write(tmp_path / "hold_sweep_up.txt", sweep(0.4, 0.6))
-    write(tmp_path / "hold_sweep_down.txt", sweep(0.4, 0.6, rising=False))
-    text = (tmp_path / "hold_sweep_down.txt").read_text().split("\n")
-    text[5] = text[5].replace("e", "x", 1)
-    (tmp_path / "hold_sweep_down.txt").write_text("\n".join(text))
+def test_garbled_table_fails(tmp_path):
+    write(tmp_path / snm.POINTS, bisection(0, 0.2) + bisection(1, 0.3))
+    text = (tmp_path / snm.POINTS).read_text().split("\n")
+    text[5] = text[5].replace(" ", " x", 1)
+    (tmp_path / snm.POINTS).write_text("\n".join(text))
     with pytest.raises(WaveError):
         snm.measure(tmp_path)
 
 
-@pytest.mark.parametrize("rising", [True, False])
-def test_sweep_that_stopped_short_fails(rising):
-    # an aborted analysis leaves the points up to where it stopped
-    short = {name: values[:1200] for name, values in sweep(0.4, 0.6, rising=rising).items()}
-    up, down = (short, sweep(0.4, 0.6, rising=False)) if rising else (sweep(0.4, 0.6), short)
-    with pytest.raises(WaveError):
-        snm.snm(up, down, VDD)
-
-
-def test_sweep_lost_from_the_start_fails():
-    with pytest.raises(WaveError):
-        snm.snm(sweep(0.4, 0.6, lost_after=-1), sweep(0.4, 0.6, rising=False), VDD)
+def test_wrong_header_fails(tmp_path):
+    write(tmp_path / snm.POINTS, bisection(0, 0.2) + bisection(1, 0.3))
+    text = (tmp_path / snm.POINTS).read_text().replace("vgnd", "vgnd_mv", 1)
+    (tmp_path / snm.POINTS).write_text(text)
+    with pytest.raises(WaveError, match="columns"):
+        snm.measure(tmp_path)
 
 
 def devices(text):
@@ -130,12 +175,12 @@ def devices(text):
     return found
 
 
-def test_opened_copy_matches_the_cell():
+def test_copy_matches_the_cell():
     cell = devices((ROOT / "cells/vhr_cell8t.sp").read_text())
     bench = (ROOT / "benches/hold.sp").read_text()
-    copy = devices(bench[bench.index(".subckt hold_cell_open"):bench.index(".ends hold_cell_open")])
+    copy = devices(bench[bench.index(".subckt hold_cell_noisy"):bench.index(".ends hold_cell_noisy")])
     assert set(copy) == set(cell)
+    gates = {"XPU1": "GA", "XPD1": "GA", "XPU2": "GB", "XPD2": "GB"}
     for name, (nodes, model, sizes) in cell.items():
-        opened = [("IN" if node == "Q" and name in ("XPU2", "XPD2") and index == 1 else node)
-                  for index, node in enumerate(nodes)]
-        assert copy[name] == (opened, model, sizes), name
+        expected = [gates[name] if name in gates and index == 1 else node for index, node in enumerate(nodes)]
+        assert copy[name] == (expected, model, sizes), name

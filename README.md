@@ -36,8 +36,7 @@ figure names are given in brackets. Mismatch rows give mean minus three sigma of
 | function_tt: bits read back | 512 | 512 | tt | func [bits_ok] | 26 min |
 | function: bits read back at every corner | 512 | not measured: the run at ss_cold stopped with a timestep too small at 2.58 us | ss_cold | func [bits_ok] | 19 min |
 | read_access: RWL rise to sense output | 4.0 ns | 0.67 ns (0.39 at tt, 0.28 at ff_hot) | ss_cold | read [t_access_ns] | 7.6 min |
-| hold_snm_deep, 1.08 V, 85 C | 60 mV | 192 (tt), 200 (ss), 185 (ff) | tt, ss_cold, ff_hot | hold [snm_deep_mv] | about 10 s a sample |
-| hold_snm_deep, 1.08 V, -40 C | 60 mV | not measured: most samples give no value (design failures) | every corner | hold [snm_deep_mv] | |
+| hold_snm_deep, 1.08 V, worst of -40 C and 85 C | 60 mV | 249 mV (tt), 263 mV (ss) | tt, ss_cold | hold [snm_deep_mv] | 16 s a sample |
 | write_margin | 150 mV | 418 mV | ss_cold | write [write_margin_mv] | |
 | sleep_current: array, footers, clamps per bit | 300 pA | 196 pA (all cells 0; 186 with all 1) | ff_hot | leak [i_bit_pa] | 2 min |
 | sleep_current_stretch | 150 pA | 196 pA, missed | ff_hot | leak [i_bit_pa] | |

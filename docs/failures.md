@@ -75,17 +75,26 @@ and latch pull-ups at L = 0.26 um brought it to 3.9 nA (scratch operating point 
 An `.ic` on the output latch's nodes made the operating point fail at ss_cold, after which the run went past its
 time limit. The bench now sets only the cells by `.ic`.
 
-## Hold margin at -40 C is not measured
+## Hold margin at -40 C could not be measured open loop
 
-At -40 C the tile leaks femtoamps a device, and the opened copy of the cell regenerates through the shared VGND:
-as QB rises, the second inverter's crossover current lifts VGND, which weakens the first pull-down and lifts QB
-further. QB then jumps from about 0.65 to 1.05 V in one sweep step, so the second curve is never sampled through its
-transition, and ngspice restarts a failed DC point by gmin stepping, which parks the tile's cells in random states.
-The measurement refuses such runs, so in most samples at -40 C the hold bench gives no value (tt: 17 of 30 valid,
-ss: 4 of 30). A slow transient ramp instead of the DC sweep gave a Q = 1 lobe that moved with the ramp rate
-(293 mV at 100 V/s, 223 to 241 mV at 10 V/s for one sample), so it is not a DC measurement either. The measurement
-now also refuses a sweep that stopped short of its range. A closed-loop method with DC noise sources in series with
-the cross-coupled gates is the next attempt.
+At -40 C the tile leaks femtoamps a device, and an opened copy of the cell regenerates through the shared VGND: as
+QB rises, the second inverter's crossover current lifts VGND, which weakens the first pull-down and lifts QB
+further. QB jumped from about 0.65 to 1.05 V in one sweep step, and ngspice restarted failed DC points by gmin
+stepping, which parked the tile's cells in random states. Most samples at -40 C gave no value (tt: 17 of 30 valid,
+ss: 4 of 30), and a slow transient ramp instead gave a lobe that moved with the ramp rate. Even at 85 C the open-loop
+Q = 1 lobe read up to 34% low, because each point of the sweep sits at a different VGND; with the copy's ground tied
+to a fixed source the two methods agree within 1 mV.
+The hold bench now keeps the cell's loop closed, with two equal DC noise sources in series with the cross-coupled
+gates, and bisects the largest noise that the cell holds, each point a separate operating point started from the
+stored state, for both stored states. A point that does not converge fails the run, and a point at which any tile
+cell lost its data is solved again from the flipped state before it is decided. Every sample then gives a value at
+tt and ss_cold, at both temperatures.
+
+## Hold bench: operating points that land on the wrong state
+
+A failed operating point still leaves an op plot with empty vectors in ngspice, so the bench tests the length of a
+node's vector, not the plot's name. Two of 30 ss_cold samples at -40 C landed at zero noise on a metastable point
+(Q and QB near 0.8 V, VGND 0.45 V) until the nodesets put VGND and the low nodes at 0.35 V.
 
 ## Timestep too small in the function bench at ss_cold
 
