@@ -4,8 +4,7 @@ import numpy as np
 import pytest
 
 from vhr import write_margin
-from vhr.snm import read_sweep
-from vhr.waves import WaveError, main
+from vhr.waves import WaveError, main, read_sweep
 
 CASES = Path(__file__).resolve().parent / "cases"
 VDD = 1.08

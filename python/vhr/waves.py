@@ -39,6 +39,35 @@ def read_table(path):
     return {name: data[:, index] for index, name in enumerate(names)}
 
 
+def read_sweep(path, columns):
+    """Named columns of a wrdata table with one scale column. Fails on a missing file, a short table or garbage."""
+    path = Path(path)
+    if not path.is_file():
+        raise WaveError(f"{path}: no such table")
+    lines = [line for line in path.read_text().split("\n") if line.strip()]
+    if not lines:
+        raise WaveError(f"{path}: empty")
+    names = [name.lower() for name in lines[0].split()]
+    missing = [name for name in columns if name not in names]
+    if missing:
+        raise WaveError(f"{path}: no column {', '.join(missing)}")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        words = line.split()
+        if len(words) != len(names):
+            raise WaveError(f"{path}:{number}: {len(words)} values for {len(names)} columns")
+        try:
+            rows.append([float(word) for word in words])
+        except ValueError as error:
+            raise WaveError(f"{path}:{number}: {error}") from None
+    if len(rows) < 10:
+        raise WaveError(f"{path}: fewer than ten rows")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise WaveError(f"{path}: a value is not finite")
+    return {name: data[:, names.index(name)] for name in columns}
+
+
 def column(table, node):
     for name in (f"v({node})", node):
         if name in table:

@@ -7,8 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from vhr.snm import read_sweep
-from vhr.waves import WaveError, main, run_dir
+from vhr.waves import WaveError, main, read_sweep, run_dir
 
 SWEEP = "write_sweep.txt"
 LEVEL = "v(wbl0)"
