@@ -5,15 +5,12 @@ sequence at its awkward edges."""
 import json
 from pathlib import Path
 
-from stimulus import Stimulus, cell_states, macro_lines, save_lines, supplies
+from stimulus import Stimulus, cell_states, checkerboard, heading, macro_lines, save_lines, supplies
 
 PERIOD_NS = 10.0
 HOLD_NS = 1000.0
 HERE = Path(__file__).resolve().parent
 
-
-def checkerboard(word, inverse=False):
-    return sum((((word + bit) % 2) ^ inverse) << bit for bit in range(16))
 
 
 def schedule():
@@ -46,13 +43,7 @@ def deck(stim, plan):
              + [f"xdut.xcore.wwl{row}" for row in range(16)] + [f"xdut.xcore.rwl{row}" for row in range(16)]
              + [f"xdut.xcore.xarray.xt{tile}_{tile}.vgnd" for tile in range(4)] + ["xdut.xcore.slp"])
     lines = [
-        "* func: checkerboard, 1 us deep sleep, read; inverse, 1 us light sleep, read",
-        "* typed out by benches/gen_func.py, edit the generator and not this file",
-        "",
-        ".include macro/vhr_tile4x4.sp",
-        ".include macro/vhr_array.sp",
-        ".include macro/vhr_sram16x16.sp",
-        "",
+        *heading("* func: checkerboard, 1 us deep sleep, read; inverse, 1 us light sleep, read", "gen_func.py"),
         *supplies(),
         *macro_lines(),
         "",

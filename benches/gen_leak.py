@@ -3,7 +3,7 @@
 
 from pathlib import Path
 
-from stimulus import Stimulus, cell_states, macro_lines, supplies
+from stimulus import Stimulus, cell_states, heading, macro_lines, supplies
 
 PERIOD_NS = 10.0
 SETTLE_S = 0.05
@@ -50,13 +50,7 @@ def deck():
     stim.edge(sleep=True)
     stim.edge(sleep=True)
     lines = [
-        "* leak: deep-sleep current of the array and of the periphery, settled",
-        "* typed out by benches/gen_leak.py, edit the generator and not this file",
-        "",
-        ".include macro/vhr_tile4x4.sp",
-        ".include macro/vhr_array.sp",
-        ".include macro/vhr_sram16x16.sp",
-        "",
+        *heading("* leak: deep-sleep current of the array and of the periphery, settled", "gen_leak.py"),
         *supplies(),
         *stim.sources(),
         "",

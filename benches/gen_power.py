@@ -4,15 +4,12 @@
 import json
 from pathlib import Path
 
-from stimulus import Stimulus, cell_states, macro_lines, save_lines, supplies
+from stimulus import Stimulus, cell_states, checkerboard, heading, macro_lines, save_lines, supplies
 
 PERIOD_NS = 10.0
 PAIRS = 8
 HERE = Path(__file__).resolve().parent
 
-
-def checkerboard(word, inverse=False):
-    return sum((((word + bit) % 2) ^ inverse) << bit for bit in range(16))
 
 
 def deck():
@@ -29,13 +26,7 @@ def deck():
     stim.edge()
     plan = {"period_ns": PERIOD_NS, "start_ns": start, "stop_ns": stop, "cycles": 2 * PAIRS}
     lines = [
-        "* power: alternating checkerboard writes and reads at 100 MHz, macro supply only",
-        "* typed out by benches/gen_power.py, edit the generator and not this file",
-        "",
-        ".include macro/vhr_tile4x4.sp",
-        ".include macro/vhr_array.sp",
-        ".include macro/vhr_sram16x16.sp",
-        "",
+        *heading("* power: alternating checkerboard writes and reads at 100 MHz, macro supply only", "gen_power.py"),
         *supplies(),
         *macro_lines(),
         "",

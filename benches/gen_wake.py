@@ -5,16 +5,13 @@ sleep, the first read as early as RDY allows, then every word read back."""
 import json
 from pathlib import Path
 
-from stimulus import Stimulus, cell_states, macro_lines, save_lines, supplies
+from stimulus import Stimulus, cell_states, checkerboard, heading, macro_lines, save_lines, supplies
 
 PERIOD_NS = 10.0
 SETTLE_NS = 20e6
 MODES = {"deep": 1, "light": 0}
 HERE = Path(__file__).resolve().parent
 
-
-def checkerboard(word):
-    return sum(((word + bit) % 2) << bit for bit in range(16))
 
 
 def schedule(deep):
@@ -48,13 +45,7 @@ def schedule(deep):
 
 def deck():
     lines = [
-        "* wake: release from settled deep and light sleep, first valid read, then every word",
-        "* typed out by benches/gen_wake.py, edit the generator and not this file",
-        "",
-        ".include macro/vhr_tile4x4.sp",
-        ".include macro/vhr_array.sp",
-        ".include macro/vhr_sram16x16.sp",
-        "",
+        *heading("* wake: release from settled deep and light sleep, first valid read, then every word", "gen_wake.py"),
         *supplies(),
     ]
     plan = {"period_ns": PERIOD_NS, "modes": {}}

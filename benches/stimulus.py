@@ -5,6 +5,17 @@ SKEW_NS = 0.1
 PINS = ["A0", "A1", "A2", "A3", "RE", "WE"] + [f"D{bit}" for bit in range(16)] + ["SLEEP", "DEEP", "RST_N"]
 
 
+def checkerboard(word, inverse=False):
+    """The 16-bit checkerboard word of a row, or its inverse."""
+    return sum((((word + bit) % 2) ^ inverse) << bit for bit in range(16))
+
+
+def heading(title, generator):
+    """A deck's title, its generator's note and the macro's levels, which signoff does not supply."""
+    return [title, f"* typed out by benches/{generator}, edit the generator and not this file", "",
+            ".include macro/vhr_tile4x4.sp", ".include macro/vhr_array.sp", ".include macro/vhr_sram16x16.sp", ""]
+
+
 class Stimulus:
     """Tracks every input pin as a list of (time, level) steps around a clock of one period."""
 

@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from vhr.waves import WaveError, main, run_dir
+from vhr.waves import WaveError, main, read_columns, run_dir
 
 POINTS = "hold_points.txt"
 COLUMNS = ("stored", "start", "noise", "converged", "q", "qb", "vgnd", "tile", "vdd")
@@ -21,28 +21,9 @@ RESOLUTION = 0.002
 
 def read_points(path):
     """Rows of the bench's point table by column. Fails on a missing file, a wrong header or a garbled row."""
-    path = Path(path)
-    if not path.is_file():
-        raise WaveError(f"{path}: no such table")
-    lines = [line for line in path.read_text().split("\n") if line.strip()]
-    if not lines:
-        raise WaveError(f"{path}: empty")
-    if tuple(name.lower() for name in lines[0].split()) != COLUMNS:
+    names, data = read_columns(path)
+    if tuple(name.lower() for name in names) != COLUMNS:
         raise WaveError(f"{path}: the columns are not {' '.join(COLUMNS)}")
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        words = line.split()
-        if len(words) != len(COLUMNS):
-            raise WaveError(f"{path}:{number}: {len(words)} values for {len(COLUMNS)} columns")
-        try:
-            rows.append([float(word) for word in words])
-        except ValueError as error:
-            raise WaveError(f"{path}:{number}: {error}") from None
-    if not rows:
-        raise WaveError(f"{path}: no points")
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise WaveError(f"{path}: a value is not finite")
     return {name: data[:, index] for index, name in enumerate(COLUMNS)}
 
 

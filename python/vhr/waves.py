@@ -11,46 +11,16 @@ class WaveError(Exception):
     pass
 
 
-def read_table(path):
-    """Columns of a wrdata file by name, time first. Fails on a missing file, a short table or a garbled line."""
-    path = Path(path)
-    if not path.is_file():
-        raise WaveError(f"{path}: no such table")
-    lines = path.read_text().split("\n")
-    names = lines[0].split()
-    if len(names) < 2 or names[0] != "time":
-        raise WaveError(f"{path}: the first line names no columns")
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        if not line.strip():
-            continue
-        words = line.split()
-        if len(words) != len(names):
-            raise WaveError(f"{path}:{number}: {len(words)} values for {len(names)} columns")
-        try:
-            rows.append([float(word) for word in words])
-        except ValueError as error:
-            raise WaveError(f"{path}:{number}: {error}") from None
-    if len(rows) < 2:
-        raise WaveError(f"{path}: fewer than two rows")
-    data = np.array(rows)
-    if np.any(np.diff(data[:, 0]) < 0):
-        raise WaveError(f"{path}: time runs backwards")
-    return {name: data[:, index] for index, name in enumerate(names)}
-
-
-def read_sweep(path, columns):
-    """Named columns of a wrdata table with one scale column. Fails on a missing file, a short table or garbage."""
+def read_columns(path, least_rows=1):
+    """The header's names and the rows of a table of numbers. Fails on a missing file, an empty or short table, a
+    row of the wrong length, a word that is not a number or a value that is not finite."""
     path = Path(path)
     if not path.is_file():
         raise WaveError(f"{path}: no such table")
     lines = [line for line in path.read_text().split("\n") if line.strip()]
     if not lines:
         raise WaveError(f"{path}: empty")
-    names = [name.lower() for name in lines[0].split()]
-    missing = [name for name in columns if name not in names]
-    if missing:
-        raise WaveError(f"{path}: no column {', '.join(missing)}")
+    names = lines[0].split()
     rows = []
     for number, line in enumerate(lines[1:], start=2):
         words = line.split()
@@ -60,11 +30,31 @@ def read_sweep(path, columns):
             rows.append([float(word) for word in words])
         except ValueError as error:
             raise WaveError(f"{path}:{number}: {error}") from None
-    if len(rows) < 10:
-        raise WaveError(f"{path}: fewer than ten rows")
+    if len(rows) < least_rows:
+        raise WaveError(f"{path}: fewer than {least_rows} rows")
     data = np.array(rows)
     if not np.all(np.isfinite(data)):
         raise WaveError(f"{path}: a value is not finite")
+    return names, data
+
+
+def read_table(path):
+    """Columns of a transient's wrdata file by name, time first and never running backwards."""
+    names, data = read_columns(path, least_rows=2)
+    if len(names) < 2 or names[0] != "time":
+        raise WaveError(f"{path}: the first line names no columns")
+    if np.any(np.diff(data[:, 0]) < 0):
+        raise WaveError(f"{path}: time runs backwards")
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def read_sweep(path, columns):
+    """Named columns of a DC sweep's wrdata table, at least ten points."""
+    names, data = read_columns(path, least_rows=10)
+    names = [name.lower() for name in names]
+    missing = [name for name in columns if name not in names]
+    if missing:
+        raise WaveError(f"{path}: no column {', '.join(missing)}")
     return {name: data[:, names.index(name)] for name in columns}
 
 
