@@ -28,18 +28,6 @@ def net_names(module):
     return names
 
 
-def kit_cell_text(spice_path, names):
-    """The kit's own definitions of these cells, verbatim."""
-    text = Path(spice_path).read_text()
-    blocks = []
-    for name in names:
-        match = re.search(rf"(?ims)^\.subckt\s+{re.escape(name)}\s.*?^\.ends\b[^\n]*", text)
-        if not match:
-            raise SystemExit(f"the kit's SPICE has no cell {name}")
-        blocks.append(match[0])
-    return blocks
-
-
 def convert(netlist, top, ports, order, supplies):
     module = netlist["modules"][top]
     names = net_names(module)
@@ -100,10 +88,6 @@ def main():
     netlist = json.loads(Path(args.json).read_text())
     order = [pin.upper() for pin in args.ports.split(",")]
     text = convert(netlist, args.top, kit_ports(args.kit_spice), order, ("VDD", "VSS"))
-    used = sorted({line.split()[-1] for line in text.split("\n") if line.startswith("X")})
-    # the kit's cells go inside the subcircuit, where they are local to it and meet no other copy in a deck
-    local = "\n".join(["* the kit's cells, local to this subcircuit"] + kit_cell_text(args.kit_spice, used))
-    text = text.replace(f"\n.ends {args.top}", f"\n{local}\n.ends {args.top}")
     Path(args.output).write_text(text)
     return 0
 

@@ -54,11 +54,13 @@ shared net after one port and left the other port unconnected, so SLP never left
 the controller. The writer now gives every output that shares its net with another port, or is constant, a kit buffer
 of its own.
 
-## Kit cells inside the controller netlist were not simulated
+## The controller was left out of every corner but tt
 
-signoff supplies only the kit cells that a deck reaches through its own subcircuits, and it does not read inside a
-netlist given by path, so the first whole-macro run stopped on an unknown sg13g2_nor2b_1. The controller netlist now
-carries copies of the kit cells it uses, verbatim from the kit's SPICE file and local to its subcircuit.
+The controller's netlist was first given to signoff as a netlist included as it is. signoff does not read inside
+such a file, so the kit cells it uses were not supplied (the first whole-macro run stopped on an unknown
+sg13g2_nor2b_1), and the rows that run the whole macro at every corner (function, retention_settled) could not be
+run at all, because signoff checks each cell's schematic for the supply at every corner. The synthesised netlist is
+now the controller's schematic, from which signoff supplies the kit cells like those of any other block.
 
 ## Sense inverter tripped too low
 
