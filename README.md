@@ -28,14 +28,14 @@ in ngspice; nothing is drawn yet.
 ## Results
 
 Figures below are from the schematic with estimated wire loads; nothing is extracted yet. Each comes from
-`signoff sim signoff/sram.toml BENCH --corner CORNER` on this configuration, at the corner named, and the bench's own
-figure names are given in brackets. Mismatch rows give mean minus three sigma of 30 fixed-seed samples.
+`signoff sim signoff/sram.toml BENCH --corner CORNER` or from `signoff run signoff/sram.toml` on this configuration,
+at the corner named, and the bench's own figure names are given in brackets. Mismatch rows give mean minus three sigma of 30 fixed-seed samples.
 
 | row | limit | figure | corner | bench [figure] | run time |
 |---|---|---|---|---|---|
-| function_tt: bits read back | 512 | 512 | tt | func [bits_ok] | 26 min |
-| function: bits read back at every corner | 512 | not measured: the run at ss_cold stopped with a timestep too small at 2.58 us | ss_cold | func [bits_ok] | 19 min |
-| read_access: RWL rise to sense output | 4.0 ns | 0.67 ns (0.39 at tt, 0.28 at ff_hot) | ss_cold | read [t_access_ns] | 7.6 min |
+| function_tt: bits read back | 512 | 512, no other wordline above 2.5 mV | tt | func [bits_ok], default reltol | 26 min |
+| function: bits read back at every corner | 512 | 512 at tt, ss_cold, ff_hot, sf_cold and fs_hot; no other wordline above 9.3 mV (ff_hot) | every corner | func [bits_ok], reltol 1e-4 | 35 to 38 min a corner, 8 runs side by side |
+| read_access: RWL rise to sense output | 4.0 ns | 0.67 ns (0.39 tt, 0.28 ff_hot, 0.54 sf_cold, 0.47 fs_hot) | ss_cold | read [t_access_ns] | 7.6 min |
 | hold_snm_deep, 1.08 V, worst of -40 C and 85 C | 60 mV | 249 mV (tt), 263 mV (ss) | tt, ss_cold | hold [snm_deep_mv] | 16 s a sample |
 | write_margin | 150 mV | 418 mV | ss_cold | write [write_margin_mv] | |
 | sleep_current: array, footers, clamps per bit | 300 pA | 196 pA (all cells 0; 186 with all 1) | ff_hot | leak [i_bit_pa] | 2 min |
@@ -49,8 +49,19 @@ figure names are given in brackets. Mismatch rows give mean minus three sigma of
 The deep-sleep split per bit at ff_hot (leak, tile 0_0, all cells 0) is 27 pA in the off pull-ups, 118 pA in the
 off pull-downs, 4 pA in the access devices, 10 pA of read-port gate current, 11 pA in the footer and 3 pA in its
 driver; the clamps return 171 pA. VGND settles at 296 mV at ff_hot and at 370 mV (deep) and 305 mV (light) at
-ss_cold. The periphery's leakage (row decoder, write drivers, read columns, controller and buffers) is more than ten
+ss_cold. At the end of the 1 us holds of func, VGND has only reached -22 mV (deep) and -36 mV (light) at tt, where
+the footer's turn-off coupled it below ground, and 118 mV at ff_hot, so func tests retention near full supply and the
+settled retention is the wake bench's. The periphery's leakage (row decoder, write drivers, read columns, controller and buffers) is more than ten
 times the array's and has no limit in the specification.
+
+The function bench at tt (`signoff run signoff/sram.toml`, schematic): the checkerboard is written, held 1 us in deep
+sleep with the clock stopped, read back, then the inverse is written, held 1 us in light sleep and read back.
+
+![func at tt](docs/plots/func_tt.png)
+
+While a row is written, the VGND of the tiles on that row rises to about 380 mV at tt: the four cells that flip in
+each tile draw their crossover current through the narrow stacked footer. The writes and the other rows' data survive
+at every corner, but the footer is the first thing to widen if the write margin or the neighbours' hold needs it.
 
 ## Pins
 
