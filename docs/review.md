@@ -6,12 +6,12 @@ Figures are from the schematic with estimated wire loads.
 
 | finding | covered by | status |
 |---|---|---|
-| DR1 unaddressed wordlines rise | func, `wl_unselected_max_mv` over every write and read; rowdec_unit walk of 32 wordlines | run: 2.5 mV at tt (func); 1.7 to 3.0 mV at ss_cold, tt, ff_hot (rowdec_unit) |
-| DR2 inputs moving just after an edge | func: decoys 0.1 ns after each rise, real inputs 0.1 ns after each fall | run at every corner in `signoff run`; 512 of 512 bits at tt |
+| DR1 unaddressed wordlines rise | func, `wl_unselected_max_mv` over every write and read; rowdec_unit walk of 32 wordlines | run: 2.5 mV at tt, 9.3 mV at ff_hot (func); 1.7 to 3.0 mV at ss_cold, tt, ff_hot (rowdec_unit) |
+| DR2 inputs moving just after an edge | func: decoys 0.1 ns after each rise, real inputs 0.1 ns after each fall | run: 512 of 512 bits at tt, ss_cold, ff_hot, sf_cold and fs_hot (`signoff run`) |
 | DR3 RBL droop in a long high phase | read bench, second read with a 1 us high phase, `hold_read_ok` | run: 1 at tt, ss_cold and ff_hot, RBL droop 1.9 mV at ff_hot |
 | DR4 stale Q passes the wake measure | wake bench, Q holds the complement; pytest case with a bit that never arrives | test passes; the bench runs at every corner |
 | DR5 write margin on the wrong branch | write bench sweeps the low bitline down; pytest in both sweep directions | test passes; the row runs at ss_cold with 30 samples |
-| DR6 1 us holds do not settle VGND | func prints VGND at the end of each hold; wake reads back from settled sleep | run at tt: VGND -21 mV (deep) and -35 mV (light) after 1 us, settled retention in the wake bench |
+| DR6 1 us holds do not settle VGND | func prints VGND at the end of each hold; wake reads back from settled sleep | run: VGND -22 mV (deep) and -36 mV (light) after 1 us at tt, 118 and 116 mV at ff_hot; settled retention in the wake bench, 512 bits at ss_cold |
 | DR7 RDY races the latches | RDY relaunched on CLK fall; func's awkward edges | func run; the controller bench's cases are not run yet, the bench is not built |
 | DR8 model and transistors measure different intervals | model bench | not run yet, the model is not built |
 | DR9 LIGHT_N not reset | controller reset test | not run yet, the test is not built; the RTL resets LIGHT_N to 1 |
