@@ -36,7 +36,7 @@ at the corner named, and the bench's own figure names are given in brackets. Mis
 | function_tt: bits read back | 512 | 512, no other wordline above 2.5 mV | tt | func [bits_ok], default reltol | 26 min |
 | function: bits read back at every corner | 512 | 512 at tt, ss_cold, ff_hot, sf_cold and fs_hot; no other wordline above 9.3 mV (ff_hot) | every corner | func [bits_ok], reltol 1e-4 | 35 to 38 min a corner, 8 runs side by side |
 | read_access: RWL rise to sense output | 4.0 ns | 0.67 ns (0.39 tt, 0.28 ff_hot, 0.54 sf_cold, 0.47 fs_hot) | ss_cold | read [t_access_ns] | 7.6 min |
-| hold_snm_deep, 1.08 V, worst of -40 C and 85 C | 60 mV | 249 mV (tt), 263 mV (ss) | tt, ss_cold | hold [snm_deep_mv] | 16 s a sample |
+| hold_snm_deep, 1.08 V, worst of -40 C and 85 C | 60 mV | 249 (tt), 263 (ss), 250 (sf), 224 (ff), 203 (fs) mV; not measured as a row, because 3 samples at ff_hot and 8 at fs_hot, both at -40 C, give no value | every corner | hold [snm_deep_mv] | 16 s a sample |
 | write_margin | 150 mV | 418 mV | ss_cold | write [write_margin_mv] | |
 | sleep_current: array, footers, clamps per bit | 300 pA | 196 pA (all cells 0; 186 with all 1) | ff_hot | leak [i_bit_pa] | 2 min |
 | sleep_current_stretch | 150 pA | 196 pA, missed | ff_hot | leak [i_bit_pa] | |

@@ -90,7 +90,10 @@ The hold bench now keeps the cell's loop closed, with two equal DC noise sources
 gates, and bisects the largest noise that the cell holds, each point a separate operating point started from the
 stored state, for both stored states. A point that does not converge fails the run, and a point at which any tile
 cell lost its data is solved again from the flipped state before it is decided. Every sample then gives a value at
-tt and ss_cold, at both temperatures.
+tt, ss_cold and sf_cold, at both temperatures. At ff_hot and fs_hot at -40 C, 3 and 8 of 30 samples still give
+no value: the operating point at zero noise (or at the top of the range) lands with a cell of the tile flipped, or
+with the measured cell off its state, and the measurement refuses the run. This is open; the row stands in the
+pending list with the figures of the valid samples.
 
 ## Hold bench: operating points that land on the wrong state
 

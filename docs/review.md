@@ -16,7 +16,7 @@ Figures are from the schematic with estimated wire loads.
 | DR8 model and transistors measure different intervals | model bench | not run yet, the model is not built |
 | DR9 LIGHT_N not reset | controller reset test | not run yet, the test is not built; the RTL resets LIGHT_N to 1 |
 | DR10 sleep current budget | leak bench at ff_hot with its per-device split | run: 196 pA per bit at ff_hot |
-| DR11 VGND lifted by the butterfly | hold bench, VGND free at every point, closed loop with series noise sources, VGND printed at hold and at the last held point | run: 249 mV at tt, 263 mV at ss (mean - 3 sigma, worst temperature, 1.08 V) |
+| DR11 VGND lifted by the butterfly | hold bench, VGND free at every point, closed loop with series noise sources, VGND printed at hold and at the last held point | run at every corner: 203 to 272 mV (mean - 3 sigma, 1.08 V); 3 samples at ff_hot and 8 at fs_hot, -40 C, give no value (pending) |
 | DR12 CI time | tmax on every long transient, run times in the README | recorded |
 | SR1 CLK stopped as RDY falls | pin table rule; func keeps the edge | the controller bench's check is not built |
 | SR2 late address | rowdec_unit setup measurement over every wordline; pin table setup 0.5 ns | run: shortest setup 0.10 ns at ss_cold, 0.05 ns at ff_hot; the func case at the setup time is not built |
