@@ -41,7 +41,8 @@ def schedule():
 def deck(stim, plan):
     nodes = (["clk", "rdy"] + [f"q{bit}" for bit in range(16)]
              + [f"xdut.xcore.wwl{row}" for row in range(16)] + [f"xdut.xcore.rwl{row}" for row in range(16)]
-             + [f"xdut.xcore.xarray.xt{tile}_{tile}.vgnd" for tile in range(4)] + ["xdut.xcore.slp"])
+             + [f"xdut.xcore.xarray.xt{row}_{column}.vgnd" for row in range(4) for column in range(4)]
+             + ["xdut.xcore.slp"])
     lines = [
         *heading("* func: checkerboard, 1 us deep sleep, read; inverse, 1 us light sleep, read", "gen_func.py"),
         *supplies(),
@@ -52,7 +53,7 @@ def deck(stim, plan):
         "* every cell starts at the inverse of the first pattern, so that each write flips it",
         *cell_states("xdut.xcore", lambda word: checkerboard(word, inverse=True)),
         "",
-        ".option method=gear reltol=1e-4",
+        ".option method=gear reltol=1e-4 klu",
         *save_lines(nodes),
         "* no operating point: with every latch of the macro in it, it fell back on gmin stepping for over ten minutes,",
         "* so the run starts from the cells' initial states under reset, every other node at 0 V",

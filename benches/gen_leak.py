@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Types out benches/leak.sp: the whole macro settled in deep sleep, once with every cell at 0 and once at 1."""
+"""Types out benches/leak.sp: the whole macro settled in deep sleep, once with every cell at 0 and once at 1, read at
+its terminals; and benches/leak_split.sp, the same run with the per-device split of one tile, on the schematic."""
 
 from pathlib import Path
 
@@ -42,7 +43,7 @@ def split_lines():
     return lines
 
 
-def deck():
+def deck(split=False):
     stim = Stimulus(PERIOD_NS)
     stim.reset(release_ns=2.0)
     stim.edge()
@@ -50,7 +51,8 @@ def deck():
     stim.edge(sleep=True)
     stim.edge(sleep=True)
     lines = [
-        *heading("* leak: deep-sleep current of the array and of the periphery, settled", "gen_leak.py"),
+        *heading("* leak: deep-sleep current of the array and of the periphery, settled"
+                  + (", per-device split of tile 0_0" if split else ""), "gen_leak.py"),
         *supplies(),
         *stim.sources(),
         "",
@@ -59,7 +61,7 @@ def deck():
         lines += macro(name, pattern) + [""]
     nodes = [f"x{name}.xarray.xt{tile}_{tile}.vgnd" for name in PATTERNS for tile in range(4)]
     lines += [
-        ".option method=gear",
+        ".option method=gear klu",
         ".save " + " ".join(f"v({node})" for node in nodes) + " i(vdd) " + " ".join(
             f"i(vdda_{name}) i(vssa_{name})" for name in PATTERNS),
         "* no operating point: with every latch of the macro in it, it fell back on gmin stepping for over ten minutes,",
@@ -92,7 +94,8 @@ def deck():
             f'echo "vgnd_{name}_mv = $&vgnd_{name}_mv"',
             f'echo "vgnd_{name}_drift_mv = $&drift_{name}"',
         ]
-    lines += split_lines()
+    if split:
+        lines += split_lines()
     lines += [
         f"meas tran periphery find i(vdd) at={SETTLE_S:g}",
         "let i_bit_pa = 1e12 * worst / 256",
@@ -107,3 +110,4 @@ def deck():
 
 if __name__ == "__main__":
     (HERE / "leak.sp").write_text(deck())
+    (HERE / "leak_split.sp").write_text(deck(split=True))

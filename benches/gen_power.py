@@ -18,13 +18,15 @@ def deck():
     stim.edge()
     stim.edge()
     start = stim.now
+    reads = []
     for pair in range(PAIRS):
         word = pair % 16
         stim.access(word, write=True, data=checkerboard(word, inverse=True))
-        stim.access(word, read=True)
+        edge = stim.access(word, read=True)
+        reads.append({"edge_ns": edge, "row": word, "word": checkerboard(word, inverse=True)})
     stop = stim.now
     stim.edge()
-    plan = {"period_ns": PERIOD_NS, "start_ns": start, "stop_ns": stop, "cycles": 2 * PAIRS}
+    plan = {"period_ns": PERIOD_NS, "start_ns": start, "stop_ns": stop, "cycles": 2 * PAIRS, "reads": reads}
     lines = [
         *heading("* power: alternating checkerboard writes and reads at 100 MHz, macro supply only", "gen_power.py"),
         *supplies(),
@@ -35,8 +37,8 @@ def deck():
         "* every cell starts on the checkerboard that the writes invert",
         *cell_states("xdut.xcore", checkerboard),
         "",
-        ".option method=gear",
-        *save_lines(["vdd", "clk", "q0", "q1"]),
+        ".option method=gear klu",
+        *save_lines(["vdd", "clk"] + [f"q{bit}" for bit in range(16)]),
         ".save i(vdd)",
         "* no operating point: with every latch of the macro in it, it fell back on gmin stepping for over ten minutes,",
         "* so the run starts from the cells' initial states under reset, every other node at 0 V",
@@ -44,7 +46,7 @@ def deck():
         f"tran 0.1n {stim.now + 1:.1f}n 0 0.2n uic",
         "set wr_singlescale",
         "set wr_vecnames",
-        "wrdata power.txt v(vdd) i(vdd) v(clk) v(q0) v(q1)",
+        "wrdata power.txt v(vdd) i(vdd) v(clk) " + " ".join(f"v(q{bit})" for bit in range(16)),
         ".endc",
         ".end",
     ]

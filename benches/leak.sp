@@ -315,7 +315,7 @@ VSSA_ones vssa_ones 0 0
 .ic v(xones.xarray.xt3_3.xc3_0.q)={vdd} v(xones.xarray.xt3_3.xc3_0.qb)=0 v(xones.xarray.xt3_3.xc3_1.q)={vdd} v(xones.xarray.xt3_3.xc3_1.qb)=0 v(xones.xarray.xt3_3.xc3_2.q)={vdd} v(xones.xarray.xt3_3.xc3_2.qb)=0
 .ic v(xones.xarray.xt3_3.xc3_3.q)={vdd} v(xones.xarray.xt3_3.xc3_3.qb)=0
 
-.option method=gear
+.option method=gear klu
 .save v(xzeros.xarray.xt0_0.vgnd) v(xzeros.xarray.xt1_1.vgnd) v(xzeros.xarray.xt2_2.vgnd) v(xzeros.xarray.xt3_3.vgnd) v(xones.xarray.xt0_0.vgnd) v(xones.xarray.xt1_1.vgnd) v(xones.xarray.xt2_2.vgnd) v(xones.xarray.xt3_3.vgnd) i(vdd) i(vdda_zeros) i(vssa_zeros) i(vdda_ones) i(vssa_ones)
 * no operating point: with every latch of the macro in it, it fell back on gmin stepping for over ten minutes,
 * so the run starts from the cells' initial states under reset, every other node at 0 V
@@ -360,35 +360,6 @@ let vgnd_ones_mv = 1e3 * vgnd_ones
 echo "i_bit_ones_pa = $&i_bit_ones_pa"
 echo "vgnd_ones_mv = $&vgnd_ones_mv"
 echo "vgnd_ones_drift_mv = $&drift_ones"
-* per-device split of tile 0_0, per bit
-let i_pullup_off_zeros_pa = 1e12 * (-@n.xzeros.xarray.xt0_0.xc0_0.xpu1.nsg13_lv_pmos[ise] - @n.xzeros.xarray.xt0_0.xc0_0.xpu1.nsg13_lv_pmos[ibe] - @n.xzeros.xarray.xt0_0.xc0_1.xpu1.nsg13_lv_pmos[ise] - @n.xzeros.xarray.xt0_0.xc0_1.xpu1.nsg13_lv_pmos[ibe] - @n.xzeros.xarray.xt0_0.xc0_2.xpu1.nsg13_lv_pmos[ise] - @n.xzeros.xarray.xt0_0.xc0_2.xpu1.nsg13_lv_pmos[ibe] - @n.xzeros.xarray.xt0_0.xc0_3.xpu1.nsg13_lv_pmos[ise] - @n.xzeros.xarray.xt0_0.xc0_3.xpu1.nsg13_lv_pmos[ibe] - @n.xzeros.xarray.xt0_0.xc1_0.xpu1.nsg13_lv_pmos[ise] - @n.xzeros.xarray.xt0_0.xc1_0.xpu1.nsg13_lv_pmos[ibe] - @n.xzeros.xarray.xt0_0.xc1_1.xpu1.nsg13_lv_pmos[ise] - @n.xzeros.xarray.xt0_0.xc1_1.xpu1.nsg13_lv_pmos[ibe] - @n.xzeros.xarray.xt0_0.xc1_2.xpu1.nsg13_lv_pmos[ise] - @n.xzeros.xarray.xt0_0.xc1_2.xpu1.nsg13_lv_pmos[ibe] - @n.xzeros.xarray.xt0_0.xc1_3.xpu1.nsg13_lv_pmos[ise] - @n.xzeros.xarray.xt0_0.xc1_3.xpu1.nsg13_lv_pmos[ibe] - @n.xzeros.xarray.xt0_0.xc2_0.xpu1.nsg13_lv_pmos[ise] - @n.xzeros.xarray.xt0_0.xc2_0.xpu1.nsg13_lv_pmos[ibe] - @n.xzeros.xarray.xt0_0.xc2_1.xpu1.nsg13_lv_pmos[ise] - @n.xzeros.xarray.xt0_0.xc2_1.xpu1.nsg13_lv_pmos[ibe] - @n.xzeros.xarray.xt0_0.xc2_2.xpu1.nsg13_lv_pmos[ise] - @n.xzeros.xarray.xt0_0.xc2_2.xpu1.nsg13_lv_pmos[ibe] - @n.xzeros.xarray.xt0_0.xc2_3.xpu1.nsg13_lv_pmos[ise] - @n.xzeros.xarray.xt0_0.xc2_3.xpu1.nsg13_lv_pmos[ibe] - @n.xzeros.xarray.xt0_0.xc3_0.xpu1.nsg13_lv_pmos[ise] - @n.xzeros.xarray.xt0_0.xc3_0.xpu1.nsg13_lv_pmos[ibe] - @n.xzeros.xarray.xt0_0.xc3_1.xpu1.nsg13_lv_pmos[ise] - @n.xzeros.xarray.xt0_0.xc3_1.xpu1.nsg13_lv_pmos[ibe] - @n.xzeros.xarray.xt0_0.xc3_2.xpu1.nsg13_lv_pmos[ise] - @n.xzeros.xarray.xt0_0.xc3_2.xpu1.nsg13_lv_pmos[ibe] - @n.xzeros.xarray.xt0_0.xc3_3.xpu1.nsg13_lv_pmos[ise] - @n.xzeros.xarray.xt0_0.xc3_3.xpu1.nsg13_lv_pmos[ibe]) / 16
-echo "i_pullup_off_zeros_pa = $&i_pullup_off_zeros_pa"
-let i_pulldown_off_zeros_pa = 1e12 * (@n.xzeros.xarray.xt0_0.xc0_0.xpd2.nsg13_lv_nmos[ide] + @n.xzeros.xarray.xt0_0.xc0_1.xpd2.nsg13_lv_nmos[ide] + @n.xzeros.xarray.xt0_0.xc0_2.xpd2.nsg13_lv_nmos[ide] + @n.xzeros.xarray.xt0_0.xc0_3.xpd2.nsg13_lv_nmos[ide] + @n.xzeros.xarray.xt0_0.xc1_0.xpd2.nsg13_lv_nmos[ide] + @n.xzeros.xarray.xt0_0.xc1_1.xpd2.nsg13_lv_nmos[ide] + @n.xzeros.xarray.xt0_0.xc1_2.xpd2.nsg13_lv_nmos[ide] + @n.xzeros.xarray.xt0_0.xc1_3.xpd2.nsg13_lv_nmos[ide] + @n.xzeros.xarray.xt0_0.xc2_0.xpd2.nsg13_lv_nmos[ide] + @n.xzeros.xarray.xt0_0.xc2_1.xpd2.nsg13_lv_nmos[ide] + @n.xzeros.xarray.xt0_0.xc2_2.xpd2.nsg13_lv_nmos[ide] + @n.xzeros.xarray.xt0_0.xc2_3.xpd2.nsg13_lv_nmos[ide] + @n.xzeros.xarray.xt0_0.xc3_0.xpd2.nsg13_lv_nmos[ide] + @n.xzeros.xarray.xt0_0.xc3_1.xpd2.nsg13_lv_nmos[ide] + @n.xzeros.xarray.xt0_0.xc3_2.xpd2.nsg13_lv_nmos[ide] + @n.xzeros.xarray.xt0_0.xc3_3.xpd2.nsg13_lv_nmos[ide]) / 16
-echo "i_pulldown_off_zeros_pa = $&i_pulldown_off_zeros_pa"
-let i_access_zeros_pa = 1e12 * (@n.xzeros.xarray.xt0_0.xc0_0.xax1.nsg13_lv_nmos[ide] + @n.xzeros.xarray.xt0_0.xc0_0.xax2.nsg13_lv_nmos[ide] + @n.xzeros.xarray.xt0_0.xc0_1.xax1.nsg13_lv_nmos[ide] + @n.xzeros.xarray.xt0_0.xc0_1.xax2.nsg13_lv_nmos[ide] + @n.xzeros.xarray.xt0_0.xc0_2.xax1.nsg13_lv_nmos[ide] + @n.xzeros.xarray.xt0_0.xc0_2.xax2.nsg13_lv_nmos[ide] + @n.xzeros.xarray.xt0_0.xc0_3.xax1.nsg13_lv_nmos[ide] + @n.xzeros.xarray.xt0_0.xc0_3.xax2.nsg13_lv_nmos[ide] + @n.xzeros.xarray.xt0_0.xc1_0.xax1.nsg13_lv_nmos[ide] + @n.xzeros.xarray.xt0_0.xc1_0.xax2.nsg13_lv_nmos[ide] + @n.xzeros.xarray.xt0_0.xc1_1.xax1.nsg13_lv_nmos[ide] + @n.xzeros.xarray.xt0_0.xc1_1.xax2.nsg13_lv_nmos[ide] + @n.xzeros.xarray.xt0_0.xc1_2.xax1.nsg13_lv_nmos[ide] + @n.xzeros.xarray.xt0_0.xc1_2.xax2.nsg13_lv_nmos[ide] + @n.xzeros.xarray.xt0_0.xc1_3.xax1.nsg13_lv_nmos[ide] + @n.xzeros.xarray.xt0_0.xc1_3.xax2.nsg13_lv_nmos[ide] + @n.xzeros.xarray.xt0_0.xc2_0.xax1.nsg13_lv_nmos[ide] + @n.xzeros.xarray.xt0_0.xc2_0.xax2.nsg13_lv_nmos[ide] + @n.xzeros.xarray.xt0_0.xc2_1.xax1.nsg13_lv_nmos[ide] + @n.xzeros.xarray.xt0_0.xc2_1.xax2.nsg13_lv_nmos[ide] + @n.xzeros.xarray.xt0_0.xc2_2.xax1.nsg13_lv_nmos[ide] + @n.xzeros.xarray.xt0_0.xc2_2.xax2.nsg13_lv_nmos[ide] + @n.xzeros.xarray.xt0_0.xc2_3.xax1.nsg13_lv_nmos[ide] + @n.xzeros.xarray.xt0_0.xc2_3.xax2.nsg13_lv_nmos[ide] + @n.xzeros.xarray.xt0_0.xc3_0.xax1.nsg13_lv_nmos[ide] + @n.xzeros.xarray.xt0_0.xc3_0.xax2.nsg13_lv_nmos[ide] + @n.xzeros.xarray.xt0_0.xc3_1.xax1.nsg13_lv_nmos[ide] + @n.xzeros.xarray.xt0_0.xc3_1.xax2.nsg13_lv_nmos[ide] + @n.xzeros.xarray.xt0_0.xc3_2.xax1.nsg13_lv_nmos[ide] + @n.xzeros.xarray.xt0_0.xc3_2.xax2.nsg13_lv_nmos[ide] + @n.xzeros.xarray.xt0_0.xc3_3.xax1.nsg13_lv_nmos[ide] + @n.xzeros.xarray.xt0_0.xc3_3.xax2.nsg13_lv_nmos[ide]) / 16
-echo "i_access_zeros_pa = $&i_access_zeros_pa"
-let i_read_gate_zeros_pa = 1e12 * (@n.xzeros.xarray.xt0_0.xc0_0.xrd.nsg13_lv_nmos[ige] + @n.xzeros.xarray.xt0_0.xc0_1.xrd.nsg13_lv_nmos[ige] + @n.xzeros.xarray.xt0_0.xc0_2.xrd.nsg13_lv_nmos[ige] + @n.xzeros.xarray.xt0_0.xc0_3.xrd.nsg13_lv_nmos[ige] + @n.xzeros.xarray.xt0_0.xc1_0.xrd.nsg13_lv_nmos[ige] + @n.xzeros.xarray.xt0_0.xc1_1.xrd.nsg13_lv_nmos[ige] + @n.xzeros.xarray.xt0_0.xc1_2.xrd.nsg13_lv_nmos[ige] + @n.xzeros.xarray.xt0_0.xc1_3.xrd.nsg13_lv_nmos[ige] + @n.xzeros.xarray.xt0_0.xc2_0.xrd.nsg13_lv_nmos[ige] + @n.xzeros.xarray.xt0_0.xc2_1.xrd.nsg13_lv_nmos[ige] + @n.xzeros.xarray.xt0_0.xc2_2.xrd.nsg13_lv_nmos[ige] + @n.xzeros.xarray.xt0_0.xc2_3.xrd.nsg13_lv_nmos[ige] + @n.xzeros.xarray.xt0_0.xc3_0.xrd.nsg13_lv_nmos[ige] + @n.xzeros.xarray.xt0_0.xc3_1.xrd.nsg13_lv_nmos[ige] + @n.xzeros.xarray.xt0_0.xc3_2.xrd.nsg13_lv_nmos[ige] + @n.xzeros.xarray.xt0_0.xc3_3.xrd.nsg13_lv_nmos[ige]) / 16
-echo "i_read_gate_zeros_pa = $&i_read_gate_zeros_pa"
-let i_footer_zeros_pa = 1e12 * (@n.xzeros.xarray.xt0_0.xg.xft.nsg13_lv_nmos[ide]) / 16
-echo "i_footer_zeros_pa = $&i_footer_zeros_pa"
-let i_footer_driver_zeros_pa = 1e12 * (-@n.xzeros.xarray.xt0_0.xg.xdp.nsg13_lv_pmos[ise] - @n.xzeros.xarray.xt0_0.xg.xdp.nsg13_lv_pmos[ibe]) / 16
-echo "i_footer_driver_zeros_pa = $&i_footer_driver_zeros_pa"
-let i_clamps_zeros_pa = 1e12 * (@n.xzeros.xarray.xt0_0.xg.xcd.nsg13_lv_pmos[ide] + @n.xzeros.xarray.xt0_0.xg.xcl.nsg13_lv_pmos[ide]) / 16
-echo "i_clamps_zeros_pa = $&i_clamps_zeros_pa"
-let i_pullup_off_ones_pa = 1e12 * (-@n.xones.xarray.xt0_0.xc0_0.xpu2.nsg13_lv_pmos[ise] - @n.xones.xarray.xt0_0.xc0_0.xpu2.nsg13_lv_pmos[ibe] - @n.xones.xarray.xt0_0.xc0_1.xpu2.nsg13_lv_pmos[ise] - @n.xones.xarray.xt0_0.xc0_1.xpu2.nsg13_lv_pmos[ibe] - @n.xones.xarray.xt0_0.xc0_2.xpu2.nsg13_lv_pmos[ise] - @n.xones.xarray.xt0_0.xc0_2.xpu2.nsg13_lv_pmos[ibe] - @n.xones.xarray.xt0_0.xc0_3.xpu2.nsg13_lv_pmos[ise] - @n.xones.xarray.xt0_0.xc0_3.xpu2.nsg13_lv_pmos[ibe] - @n.xones.xarray.xt0_0.xc1_0.xpu2.nsg13_lv_pmos[ise] - @n.xones.xarray.xt0_0.xc1_0.xpu2.nsg13_lv_pmos[ibe] - @n.xones.xarray.xt0_0.xc1_1.xpu2.nsg13_lv_pmos[ise] - @n.xones.xarray.xt0_0.xc1_1.xpu2.nsg13_lv_pmos[ibe] - @n.xones.xarray.xt0_0.xc1_2.xpu2.nsg13_lv_pmos[ise] - @n.xones.xarray.xt0_0.xc1_2.xpu2.nsg13_lv_pmos[ibe] - @n.xones.xarray.xt0_0.xc1_3.xpu2.nsg13_lv_pmos[ise] - @n.xones.xarray.xt0_0.xc1_3.xpu2.nsg13_lv_pmos[ibe] - @n.xones.xarray.xt0_0.xc2_0.xpu2.nsg13_lv_pmos[ise] - @n.xones.xarray.xt0_0.xc2_0.xpu2.nsg13_lv_pmos[ibe] - @n.xones.xarray.xt0_0.xc2_1.xpu2.nsg13_lv_pmos[ise] - @n.xones.xarray.xt0_0.xc2_1.xpu2.nsg13_lv_pmos[ibe] - @n.xones.xarray.xt0_0.xc2_2.xpu2.nsg13_lv_pmos[ise] - @n.xones.xarray.xt0_0.xc2_2.xpu2.nsg13_lv_pmos[ibe] - @n.xones.xarray.xt0_0.xc2_3.xpu2.nsg13_lv_pmos[ise] - @n.xones.xarray.xt0_0.xc2_3.xpu2.nsg13_lv_pmos[ibe] - @n.xones.xarray.xt0_0.xc3_0.xpu2.nsg13_lv_pmos[ise] - @n.xones.xarray.xt0_0.xc3_0.xpu2.nsg13_lv_pmos[ibe] - @n.xones.xarray.xt0_0.xc3_1.xpu2.nsg13_lv_pmos[ise] - @n.xones.xarray.xt0_0.xc3_1.xpu2.nsg13_lv_pmos[ibe] - @n.xones.xarray.xt0_0.xc3_2.xpu2.nsg13_lv_pmos[ise] - @n.xones.xarray.xt0_0.xc3_2.xpu2.nsg13_lv_pmos[ibe] - @n.xones.xarray.xt0_0.xc3_3.xpu2.nsg13_lv_pmos[ise] - @n.xones.xarray.xt0_0.xc3_3.xpu2.nsg13_lv_pmos[ibe]) / 16
-echo "i_pullup_off_ones_pa = $&i_pullup_off_ones_pa"
-let i_pulldown_off_ones_pa = 1e12 * (@n.xones.xarray.xt0_0.xc0_0.xpd1.nsg13_lv_nmos[ide] + @n.xones.xarray.xt0_0.xc0_1.xpd1.nsg13_lv_nmos[ide] + @n.xones.xarray.xt0_0.xc0_2.xpd1.nsg13_lv_nmos[ide] + @n.xones.xarray.xt0_0.xc0_3.xpd1.nsg13_lv_nmos[ide] + @n.xones.xarray.xt0_0.xc1_0.xpd1.nsg13_lv_nmos[ide] + @n.xones.xarray.xt0_0.xc1_1.xpd1.nsg13_lv_nmos[ide] + @n.xones.xarray.xt0_0.xc1_2.xpd1.nsg13_lv_nmos[ide] + @n.xones.xarray.xt0_0.xc1_3.xpd1.nsg13_lv_nmos[ide] + @n.xones.xarray.xt0_0.xc2_0.xpd1.nsg13_lv_nmos[ide] + @n.xones.xarray.xt0_0.xc2_1.xpd1.nsg13_lv_nmos[ide] + @n.xones.xarray.xt0_0.xc2_2.xpd1.nsg13_lv_nmos[ide] + @n.xones.xarray.xt0_0.xc2_3.xpd1.nsg13_lv_nmos[ide] + @n.xones.xarray.xt0_0.xc3_0.xpd1.nsg13_lv_nmos[ide] + @n.xones.xarray.xt0_0.xc3_1.xpd1.nsg13_lv_nmos[ide] + @n.xones.xarray.xt0_0.xc3_2.xpd1.nsg13_lv_nmos[ide] + @n.xones.xarray.xt0_0.xc3_3.xpd1.nsg13_lv_nmos[ide]) / 16
-echo "i_pulldown_off_ones_pa = $&i_pulldown_off_ones_pa"
-let i_access_ones_pa = 1e12 * (@n.xones.xarray.xt0_0.xc0_0.xax1.nsg13_lv_nmos[ide] + @n.xones.xarray.xt0_0.xc0_0.xax2.nsg13_lv_nmos[ide] + @n.xones.xarray.xt0_0.xc0_1.xax1.nsg13_lv_nmos[ide] + @n.xones.xarray.xt0_0.xc0_1.xax2.nsg13_lv_nmos[ide] + @n.xones.xarray.xt0_0.xc0_2.xax1.nsg13_lv_nmos[ide] + @n.xones.xarray.xt0_0.xc0_2.xax2.nsg13_lv_nmos[ide] + @n.xones.xarray.xt0_0.xc0_3.xax1.nsg13_lv_nmos[ide] + @n.xones.xarray.xt0_0.xc0_3.xax2.nsg13_lv_nmos[ide] + @n.xones.xarray.xt0_0.xc1_0.xax1.nsg13_lv_nmos[ide] + @n.xones.xarray.xt0_0.xc1_0.xax2.nsg13_lv_nmos[ide] + @n.xones.xarray.xt0_0.xc1_1.xax1.nsg13_lv_nmos[ide] + @n.xones.xarray.xt0_0.xc1_1.xax2.nsg13_lv_nmos[ide] + @n.xones.xarray.xt0_0.xc1_2.xax1.nsg13_lv_nmos[ide] + @n.xones.xarray.xt0_0.xc1_2.xax2.nsg13_lv_nmos[ide] + @n.xones.xarray.xt0_0.xc1_3.xax1.nsg13_lv_nmos[ide] + @n.xones.xarray.xt0_0.xc1_3.xax2.nsg13_lv_nmos[ide] + @n.xones.xarray.xt0_0.xc2_0.xax1.nsg13_lv_nmos[ide] + @n.xones.xarray.xt0_0.xc2_0.xax2.nsg13_lv_nmos[ide] + @n.xones.xarray.xt0_0.xc2_1.xax1.nsg13_lv_nmos[ide] + @n.xones.xarray.xt0_0.xc2_1.xax2.nsg13_lv_nmos[ide] + @n.xones.xarray.xt0_0.xc2_2.xax1.nsg13_lv_nmos[ide] + @n.xones.xarray.xt0_0.xc2_2.xax2.nsg13_lv_nmos[ide] + @n.xones.xarray.xt0_0.xc2_3.xax1.nsg13_lv_nmos[ide] + @n.xones.xarray.xt0_0.xc2_3.xax2.nsg13_lv_nmos[ide] + @n.xones.xarray.xt0_0.xc3_0.xax1.nsg13_lv_nmos[ide] + @n.xones.xarray.xt0_0.xc3_0.xax2.nsg13_lv_nmos[ide] + @n.xones.xarray.xt0_0.xc3_1.xax1.nsg13_lv_nmos[ide] + @n.xones.xarray.xt0_0.xc3_1.xax2.nsg13_lv_nmos[ide] + @n.xones.xarray.xt0_0.xc3_2.xax1.nsg13_lv_nmos[ide] + @n.xones.xarray.xt0_0.xc3_2.xax2.nsg13_lv_nmos[ide] + @n.xones.xarray.xt0_0.xc3_3.xax1.nsg13_lv_nmos[ide] + @n.xones.xarray.xt0_0.xc3_3.xax2.nsg13_lv_nmos[ide]) / 16
-echo "i_access_ones_pa = $&i_access_ones_pa"
-let i_read_gate_ones_pa = 1e12 * (@n.xones.xarray.xt0_0.xc0_0.xrd.nsg13_lv_nmos[ige] + @n.xones.xarray.xt0_0.xc0_1.xrd.nsg13_lv_nmos[ige] + @n.xones.xarray.xt0_0.xc0_2.xrd.nsg13_lv_nmos[ige] + @n.xones.xarray.xt0_0.xc0_3.xrd.nsg13_lv_nmos[ige] + @n.xones.xarray.xt0_0.xc1_0.xrd.nsg13_lv_nmos[ige] + @n.xones.xarray.xt0_0.xc1_1.xrd.nsg13_lv_nmos[ige] + @n.xones.xarray.xt0_0.xc1_2.xrd.nsg13_lv_nmos[ige] + @n.xones.xarray.xt0_0.xc1_3.xrd.nsg13_lv_nmos[ige] + @n.xones.xarray.xt0_0.xc2_0.xrd.nsg13_lv_nmos[ige] + @n.xones.xarray.xt0_0.xc2_1.xrd.nsg13_lv_nmos[ige] + @n.xones.xarray.xt0_0.xc2_2.xrd.nsg13_lv_nmos[ige] + @n.xones.xarray.xt0_0.xc2_3.xrd.nsg13_lv_nmos[ige] + @n.xones.xarray.xt0_0.xc3_0.xrd.nsg13_lv_nmos[ige] + @n.xones.xarray.xt0_0.xc3_1.xrd.nsg13_lv_nmos[ige] + @n.xones.xarray.xt0_0.xc3_2.xrd.nsg13_lv_nmos[ige] + @n.xones.xarray.xt0_0.xc3_3.xrd.nsg13_lv_nmos[ige]) / 16
-echo "i_read_gate_ones_pa = $&i_read_gate_ones_pa"
-let i_footer_ones_pa = 1e12 * (@n.xones.xarray.xt0_0.xg.xft.nsg13_lv_nmos[ide]) / 16
-echo "i_footer_ones_pa = $&i_footer_ones_pa"
-let i_footer_driver_ones_pa = 1e12 * (-@n.xones.xarray.xt0_0.xg.xdp.nsg13_lv_pmos[ise] - @n.xones.xarray.xt0_0.xg.xdp.nsg13_lv_pmos[ibe]) / 16
-echo "i_footer_driver_ones_pa = $&i_footer_driver_ones_pa"
-let i_clamps_ones_pa = 1e12 * (@n.xones.xarray.xt0_0.xg.xcd.nsg13_lv_pmos[ide] + @n.xones.xarray.xt0_0.xg.xcl.nsg13_lv_pmos[ide]) / 16
-echo "i_clamps_ones_pa = $&i_clamps_ones_pa"
 meas tran periphery find i(vdd) at=0.05
 let i_bit_pa = 1e12 * worst / 256
 let i_periph_pa = 1e12 * (-periphery + total - array) / 2

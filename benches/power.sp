@@ -187,8 +187,10 @@ XBRST_N rst_n rst_n_src vbench 0 sg13g2_buf_1
 .ic v(xdut.xcore.xarray.xt3_3.xc3_0.q)={vdd} v(xdut.xcore.xarray.xt3_3.xc3_0.qb)=0 v(xdut.xcore.xarray.xt3_3.xc3_1.q)=0 v(xdut.xcore.xarray.xt3_3.xc3_1.qb)={vdd} v(xdut.xcore.xarray.xt3_3.xc3_2.q)={vdd} v(xdut.xcore.xarray.xt3_3.xc3_2.qb)=0
 .ic v(xdut.xcore.xarray.xt3_3.xc3_3.q)=0 v(xdut.xcore.xarray.xt3_3.xc3_3.qb)={vdd}
 
-.option method=gear
-.save v(vdd) v(clk) v(q0) v(q1)
+.option method=gear klu
+.save v(vdd) v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5)
+.save v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13)
+.save v(q14) v(q15)
 .save i(vdd)
 * no operating point: with every latch of the macro in it, it fell back on gmin stepping for over ten minutes,
 * so the run starts from the cells' initial states under reset, every other node at 0 V
@@ -196,6 +198,6 @@ XBRST_N rst_n rst_n_src vbench 0 sg13g2_buf_1
 tran 0.1n 191.0n 0 0.2n uic
 set wr_singlescale
 set wr_vecnames
-wrdata power.txt v(vdd) i(vdd) v(clk) v(q0) v(q1)
+wrdata power.txt v(vdd) i(vdd) v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 .endc
 .end

@@ -1,6 +1,7 @@
 read: access time of a 16-row column from the real wordline driver, and a read with a 1 us high phase
 
 .include macro/vhr_tile4x4.sp
+.include macro/vhr_array.sp
 
 VDD VDD 0 {vdd}
 VSS VSS 0 0
@@ -46,55 +47,9 @@ XT1_3 WWL4 WWL5 WWL6 WWL7 RWL4 RWL5 RWL6 RWL7 VDD VDD VDD VDD VDD VDD VDD VDD RB
 .ic v(xt1_3.xc2_0.q)=0 v(xt1_3.xc2_0.qb)={vdd} v(xt1_3.xc2_1.q)={vdd} v(xt1_3.xc2_1.qb)=0 v(xt1_3.xc2_2.q)=0 v(xt1_3.xc2_2.qb)={vdd} v(xt1_3.xc2_3.q)={vdd} v(xt1_3.xc2_3.qb)=0
 .ic v(xt1_3.xc3_0.q)={vdd} v(xt1_3.xc3_0.qb)=0 v(xt1_3.xc3_1.q)=0 v(xt1_3.xc3_1.qb)={vdd} v(xt1_3.xc3_2.q)={vdd} v(xt1_3.xc3_2.qb)=0 v(xt1_3.xc3_3.q)=0 v(xt1_3.xc3_3.qb)={vdd}
 
-* wire, estimated as in vhr_array and vhr_sram16x16
-CRWL0 RWL0 VSS 11.52f
-CRWL1 RWL1 VSS 11.52f
-CRWL2 RWL2 VSS 11.52f
-CRWL3 RWL3 VSS 11.52f
-CRWL4 RWL4 VSS 11.52f
-CRWL5 RWL5 VSS 11.52f
-CRWL6 RWL6 VSS 11.52f
-CRWL7 RWL7 VSS 11.52f
-CRWL8 RWL8 VSS 11.52f
-CRWL9 RWL9 VSS 11.52f
-CRWL10 RWL10 VSS 11.52f
-CRWL11 RWL11 VSS 11.52f
-CRWL12 RWL12 VSS 11.52f
-CRWL13 RWL13 VSS 11.52f
-CRWL14 RWL14 VSS 11.52f
-CRWL15 RWL15 VSS 11.52f
-CWWL0 WWL0 VSS 11.52f
-CWWL1 WWL1 VSS 11.52f
-CWWL2 WWL2 VSS 11.52f
-CWWL3 WWL3 VSS 11.52f
-CWWL4 WWL4 VSS 11.52f
-CWWL5 WWL5 VSS 11.52f
-CWWL6 WWL6 VSS 11.52f
-CWWL7 WWL7 VSS 11.52f
-CWWL8 WWL8 VSS 11.52f
-CWWL9 WWL9 VSS 11.52f
-CWWL10 WWL10 VSS 11.52f
-CWWL11 WWL11 VSS 11.52f
-CWWL12 WWL12 VSS 11.52f
-CWWL13 WWL13 VSS 11.52f
-CWWL14 WWL14 VSS 11.52f
-CWWL15 WWL15 VSS 11.52f
-CRBL0 RBL0 VSS 7.68f
-CRBL1 RBL1 VSS 7.68f
-CRBL2 RBL2 VSS 7.68f
-CRBL3 RBL3 VSS 7.68f
-CRBL4 RBL4 VSS 7.68f
-CRBL5 RBL5 VSS 7.68f
-CRBL6 RBL6 VSS 7.68f
-CRBL7 RBL7 VSS 7.68f
-CRBL8 RBL8 VSS 7.68f
-CRBL9 RBL9 VSS 7.68f
-CRBL10 RBL10 VSS 7.68f
-CRBL11 RBL11 VSS 7.68f
-CRBL12 RBL12 VSS 7.68f
-CRBL13 RBL13 VSS 7.68f
-CRBL14 RBL14 VSS 7.68f
-CRBL15 RBL15 VSS 7.68f
+* word- and bitline wire from the array's own estimate, periphery wire as in vhr_sram16x16
+XW WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD
++ VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD RBL0 RBL1 RBL2 RBL3 RBL4 RBL5 RBL6 RBL7 RBL8 RBL9 RBL10 RBL11 RBL12 RBL13 RBL14 RBL15 VSS vhr_array_wires
 CLOPEN LOPEN VSS 11.52f
 CRSTB RSTB VSS 11.52f
 CWSTB WSTB VSS 11.52f
@@ -171,7 +126,7 @@ XBRDY RDY VDD VDD VSS sg13g2_buf_1
 
 .save v(CLK) v(LOPEN) v(RSTB) v(RWL5) v(RWL6) v(RBL0) v(RBL1) v(xrs0.so) v(xrs1.so) v(Q0) v(Q1)
 .tran 10p 1032n 0 2n
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 klu
 
 * a read of 1 counts as instant when its sense output never crosses half supply, and as 1 us when it does
 .meas tran t_read0 trig v(RWL5) val={vdd/2} rise=1 targ v(xrs1.so) val={vdd/2} rise=1 td=6n
@@ -182,10 +137,12 @@ XBRDY RDY VDD VDD VSS sg13g2_buf_1
 .meas tran q0_second find v(Q0) at=25n
 .meas tran q1_second find v(Q1) at=25n
 .meas tran read_ok param='(so_read1_max < vdd/2) * (q0_first > vdd/2) * (q1_first < vdd/2) * (q0_second < vdd/2) * (q1_second > vdd/2)'
-.meas tran t_access_ns param='read_ok * t_read0_ns + (1 - read_ok) * 1000'
 .meas tran rbl_hold_v find v(RBL0) at=1025.5n
 .meas tran so_hold_max max v(xrs0.so) from=26n to=1026n
 .meas tran q0_hold find v(Q0) at=1031n
 .meas tran q1_hold find v(Q1) at=1031n
 .meas tran hold_read_ok param='(so_hold_max < vdd/2) * (q0_hold > vdd/2) * (q1_hold < vdd/2)'
+
+* the access time stands only if the 1 us read is right too, so a lost keeper fails it
+.meas tran t_access_ns param='read_ok * hold_read_ok * t_read0_ns + (1 - read_ok * hold_read_ok) * 1000'
 .end

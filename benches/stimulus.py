@@ -31,7 +31,9 @@ class Stimulus:
             steps = self.steps[pin]
             if steps[-1][0] > time:
                 raise ValueError(f"{pin} would step back in time at {time} ns")
-            if steps[-1][1] != level:
+            if time == 0.0:
+                steps[:] = [(0.0, level)]
+            elif steps[-1][1] != level:
                 steps.append((time, level))
 
     def address(self, time, row, write, read, data):
@@ -64,6 +66,12 @@ class Stimulus:
             self.set(time, SLEEP=int(sleep))
         if deep is not None:
             self.set(time, DEEP=int(deep))
+        return self._rise()
+
+    def access_late(self, row, setup_ns, write=False, read=False, data=0):
+        """An access at the next edge whose inputs hold the previous access's until exactly setup_ns before the
+        rise: the midpoint of each input's edge at the source lies setup_ns ahead of the clock's."""
+        self.address(self.now + self.period - setup_ns - EDGE_NS / 2, row, write, read, data)
         return self._rise()
 
     def stop_clock(self, duration_ns):

@@ -21,9 +21,8 @@ def names(stem, count, base=0):
 def tile():
     ports = (names("WWL", 4) + names("RWL", 4) + names("WBL", 4) + names("WBLB", 4) + names("RBL", 4)
              + ["SLP", "LIGHT_N", "VDD", "VSS"])
-    vgnd_ff = (4 * 4 * CELL_WIDTH_UM + 4 * CELL_HEIGHT_UM) * WIRE_FF_PER_UM
     lines = [
-        "* vhr_tile4x4: 16 cells on one virtual ground with their own gate block",
+        "* vhr_tile4x4: 16 cells on one virtual ground with their own gate block, devices only",
         "* typed out by macro/gen_netlists.py, edit the generator and not this file",
         "",
         ".subckt vhr_tile4x4 " + " ".join(ports),
@@ -36,24 +35,39 @@ def tile():
         "",
         "XG VGND SLP LIGHT_N VDD VSS vhr_gate",
         "",
-        "* virtual ground, estimated: one strap a row and a spine down to the gate strip",
-        f"CVGND VGND VSS {vgnd_ff:.2f}f",
-        "",
         ".ends vhr_tile4x4",
     ]
     return "\n".join(lines) + "\n"
 
 
+LINES = {"WWL": "row", "RWL": "row", "WBL": "column", "WBLB": "column", "RBL": "column"}
+
+
+def array_ports():
+    return [f"{stem}{index}" for stem in LINES for index in range(16)] + ["SLP", "LIGHT_N", "VDD", "VSS"]
+
+
+def wires():
+    """Estimated wire of every word- and bitline across the four tiles it crosses; the read bench uses it too."""
+    ports = [f"{stem}{index}" for stem in LINES for index in range(16)] + ["VSS"]
+    per_tile = {"row": 4 * CELL_WIDTH_UM * WIRE_FF_PER_UM,
+                "column": (4 * CELL_HEIGHT_UM + GATE_STRIP_UM) * WIRE_FF_PER_UM}
+    lines = [".subckt vhr_array_wires " + " ".join(ports),
+             f"* per tile crossed: wordlines {per_tile['row']:.2f} fF, bitlines {per_tile['column']:.2f} fF"]
+    for stem, direction in LINES.items():
+        for index in range(16):
+            lines.append(f"C{stem}{index} {stem}{index} VSS {4 * per_tile[direction]:.2f}f")
+    lines.append(".ends vhr_array_wires")
+    return lines, ports
+
+
 def array():
-    ports = (names("WWL", 16) + names("RWL", 16) + names("WBL", 16) + names("WBLB", 16) + names("RBL", 16)
-             + ["SLP", "LIGHT_N", "VDD", "VSS"])
-    wordline_ff = 4 * CELL_WIDTH_UM * WIRE_FF_PER_UM
-    bitline_ff = (4 * CELL_HEIGHT_UM + GATE_STRIP_UM) * WIRE_FF_PER_UM
+    wire_lines, wire_ports = wires()
     lines = [
         "* vhr_array: 4 x 4 tiles with estimated wire loads",
         "* typed out by macro/gen_netlists.py, edit the generator and not this file",
         "",
-        ".subckt vhr_array " + " ".join(ports),
+        ".subckt vhr_array " + " ".join(array_ports()),
         "",
     ]
     for tile_row in range(4):
@@ -63,14 +77,7 @@ def array():
             pins = ([f"WWL{r}" for r in rows] + [f"RWL{r}" for r in rows] + [f"WBL{c}" for c in columns]
                     + [f"WBLB{c}" for c in columns] + [f"RBL{c}" for c in columns] + ["SLP", "LIGHT_N", "VDD", "VSS"])
             lines.append(f"XT{tile_row}_{tile_column} " + " ".join(pins) + " vhr_tile4x4")
-    lines += ["", f"* estimated wire per tile crossed: wordlines {wordline_ff:.2f} fF, bitlines {bitline_ff:.2f} fF"]
-    for stem in ("WWL", "RWL"):
-        for row in range(16):
-            lines.append(f"C{stem}{row} {stem}{row} VSS {4 * wordline_ff:.2f}f")
-    for stem in ("WBL", "WBLB", "RBL"):
-        for column in range(16):
-            lines.append(f"C{stem}{column} {stem}{column} VSS {4 * bitline_ff:.2f}f")
-    lines += ["", ".ends vhr_array"]
+    lines += ["", "XW " + " ".join(wire_ports) + " vhr_array_wires", "", ".ends vhr_array", "", *wire_lines]
     return "\n".join(lines) + "\n"
 
 

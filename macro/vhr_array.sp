@@ -20,7 +20,12 @@ XT3_1 WWL12 WWL13 WWL14 WWL15 RWL12 RWL13 RWL14 RWL15 WBL4 WBL5 WBL6 WBL7 WBLB4 
 XT3_2 WWL12 WWL13 WWL14 WWL15 RWL12 RWL13 RWL14 RWL15 WBL8 WBL9 WBL10 WBL11 WBLB8 WBLB9 WBLB10 WBLB11 RBL8 RBL9 RBL10 RBL11 SLP LIGHT_N VDD VSS vhr_tile4x4
 XT3_3 WWL12 WWL13 WWL14 WWL15 RWL12 RWL13 RWL14 RWL15 WBL12 WBL13 WBL14 WBL15 WBLB12 WBLB13 WBLB14 WBLB15 RBL12 RBL13 RBL14 RBL15 SLP LIGHT_N VDD VSS vhr_tile4x4
 
-* estimated wire per tile crossed: wordlines 3.36 fF, bitlines 4.44 fF
+XW WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 WBL0 WBL1 WBL2 WBL3 WBL4 WBL5 WBL6 WBL7 WBL8 WBL9 WBL10 WBL11 WBL12 WBL13 WBL14 WBL15 WBLB0 WBLB1 WBLB2 WBLB3 WBLB4 WBLB5 WBLB6 WBLB7 WBLB8 WBLB9 WBLB10 WBLB11 WBLB12 WBLB13 WBLB14 WBLB15 RBL0 RBL1 RBL2 RBL3 RBL4 RBL5 RBL6 RBL7 RBL8 RBL9 RBL10 RBL11 RBL12 RBL13 RBL14 RBL15 VSS vhr_array_wires
+
+.ends vhr_array
+
+.subckt vhr_array_wires WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 WBL0 WBL1 WBL2 WBL3 WBL4 WBL5 WBL6 WBL7 WBL8 WBL9 WBL10 WBL11 WBL12 WBL13 WBL14 WBL15 WBLB0 WBLB1 WBLB2 WBLB3 WBLB4 WBLB5 WBLB6 WBLB7 WBLB8 WBLB9 WBLB10 WBLB11 WBLB12 WBLB13 WBLB14 WBLB15 RBL0 RBL1 RBL2 RBL3 RBL4 RBL5 RBL6 RBL7 RBL8 RBL9 RBL10 RBL11 RBL12 RBL13 RBL14 RBL15 VSS
+* per tile crossed: wordlines 3.36 fF, bitlines 4.44 fF
 CWWL0 WWL0 VSS 13.44f
 CWWL1 WWL1 VSS 13.44f
 CWWL2 WWL2 VSS 13.44f
@@ -101,5 +106,4 @@ CRBL12 RBL12 VSS 17.76f
 CRBL13 RBL13 VSS 17.76f
 CRBL14 RBL14 VSS 17.76f
 CRBL15 RBL15 VSS 17.76f
-
-.ends vhr_array
+.ends vhr_array_wires

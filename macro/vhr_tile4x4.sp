@@ -1,4 +1,4 @@
-* vhr_tile4x4: 16 cells on one virtual ground with their own gate block
+* vhr_tile4x4: 16 cells on one virtual ground with their own gate block, devices only
 * typed out by macro/gen_netlists.py, edit the generator and not this file
 
 .subckt vhr_tile4x4 WWL0 WWL1 WWL2 WWL3 RWL0 RWL1 RWL2 RWL3 WBL0 WBL1 WBL2 WBL3 WBLB0 WBLB1 WBLB2 WBLB3 RBL0 RBL1 RBL2 RBL3 SLP LIGHT_N VDD VSS
@@ -21,8 +21,5 @@ XC3_2 WWL3 WBL2 WBLB2 RWL3 RBL2 VGND VDD VSS vhr_cell8t
 XC3_3 WWL3 WBL3 WBLB3 RWL3 RBL3 VGND VDD VSS vhr_cell8t
 
 XG VGND SLP LIGHT_N VDD VSS vhr_gate
-
-* virtual ground, estimated: one strap a row and a spine down to the gate strip
-CVGND VGND VSS 17.28f
 
 .ends vhr_tile4x4

@@ -10,8 +10,9 @@ from vhr.waves import WaveError
 VDD = 1.2
 
 
-def case(tmp_path, flips=(), glitch=0.0, vgnd=(0.30, 0.25)):
-    """Two reads of 0x00ff then 0xff00 at 20 and 30 ns; flips lists (read, bit) pairs that read wrong."""
+def case(tmp_path, flips=(), glitch=0.0, vgnd=(0.30, 0.25), bumps=()):
+    """Two reads of 0x00ff then 0xff00 at 20 and 30 ns; flips lists (read, bit) pairs that read wrong.
+    A write of row 5 at 42 ns reaches tiles 1_0 to 1_3; bumps lists (tile row, tile column, time, level) pulses."""
     time = np.linspace(0, 60e-9, 6001)
     words = [0x00FF, 0xFF00]
     columns = {}
@@ -28,13 +29,17 @@ def case(tmp_path, flips=(), glitch=0.0, vgnd=(0.30, 0.25)):
     columns["v(xdut.xcore.rwl0)"] = step(time, 20.5e-9, 0.0, VDD) - step(time, 25e-9, 0.0, VDD)
     columns["v(xdut.xcore.rwl1)"] = step(time, 30.5e-9, 0.0, VDD) - step(time, 35e-9, 0.0, VDD)
     columns["v(xdut.xcore.wwl5)"] = step(time, 21e-9, 0.0, glitch) - step(time, 22e-9, 0.0, glitch)
-    for tile in range(4):
-        columns[f"v(xdut.xcore.xarray.xt{tile}_{tile}.vgnd)"] = (
-            step(time, 2e-9, 0.0, vgnd[0]) - step(time, 10e-9, 0.0, vgnd[0]) + step(time, 40e-9, 0.0, vgnd[1]))
+    for row in range(4):
+        for column in range(4):
+            wave = step(time, 2e-9, 0.0, vgnd[0]) - step(time, 10e-9, 0.0, vgnd[0]) + step(time, 56e-9, 0.0, vgnd[1])
+            for bump in bumps:
+                if bump[:2] == (row, column):
+                    wave = wave + step(time, bump[2], 0.0, bump[3]) - step(time, bump[2] + 1e-9, 0.0, bump[3])
+            columns[f"v(xdut.xcore.xarray.xt{row}_{column}.vgnd)"] = wave
     write_table(tmp_path / "func.txt", time, columns)
-    plan = {"period_ns": 10.0, "writes": [],
+    plan = {"period_ns": 10.0, "writes": [{"edge_ns": 42.0, "row": 5}],
             "reads": [{"edge_ns": 20.0, "row": 0, "word": words[0]}, {"edge_ns": 30.0, "row": 1, "word": words[1]}],
-            "holds": [{"mode": "deep", "start_ns": 1.0, "end_ns": 9.0}, {"mode": "light", "start_ns": 41.0, "end_ns": 55.0}]}
+            "holds": [{"mode": "deep", "start_ns": 1.0, "end_ns": 9.0}, {"mode": "light", "start_ns": 56.0, "end_ns": 59.0}]}
     path = tmp_path / "func.json"
     path.write_text(json.dumps(plan))
     return path
@@ -60,6 +65,19 @@ def test_hold_vgnd_by_mode(tmp_path):
     figures = func.measure(tmp_path, case(tmp_path, vgnd=(0.31, 0.22)), vdd=VDD)
     assert figures["vgnd_deep_end_mv"] == pytest.approx(310.0, rel=0.01)
     assert figures["vgnd_light_end_mv"] == pytest.approx(220.0, rel=0.01)
+
+
+def test_write_vgnd_of_written_tiles(tmp_path):
+    figures = func.measure(tmp_path, case(tmp_path, bumps=[(1, 2, 44e-9, 0.38), (1, 0, 45e-9, 0.12)]), vdd=VDD)
+    assert figures["vgnd_write_peak_mv"] == pytest.approx(380.0, rel=0.01)
+    figures = func.measure(tmp_path, case(tmp_path, bumps=[(1, 2, 44e-9, 0.12), (1, 0, 45e-9, 0.38)]), vdd=VDD)
+    assert figures["vgnd_write_peak_mv"] == pytest.approx(380.0, rel=0.01)
+
+
+def test_write_vgnd_ignores_other_tiles_and_times(tmp_path):
+    bumps = [(2, 1, 44e-9, 0.5), (1, 3, 54e-9, 0.5), (1, 1, 44e-9, 0.2)]
+    figures = func.measure(tmp_path, case(tmp_path, bumps=bumps), vdd=VDD)
+    assert figures["vgnd_write_peak_mv"] == pytest.approx(200.0, rel=0.01)
 
 
 def test_garbled_table_fails(tmp_path):

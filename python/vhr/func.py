@@ -38,13 +38,30 @@ def unselected_wordline(table, plan):
     return worst
 
 
+def tile_vgnd(tile_row, tile_column):
+    return f"xdut.xcore.xarray.xt{tile_row}_{tile_column}.vgnd"
+
+
 def hold_vgnd(table, plan, mode):
     """The highest tile VGND just before the hold of this mode ends."""
     holds = [hold for hold in plan["holds"] if hold["mode"] == mode]
     if len(holds) != 1:
         raise WaveError(f"the schedule has {len(holds)} {mode} holds")
     time = (holds[0]["end_ns"] - 1.0) * 1e-9
-    return max(at(table, f"xdut.xcore.xarray.xt{tile}_{tile}.vgnd", time) for tile in range(4))
+    return max(at(table, tile_vgnd(row, column), time) for row in range(4) for column in range(4))
+
+
+def write_vgnd(table, plan):
+    """The highest VGND of the four tiles that a write reaches, from its rising edge to one period later."""
+    if not plan["writes"]:
+        raise WaveError("the schedule has no writes")
+    worst = 0.0
+    for write in plan["writes"]:
+        start = write["edge_ns"] * 1e-9
+        stop = start + plan["period_ns"] * 1e-9
+        for column in range(4):
+            worst = max(worst, peak(table, tile_vgnd(write["row"] // 4, column), start, stop))
+    return worst
 
 
 def measure(folder=None, plan_path="benches/func.json", vdd=None):
@@ -57,6 +74,7 @@ def measure(folder=None, plan_path="benches/func.json", vdd=None):
         "wl_unselected_max_mv": 1e3 * unselected_wordline(table, plan),
         "vgnd_deep_end_mv": 1e3 * hold_vgnd(table, plan, "deep"),
         "vgnd_light_end_mv": 1e3 * hold_vgnd(table, plan, "light"),
+        "vgnd_write_peak_mv": 1e3 * write_vgnd(table, plan),
     }
 
 

@@ -1,4 +1,5 @@
-"""Mean supply power of the macro over whole clock cycles, from the power bench's table."""
+"""Mean supply power of the macro over whole clock cycles, and the bits that its reads return, from the power
+bench's table."""
 
 import json
 import sys
@@ -6,7 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
-from vhr.waves import WaveError, column, main, read_table, run_dir
+from vhr.func import bits_ok
+from vhr.waves import WaveError, column, main, read_table, run_dir, supply
 
 
 def mean_power(table, start_s, stop_s):
@@ -22,11 +24,13 @@ def mean_power(table, start_s, stop_s):
     return float(np.sum((power[1:] + power[:-1]) * np.diff(grid)) / 2 / (stop_s - start_s))
 
 
-def measure(folder=None, plan_path="benches/power.json"):
+def measure(folder=None, plan_path="benches/power.json", vdd=None):
     folder = Path(folder) if folder else run_dir()
     plan = json.loads(Path(plan_path).read_text())
     table = read_table(folder / "power.txt")
-    return {"p_active_uw": 1e6 * mean_power(table, plan["start_ns"] * 1e-9, plan["stop_ns"] * 1e-9)}
+    vdd = supply() if vdd is None else vdd
+    return {"p_active_uw": 1e6 * mean_power(table, plan["start_ns"] * 1e-9, plan["stop_ns"] * 1e-9),
+            "reads_ok": bits_ok(table, plan, vdd)}
 
 
 if __name__ == "__main__":
