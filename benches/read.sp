@@ -1,4 +1,4 @@
-read: access time of a 16-row column from the real wordline driver, and a read with a 1 us high phase
+read: access time of a 16-row column from the real wordline driver, and a read with a 10 us high phase
 
 .include macro/vhr_tile4x4.sp
 .include macro/vhr_array.sp
@@ -109,10 +109,11 @@ CQ14 Q14 VSS 10f
 XQL15 QL15 Q15 VDD VSS sg13g2_inv_1
 CQ15 Q15 VSS 10f
 
-* row decoder and its inputs: row 5, row 6, then row 5 again with a 1 us high phase
+* row decoder and its inputs: row 5, row 6, then row 5 again with a 10 us high phase
+* without the keeper, 15 leaking cells pull RBL through the sense inverter's trip in a few us at ff_hot
 XDEC A0 A1 A2 A3 RE WE RDY CLK RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
 + WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 WSTB RSTB LOPEN VDD VSS vhr_rowdec
-VCLK CLK_IN 0 PWL(0 0 6n 0 6.05n {vdd} 11n {vdd} 11.05n 0 16n 0 16.05n {vdd} 21n {vdd} 21.05n 0 26n 0 26.05n {vdd} 1026n {vdd} 1026.05n 0)
+VCLK CLK_IN 0 PWL(0 0 6n 0 6.05n {vdd} 11n {vdd} 11.05n 0 16n 0 16.05n {vdd} 21n {vdd} 21.05n 0 26n 0 26.05n {vdd} 10026n {vdd} 10026.05n 0)
 VA0 A0_IN 0 PWL(0 {vdd} 13n {vdd} 13.05n 0 23n 0 23.05n {vdd})
 VA1 A1_IN 0 PWL(0 0 13n 0 13.05n {vdd} 23n {vdd} 23.05n 0)
 XBCLK CLK CLK_IN VDD VSS sg13g2_buf_1
@@ -125,10 +126,10 @@ XBWE WE VSS VDD VSS sg13g2_buf_1
 XBRDY RDY VDD VDD VSS sg13g2_buf_1
 
 .save v(CLK) v(LOPEN) v(RSTB) v(RWL5) v(RWL6) v(RBL0) v(RBL1) v(xrs0.so) v(xrs1.so) v(Q0) v(Q1)
-.tran 10p 1032n 0 2n
+.tran 10p 10032n 0 10n
 .option method=gear reltol=1e-4 klu
 
-* a read of 1 counts as instant when its sense output never crosses half supply, and as 1 us when it does
+* a read of 1 counts as instant when its sense output never crosses half supply, and as 1000 ns when it does
 .meas tran t_read0 trig v(RWL5) val={vdd/2} rise=1 targ v(xrs1.so) val={vdd/2} rise=1 td=6n
 .meas tran t_read0_ns param='t_read0*1e9'
 .meas tran so_read1_max max v(xrs0.so) from=6n to=11n
@@ -137,12 +138,12 @@ XBRDY RDY VDD VDD VSS sg13g2_buf_1
 .meas tran q0_second find v(Q0) at=25n
 .meas tran q1_second find v(Q1) at=25n
 .meas tran read_ok param='(so_read1_max < vdd/2) * (q0_first > vdd/2) * (q1_first < vdd/2) * (q0_second < vdd/2) * (q1_second > vdd/2)'
-.meas tran rbl_hold_v find v(RBL0) at=1025.5n
-.meas tran so_hold_max max v(xrs0.so) from=26n to=1026n
-.meas tran q0_hold find v(Q0) at=1031n
-.meas tran q1_hold find v(Q1) at=1031n
+.meas tran rbl_hold_v find v(RBL0) at=10025.5n
+.meas tran so_hold_max max v(xrs0.so) from=26n to=10026n
+.meas tran q0_hold find v(Q0) at=10031n
+.meas tran q1_hold find v(Q1) at=10031n
 .meas tran hold_read_ok param='(so_hold_max < vdd/2) * (q0_hold > vdd/2) * (q1_hold < vdd/2)'
 
-* the access time stands only if the 1 us read is right too, so a lost keeper fails it
+* the access time stands only if the long read is right too, so a lost keeper fails it
 .meas tran t_access_ns param='read_ok * hold_read_ok * t_read0_ns + (1 - read_ok * hold_read_ok) * 1000'
 .end

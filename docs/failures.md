@@ -107,3 +107,11 @@ At the default tolerance the function bench at ss_cold stopped 2.58 us into the 
 light-sleep read, with a timestep too small at an output of the controller's flip-flops. Raising the iteration limit
 (itl4 = 100) stopped it at exactly the same point. With reltol = 1e-4 the run completed with 512 of 512 bits, in
 40 min instead of 18. The function and wake benches now run at reltol = 1e-4.
+
+## A read column without its keeper passed the read bench
+
+With the keeper deleted from vhr_rdsense, the read bench's second read, whose high phase lasted 1 us, still read a 1
+at ff_hot: RBL had drooped only from 1.32 V to 1.07 V, short of the sense inverter's trip, and the access time did not
+depend on that read anyway. The pin table lets the high phase last any time, so the long read now lasts 10 us, and the
+access time stands only when both reads are right (`read_ok` and `hold_read_ok`); otherwise the bench prints 1000 ns.
+The planted fault rdsense_no_keeper checks that the read bench fails without the keeper.
