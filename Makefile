@@ -6,9 +6,9 @@ PYTHON ?= python3
 
 CTRL_PORTS := clk,rst_n,sleep,deep,rdy,slp,light_n,park
 
-.PHONY: all ctrl netlists test clean
+.PHONY: all ctrl netlists layout test rules split crossings clean
 
-all: ctrl netlists
+all: ctrl netlists layout
 
 ctrl: build/ctrl/vhr_ctrl.sp
 
@@ -25,14 +25,36 @@ build/ctrl/vhr_ctrl.sp: build/ctrl/vhr_ctrl.json scripts/netlist_to_spice.py
 
 netlists:
 	$(PYTHON) macro/gen_top.py
-	for bench in func leak wake power; do $(PYTHON) benches/gen_$$bench.py || exit 1; done
+	for bench in func leak wake power setup; do $(PYTHON) benches/gen_$$bench.py || exit 1; done
 	$(PYTHON) macro/gen_netlists.py
 	$(PYTHON) cells/gen_rowdec.py
 	$(PYTHON) benches/blocks/gen_rowdec.py
 	git diff --exit-code -- macro benches cells
 
+# PCells are evaluated at each run, so the GDS is always written afresh
+layout:
+	mkdir -p build/layout
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/vhr_tile4x4.py
+
 test:
 	PYTHONPATH=python $(PYTHON) -m pytest tests -q
+
+rules:
+	PYTHONPATH=python $(PYTHON) -m vhr.rules build/layout/vhr_tile4x4.gds
+
+# per-device split of the deep-sleep current, schematic only: an extracted netlist renames the devices
+split: all
+	signoff sim signoff/sram.toml tile_split --corner ff_hot --schematic
+	signoff sim signoff/sram.toml leak_split --corner ff_hot --schematic
+
+# the corners' crossings that the specification's ranges allow, outside CI; docs/crossings.md records the results
+CROSSING_BENCHES := rowdec_unit wdrv_unit rdsense_unit tile_leak write read hold
+crossings: all
+	signoff sim signoff/sram.toml $(CROSSING_BENCHES) --samples 0 --corner ss_cold --at vdd=1.32 --out build/crossings/ss_m40_1v32
+	signoff sim signoff/sram.toml $(CROSSING_BENCHES) --samples 0 --corner ss_cold --at temp=85 --out build/crossings/ss_85_1v08
+	signoff sim signoff/sram.toml $(CROSSING_BENCHES) --samples 0 --corner ff_hot --at vdd=1.08 --out build/crossings/ff_85_1v08
+	signoff sim signoff/sram.toml $(CROSSING_BENCHES) --samples 0 --corner ff_hot --at temp=-40 --out build/crossings/ff_m40_1v32
+	signoff sim signoff/sram.toml power --corner ss_cold,ff_hot --out build/crossings/power
 
 clean:
 	rm -rf build

@@ -4,7 +4,7 @@ its terminals; and benches/leak_split.sp, the same run with the per-device split
 
 from pathlib import Path
 
-from stimulus import Stimulus, cell_states, heading, macro_lines, supplies
+from stimulus import TILE_DRAWN, Stimulus, cell_states, heading, macro_lines, supplies
 
 PERIOD_NS = 10.0
 SETTLE_S = 0.05
@@ -12,11 +12,11 @@ PATTERNS = {"zeros": 0, "ones": 1}
 HERE = Path(__file__).resolve().parent
 
 
-def macro(name, pattern):
+def macro(name, pattern, split):
     lines = [f"* cells all at {pattern}, array supply and ground on their own sources"]
     lines += macro_lines(f"X{name}", f"_{name}", "vhr_sram16x16_core", f"vdd 0 vdda_{name} vssa_{name}", shared_inputs=True)
     lines += [f"VDDA_{name} vdda_{name} 0 {{vdd}}", f"VSSA_{name} vssa_{name} 0 0"]
-    lines += cell_states(f"x{name}", lambda row: 0xFFFF * pattern)
+    lines += cell_states(f"x{name}", lambda row: 0xFFFF * pattern, extracted=TILE_DRAWN and not split)
     return lines
 
 
@@ -58,7 +58,7 @@ def deck(split=False):
         "",
     ]
     for name, pattern in PATTERNS.items():
-        lines += macro(name, pattern) + [""]
+        lines += macro(name, pattern, split) + [""]
     nodes = [f"x{name}.xarray.xt{tile}_{tile}.vgnd" for name in PATTERNS for tile in range(4)]
     lines += [
         ".option method=gear klu",

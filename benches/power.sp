@@ -100,92 +100,92 @@ VRST_N rst_n_src 0 PWL(0.000n 0 2.000n 0 2.050n {vdd})
 XBRST_N rst_n rst_n_src vbench 0 sg13g2_buf_1
 
 * every cell starts on the checkerboard that the writes invert
-.ic v(xdut.xcore.xarray.xt0_0.xc0_0.q)=0 v(xdut.xcore.xarray.xt0_0.xc0_0.qb)={vdd} v(xdut.xcore.xarray.xt0_0.xc0_1.q)={vdd} v(xdut.xcore.xarray.xt0_0.xc0_1.qb)=0 v(xdut.xcore.xarray.xt0_0.xc0_2.q)=0 v(xdut.xcore.xarray.xt0_0.xc0_2.qb)={vdd}
-.ic v(xdut.xcore.xarray.xt0_0.xc0_3.q)={vdd} v(xdut.xcore.xarray.xt0_0.xc0_3.qb)=0 v(xdut.xcore.xarray.xt0_0.xc1_0.q)={vdd} v(xdut.xcore.xarray.xt0_0.xc1_0.qb)=0 v(xdut.xcore.xarray.xt0_0.xc1_1.q)=0 v(xdut.xcore.xarray.xt0_0.xc1_1.qb)={vdd}
-.ic v(xdut.xcore.xarray.xt0_0.xc1_2.q)={vdd} v(xdut.xcore.xarray.xt0_0.xc1_2.qb)=0 v(xdut.xcore.xarray.xt0_0.xc1_3.q)=0 v(xdut.xcore.xarray.xt0_0.xc1_3.qb)={vdd} v(xdut.xcore.xarray.xt0_0.xc2_0.q)=0 v(xdut.xcore.xarray.xt0_0.xc2_0.qb)={vdd}
-.ic v(xdut.xcore.xarray.xt0_0.xc2_1.q)={vdd} v(xdut.xcore.xarray.xt0_0.xc2_1.qb)=0 v(xdut.xcore.xarray.xt0_0.xc2_2.q)=0 v(xdut.xcore.xarray.xt0_0.xc2_2.qb)={vdd} v(xdut.xcore.xarray.xt0_0.xc2_3.q)={vdd} v(xdut.xcore.xarray.xt0_0.xc2_3.qb)=0
-.ic v(xdut.xcore.xarray.xt0_0.xc3_0.q)={vdd} v(xdut.xcore.xarray.xt0_0.xc3_0.qb)=0 v(xdut.xcore.xarray.xt0_0.xc3_1.q)=0 v(xdut.xcore.xarray.xt0_0.xc3_1.qb)={vdd} v(xdut.xcore.xarray.xt0_0.xc3_2.q)={vdd} v(xdut.xcore.xarray.xt0_0.xc3_2.qb)=0
-.ic v(xdut.xcore.xarray.xt0_0.xc3_3.q)=0 v(xdut.xcore.xarray.xt0_0.xc3_3.qb)={vdd} v(xdut.xcore.xarray.xt0_1.xc0_0.q)=0 v(xdut.xcore.xarray.xt0_1.xc0_0.qb)={vdd} v(xdut.xcore.xarray.xt0_1.xc0_1.q)={vdd} v(xdut.xcore.xarray.xt0_1.xc0_1.qb)=0
-.ic v(xdut.xcore.xarray.xt0_1.xc0_2.q)=0 v(xdut.xcore.xarray.xt0_1.xc0_2.qb)={vdd} v(xdut.xcore.xarray.xt0_1.xc0_3.q)={vdd} v(xdut.xcore.xarray.xt0_1.xc0_3.qb)=0 v(xdut.xcore.xarray.xt0_1.xc1_0.q)={vdd} v(xdut.xcore.xarray.xt0_1.xc1_0.qb)=0
-.ic v(xdut.xcore.xarray.xt0_1.xc1_1.q)=0 v(xdut.xcore.xarray.xt0_1.xc1_1.qb)={vdd} v(xdut.xcore.xarray.xt0_1.xc1_2.q)={vdd} v(xdut.xcore.xarray.xt0_1.xc1_2.qb)=0 v(xdut.xcore.xarray.xt0_1.xc1_3.q)=0 v(xdut.xcore.xarray.xt0_1.xc1_3.qb)={vdd}
-.ic v(xdut.xcore.xarray.xt0_1.xc2_0.q)=0 v(xdut.xcore.xarray.xt0_1.xc2_0.qb)={vdd} v(xdut.xcore.xarray.xt0_1.xc2_1.q)={vdd} v(xdut.xcore.xarray.xt0_1.xc2_1.qb)=0 v(xdut.xcore.xarray.xt0_1.xc2_2.q)=0 v(xdut.xcore.xarray.xt0_1.xc2_2.qb)={vdd}
-.ic v(xdut.xcore.xarray.xt0_1.xc2_3.q)={vdd} v(xdut.xcore.xarray.xt0_1.xc2_3.qb)=0 v(xdut.xcore.xarray.xt0_1.xc3_0.q)={vdd} v(xdut.xcore.xarray.xt0_1.xc3_0.qb)=0 v(xdut.xcore.xarray.xt0_1.xc3_1.q)=0 v(xdut.xcore.xarray.xt0_1.xc3_1.qb)={vdd}
-.ic v(xdut.xcore.xarray.xt0_1.xc3_2.q)={vdd} v(xdut.xcore.xarray.xt0_1.xc3_2.qb)=0 v(xdut.xcore.xarray.xt0_1.xc3_3.q)=0 v(xdut.xcore.xarray.xt0_1.xc3_3.qb)={vdd} v(xdut.xcore.xarray.xt0_2.xc0_0.q)=0 v(xdut.xcore.xarray.xt0_2.xc0_0.qb)={vdd}
-.ic v(xdut.xcore.xarray.xt0_2.xc0_1.q)={vdd} v(xdut.xcore.xarray.xt0_2.xc0_1.qb)=0 v(xdut.xcore.xarray.xt0_2.xc0_2.q)=0 v(xdut.xcore.xarray.xt0_2.xc0_2.qb)={vdd} v(xdut.xcore.xarray.xt0_2.xc0_3.q)={vdd} v(xdut.xcore.xarray.xt0_2.xc0_3.qb)=0
-.ic v(xdut.xcore.xarray.xt0_2.xc1_0.q)={vdd} v(xdut.xcore.xarray.xt0_2.xc1_0.qb)=0 v(xdut.xcore.xarray.xt0_2.xc1_1.q)=0 v(xdut.xcore.xarray.xt0_2.xc1_1.qb)={vdd} v(xdut.xcore.xarray.xt0_2.xc1_2.q)={vdd} v(xdut.xcore.xarray.xt0_2.xc1_2.qb)=0
-.ic v(xdut.xcore.xarray.xt0_2.xc1_3.q)=0 v(xdut.xcore.xarray.xt0_2.xc1_3.qb)={vdd} v(xdut.xcore.xarray.xt0_2.xc2_0.q)=0 v(xdut.xcore.xarray.xt0_2.xc2_0.qb)={vdd} v(xdut.xcore.xarray.xt0_2.xc2_1.q)={vdd} v(xdut.xcore.xarray.xt0_2.xc2_1.qb)=0
-.ic v(xdut.xcore.xarray.xt0_2.xc2_2.q)=0 v(xdut.xcore.xarray.xt0_2.xc2_2.qb)={vdd} v(xdut.xcore.xarray.xt0_2.xc2_3.q)={vdd} v(xdut.xcore.xarray.xt0_2.xc2_3.qb)=0 v(xdut.xcore.xarray.xt0_2.xc3_0.q)={vdd} v(xdut.xcore.xarray.xt0_2.xc3_0.qb)=0
-.ic v(xdut.xcore.xarray.xt0_2.xc3_1.q)=0 v(xdut.xcore.xarray.xt0_2.xc3_1.qb)={vdd} v(xdut.xcore.xarray.xt0_2.xc3_2.q)={vdd} v(xdut.xcore.xarray.xt0_2.xc3_2.qb)=0 v(xdut.xcore.xarray.xt0_2.xc3_3.q)=0 v(xdut.xcore.xarray.xt0_2.xc3_3.qb)={vdd}
-.ic v(xdut.xcore.xarray.xt0_3.xc0_0.q)=0 v(xdut.xcore.xarray.xt0_3.xc0_0.qb)={vdd} v(xdut.xcore.xarray.xt0_3.xc0_1.q)={vdd} v(xdut.xcore.xarray.xt0_3.xc0_1.qb)=0 v(xdut.xcore.xarray.xt0_3.xc0_2.q)=0 v(xdut.xcore.xarray.xt0_3.xc0_2.qb)={vdd}
-.ic v(xdut.xcore.xarray.xt0_3.xc0_3.q)={vdd} v(xdut.xcore.xarray.xt0_3.xc0_3.qb)=0 v(xdut.xcore.xarray.xt0_3.xc1_0.q)={vdd} v(xdut.xcore.xarray.xt0_3.xc1_0.qb)=0 v(xdut.xcore.xarray.xt0_3.xc1_1.q)=0 v(xdut.xcore.xarray.xt0_3.xc1_1.qb)={vdd}
-.ic v(xdut.xcore.xarray.xt0_3.xc1_2.q)={vdd} v(xdut.xcore.xarray.xt0_3.xc1_2.qb)=0 v(xdut.xcore.xarray.xt0_3.xc1_3.q)=0 v(xdut.xcore.xarray.xt0_3.xc1_3.qb)={vdd} v(xdut.xcore.xarray.xt0_3.xc2_0.q)=0 v(xdut.xcore.xarray.xt0_3.xc2_0.qb)={vdd}
-.ic v(xdut.xcore.xarray.xt0_3.xc2_1.q)={vdd} v(xdut.xcore.xarray.xt0_3.xc2_1.qb)=0 v(xdut.xcore.xarray.xt0_3.xc2_2.q)=0 v(xdut.xcore.xarray.xt0_3.xc2_2.qb)={vdd} v(xdut.xcore.xarray.xt0_3.xc2_3.q)={vdd} v(xdut.xcore.xarray.xt0_3.xc2_3.qb)=0
-.ic v(xdut.xcore.xarray.xt0_3.xc3_0.q)={vdd} v(xdut.xcore.xarray.xt0_3.xc3_0.qb)=0 v(xdut.xcore.xarray.xt0_3.xc3_1.q)=0 v(xdut.xcore.xarray.xt0_3.xc3_1.qb)={vdd} v(xdut.xcore.xarray.xt0_3.xc3_2.q)={vdd} v(xdut.xcore.xarray.xt0_3.xc3_2.qb)=0
-.ic v(xdut.xcore.xarray.xt0_3.xc3_3.q)=0 v(xdut.xcore.xarray.xt0_3.xc3_3.qb)={vdd} v(xdut.xcore.xarray.xt1_0.xc0_0.q)=0 v(xdut.xcore.xarray.xt1_0.xc0_0.qb)={vdd} v(xdut.xcore.xarray.xt1_0.xc0_1.q)={vdd} v(xdut.xcore.xarray.xt1_0.xc0_1.qb)=0
-.ic v(xdut.xcore.xarray.xt1_0.xc0_2.q)=0 v(xdut.xcore.xarray.xt1_0.xc0_2.qb)={vdd} v(xdut.xcore.xarray.xt1_0.xc0_3.q)={vdd} v(xdut.xcore.xarray.xt1_0.xc0_3.qb)=0 v(xdut.xcore.xarray.xt1_0.xc1_0.q)={vdd} v(xdut.xcore.xarray.xt1_0.xc1_0.qb)=0
-.ic v(xdut.xcore.xarray.xt1_0.xc1_1.q)=0 v(xdut.xcore.xarray.xt1_0.xc1_1.qb)={vdd} v(xdut.xcore.xarray.xt1_0.xc1_2.q)={vdd} v(xdut.xcore.xarray.xt1_0.xc1_2.qb)=0 v(xdut.xcore.xarray.xt1_0.xc1_3.q)=0 v(xdut.xcore.xarray.xt1_0.xc1_3.qb)={vdd}
-.ic v(xdut.xcore.xarray.xt1_0.xc2_0.q)=0 v(xdut.xcore.xarray.xt1_0.xc2_0.qb)={vdd} v(xdut.xcore.xarray.xt1_0.xc2_1.q)={vdd} v(xdut.xcore.xarray.xt1_0.xc2_1.qb)=0 v(xdut.xcore.xarray.xt1_0.xc2_2.q)=0 v(xdut.xcore.xarray.xt1_0.xc2_2.qb)={vdd}
-.ic v(xdut.xcore.xarray.xt1_0.xc2_3.q)={vdd} v(xdut.xcore.xarray.xt1_0.xc2_3.qb)=0 v(xdut.xcore.xarray.xt1_0.xc3_0.q)={vdd} v(xdut.xcore.xarray.xt1_0.xc3_0.qb)=0 v(xdut.xcore.xarray.xt1_0.xc3_1.q)=0 v(xdut.xcore.xarray.xt1_0.xc3_1.qb)={vdd}
-.ic v(xdut.xcore.xarray.xt1_0.xc3_2.q)={vdd} v(xdut.xcore.xarray.xt1_0.xc3_2.qb)=0 v(xdut.xcore.xarray.xt1_0.xc3_3.q)=0 v(xdut.xcore.xarray.xt1_0.xc3_3.qb)={vdd} v(xdut.xcore.xarray.xt1_1.xc0_0.q)=0 v(xdut.xcore.xarray.xt1_1.xc0_0.qb)={vdd}
-.ic v(xdut.xcore.xarray.xt1_1.xc0_1.q)={vdd} v(xdut.xcore.xarray.xt1_1.xc0_1.qb)=0 v(xdut.xcore.xarray.xt1_1.xc0_2.q)=0 v(xdut.xcore.xarray.xt1_1.xc0_2.qb)={vdd} v(xdut.xcore.xarray.xt1_1.xc0_3.q)={vdd} v(xdut.xcore.xarray.xt1_1.xc0_3.qb)=0
-.ic v(xdut.xcore.xarray.xt1_1.xc1_0.q)={vdd} v(xdut.xcore.xarray.xt1_1.xc1_0.qb)=0 v(xdut.xcore.xarray.xt1_1.xc1_1.q)=0 v(xdut.xcore.xarray.xt1_1.xc1_1.qb)={vdd} v(xdut.xcore.xarray.xt1_1.xc1_2.q)={vdd} v(xdut.xcore.xarray.xt1_1.xc1_2.qb)=0
-.ic v(xdut.xcore.xarray.xt1_1.xc1_3.q)=0 v(xdut.xcore.xarray.xt1_1.xc1_3.qb)={vdd} v(xdut.xcore.xarray.xt1_1.xc2_0.q)=0 v(xdut.xcore.xarray.xt1_1.xc2_0.qb)={vdd} v(xdut.xcore.xarray.xt1_1.xc2_1.q)={vdd} v(xdut.xcore.xarray.xt1_1.xc2_1.qb)=0
-.ic v(xdut.xcore.xarray.xt1_1.xc2_2.q)=0 v(xdut.xcore.xarray.xt1_1.xc2_2.qb)={vdd} v(xdut.xcore.xarray.xt1_1.xc2_3.q)={vdd} v(xdut.xcore.xarray.xt1_1.xc2_3.qb)=0 v(xdut.xcore.xarray.xt1_1.xc3_0.q)={vdd} v(xdut.xcore.xarray.xt1_1.xc3_0.qb)=0
-.ic v(xdut.xcore.xarray.xt1_1.xc3_1.q)=0 v(xdut.xcore.xarray.xt1_1.xc3_1.qb)={vdd} v(xdut.xcore.xarray.xt1_1.xc3_2.q)={vdd} v(xdut.xcore.xarray.xt1_1.xc3_2.qb)=0 v(xdut.xcore.xarray.xt1_1.xc3_3.q)=0 v(xdut.xcore.xarray.xt1_1.xc3_3.qb)={vdd}
-.ic v(xdut.xcore.xarray.xt1_2.xc0_0.q)=0 v(xdut.xcore.xarray.xt1_2.xc0_0.qb)={vdd} v(xdut.xcore.xarray.xt1_2.xc0_1.q)={vdd} v(xdut.xcore.xarray.xt1_2.xc0_1.qb)=0 v(xdut.xcore.xarray.xt1_2.xc0_2.q)=0 v(xdut.xcore.xarray.xt1_2.xc0_2.qb)={vdd}
-.ic v(xdut.xcore.xarray.xt1_2.xc0_3.q)={vdd} v(xdut.xcore.xarray.xt1_2.xc0_3.qb)=0 v(xdut.xcore.xarray.xt1_2.xc1_0.q)={vdd} v(xdut.xcore.xarray.xt1_2.xc1_0.qb)=0 v(xdut.xcore.xarray.xt1_2.xc1_1.q)=0 v(xdut.xcore.xarray.xt1_2.xc1_1.qb)={vdd}
-.ic v(xdut.xcore.xarray.xt1_2.xc1_2.q)={vdd} v(xdut.xcore.xarray.xt1_2.xc1_2.qb)=0 v(xdut.xcore.xarray.xt1_2.xc1_3.q)=0 v(xdut.xcore.xarray.xt1_2.xc1_3.qb)={vdd} v(xdut.xcore.xarray.xt1_2.xc2_0.q)=0 v(xdut.xcore.xarray.xt1_2.xc2_0.qb)={vdd}
-.ic v(xdut.xcore.xarray.xt1_2.xc2_1.q)={vdd} v(xdut.xcore.xarray.xt1_2.xc2_1.qb)=0 v(xdut.xcore.xarray.xt1_2.xc2_2.q)=0 v(xdut.xcore.xarray.xt1_2.xc2_2.qb)={vdd} v(xdut.xcore.xarray.xt1_2.xc2_3.q)={vdd} v(xdut.xcore.xarray.xt1_2.xc2_3.qb)=0
-.ic v(xdut.xcore.xarray.xt1_2.xc3_0.q)={vdd} v(xdut.xcore.xarray.xt1_2.xc3_0.qb)=0 v(xdut.xcore.xarray.xt1_2.xc3_1.q)=0 v(xdut.xcore.xarray.xt1_2.xc3_1.qb)={vdd} v(xdut.xcore.xarray.xt1_2.xc3_2.q)={vdd} v(xdut.xcore.xarray.xt1_2.xc3_2.qb)=0
-.ic v(xdut.xcore.xarray.xt1_2.xc3_3.q)=0 v(xdut.xcore.xarray.xt1_2.xc3_3.qb)={vdd} v(xdut.xcore.xarray.xt1_3.xc0_0.q)=0 v(xdut.xcore.xarray.xt1_3.xc0_0.qb)={vdd} v(xdut.xcore.xarray.xt1_3.xc0_1.q)={vdd} v(xdut.xcore.xarray.xt1_3.xc0_1.qb)=0
-.ic v(xdut.xcore.xarray.xt1_3.xc0_2.q)=0 v(xdut.xcore.xarray.xt1_3.xc0_2.qb)={vdd} v(xdut.xcore.xarray.xt1_3.xc0_3.q)={vdd} v(xdut.xcore.xarray.xt1_3.xc0_3.qb)=0 v(xdut.xcore.xarray.xt1_3.xc1_0.q)={vdd} v(xdut.xcore.xarray.xt1_3.xc1_0.qb)=0
-.ic v(xdut.xcore.xarray.xt1_3.xc1_1.q)=0 v(xdut.xcore.xarray.xt1_3.xc1_1.qb)={vdd} v(xdut.xcore.xarray.xt1_3.xc1_2.q)={vdd} v(xdut.xcore.xarray.xt1_3.xc1_2.qb)=0 v(xdut.xcore.xarray.xt1_3.xc1_3.q)=0 v(xdut.xcore.xarray.xt1_3.xc1_3.qb)={vdd}
-.ic v(xdut.xcore.xarray.xt1_3.xc2_0.q)=0 v(xdut.xcore.xarray.xt1_3.xc2_0.qb)={vdd} v(xdut.xcore.xarray.xt1_3.xc2_1.q)={vdd} v(xdut.xcore.xarray.xt1_3.xc2_1.qb)=0 v(xdut.xcore.xarray.xt1_3.xc2_2.q)=0 v(xdut.xcore.xarray.xt1_3.xc2_2.qb)={vdd}
-.ic v(xdut.xcore.xarray.xt1_3.xc2_3.q)={vdd} v(xdut.xcore.xarray.xt1_3.xc2_3.qb)=0 v(xdut.xcore.xarray.xt1_3.xc3_0.q)={vdd} v(xdut.xcore.xarray.xt1_3.xc3_0.qb)=0 v(xdut.xcore.xarray.xt1_3.xc3_1.q)=0 v(xdut.xcore.xarray.xt1_3.xc3_1.qb)={vdd}
-.ic v(xdut.xcore.xarray.xt1_3.xc3_2.q)={vdd} v(xdut.xcore.xarray.xt1_3.xc3_2.qb)=0 v(xdut.xcore.xarray.xt1_3.xc3_3.q)=0 v(xdut.xcore.xarray.xt1_3.xc3_3.qb)={vdd} v(xdut.xcore.xarray.xt2_0.xc0_0.q)=0 v(xdut.xcore.xarray.xt2_0.xc0_0.qb)={vdd}
-.ic v(xdut.xcore.xarray.xt2_0.xc0_1.q)={vdd} v(xdut.xcore.xarray.xt2_0.xc0_1.qb)=0 v(xdut.xcore.xarray.xt2_0.xc0_2.q)=0 v(xdut.xcore.xarray.xt2_0.xc0_2.qb)={vdd} v(xdut.xcore.xarray.xt2_0.xc0_3.q)={vdd} v(xdut.xcore.xarray.xt2_0.xc0_3.qb)=0
-.ic v(xdut.xcore.xarray.xt2_0.xc1_0.q)={vdd} v(xdut.xcore.xarray.xt2_0.xc1_0.qb)=0 v(xdut.xcore.xarray.xt2_0.xc1_1.q)=0 v(xdut.xcore.xarray.xt2_0.xc1_1.qb)={vdd} v(xdut.xcore.xarray.xt2_0.xc1_2.q)={vdd} v(xdut.xcore.xarray.xt2_0.xc1_2.qb)=0
-.ic v(xdut.xcore.xarray.xt2_0.xc1_3.q)=0 v(xdut.xcore.xarray.xt2_0.xc1_3.qb)={vdd} v(xdut.xcore.xarray.xt2_0.xc2_0.q)=0 v(xdut.xcore.xarray.xt2_0.xc2_0.qb)={vdd} v(xdut.xcore.xarray.xt2_0.xc2_1.q)={vdd} v(xdut.xcore.xarray.xt2_0.xc2_1.qb)=0
-.ic v(xdut.xcore.xarray.xt2_0.xc2_2.q)=0 v(xdut.xcore.xarray.xt2_0.xc2_2.qb)={vdd} v(xdut.xcore.xarray.xt2_0.xc2_3.q)={vdd} v(xdut.xcore.xarray.xt2_0.xc2_3.qb)=0 v(xdut.xcore.xarray.xt2_0.xc3_0.q)={vdd} v(xdut.xcore.xarray.xt2_0.xc3_0.qb)=0
-.ic v(xdut.xcore.xarray.xt2_0.xc3_1.q)=0 v(xdut.xcore.xarray.xt2_0.xc3_1.qb)={vdd} v(xdut.xcore.xarray.xt2_0.xc3_2.q)={vdd} v(xdut.xcore.xarray.xt2_0.xc3_2.qb)=0 v(xdut.xcore.xarray.xt2_0.xc3_3.q)=0 v(xdut.xcore.xarray.xt2_0.xc3_3.qb)={vdd}
-.ic v(xdut.xcore.xarray.xt2_1.xc0_0.q)=0 v(xdut.xcore.xarray.xt2_1.xc0_0.qb)={vdd} v(xdut.xcore.xarray.xt2_1.xc0_1.q)={vdd} v(xdut.xcore.xarray.xt2_1.xc0_1.qb)=0 v(xdut.xcore.xarray.xt2_1.xc0_2.q)=0 v(xdut.xcore.xarray.xt2_1.xc0_2.qb)={vdd}
-.ic v(xdut.xcore.xarray.xt2_1.xc0_3.q)={vdd} v(xdut.xcore.xarray.xt2_1.xc0_3.qb)=0 v(xdut.xcore.xarray.xt2_1.xc1_0.q)={vdd} v(xdut.xcore.xarray.xt2_1.xc1_0.qb)=0 v(xdut.xcore.xarray.xt2_1.xc1_1.q)=0 v(xdut.xcore.xarray.xt2_1.xc1_1.qb)={vdd}
-.ic v(xdut.xcore.xarray.xt2_1.xc1_2.q)={vdd} v(xdut.xcore.xarray.xt2_1.xc1_2.qb)=0 v(xdut.xcore.xarray.xt2_1.xc1_3.q)=0 v(xdut.xcore.xarray.xt2_1.xc1_3.qb)={vdd} v(xdut.xcore.xarray.xt2_1.xc2_0.q)=0 v(xdut.xcore.xarray.xt2_1.xc2_0.qb)={vdd}
-.ic v(xdut.xcore.xarray.xt2_1.xc2_1.q)={vdd} v(xdut.xcore.xarray.xt2_1.xc2_1.qb)=0 v(xdut.xcore.xarray.xt2_1.xc2_2.q)=0 v(xdut.xcore.xarray.xt2_1.xc2_2.qb)={vdd} v(xdut.xcore.xarray.xt2_1.xc2_3.q)={vdd} v(xdut.xcore.xarray.xt2_1.xc2_3.qb)=0
-.ic v(xdut.xcore.xarray.xt2_1.xc3_0.q)={vdd} v(xdut.xcore.xarray.xt2_1.xc3_0.qb)=0 v(xdut.xcore.xarray.xt2_1.xc3_1.q)=0 v(xdut.xcore.xarray.xt2_1.xc3_1.qb)={vdd} v(xdut.xcore.xarray.xt2_1.xc3_2.q)={vdd} v(xdut.xcore.xarray.xt2_1.xc3_2.qb)=0
-.ic v(xdut.xcore.xarray.xt2_1.xc3_3.q)=0 v(xdut.xcore.xarray.xt2_1.xc3_3.qb)={vdd} v(xdut.xcore.xarray.xt2_2.xc0_0.q)=0 v(xdut.xcore.xarray.xt2_2.xc0_0.qb)={vdd} v(xdut.xcore.xarray.xt2_2.xc0_1.q)={vdd} v(xdut.xcore.xarray.xt2_2.xc0_1.qb)=0
-.ic v(xdut.xcore.xarray.xt2_2.xc0_2.q)=0 v(xdut.xcore.xarray.xt2_2.xc0_2.qb)={vdd} v(xdut.xcore.xarray.xt2_2.xc0_3.q)={vdd} v(xdut.xcore.xarray.xt2_2.xc0_3.qb)=0 v(xdut.xcore.xarray.xt2_2.xc1_0.q)={vdd} v(xdut.xcore.xarray.xt2_2.xc1_0.qb)=0
-.ic v(xdut.xcore.xarray.xt2_2.xc1_1.q)=0 v(xdut.xcore.xarray.xt2_2.xc1_1.qb)={vdd} v(xdut.xcore.xarray.xt2_2.xc1_2.q)={vdd} v(xdut.xcore.xarray.xt2_2.xc1_2.qb)=0 v(xdut.xcore.xarray.xt2_2.xc1_3.q)=0 v(xdut.xcore.xarray.xt2_2.xc1_3.qb)={vdd}
-.ic v(xdut.xcore.xarray.xt2_2.xc2_0.q)=0 v(xdut.xcore.xarray.xt2_2.xc2_0.qb)={vdd} v(xdut.xcore.xarray.xt2_2.xc2_1.q)={vdd} v(xdut.xcore.xarray.xt2_2.xc2_1.qb)=0 v(xdut.xcore.xarray.xt2_2.xc2_2.q)=0 v(xdut.xcore.xarray.xt2_2.xc2_2.qb)={vdd}
-.ic v(xdut.xcore.xarray.xt2_2.xc2_3.q)={vdd} v(xdut.xcore.xarray.xt2_2.xc2_3.qb)=0 v(xdut.xcore.xarray.xt2_2.xc3_0.q)={vdd} v(xdut.xcore.xarray.xt2_2.xc3_0.qb)=0 v(xdut.xcore.xarray.xt2_2.xc3_1.q)=0 v(xdut.xcore.xarray.xt2_2.xc3_1.qb)={vdd}
-.ic v(xdut.xcore.xarray.xt2_2.xc3_2.q)={vdd} v(xdut.xcore.xarray.xt2_2.xc3_2.qb)=0 v(xdut.xcore.xarray.xt2_2.xc3_3.q)=0 v(xdut.xcore.xarray.xt2_2.xc3_3.qb)={vdd} v(xdut.xcore.xarray.xt2_3.xc0_0.q)=0 v(xdut.xcore.xarray.xt2_3.xc0_0.qb)={vdd}
-.ic v(xdut.xcore.xarray.xt2_3.xc0_1.q)={vdd} v(xdut.xcore.xarray.xt2_3.xc0_1.qb)=0 v(xdut.xcore.xarray.xt2_3.xc0_2.q)=0 v(xdut.xcore.xarray.xt2_3.xc0_2.qb)={vdd} v(xdut.xcore.xarray.xt2_3.xc0_3.q)={vdd} v(xdut.xcore.xarray.xt2_3.xc0_3.qb)=0
-.ic v(xdut.xcore.xarray.xt2_3.xc1_0.q)={vdd} v(xdut.xcore.xarray.xt2_3.xc1_0.qb)=0 v(xdut.xcore.xarray.xt2_3.xc1_1.q)=0 v(xdut.xcore.xarray.xt2_3.xc1_1.qb)={vdd} v(xdut.xcore.xarray.xt2_3.xc1_2.q)={vdd} v(xdut.xcore.xarray.xt2_3.xc1_2.qb)=0
-.ic v(xdut.xcore.xarray.xt2_3.xc1_3.q)=0 v(xdut.xcore.xarray.xt2_3.xc1_3.qb)={vdd} v(xdut.xcore.xarray.xt2_3.xc2_0.q)=0 v(xdut.xcore.xarray.xt2_3.xc2_0.qb)={vdd} v(xdut.xcore.xarray.xt2_3.xc2_1.q)={vdd} v(xdut.xcore.xarray.xt2_3.xc2_1.qb)=0
-.ic v(xdut.xcore.xarray.xt2_3.xc2_2.q)=0 v(xdut.xcore.xarray.xt2_3.xc2_2.qb)={vdd} v(xdut.xcore.xarray.xt2_3.xc2_3.q)={vdd} v(xdut.xcore.xarray.xt2_3.xc2_3.qb)=0 v(xdut.xcore.xarray.xt2_3.xc3_0.q)={vdd} v(xdut.xcore.xarray.xt2_3.xc3_0.qb)=0
-.ic v(xdut.xcore.xarray.xt2_3.xc3_1.q)=0 v(xdut.xcore.xarray.xt2_3.xc3_1.qb)={vdd} v(xdut.xcore.xarray.xt2_3.xc3_2.q)={vdd} v(xdut.xcore.xarray.xt2_3.xc3_2.qb)=0 v(xdut.xcore.xarray.xt2_3.xc3_3.q)=0 v(xdut.xcore.xarray.xt2_3.xc3_3.qb)={vdd}
-.ic v(xdut.xcore.xarray.xt3_0.xc0_0.q)=0 v(xdut.xcore.xarray.xt3_0.xc0_0.qb)={vdd} v(xdut.xcore.xarray.xt3_0.xc0_1.q)={vdd} v(xdut.xcore.xarray.xt3_0.xc0_1.qb)=0 v(xdut.xcore.xarray.xt3_0.xc0_2.q)=0 v(xdut.xcore.xarray.xt3_0.xc0_2.qb)={vdd}
-.ic v(xdut.xcore.xarray.xt3_0.xc0_3.q)={vdd} v(xdut.xcore.xarray.xt3_0.xc0_3.qb)=0 v(xdut.xcore.xarray.xt3_0.xc1_0.q)={vdd} v(xdut.xcore.xarray.xt3_0.xc1_0.qb)=0 v(xdut.xcore.xarray.xt3_0.xc1_1.q)=0 v(xdut.xcore.xarray.xt3_0.xc1_1.qb)={vdd}
-.ic v(xdut.xcore.xarray.xt3_0.xc1_2.q)={vdd} v(xdut.xcore.xarray.xt3_0.xc1_2.qb)=0 v(xdut.xcore.xarray.xt3_0.xc1_3.q)=0 v(xdut.xcore.xarray.xt3_0.xc1_3.qb)={vdd} v(xdut.xcore.xarray.xt3_0.xc2_0.q)=0 v(xdut.xcore.xarray.xt3_0.xc2_0.qb)={vdd}
-.ic v(xdut.xcore.xarray.xt3_0.xc2_1.q)={vdd} v(xdut.xcore.xarray.xt3_0.xc2_1.qb)=0 v(xdut.xcore.xarray.xt3_0.xc2_2.q)=0 v(xdut.xcore.xarray.xt3_0.xc2_2.qb)={vdd} v(xdut.xcore.xarray.xt3_0.xc2_3.q)={vdd} v(xdut.xcore.xarray.xt3_0.xc2_3.qb)=0
-.ic v(xdut.xcore.xarray.xt3_0.xc3_0.q)={vdd} v(xdut.xcore.xarray.xt3_0.xc3_0.qb)=0 v(xdut.xcore.xarray.xt3_0.xc3_1.q)=0 v(xdut.xcore.xarray.xt3_0.xc3_1.qb)={vdd} v(xdut.xcore.xarray.xt3_0.xc3_2.q)={vdd} v(xdut.xcore.xarray.xt3_0.xc3_2.qb)=0
-.ic v(xdut.xcore.xarray.xt3_0.xc3_3.q)=0 v(xdut.xcore.xarray.xt3_0.xc3_3.qb)={vdd} v(xdut.xcore.xarray.xt3_1.xc0_0.q)=0 v(xdut.xcore.xarray.xt3_1.xc0_0.qb)={vdd} v(xdut.xcore.xarray.xt3_1.xc0_1.q)={vdd} v(xdut.xcore.xarray.xt3_1.xc0_1.qb)=0
-.ic v(xdut.xcore.xarray.xt3_1.xc0_2.q)=0 v(xdut.xcore.xarray.xt3_1.xc0_2.qb)={vdd} v(xdut.xcore.xarray.xt3_1.xc0_3.q)={vdd} v(xdut.xcore.xarray.xt3_1.xc0_3.qb)=0 v(xdut.xcore.xarray.xt3_1.xc1_0.q)={vdd} v(xdut.xcore.xarray.xt3_1.xc1_0.qb)=0
-.ic v(xdut.xcore.xarray.xt3_1.xc1_1.q)=0 v(xdut.xcore.xarray.xt3_1.xc1_1.qb)={vdd} v(xdut.xcore.xarray.xt3_1.xc1_2.q)={vdd} v(xdut.xcore.xarray.xt3_1.xc1_2.qb)=0 v(xdut.xcore.xarray.xt3_1.xc1_3.q)=0 v(xdut.xcore.xarray.xt3_1.xc1_3.qb)={vdd}
-.ic v(xdut.xcore.xarray.xt3_1.xc2_0.q)=0 v(xdut.xcore.xarray.xt3_1.xc2_0.qb)={vdd} v(xdut.xcore.xarray.xt3_1.xc2_1.q)={vdd} v(xdut.xcore.xarray.xt3_1.xc2_1.qb)=0 v(xdut.xcore.xarray.xt3_1.xc2_2.q)=0 v(xdut.xcore.xarray.xt3_1.xc2_2.qb)={vdd}
-.ic v(xdut.xcore.xarray.xt3_1.xc2_3.q)={vdd} v(xdut.xcore.xarray.xt3_1.xc2_3.qb)=0 v(xdut.xcore.xarray.xt3_1.xc3_0.q)={vdd} v(xdut.xcore.xarray.xt3_1.xc3_0.qb)=0 v(xdut.xcore.xarray.xt3_1.xc3_1.q)=0 v(xdut.xcore.xarray.xt3_1.xc3_1.qb)={vdd}
-.ic v(xdut.xcore.xarray.xt3_1.xc3_2.q)={vdd} v(xdut.xcore.xarray.xt3_1.xc3_2.qb)=0 v(xdut.xcore.xarray.xt3_1.xc3_3.q)=0 v(xdut.xcore.xarray.xt3_1.xc3_3.qb)={vdd} v(xdut.xcore.xarray.xt3_2.xc0_0.q)=0 v(xdut.xcore.xarray.xt3_2.xc0_0.qb)={vdd}
-.ic v(xdut.xcore.xarray.xt3_2.xc0_1.q)={vdd} v(xdut.xcore.xarray.xt3_2.xc0_1.qb)=0 v(xdut.xcore.xarray.xt3_2.xc0_2.q)=0 v(xdut.xcore.xarray.xt3_2.xc0_2.qb)={vdd} v(xdut.xcore.xarray.xt3_2.xc0_3.q)={vdd} v(xdut.xcore.xarray.xt3_2.xc0_3.qb)=0
-.ic v(xdut.xcore.xarray.xt3_2.xc1_0.q)={vdd} v(xdut.xcore.xarray.xt3_2.xc1_0.qb)=0 v(xdut.xcore.xarray.xt3_2.xc1_1.q)=0 v(xdut.xcore.xarray.xt3_2.xc1_1.qb)={vdd} v(xdut.xcore.xarray.xt3_2.xc1_2.q)={vdd} v(xdut.xcore.xarray.xt3_2.xc1_2.qb)=0
-.ic v(xdut.xcore.xarray.xt3_2.xc1_3.q)=0 v(xdut.xcore.xarray.xt3_2.xc1_3.qb)={vdd} v(xdut.xcore.xarray.xt3_2.xc2_0.q)=0 v(xdut.xcore.xarray.xt3_2.xc2_0.qb)={vdd} v(xdut.xcore.xarray.xt3_2.xc2_1.q)={vdd} v(xdut.xcore.xarray.xt3_2.xc2_1.qb)=0
-.ic v(xdut.xcore.xarray.xt3_2.xc2_2.q)=0 v(xdut.xcore.xarray.xt3_2.xc2_2.qb)={vdd} v(xdut.xcore.xarray.xt3_2.xc2_3.q)={vdd} v(xdut.xcore.xarray.xt3_2.xc2_3.qb)=0 v(xdut.xcore.xarray.xt3_2.xc3_0.q)={vdd} v(xdut.xcore.xarray.xt3_2.xc3_0.qb)=0
-.ic v(xdut.xcore.xarray.xt3_2.xc3_1.q)=0 v(xdut.xcore.xarray.xt3_2.xc3_1.qb)={vdd} v(xdut.xcore.xarray.xt3_2.xc3_2.q)={vdd} v(xdut.xcore.xarray.xt3_2.xc3_2.qb)=0 v(xdut.xcore.xarray.xt3_2.xc3_3.q)=0 v(xdut.xcore.xarray.xt3_2.xc3_3.qb)={vdd}
-.ic v(xdut.xcore.xarray.xt3_3.xc0_0.q)=0 v(xdut.xcore.xarray.xt3_3.xc0_0.qb)={vdd} v(xdut.xcore.xarray.xt3_3.xc0_1.q)={vdd} v(xdut.xcore.xarray.xt3_3.xc0_1.qb)=0 v(xdut.xcore.xarray.xt3_3.xc0_2.q)=0 v(xdut.xcore.xarray.xt3_3.xc0_2.qb)={vdd}
-.ic v(xdut.xcore.xarray.xt3_3.xc0_3.q)={vdd} v(xdut.xcore.xarray.xt3_3.xc0_3.qb)=0 v(xdut.xcore.xarray.xt3_3.xc1_0.q)={vdd} v(xdut.xcore.xarray.xt3_3.xc1_0.qb)=0 v(xdut.xcore.xarray.xt3_3.xc1_1.q)=0 v(xdut.xcore.xarray.xt3_3.xc1_1.qb)={vdd}
-.ic v(xdut.xcore.xarray.xt3_3.xc1_2.q)={vdd} v(xdut.xcore.xarray.xt3_3.xc1_2.qb)=0 v(xdut.xcore.xarray.xt3_3.xc1_3.q)=0 v(xdut.xcore.xarray.xt3_3.xc1_3.qb)={vdd} v(xdut.xcore.xarray.xt3_3.xc2_0.q)=0 v(xdut.xcore.xarray.xt3_3.xc2_0.qb)={vdd}
-.ic v(xdut.xcore.xarray.xt3_3.xc2_1.q)={vdd} v(xdut.xcore.xarray.xt3_3.xc2_1.qb)=0 v(xdut.xcore.xarray.xt3_3.xc2_2.q)=0 v(xdut.xcore.xarray.xt3_3.xc2_2.qb)={vdd} v(xdut.xcore.xarray.xt3_3.xc2_3.q)={vdd} v(xdut.xcore.xarray.xt3_3.xc2_3.qb)=0
-.ic v(xdut.xcore.xarray.xt3_3.xc3_0.q)={vdd} v(xdut.xcore.xarray.xt3_3.xc3_0.qb)=0 v(xdut.xcore.xarray.xt3_3.xc3_1.q)=0 v(xdut.xcore.xarray.xt3_3.xc3_1.qb)={vdd} v(xdut.xcore.xarray.xt3_3.xc3_2.q)={vdd} v(xdut.xcore.xarray.xt3_3.xc3_2.qb)=0
-.ic v(xdut.xcore.xarray.xt3_3.xc3_3.q)=0 v(xdut.xcore.xarray.xt3_3.xc3_3.qb)={vdd}
+.ic v(xdut.xcore.xarray.xt0_0.xc0_0_q)=0 v(xdut.xcore.xarray.xt0_0.xc0_0_qb)={vdd} v(xdut.xcore.xarray.xt0_0.xc0_1_q)={vdd} v(xdut.xcore.xarray.xt0_0.xc0_1_qb)=0 v(xdut.xcore.xarray.xt0_0.xc0_2_q)=0 v(xdut.xcore.xarray.xt0_0.xc0_2_qb)={vdd}
+.ic v(xdut.xcore.xarray.xt0_0.xc0_3_q)={vdd} v(xdut.xcore.xarray.xt0_0.xc0_3_qb)=0 v(xdut.xcore.xarray.xt0_0.xc1_0_q)={vdd} v(xdut.xcore.xarray.xt0_0.xc1_0_qb)=0 v(xdut.xcore.xarray.xt0_0.xc1_1_q)=0 v(xdut.xcore.xarray.xt0_0.xc1_1_qb)={vdd}
+.ic v(xdut.xcore.xarray.xt0_0.xc1_2_q)={vdd} v(xdut.xcore.xarray.xt0_0.xc1_2_qb)=0 v(xdut.xcore.xarray.xt0_0.xc1_3_q)=0 v(xdut.xcore.xarray.xt0_0.xc1_3_qb)={vdd} v(xdut.xcore.xarray.xt0_0.xc2_0_q)=0 v(xdut.xcore.xarray.xt0_0.xc2_0_qb)={vdd}
+.ic v(xdut.xcore.xarray.xt0_0.xc2_1_q)={vdd} v(xdut.xcore.xarray.xt0_0.xc2_1_qb)=0 v(xdut.xcore.xarray.xt0_0.xc2_2_q)=0 v(xdut.xcore.xarray.xt0_0.xc2_2_qb)={vdd} v(xdut.xcore.xarray.xt0_0.xc2_3_q)={vdd} v(xdut.xcore.xarray.xt0_0.xc2_3_qb)=0
+.ic v(xdut.xcore.xarray.xt0_0.xc3_0_q)={vdd} v(xdut.xcore.xarray.xt0_0.xc3_0_qb)=0 v(xdut.xcore.xarray.xt0_0.xc3_1_q)=0 v(xdut.xcore.xarray.xt0_0.xc3_1_qb)={vdd} v(xdut.xcore.xarray.xt0_0.xc3_2_q)={vdd} v(xdut.xcore.xarray.xt0_0.xc3_2_qb)=0
+.ic v(xdut.xcore.xarray.xt0_0.xc3_3_q)=0 v(xdut.xcore.xarray.xt0_0.xc3_3_qb)={vdd} v(xdut.xcore.xarray.xt0_1.xc0_0_q)=0 v(xdut.xcore.xarray.xt0_1.xc0_0_qb)={vdd} v(xdut.xcore.xarray.xt0_1.xc0_1_q)={vdd} v(xdut.xcore.xarray.xt0_1.xc0_1_qb)=0
+.ic v(xdut.xcore.xarray.xt0_1.xc0_2_q)=0 v(xdut.xcore.xarray.xt0_1.xc0_2_qb)={vdd} v(xdut.xcore.xarray.xt0_1.xc0_3_q)={vdd} v(xdut.xcore.xarray.xt0_1.xc0_3_qb)=0 v(xdut.xcore.xarray.xt0_1.xc1_0_q)={vdd} v(xdut.xcore.xarray.xt0_1.xc1_0_qb)=0
+.ic v(xdut.xcore.xarray.xt0_1.xc1_1_q)=0 v(xdut.xcore.xarray.xt0_1.xc1_1_qb)={vdd} v(xdut.xcore.xarray.xt0_1.xc1_2_q)={vdd} v(xdut.xcore.xarray.xt0_1.xc1_2_qb)=0 v(xdut.xcore.xarray.xt0_1.xc1_3_q)=0 v(xdut.xcore.xarray.xt0_1.xc1_3_qb)={vdd}
+.ic v(xdut.xcore.xarray.xt0_1.xc2_0_q)=0 v(xdut.xcore.xarray.xt0_1.xc2_0_qb)={vdd} v(xdut.xcore.xarray.xt0_1.xc2_1_q)={vdd} v(xdut.xcore.xarray.xt0_1.xc2_1_qb)=0 v(xdut.xcore.xarray.xt0_1.xc2_2_q)=0 v(xdut.xcore.xarray.xt0_1.xc2_2_qb)={vdd}
+.ic v(xdut.xcore.xarray.xt0_1.xc2_3_q)={vdd} v(xdut.xcore.xarray.xt0_1.xc2_3_qb)=0 v(xdut.xcore.xarray.xt0_1.xc3_0_q)={vdd} v(xdut.xcore.xarray.xt0_1.xc3_0_qb)=0 v(xdut.xcore.xarray.xt0_1.xc3_1_q)=0 v(xdut.xcore.xarray.xt0_1.xc3_1_qb)={vdd}
+.ic v(xdut.xcore.xarray.xt0_1.xc3_2_q)={vdd} v(xdut.xcore.xarray.xt0_1.xc3_2_qb)=0 v(xdut.xcore.xarray.xt0_1.xc3_3_q)=0 v(xdut.xcore.xarray.xt0_1.xc3_3_qb)={vdd} v(xdut.xcore.xarray.xt0_2.xc0_0_q)=0 v(xdut.xcore.xarray.xt0_2.xc0_0_qb)={vdd}
+.ic v(xdut.xcore.xarray.xt0_2.xc0_1_q)={vdd} v(xdut.xcore.xarray.xt0_2.xc0_1_qb)=0 v(xdut.xcore.xarray.xt0_2.xc0_2_q)=0 v(xdut.xcore.xarray.xt0_2.xc0_2_qb)={vdd} v(xdut.xcore.xarray.xt0_2.xc0_3_q)={vdd} v(xdut.xcore.xarray.xt0_2.xc0_3_qb)=0
+.ic v(xdut.xcore.xarray.xt0_2.xc1_0_q)={vdd} v(xdut.xcore.xarray.xt0_2.xc1_0_qb)=0 v(xdut.xcore.xarray.xt0_2.xc1_1_q)=0 v(xdut.xcore.xarray.xt0_2.xc1_1_qb)={vdd} v(xdut.xcore.xarray.xt0_2.xc1_2_q)={vdd} v(xdut.xcore.xarray.xt0_2.xc1_2_qb)=0
+.ic v(xdut.xcore.xarray.xt0_2.xc1_3_q)=0 v(xdut.xcore.xarray.xt0_2.xc1_3_qb)={vdd} v(xdut.xcore.xarray.xt0_2.xc2_0_q)=0 v(xdut.xcore.xarray.xt0_2.xc2_0_qb)={vdd} v(xdut.xcore.xarray.xt0_2.xc2_1_q)={vdd} v(xdut.xcore.xarray.xt0_2.xc2_1_qb)=0
+.ic v(xdut.xcore.xarray.xt0_2.xc2_2_q)=0 v(xdut.xcore.xarray.xt0_2.xc2_2_qb)={vdd} v(xdut.xcore.xarray.xt0_2.xc2_3_q)={vdd} v(xdut.xcore.xarray.xt0_2.xc2_3_qb)=0 v(xdut.xcore.xarray.xt0_2.xc3_0_q)={vdd} v(xdut.xcore.xarray.xt0_2.xc3_0_qb)=0
+.ic v(xdut.xcore.xarray.xt0_2.xc3_1_q)=0 v(xdut.xcore.xarray.xt0_2.xc3_1_qb)={vdd} v(xdut.xcore.xarray.xt0_2.xc3_2_q)={vdd} v(xdut.xcore.xarray.xt0_2.xc3_2_qb)=0 v(xdut.xcore.xarray.xt0_2.xc3_3_q)=0 v(xdut.xcore.xarray.xt0_2.xc3_3_qb)={vdd}
+.ic v(xdut.xcore.xarray.xt0_3.xc0_0_q)=0 v(xdut.xcore.xarray.xt0_3.xc0_0_qb)={vdd} v(xdut.xcore.xarray.xt0_3.xc0_1_q)={vdd} v(xdut.xcore.xarray.xt0_3.xc0_1_qb)=0 v(xdut.xcore.xarray.xt0_3.xc0_2_q)=0 v(xdut.xcore.xarray.xt0_3.xc0_2_qb)={vdd}
+.ic v(xdut.xcore.xarray.xt0_3.xc0_3_q)={vdd} v(xdut.xcore.xarray.xt0_3.xc0_3_qb)=0 v(xdut.xcore.xarray.xt0_3.xc1_0_q)={vdd} v(xdut.xcore.xarray.xt0_3.xc1_0_qb)=0 v(xdut.xcore.xarray.xt0_3.xc1_1_q)=0 v(xdut.xcore.xarray.xt0_3.xc1_1_qb)={vdd}
+.ic v(xdut.xcore.xarray.xt0_3.xc1_2_q)={vdd} v(xdut.xcore.xarray.xt0_3.xc1_2_qb)=0 v(xdut.xcore.xarray.xt0_3.xc1_3_q)=0 v(xdut.xcore.xarray.xt0_3.xc1_3_qb)={vdd} v(xdut.xcore.xarray.xt0_3.xc2_0_q)=0 v(xdut.xcore.xarray.xt0_3.xc2_0_qb)={vdd}
+.ic v(xdut.xcore.xarray.xt0_3.xc2_1_q)={vdd} v(xdut.xcore.xarray.xt0_3.xc2_1_qb)=0 v(xdut.xcore.xarray.xt0_3.xc2_2_q)=0 v(xdut.xcore.xarray.xt0_3.xc2_2_qb)={vdd} v(xdut.xcore.xarray.xt0_3.xc2_3_q)={vdd} v(xdut.xcore.xarray.xt0_3.xc2_3_qb)=0
+.ic v(xdut.xcore.xarray.xt0_3.xc3_0_q)={vdd} v(xdut.xcore.xarray.xt0_3.xc3_0_qb)=0 v(xdut.xcore.xarray.xt0_3.xc3_1_q)=0 v(xdut.xcore.xarray.xt0_3.xc3_1_qb)={vdd} v(xdut.xcore.xarray.xt0_3.xc3_2_q)={vdd} v(xdut.xcore.xarray.xt0_3.xc3_2_qb)=0
+.ic v(xdut.xcore.xarray.xt0_3.xc3_3_q)=0 v(xdut.xcore.xarray.xt0_3.xc3_3_qb)={vdd} v(xdut.xcore.xarray.xt1_0.xc0_0_q)=0 v(xdut.xcore.xarray.xt1_0.xc0_0_qb)={vdd} v(xdut.xcore.xarray.xt1_0.xc0_1_q)={vdd} v(xdut.xcore.xarray.xt1_0.xc0_1_qb)=0
+.ic v(xdut.xcore.xarray.xt1_0.xc0_2_q)=0 v(xdut.xcore.xarray.xt1_0.xc0_2_qb)={vdd} v(xdut.xcore.xarray.xt1_0.xc0_3_q)={vdd} v(xdut.xcore.xarray.xt1_0.xc0_3_qb)=0 v(xdut.xcore.xarray.xt1_0.xc1_0_q)={vdd} v(xdut.xcore.xarray.xt1_0.xc1_0_qb)=0
+.ic v(xdut.xcore.xarray.xt1_0.xc1_1_q)=0 v(xdut.xcore.xarray.xt1_0.xc1_1_qb)={vdd} v(xdut.xcore.xarray.xt1_0.xc1_2_q)={vdd} v(xdut.xcore.xarray.xt1_0.xc1_2_qb)=0 v(xdut.xcore.xarray.xt1_0.xc1_3_q)=0 v(xdut.xcore.xarray.xt1_0.xc1_3_qb)={vdd}
+.ic v(xdut.xcore.xarray.xt1_0.xc2_0_q)=0 v(xdut.xcore.xarray.xt1_0.xc2_0_qb)={vdd} v(xdut.xcore.xarray.xt1_0.xc2_1_q)={vdd} v(xdut.xcore.xarray.xt1_0.xc2_1_qb)=0 v(xdut.xcore.xarray.xt1_0.xc2_2_q)=0 v(xdut.xcore.xarray.xt1_0.xc2_2_qb)={vdd}
+.ic v(xdut.xcore.xarray.xt1_0.xc2_3_q)={vdd} v(xdut.xcore.xarray.xt1_0.xc2_3_qb)=0 v(xdut.xcore.xarray.xt1_0.xc3_0_q)={vdd} v(xdut.xcore.xarray.xt1_0.xc3_0_qb)=0 v(xdut.xcore.xarray.xt1_0.xc3_1_q)=0 v(xdut.xcore.xarray.xt1_0.xc3_1_qb)={vdd}
+.ic v(xdut.xcore.xarray.xt1_0.xc3_2_q)={vdd} v(xdut.xcore.xarray.xt1_0.xc3_2_qb)=0 v(xdut.xcore.xarray.xt1_0.xc3_3_q)=0 v(xdut.xcore.xarray.xt1_0.xc3_3_qb)={vdd} v(xdut.xcore.xarray.xt1_1.xc0_0_q)=0 v(xdut.xcore.xarray.xt1_1.xc0_0_qb)={vdd}
+.ic v(xdut.xcore.xarray.xt1_1.xc0_1_q)={vdd} v(xdut.xcore.xarray.xt1_1.xc0_1_qb)=0 v(xdut.xcore.xarray.xt1_1.xc0_2_q)=0 v(xdut.xcore.xarray.xt1_1.xc0_2_qb)={vdd} v(xdut.xcore.xarray.xt1_1.xc0_3_q)={vdd} v(xdut.xcore.xarray.xt1_1.xc0_3_qb)=0
+.ic v(xdut.xcore.xarray.xt1_1.xc1_0_q)={vdd} v(xdut.xcore.xarray.xt1_1.xc1_0_qb)=0 v(xdut.xcore.xarray.xt1_1.xc1_1_q)=0 v(xdut.xcore.xarray.xt1_1.xc1_1_qb)={vdd} v(xdut.xcore.xarray.xt1_1.xc1_2_q)={vdd} v(xdut.xcore.xarray.xt1_1.xc1_2_qb)=0
+.ic v(xdut.xcore.xarray.xt1_1.xc1_3_q)=0 v(xdut.xcore.xarray.xt1_1.xc1_3_qb)={vdd} v(xdut.xcore.xarray.xt1_1.xc2_0_q)=0 v(xdut.xcore.xarray.xt1_1.xc2_0_qb)={vdd} v(xdut.xcore.xarray.xt1_1.xc2_1_q)={vdd} v(xdut.xcore.xarray.xt1_1.xc2_1_qb)=0
+.ic v(xdut.xcore.xarray.xt1_1.xc2_2_q)=0 v(xdut.xcore.xarray.xt1_1.xc2_2_qb)={vdd} v(xdut.xcore.xarray.xt1_1.xc2_3_q)={vdd} v(xdut.xcore.xarray.xt1_1.xc2_3_qb)=0 v(xdut.xcore.xarray.xt1_1.xc3_0_q)={vdd} v(xdut.xcore.xarray.xt1_1.xc3_0_qb)=0
+.ic v(xdut.xcore.xarray.xt1_1.xc3_1_q)=0 v(xdut.xcore.xarray.xt1_1.xc3_1_qb)={vdd} v(xdut.xcore.xarray.xt1_1.xc3_2_q)={vdd} v(xdut.xcore.xarray.xt1_1.xc3_2_qb)=0 v(xdut.xcore.xarray.xt1_1.xc3_3_q)=0 v(xdut.xcore.xarray.xt1_1.xc3_3_qb)={vdd}
+.ic v(xdut.xcore.xarray.xt1_2.xc0_0_q)=0 v(xdut.xcore.xarray.xt1_2.xc0_0_qb)={vdd} v(xdut.xcore.xarray.xt1_2.xc0_1_q)={vdd} v(xdut.xcore.xarray.xt1_2.xc0_1_qb)=0 v(xdut.xcore.xarray.xt1_2.xc0_2_q)=0 v(xdut.xcore.xarray.xt1_2.xc0_2_qb)={vdd}
+.ic v(xdut.xcore.xarray.xt1_2.xc0_3_q)={vdd} v(xdut.xcore.xarray.xt1_2.xc0_3_qb)=0 v(xdut.xcore.xarray.xt1_2.xc1_0_q)={vdd} v(xdut.xcore.xarray.xt1_2.xc1_0_qb)=0 v(xdut.xcore.xarray.xt1_2.xc1_1_q)=0 v(xdut.xcore.xarray.xt1_2.xc1_1_qb)={vdd}
+.ic v(xdut.xcore.xarray.xt1_2.xc1_2_q)={vdd} v(xdut.xcore.xarray.xt1_2.xc1_2_qb)=0 v(xdut.xcore.xarray.xt1_2.xc1_3_q)=0 v(xdut.xcore.xarray.xt1_2.xc1_3_qb)={vdd} v(xdut.xcore.xarray.xt1_2.xc2_0_q)=0 v(xdut.xcore.xarray.xt1_2.xc2_0_qb)={vdd}
+.ic v(xdut.xcore.xarray.xt1_2.xc2_1_q)={vdd} v(xdut.xcore.xarray.xt1_2.xc2_1_qb)=0 v(xdut.xcore.xarray.xt1_2.xc2_2_q)=0 v(xdut.xcore.xarray.xt1_2.xc2_2_qb)={vdd} v(xdut.xcore.xarray.xt1_2.xc2_3_q)={vdd} v(xdut.xcore.xarray.xt1_2.xc2_3_qb)=0
+.ic v(xdut.xcore.xarray.xt1_2.xc3_0_q)={vdd} v(xdut.xcore.xarray.xt1_2.xc3_0_qb)=0 v(xdut.xcore.xarray.xt1_2.xc3_1_q)=0 v(xdut.xcore.xarray.xt1_2.xc3_1_qb)={vdd} v(xdut.xcore.xarray.xt1_2.xc3_2_q)={vdd} v(xdut.xcore.xarray.xt1_2.xc3_2_qb)=0
+.ic v(xdut.xcore.xarray.xt1_2.xc3_3_q)=0 v(xdut.xcore.xarray.xt1_2.xc3_3_qb)={vdd} v(xdut.xcore.xarray.xt1_3.xc0_0_q)=0 v(xdut.xcore.xarray.xt1_3.xc0_0_qb)={vdd} v(xdut.xcore.xarray.xt1_3.xc0_1_q)={vdd} v(xdut.xcore.xarray.xt1_3.xc0_1_qb)=0
+.ic v(xdut.xcore.xarray.xt1_3.xc0_2_q)=0 v(xdut.xcore.xarray.xt1_3.xc0_2_qb)={vdd} v(xdut.xcore.xarray.xt1_3.xc0_3_q)={vdd} v(xdut.xcore.xarray.xt1_3.xc0_3_qb)=0 v(xdut.xcore.xarray.xt1_3.xc1_0_q)={vdd} v(xdut.xcore.xarray.xt1_3.xc1_0_qb)=0
+.ic v(xdut.xcore.xarray.xt1_3.xc1_1_q)=0 v(xdut.xcore.xarray.xt1_3.xc1_1_qb)={vdd} v(xdut.xcore.xarray.xt1_3.xc1_2_q)={vdd} v(xdut.xcore.xarray.xt1_3.xc1_2_qb)=0 v(xdut.xcore.xarray.xt1_3.xc1_3_q)=0 v(xdut.xcore.xarray.xt1_3.xc1_3_qb)={vdd}
+.ic v(xdut.xcore.xarray.xt1_3.xc2_0_q)=0 v(xdut.xcore.xarray.xt1_3.xc2_0_qb)={vdd} v(xdut.xcore.xarray.xt1_3.xc2_1_q)={vdd} v(xdut.xcore.xarray.xt1_3.xc2_1_qb)=0 v(xdut.xcore.xarray.xt1_3.xc2_2_q)=0 v(xdut.xcore.xarray.xt1_3.xc2_2_qb)={vdd}
+.ic v(xdut.xcore.xarray.xt1_3.xc2_3_q)={vdd} v(xdut.xcore.xarray.xt1_3.xc2_3_qb)=0 v(xdut.xcore.xarray.xt1_3.xc3_0_q)={vdd} v(xdut.xcore.xarray.xt1_3.xc3_0_qb)=0 v(xdut.xcore.xarray.xt1_3.xc3_1_q)=0 v(xdut.xcore.xarray.xt1_3.xc3_1_qb)={vdd}
+.ic v(xdut.xcore.xarray.xt1_3.xc3_2_q)={vdd} v(xdut.xcore.xarray.xt1_3.xc3_2_qb)=0 v(xdut.xcore.xarray.xt1_3.xc3_3_q)=0 v(xdut.xcore.xarray.xt1_3.xc3_3_qb)={vdd} v(xdut.xcore.xarray.xt2_0.xc0_0_q)=0 v(xdut.xcore.xarray.xt2_0.xc0_0_qb)={vdd}
+.ic v(xdut.xcore.xarray.xt2_0.xc0_1_q)={vdd} v(xdut.xcore.xarray.xt2_0.xc0_1_qb)=0 v(xdut.xcore.xarray.xt2_0.xc0_2_q)=0 v(xdut.xcore.xarray.xt2_0.xc0_2_qb)={vdd} v(xdut.xcore.xarray.xt2_0.xc0_3_q)={vdd} v(xdut.xcore.xarray.xt2_0.xc0_3_qb)=0
+.ic v(xdut.xcore.xarray.xt2_0.xc1_0_q)={vdd} v(xdut.xcore.xarray.xt2_0.xc1_0_qb)=0 v(xdut.xcore.xarray.xt2_0.xc1_1_q)=0 v(xdut.xcore.xarray.xt2_0.xc1_1_qb)={vdd} v(xdut.xcore.xarray.xt2_0.xc1_2_q)={vdd} v(xdut.xcore.xarray.xt2_0.xc1_2_qb)=0
+.ic v(xdut.xcore.xarray.xt2_0.xc1_3_q)=0 v(xdut.xcore.xarray.xt2_0.xc1_3_qb)={vdd} v(xdut.xcore.xarray.xt2_0.xc2_0_q)=0 v(xdut.xcore.xarray.xt2_0.xc2_0_qb)={vdd} v(xdut.xcore.xarray.xt2_0.xc2_1_q)={vdd} v(xdut.xcore.xarray.xt2_0.xc2_1_qb)=0
+.ic v(xdut.xcore.xarray.xt2_0.xc2_2_q)=0 v(xdut.xcore.xarray.xt2_0.xc2_2_qb)={vdd} v(xdut.xcore.xarray.xt2_0.xc2_3_q)={vdd} v(xdut.xcore.xarray.xt2_0.xc2_3_qb)=0 v(xdut.xcore.xarray.xt2_0.xc3_0_q)={vdd} v(xdut.xcore.xarray.xt2_0.xc3_0_qb)=0
+.ic v(xdut.xcore.xarray.xt2_0.xc3_1_q)=0 v(xdut.xcore.xarray.xt2_0.xc3_1_qb)={vdd} v(xdut.xcore.xarray.xt2_0.xc3_2_q)={vdd} v(xdut.xcore.xarray.xt2_0.xc3_2_qb)=0 v(xdut.xcore.xarray.xt2_0.xc3_3_q)=0 v(xdut.xcore.xarray.xt2_0.xc3_3_qb)={vdd}
+.ic v(xdut.xcore.xarray.xt2_1.xc0_0_q)=0 v(xdut.xcore.xarray.xt2_1.xc0_0_qb)={vdd} v(xdut.xcore.xarray.xt2_1.xc0_1_q)={vdd} v(xdut.xcore.xarray.xt2_1.xc0_1_qb)=0 v(xdut.xcore.xarray.xt2_1.xc0_2_q)=0 v(xdut.xcore.xarray.xt2_1.xc0_2_qb)={vdd}
+.ic v(xdut.xcore.xarray.xt2_1.xc0_3_q)={vdd} v(xdut.xcore.xarray.xt2_1.xc0_3_qb)=0 v(xdut.xcore.xarray.xt2_1.xc1_0_q)={vdd} v(xdut.xcore.xarray.xt2_1.xc1_0_qb)=0 v(xdut.xcore.xarray.xt2_1.xc1_1_q)=0 v(xdut.xcore.xarray.xt2_1.xc1_1_qb)={vdd}
+.ic v(xdut.xcore.xarray.xt2_1.xc1_2_q)={vdd} v(xdut.xcore.xarray.xt2_1.xc1_2_qb)=0 v(xdut.xcore.xarray.xt2_1.xc1_3_q)=0 v(xdut.xcore.xarray.xt2_1.xc1_3_qb)={vdd} v(xdut.xcore.xarray.xt2_1.xc2_0_q)=0 v(xdut.xcore.xarray.xt2_1.xc2_0_qb)={vdd}
+.ic v(xdut.xcore.xarray.xt2_1.xc2_1_q)={vdd} v(xdut.xcore.xarray.xt2_1.xc2_1_qb)=0 v(xdut.xcore.xarray.xt2_1.xc2_2_q)=0 v(xdut.xcore.xarray.xt2_1.xc2_2_qb)={vdd} v(xdut.xcore.xarray.xt2_1.xc2_3_q)={vdd} v(xdut.xcore.xarray.xt2_1.xc2_3_qb)=0
+.ic v(xdut.xcore.xarray.xt2_1.xc3_0_q)={vdd} v(xdut.xcore.xarray.xt2_1.xc3_0_qb)=0 v(xdut.xcore.xarray.xt2_1.xc3_1_q)=0 v(xdut.xcore.xarray.xt2_1.xc3_1_qb)={vdd} v(xdut.xcore.xarray.xt2_1.xc3_2_q)={vdd} v(xdut.xcore.xarray.xt2_1.xc3_2_qb)=0
+.ic v(xdut.xcore.xarray.xt2_1.xc3_3_q)=0 v(xdut.xcore.xarray.xt2_1.xc3_3_qb)={vdd} v(xdut.xcore.xarray.xt2_2.xc0_0_q)=0 v(xdut.xcore.xarray.xt2_2.xc0_0_qb)={vdd} v(xdut.xcore.xarray.xt2_2.xc0_1_q)={vdd} v(xdut.xcore.xarray.xt2_2.xc0_1_qb)=0
+.ic v(xdut.xcore.xarray.xt2_2.xc0_2_q)=0 v(xdut.xcore.xarray.xt2_2.xc0_2_qb)={vdd} v(xdut.xcore.xarray.xt2_2.xc0_3_q)={vdd} v(xdut.xcore.xarray.xt2_2.xc0_3_qb)=0 v(xdut.xcore.xarray.xt2_2.xc1_0_q)={vdd} v(xdut.xcore.xarray.xt2_2.xc1_0_qb)=0
+.ic v(xdut.xcore.xarray.xt2_2.xc1_1_q)=0 v(xdut.xcore.xarray.xt2_2.xc1_1_qb)={vdd} v(xdut.xcore.xarray.xt2_2.xc1_2_q)={vdd} v(xdut.xcore.xarray.xt2_2.xc1_2_qb)=0 v(xdut.xcore.xarray.xt2_2.xc1_3_q)=0 v(xdut.xcore.xarray.xt2_2.xc1_3_qb)={vdd}
+.ic v(xdut.xcore.xarray.xt2_2.xc2_0_q)=0 v(xdut.xcore.xarray.xt2_2.xc2_0_qb)={vdd} v(xdut.xcore.xarray.xt2_2.xc2_1_q)={vdd} v(xdut.xcore.xarray.xt2_2.xc2_1_qb)=0 v(xdut.xcore.xarray.xt2_2.xc2_2_q)=0 v(xdut.xcore.xarray.xt2_2.xc2_2_qb)={vdd}
+.ic v(xdut.xcore.xarray.xt2_2.xc2_3_q)={vdd} v(xdut.xcore.xarray.xt2_2.xc2_3_qb)=0 v(xdut.xcore.xarray.xt2_2.xc3_0_q)={vdd} v(xdut.xcore.xarray.xt2_2.xc3_0_qb)=0 v(xdut.xcore.xarray.xt2_2.xc3_1_q)=0 v(xdut.xcore.xarray.xt2_2.xc3_1_qb)={vdd}
+.ic v(xdut.xcore.xarray.xt2_2.xc3_2_q)={vdd} v(xdut.xcore.xarray.xt2_2.xc3_2_qb)=0 v(xdut.xcore.xarray.xt2_2.xc3_3_q)=0 v(xdut.xcore.xarray.xt2_2.xc3_3_qb)={vdd} v(xdut.xcore.xarray.xt2_3.xc0_0_q)=0 v(xdut.xcore.xarray.xt2_3.xc0_0_qb)={vdd}
+.ic v(xdut.xcore.xarray.xt2_3.xc0_1_q)={vdd} v(xdut.xcore.xarray.xt2_3.xc0_1_qb)=0 v(xdut.xcore.xarray.xt2_3.xc0_2_q)=0 v(xdut.xcore.xarray.xt2_3.xc0_2_qb)={vdd} v(xdut.xcore.xarray.xt2_3.xc0_3_q)={vdd} v(xdut.xcore.xarray.xt2_3.xc0_3_qb)=0
+.ic v(xdut.xcore.xarray.xt2_3.xc1_0_q)={vdd} v(xdut.xcore.xarray.xt2_3.xc1_0_qb)=0 v(xdut.xcore.xarray.xt2_3.xc1_1_q)=0 v(xdut.xcore.xarray.xt2_3.xc1_1_qb)={vdd} v(xdut.xcore.xarray.xt2_3.xc1_2_q)={vdd} v(xdut.xcore.xarray.xt2_3.xc1_2_qb)=0
+.ic v(xdut.xcore.xarray.xt2_3.xc1_3_q)=0 v(xdut.xcore.xarray.xt2_3.xc1_3_qb)={vdd} v(xdut.xcore.xarray.xt2_3.xc2_0_q)=0 v(xdut.xcore.xarray.xt2_3.xc2_0_qb)={vdd} v(xdut.xcore.xarray.xt2_3.xc2_1_q)={vdd} v(xdut.xcore.xarray.xt2_3.xc2_1_qb)=0
+.ic v(xdut.xcore.xarray.xt2_3.xc2_2_q)=0 v(xdut.xcore.xarray.xt2_3.xc2_2_qb)={vdd} v(xdut.xcore.xarray.xt2_3.xc2_3_q)={vdd} v(xdut.xcore.xarray.xt2_3.xc2_3_qb)=0 v(xdut.xcore.xarray.xt2_3.xc3_0_q)={vdd} v(xdut.xcore.xarray.xt2_3.xc3_0_qb)=0
+.ic v(xdut.xcore.xarray.xt2_3.xc3_1_q)=0 v(xdut.xcore.xarray.xt2_3.xc3_1_qb)={vdd} v(xdut.xcore.xarray.xt2_3.xc3_2_q)={vdd} v(xdut.xcore.xarray.xt2_3.xc3_2_qb)=0 v(xdut.xcore.xarray.xt2_3.xc3_3_q)=0 v(xdut.xcore.xarray.xt2_3.xc3_3_qb)={vdd}
+.ic v(xdut.xcore.xarray.xt3_0.xc0_0_q)=0 v(xdut.xcore.xarray.xt3_0.xc0_0_qb)={vdd} v(xdut.xcore.xarray.xt3_0.xc0_1_q)={vdd} v(xdut.xcore.xarray.xt3_0.xc0_1_qb)=0 v(xdut.xcore.xarray.xt3_0.xc0_2_q)=0 v(xdut.xcore.xarray.xt3_0.xc0_2_qb)={vdd}
+.ic v(xdut.xcore.xarray.xt3_0.xc0_3_q)={vdd} v(xdut.xcore.xarray.xt3_0.xc0_3_qb)=0 v(xdut.xcore.xarray.xt3_0.xc1_0_q)={vdd} v(xdut.xcore.xarray.xt3_0.xc1_0_qb)=0 v(xdut.xcore.xarray.xt3_0.xc1_1_q)=0 v(xdut.xcore.xarray.xt3_0.xc1_1_qb)={vdd}
+.ic v(xdut.xcore.xarray.xt3_0.xc1_2_q)={vdd} v(xdut.xcore.xarray.xt3_0.xc1_2_qb)=0 v(xdut.xcore.xarray.xt3_0.xc1_3_q)=0 v(xdut.xcore.xarray.xt3_0.xc1_3_qb)={vdd} v(xdut.xcore.xarray.xt3_0.xc2_0_q)=0 v(xdut.xcore.xarray.xt3_0.xc2_0_qb)={vdd}
+.ic v(xdut.xcore.xarray.xt3_0.xc2_1_q)={vdd} v(xdut.xcore.xarray.xt3_0.xc2_1_qb)=0 v(xdut.xcore.xarray.xt3_0.xc2_2_q)=0 v(xdut.xcore.xarray.xt3_0.xc2_2_qb)={vdd} v(xdut.xcore.xarray.xt3_0.xc2_3_q)={vdd} v(xdut.xcore.xarray.xt3_0.xc2_3_qb)=0
+.ic v(xdut.xcore.xarray.xt3_0.xc3_0_q)={vdd} v(xdut.xcore.xarray.xt3_0.xc3_0_qb)=0 v(xdut.xcore.xarray.xt3_0.xc3_1_q)=0 v(xdut.xcore.xarray.xt3_0.xc3_1_qb)={vdd} v(xdut.xcore.xarray.xt3_0.xc3_2_q)={vdd} v(xdut.xcore.xarray.xt3_0.xc3_2_qb)=0
+.ic v(xdut.xcore.xarray.xt3_0.xc3_3_q)=0 v(xdut.xcore.xarray.xt3_0.xc3_3_qb)={vdd} v(xdut.xcore.xarray.xt3_1.xc0_0_q)=0 v(xdut.xcore.xarray.xt3_1.xc0_0_qb)={vdd} v(xdut.xcore.xarray.xt3_1.xc0_1_q)={vdd} v(xdut.xcore.xarray.xt3_1.xc0_1_qb)=0
+.ic v(xdut.xcore.xarray.xt3_1.xc0_2_q)=0 v(xdut.xcore.xarray.xt3_1.xc0_2_qb)={vdd} v(xdut.xcore.xarray.xt3_1.xc0_3_q)={vdd} v(xdut.xcore.xarray.xt3_1.xc0_3_qb)=0 v(xdut.xcore.xarray.xt3_1.xc1_0_q)={vdd} v(xdut.xcore.xarray.xt3_1.xc1_0_qb)=0
+.ic v(xdut.xcore.xarray.xt3_1.xc1_1_q)=0 v(xdut.xcore.xarray.xt3_1.xc1_1_qb)={vdd} v(xdut.xcore.xarray.xt3_1.xc1_2_q)={vdd} v(xdut.xcore.xarray.xt3_1.xc1_2_qb)=0 v(xdut.xcore.xarray.xt3_1.xc1_3_q)=0 v(xdut.xcore.xarray.xt3_1.xc1_3_qb)={vdd}
+.ic v(xdut.xcore.xarray.xt3_1.xc2_0_q)=0 v(xdut.xcore.xarray.xt3_1.xc2_0_qb)={vdd} v(xdut.xcore.xarray.xt3_1.xc2_1_q)={vdd} v(xdut.xcore.xarray.xt3_1.xc2_1_qb)=0 v(xdut.xcore.xarray.xt3_1.xc2_2_q)=0 v(xdut.xcore.xarray.xt3_1.xc2_2_qb)={vdd}
+.ic v(xdut.xcore.xarray.xt3_1.xc2_3_q)={vdd} v(xdut.xcore.xarray.xt3_1.xc2_3_qb)=0 v(xdut.xcore.xarray.xt3_1.xc3_0_q)={vdd} v(xdut.xcore.xarray.xt3_1.xc3_0_qb)=0 v(xdut.xcore.xarray.xt3_1.xc3_1_q)=0 v(xdut.xcore.xarray.xt3_1.xc3_1_qb)={vdd}
+.ic v(xdut.xcore.xarray.xt3_1.xc3_2_q)={vdd} v(xdut.xcore.xarray.xt3_1.xc3_2_qb)=0 v(xdut.xcore.xarray.xt3_1.xc3_3_q)=0 v(xdut.xcore.xarray.xt3_1.xc3_3_qb)={vdd} v(xdut.xcore.xarray.xt3_2.xc0_0_q)=0 v(xdut.xcore.xarray.xt3_2.xc0_0_qb)={vdd}
+.ic v(xdut.xcore.xarray.xt3_2.xc0_1_q)={vdd} v(xdut.xcore.xarray.xt3_2.xc0_1_qb)=0 v(xdut.xcore.xarray.xt3_2.xc0_2_q)=0 v(xdut.xcore.xarray.xt3_2.xc0_2_qb)={vdd} v(xdut.xcore.xarray.xt3_2.xc0_3_q)={vdd} v(xdut.xcore.xarray.xt3_2.xc0_3_qb)=0
+.ic v(xdut.xcore.xarray.xt3_2.xc1_0_q)={vdd} v(xdut.xcore.xarray.xt3_2.xc1_0_qb)=0 v(xdut.xcore.xarray.xt3_2.xc1_1_q)=0 v(xdut.xcore.xarray.xt3_2.xc1_1_qb)={vdd} v(xdut.xcore.xarray.xt3_2.xc1_2_q)={vdd} v(xdut.xcore.xarray.xt3_2.xc1_2_qb)=0
+.ic v(xdut.xcore.xarray.xt3_2.xc1_3_q)=0 v(xdut.xcore.xarray.xt3_2.xc1_3_qb)={vdd} v(xdut.xcore.xarray.xt3_2.xc2_0_q)=0 v(xdut.xcore.xarray.xt3_2.xc2_0_qb)={vdd} v(xdut.xcore.xarray.xt3_2.xc2_1_q)={vdd} v(xdut.xcore.xarray.xt3_2.xc2_1_qb)=0
+.ic v(xdut.xcore.xarray.xt3_2.xc2_2_q)=0 v(xdut.xcore.xarray.xt3_2.xc2_2_qb)={vdd} v(xdut.xcore.xarray.xt3_2.xc2_3_q)={vdd} v(xdut.xcore.xarray.xt3_2.xc2_3_qb)=0 v(xdut.xcore.xarray.xt3_2.xc3_0_q)={vdd} v(xdut.xcore.xarray.xt3_2.xc3_0_qb)=0
+.ic v(xdut.xcore.xarray.xt3_2.xc3_1_q)=0 v(xdut.xcore.xarray.xt3_2.xc3_1_qb)={vdd} v(xdut.xcore.xarray.xt3_2.xc3_2_q)={vdd} v(xdut.xcore.xarray.xt3_2.xc3_2_qb)=0 v(xdut.xcore.xarray.xt3_2.xc3_3_q)=0 v(xdut.xcore.xarray.xt3_2.xc3_3_qb)={vdd}
+.ic v(xdut.xcore.xarray.xt3_3.xc0_0_q)=0 v(xdut.xcore.xarray.xt3_3.xc0_0_qb)={vdd} v(xdut.xcore.xarray.xt3_3.xc0_1_q)={vdd} v(xdut.xcore.xarray.xt3_3.xc0_1_qb)=0 v(xdut.xcore.xarray.xt3_3.xc0_2_q)=0 v(xdut.xcore.xarray.xt3_3.xc0_2_qb)={vdd}
+.ic v(xdut.xcore.xarray.xt3_3.xc0_3_q)={vdd} v(xdut.xcore.xarray.xt3_3.xc0_3_qb)=0 v(xdut.xcore.xarray.xt3_3.xc1_0_q)={vdd} v(xdut.xcore.xarray.xt3_3.xc1_0_qb)=0 v(xdut.xcore.xarray.xt3_3.xc1_1_q)=0 v(xdut.xcore.xarray.xt3_3.xc1_1_qb)={vdd}
+.ic v(xdut.xcore.xarray.xt3_3.xc1_2_q)={vdd} v(xdut.xcore.xarray.xt3_3.xc1_2_qb)=0 v(xdut.xcore.xarray.xt3_3.xc1_3_q)=0 v(xdut.xcore.xarray.xt3_3.xc1_3_qb)={vdd} v(xdut.xcore.xarray.xt3_3.xc2_0_q)=0 v(xdut.xcore.xarray.xt3_3.xc2_0_qb)={vdd}
+.ic v(xdut.xcore.xarray.xt3_3.xc2_1_q)={vdd} v(xdut.xcore.xarray.xt3_3.xc2_1_qb)=0 v(xdut.xcore.xarray.xt3_3.xc2_2_q)=0 v(xdut.xcore.xarray.xt3_3.xc2_2_qb)={vdd} v(xdut.xcore.xarray.xt3_3.xc2_3_q)={vdd} v(xdut.xcore.xarray.xt3_3.xc2_3_qb)=0
+.ic v(xdut.xcore.xarray.xt3_3.xc3_0_q)={vdd} v(xdut.xcore.xarray.xt3_3.xc3_0_qb)=0 v(xdut.xcore.xarray.xt3_3.xc3_1_q)=0 v(xdut.xcore.xarray.xt3_3.xc3_1_qb)={vdd} v(xdut.xcore.xarray.xt3_3.xc3_2_q)={vdd} v(xdut.xcore.xarray.xt3_3.xc3_2_qb)=0
+.ic v(xdut.xcore.xarray.xt3_3.xc3_3_q)=0 v(xdut.xcore.xarray.xt3_3.xc3_3_qb)={vdd}
 
 .option method=gear klu
 .save v(vdd) v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5)

@@ -50,10 +50,10 @@ XT1_3 WWL4 WWL5 WWL6 WWL7 RWL4 RWL5 RWL6 RWL7 VDD VDD VDD VDD VDD VDD VDD VDD RB
 * word- and bitline wire from the array's own estimate, periphery wire as in vhr_sram16x16
 XW WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD
 + VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD RBL0 RBL1 RBL2 RBL3 RBL4 RBL5 RBL6 RBL7 RBL8 RBL9 RBL10 RBL11 RBL12 RBL13 RBL14 RBL15 VSS vhr_array_wires
-CLOPEN LOPEN VSS 11.52f
-CRSTB RSTB VSS 11.52f
-CWSTB WSTB VSS 11.52f
-CPARK PARK VSS 11.52f
+CLOPEN LOPEN VSS 17.15f
+CRSTB RSTB VSS 17.15f
+CWSTB WSTB VSS 17.15f
+CPARK PARK VSS 17.15f
 
 * park held low by its driver
 XBPARK PARK VSS VDD VSS sg13g2_buf_4

@@ -1,5 +1,12 @@
 """Pin waveforms for the whole-macro benches: PWL sources behind sg13g2 buffers, the macro, and the loads on Q."""
 
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "macro"))
+
+from gen_netlists import TILE_DRAWN  # noqa: E402
+
 EDGE_NS = 0.05
 SKEW_NS = 0.1
 PINS = ["A0", "A1", "A2", "A3", "RE", "WE"] + [f"D{bit}" for bit in range(16)] + ["SLEEP", "DEEP", "RST_N"]
@@ -135,14 +142,17 @@ def save_lines(nodes):
     return [".save " + " ".join(f"v({node})" for node in nodes[start:start + 8]) for start in range(0, len(nodes), 8)]
 
 
-def cell_states(instance, word_of_row):
-    """.ic lines that start every cell of the array at the bits given for each row."""
+def cell_states(instance, word_of_row, extracted=TILE_DRAWN):
+    """.ic lines that start every cell of the array at the bits given for each row. signoff renames a tile's inner
+    nets only one level below the deck's own instance, so the cells' nets deep in the macro are named here as the
+    flat extraction of the drawn tile names them (xc0_0_q)."""
+    separator = "_" if extracted else "."
     states = []
     for tile_row in range(4):
         for tile_column in range(4):
             for row in range(4):
                 for column in range(4):
                     bit = word_of_row(4 * tile_row + row) >> (4 * tile_column + column) & 1
-                    cell = f"v({instance}.xarray.xt{tile_row}_{tile_column}.xc{row}_{column}"
-                    states += [f"{cell}.q)={'{vdd}' if bit else 0}", f"{cell}.qb)={0 if bit else '{vdd}'}"]
+                    cell = f"v({instance}.xarray.xt{tile_row}_{tile_column}.xc{row}_{column}{separator}"
+                    states += [f"{cell}q)={'{vdd}' if bit else 0}", f"{cell}qb)={0 if bit else '{vdd}'}"]
     return [".ic " + " ".join(states[start:start + 6]) for start in range(0, len(states), 6)]

@@ -3,11 +3,13 @@
 
 from pathlib import Path
 
-# estimated until the tile is drawn, under logic rules
-# the two 2 um pull-up channels run along the bitlines and set the cell's height
+# the drawn tile holds every word- and bitline across it and the tiles abut, so the array adds no wire of its own;
+# its extraction takes the tile's place in every bench
+TILE_DRAWN = True
+
+# the estimate that stood before the tile was drawn: cells of 4.2 x 4.8 um, a 3 um gate strip, 0.2 fF/um
 CELL_WIDTH_UM = 4.2
 CELL_HEIGHT_UM = 4.8
-# footer, clamps and driver in a strip across the bottom of each tile, crossed by the bitlines
 GATE_STRIP_UM = 3.0
 WIRE_FF_PER_UM = 0.2
 
@@ -50,6 +52,9 @@ def array_ports():
 def wires():
     """Estimated wire of every word- and bitline across the four tiles it crosses; the read bench uses it too."""
     ports = [f"{stem}{index}" for stem in LINES for index in range(16)] + ["VSS"]
+    if TILE_DRAWN:
+        return [".subckt vhr_array_wires " + " ".join(ports), "* none: the extracted tiles hold this wire",
+                ".ends vhr_array_wires"], ports
     per_tile = {"row": 4 * CELL_WIDTH_UM * WIRE_FF_PER_UM,
                 "column": (4 * CELL_HEIGHT_UM + GATE_STRIP_UM) * WIRE_FF_PER_UM}
     lines = [".subckt vhr_array_wires " + " ".join(ports),
@@ -64,7 +69,7 @@ def wires():
 def array():
     wire_lines, wire_ports = wires()
     lines = [
-        "* vhr_array: 4 x 4 tiles with estimated wire loads",
+        "* vhr_array: 4 x 4 tiles" + ("" if TILE_DRAWN else " with estimated wire loads"),
         "* typed out by macro/gen_netlists.py, edit the generator and not this file",
         "",
         ".subckt vhr_array " + " ".join(array_ports()),

@@ -6,8 +6,9 @@ from pathlib import Path
 WORDS = 16
 BITS = 16
 
-# estimated until the periphery is drawn: control lines run the width of 16 columns
-COLUMN_PITCH_UM = 3.6
+# estimated until the periphery is drawn: control lines run the width of 16 columns, at the drawn tile's
+# column pitch (21.45 um over four columns)
+COLUMN_PITCH_UM = 5.36
 WIRE_FF_PER_UM = 0.2
 
 HERE = Path(__file__).resolve().parent

@@ -1,4 +1,4 @@
-* vhr_array: 4 x 4 tiles with estimated wire loads
+* vhr_array: 4 x 4 tiles
 * typed out by macro/gen_netlists.py, edit the generator and not this file
 
 .subckt vhr_array WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 WBL0 WBL1 WBL2 WBL3 WBL4 WBL5 WBL6 WBL7 WBL8 WBL9 WBL10 WBL11 WBL12 WBL13 WBL14 WBL15 WBLB0 WBLB1 WBLB2 WBLB3 WBLB4 WBLB5 WBLB6 WBLB7 WBLB8 WBLB9 WBLB10 WBLB11 WBLB12 WBLB13 WBLB14 WBLB15 RBL0 RBL1 RBL2 RBL3 RBL4 RBL5 RBL6 RBL7 RBL8 RBL9 RBL10 RBL11 RBL12 RBL13 RBL14 RBL15 SLP LIGHT_N VDD VSS
@@ -25,85 +25,5 @@ XW WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL
 .ends vhr_array
 
 .subckt vhr_array_wires WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 WBL0 WBL1 WBL2 WBL3 WBL4 WBL5 WBL6 WBL7 WBL8 WBL9 WBL10 WBL11 WBL12 WBL13 WBL14 WBL15 WBLB0 WBLB1 WBLB2 WBLB3 WBLB4 WBLB5 WBLB6 WBLB7 WBLB8 WBLB9 WBLB10 WBLB11 WBLB12 WBLB13 WBLB14 WBLB15 RBL0 RBL1 RBL2 RBL3 RBL4 RBL5 RBL6 RBL7 RBL8 RBL9 RBL10 RBL11 RBL12 RBL13 RBL14 RBL15 VSS
-* per tile crossed: wordlines 3.36 fF, bitlines 4.44 fF
-CWWL0 WWL0 VSS 13.44f
-CWWL1 WWL1 VSS 13.44f
-CWWL2 WWL2 VSS 13.44f
-CWWL3 WWL3 VSS 13.44f
-CWWL4 WWL4 VSS 13.44f
-CWWL5 WWL5 VSS 13.44f
-CWWL6 WWL6 VSS 13.44f
-CWWL7 WWL7 VSS 13.44f
-CWWL8 WWL8 VSS 13.44f
-CWWL9 WWL9 VSS 13.44f
-CWWL10 WWL10 VSS 13.44f
-CWWL11 WWL11 VSS 13.44f
-CWWL12 WWL12 VSS 13.44f
-CWWL13 WWL13 VSS 13.44f
-CWWL14 WWL14 VSS 13.44f
-CWWL15 WWL15 VSS 13.44f
-CRWL0 RWL0 VSS 13.44f
-CRWL1 RWL1 VSS 13.44f
-CRWL2 RWL2 VSS 13.44f
-CRWL3 RWL3 VSS 13.44f
-CRWL4 RWL4 VSS 13.44f
-CRWL5 RWL5 VSS 13.44f
-CRWL6 RWL6 VSS 13.44f
-CRWL7 RWL7 VSS 13.44f
-CRWL8 RWL8 VSS 13.44f
-CRWL9 RWL9 VSS 13.44f
-CRWL10 RWL10 VSS 13.44f
-CRWL11 RWL11 VSS 13.44f
-CRWL12 RWL12 VSS 13.44f
-CRWL13 RWL13 VSS 13.44f
-CRWL14 RWL14 VSS 13.44f
-CRWL15 RWL15 VSS 13.44f
-CWBL0 WBL0 VSS 17.76f
-CWBL1 WBL1 VSS 17.76f
-CWBL2 WBL2 VSS 17.76f
-CWBL3 WBL3 VSS 17.76f
-CWBL4 WBL4 VSS 17.76f
-CWBL5 WBL5 VSS 17.76f
-CWBL6 WBL6 VSS 17.76f
-CWBL7 WBL7 VSS 17.76f
-CWBL8 WBL8 VSS 17.76f
-CWBL9 WBL9 VSS 17.76f
-CWBL10 WBL10 VSS 17.76f
-CWBL11 WBL11 VSS 17.76f
-CWBL12 WBL12 VSS 17.76f
-CWBL13 WBL13 VSS 17.76f
-CWBL14 WBL14 VSS 17.76f
-CWBL15 WBL15 VSS 17.76f
-CWBLB0 WBLB0 VSS 17.76f
-CWBLB1 WBLB1 VSS 17.76f
-CWBLB2 WBLB2 VSS 17.76f
-CWBLB3 WBLB3 VSS 17.76f
-CWBLB4 WBLB4 VSS 17.76f
-CWBLB5 WBLB5 VSS 17.76f
-CWBLB6 WBLB6 VSS 17.76f
-CWBLB7 WBLB7 VSS 17.76f
-CWBLB8 WBLB8 VSS 17.76f
-CWBLB9 WBLB9 VSS 17.76f
-CWBLB10 WBLB10 VSS 17.76f
-CWBLB11 WBLB11 VSS 17.76f
-CWBLB12 WBLB12 VSS 17.76f
-CWBLB13 WBLB13 VSS 17.76f
-CWBLB14 WBLB14 VSS 17.76f
-CWBLB15 WBLB15 VSS 17.76f
-CRBL0 RBL0 VSS 17.76f
-CRBL1 RBL1 VSS 17.76f
-CRBL2 RBL2 VSS 17.76f
-CRBL3 RBL3 VSS 17.76f
-CRBL4 RBL4 VSS 17.76f
-CRBL5 RBL5 VSS 17.76f
-CRBL6 RBL6 VSS 17.76f
-CRBL7 RBL7 VSS 17.76f
-CRBL8 RBL8 VSS 17.76f
-CRBL9 RBL9 VSS 17.76f
-CRBL10 RBL10 VSS 17.76f
-CRBL11 RBL11 VSS 17.76f
-CRBL12 RBL12 VSS 17.76f
-CRBL13 RBL13 VSS 17.76f
-CRBL14 RBL14 VSS 17.76f
-CRBL15 RBL15 VSS 17.76f
+* none: the extracted tiles hold this wire
 .ends vhr_array_wires

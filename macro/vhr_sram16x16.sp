@@ -58,12 +58,12 @@ XRS15 RBL15 LOPEN PARK RSTB Q15 VDD VSS vhr_rdsense
 * array
 XARRAY WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 WBL0 WBL1 WBL2 WBL3 WBL4 WBL5 WBL6 WBL7 WBL8 WBL9 WBL10 WBL11 WBL12 WBL13 WBL14 WBL15 WBLB0 WBLB1 WBLB2 WBLB3 WBLB4 WBLB5 WBLB6 WBLB7 WBLB8 WBLB9 WBLB10 WBLB11 WBLB12 WBLB13 WBLB14 WBLB15 RBL0 RBL1 RBL2 RBL3 RBL4 RBL5 RBL6 RBL7 RBL8 RBL9 RBL10 RBL11 RBL12 RBL13 RBL14 RBL15 SLP LIGHT_N VDDA VSSA vhr_array
 
-* control lines across the columns, estimated at 11.5 fF each
-CLOPEN LOPEN VSS 11.52f
-CWSTB WSTB VSS 11.52f
-CRSTB RSTB VSS 11.52f
-CPARK PARK VSS 11.52f
-CSLP SLP VSS 11.52f
-CLIGHT_N LIGHT_N VSS 11.52f
+* control lines across the columns, estimated at 17.2 fF each
+CLOPEN LOPEN VSS 17.15f
+CWSTB WSTB VSS 17.15f
+CRSTB RSTB VSS 17.15f
+CPARK PARK VSS 17.15f
+CSLP SLP VSS 17.15f
+CLIGHT_N LIGHT_N VSS 17.15f
 
 .ends vhr_sram16x16_core

@@ -1,0 +1,147 @@
+#!/usr/bin/env python3
+"""The wake bench at signoff's corner: an operating point of one sleeping tile in each mode, the controllers' sleep
+entry, then both macros released from that state (benches/wake.sp). Prints the figures; exits 1 where a run fails."""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "python"))
+
+from vhr import state, wake  # noqa: E402
+from vhr.waves import WaveError  # noqa: E402
+
+MODES = {"deep": "xt", "light": "xl"}
+INCLUDE = re.compile(r"^\.include\s+macro/(\w+)\.sp\s*$", re.IGNORECASE)
+# a net inside a cell of the tile, which the flat extraction names xc0_0_q
+CELL_NET = re.compile(r"\b(xc\d+_\d+)\.([\w.]+)", re.IGNORECASE)
+ECHOED = re.compile(r"^(vgnd_\w+_mv) = (\S+)$")
+
+
+def compose(deck, run, header, netlist):
+    """The deck with signoff's models and cells, leaving out the project's levels that the cells already hold
+    (the drawn tile's extraction, once listed); the bench's own includes are written in, and the cells' nets are
+    renamed as the extraction names them."""
+    text = netlist.read_text()
+    defined = {name.lower() for name in re.findall(r"^\.subckt\s+(\S+)", text, re.IGNORECASE | re.MULTILINE)}
+    extracted = "xc0_0_q" in text.lower()
+
+    def rename(line):
+        if not extracted:
+            return line
+        return CELL_NET.sub(lambda match: match.group(1) + "_" + match.group(2).replace(".", "_"), line)
+
+    def body(lines):
+        for line in lines:
+            match = INCLUDE.match(line)
+            if match and match.group(1).lower() in defined:
+                continue
+            if match:
+                yield f".include {ROOT / 'macro' / (match.group(1) + '.sp')}"
+            elif line.lower().startswith(".include benches/"):
+                yield from body((ROOT / line.split()[1]).read_text().splitlines())
+            else:
+                yield rename(line)
+
+    title, *rest = (ROOT / deck).read_text().splitlines()
+    lines = [title, f".include {header}", f".include {netlist}", *body(rest)]
+    path = run / Path(deck).name
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def simulate(deck, run):
+    log = deck.with_suffix(".log")
+    with log.open("w") as output:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=run, stdout=output, stderr=subprocess.STDOUT)
+    text = log.read_text()
+    if result.returncode != 0 or re.search(r"^\s*error", text, re.IGNORECASE | re.MULTILINE):
+        raise WaveError(f"{deck.name} failed, see {log}")
+    return text
+
+
+def node(values, tile, row, column, side):
+    for name in (f"{tile}.xc{row}_{column}.{side}", f"{tile}.xc{row}_{column}_{side}"):
+        if name in values:
+            return name
+    raise WaveError(f"the tile's state has no node for cell {row}_{column} {side}")
+
+
+def tile_state(values, vdd):
+    """Every node of each sleeping tile, moved onto the 16 tiles of its macro, once every cell holds."""
+    cells = []
+    for tile in MODES.values():
+        for row in range(4):
+            for column in range(4):
+                bit = (row + column) % 2
+                cells.append((node(values, tile, row, column, "q"), node(values, tile, row, column, "qb"), bit))
+    lost = state.held(values, cells, vdd)
+    if lost:
+        raise WaveError(f"the sleeping tile lost {len(lost)} cells at its operating point: {' '.join(lost)}")
+    tiles = [f"xt{row}_{column}" for row in range(4) for column in range(4)]
+    return state.moved(values, {f"{tile}.": [f"x{mode}.xcore.xarray.{name}." for name in tiles]
+                                for mode, tile in MODES.items()})
+
+
+def ctrl_state(values):
+    prefixes = {}
+    for mode in MODES:
+        prefixes[f"xctrl_{mode}."] = [f"x{mode}.xcore.xctrl."]
+        for output, buffer in (("rdy", "xbrdy"), ("slp", "xbslp"), ("light_n", "xblight"), ("park", "xbpark")):
+            prefixes[f"{buffer}_{mode}."] = [f"x{mode}.xcore.{buffer}."]
+    found = state.moved(values, prefixes)
+    for mode in MODES:
+        for output in ("slp", "light_n", "park"):
+            found[f"x{mode}.xcore.{output}_i"] = values[f"{output}_i_{mode}"]
+            found[f"x{mode}.xcore.{output}"] = values[f"{output}_{mode}"]
+        found[f"x{mode}.xcore.rdy_i"] = values[f"rdy_i_{mode}"]
+        found[f"rdy_{mode}"] = values[f"rdy_{mode}"]
+    return found
+
+
+def run_wake():
+    run = Path(os.environ["SIGNOFF_DIR"])
+    header = Path(os.environ["SIGNOFF_HEADER"])
+    netlist = Path(os.environ["SIGNOFF_NETLIST"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+
+    tile_log = simulate(compose("benches/wake_tile.sp", run, header, netlist), run)
+    tile = state.printed_values(tile_log)
+    figures = {"vgnd_op_deep_mv": 1e3 * tile["xt.vgnd"], "vgnd_op_light_mv": 1e3 * tile["xl.vgnd"]}
+    initial = tile_state(tile, vdd)
+
+    simulate(compose("benches/wake_ctrl.sp", run, header, netlist), run)
+    controller = state.last_values(run / "wake_ctrl.txt")
+    for mode in MODES:
+        expected = {"slp": 1, "park": 1, "rdy": 0, "light_n": 1 if mode == "deep" else 0}
+        for output, level in expected.items():
+            if (controller[f"{output}_{mode}"] > vdd / 2) != bool(level):
+                raise WaveError(f"the {mode} controller did not reach its asleep state ({output} is not {level})")
+    initial.update(ctrl_state(controller))
+    (run / "wake_state.sp").write_text("\n".join(state.ic_lines(initial)) + "\n")
+
+    log = simulate(compose("benches/wake.sp", run, header, netlist), run)
+    for line in log.splitlines():
+        match = ECHOED.match(line.strip())
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    figures.update(wake.measure(run, ROOT / "benches/wake.json", vdd))
+    return figures
+
+
+def main():
+    try:
+        figures = run_wake()
+    except (WaveError, KeyError, ValueError, OSError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -115,3 +115,27 @@ at ff_hot: RBL had drooped only from 1.32 V to 1.07 V, short of the sense invert
 depend on that read anyway. The pin table lets the high phase last any time, so the long read now lasts 10 us, and the
 access time stands only when both reads are right (`read_ok` and `hold_read_ok`); otherwise the bench prints 1000 ns.
 The planted fault rdsense_no_keeper checks that the read bench fails without the keeper.
+
+## Tile layout: gate strip joined the pull-up gate in a 35 nm neck (Gat.a)
+
+The poly strip that carries a pull-down gate up to its pull-up overlapped the pull-up's 2 um gate by only 35 nm in
+x, so the joined shape narrowed to 35 nm at the corner: 64 Gat.a errors, four a cell. A 0.3 x 0.26 um poly block now
+covers the junction.
+
+## Tile layout: strip contacts off centre in their poly pads (Cnt.d)
+
+The cross-coupling contacts sat 60 nm below the top of their 0.3 um poly pads (32 errors). The pads are now centred
+on the contacts, 70 nm all round.
+
+## Tile layout: metal notches and a tight read wordline landing (M1.b, M1.d)
+
+The via landing of Q's Metal2 jumper stopped 0.125 um above the Q bar, a notch in one net, and the read wordline's
+landing came within 0.15 to 0.18 um of the RX and RBL pads at a corner (80 M1.b errors). The landing was then also
+under 0.09 um2 (M1.d, 16 cells), as were the footer's and the deep clamp's VGND drain pads. The Q landing now runs
+down into the bar; the read wordline landing is a 0.42 x 0.21 um bar whose via endcaps lie along x, 0.19 um clear
+of the pads below; the two drain pads are 0.3 x 0.32 um.
+
+## Tile layout: clamp implants 0.17 um apart (pSD.b)
+
+The deep clamp stood 0.17 um from the light clamp's pSD, under the 0.31 um pSD space. It moved 0.15 um along the
+strip.
