@@ -28,10 +28,10 @@ def split_lines():
         tile = f"x{name}.xarray.xt0_0"
         off_up, off_down = ("xpu1", "xpd2") if pattern == 0 else ("xpu2", "xpd1")
         groups = {
-            "pullup_off": [f"-@n.{tile}.xc{r}_{c}.{off_up}.nsg13_lv_pmos[{t}]" for r in range(4) for c in range(4) for t in ("ise", "ibe")],
-            "pulldown_off": [f"@n.{tile}.xc{r}_{c}.{off_down}.nsg13_lv_nmos[ide]" for r in range(4) for c in range(4)],
-            "access": [f"@n.{tile}.xc{r}_{c}.{ax}.nsg13_lv_nmos[ide]" for r in range(4) for c in range(4) for ax in ("xax1", "xax2")],
-            "read_gate": [f"@n.{tile}.xc{r}_{c}.xrd.nsg13_lv_nmos[ige]" for r in range(4) for c in range(4)],
+            "pullup_off": [f"-@n.{tile}.xc{r}_{c}.xcore.{off_up}.nsg13_lv_pmos[{t}]" for r in range(4) for c in range(4) for t in ("ise", "ibe")],
+            "pulldown_off": [f"@n.{tile}.xc{r}_{c}.xcore.{off_down}.nsg13_lv_nmos[ide]" for r in range(4) for c in range(4)],
+            "access": [f"@n.{tile}.xc{r}_{c}.xcore.{ax}.nsg13_lv_nmos[ide]" for r in range(4) for c in range(4) for ax in ("xax1", "xax2")],
+            "read_gate": [f"@n.{tile}.xc{r}_{c}.xcore.xrd.nsg13_lv_nmos[ige]" for r in range(4) for c in range(4)],
             "footer": [f"@n.{tile}.xg.xft.nsg13_lv_nmos[ide]"],
             "footer_driver": [f"-@n.{tile}.xg.xdp.nsg13_lv_pmos[{t}]" for t in ("ise", "ibe")],
             "clamps": [f"@n.{tile}.xg.{clamp}.nsg13_lv_pmos[ide]" for clamp in ("xcd", "xcl")],

@@ -1,30 +1,39 @@
 #!/usr/bin/env python3
-"""Types out the wake bench, which benches/wake_run.py runs: benches/wake.sp, both macros released from their
-settled deep and light sleep; benches/wake_ctrl.sp, the controllers' sleep entry that gives their asleep state; and
-the schedule benches/wake.json."""
+"""Types out the wake bench, which benches/wake_run.py runs: benches/wake_entry.sp, both macros' sleep entry, which
+gives the periphery's asleep state; benches/wake.sp, both macros released from their settled deep and light sleep;
+and the schedule benches/wake.json."""
 
 import json
 from pathlib import Path
 
-from stimulus import Stimulus, checkerboard, heading, macro_lines, save_lines, supplies
+from stimulus import Stimulus, cell_states, checkerboard, heading, macro_lines, save_lines, supplies
 
 PERIOD_NS = 10.0
-QUIET_NS = 20.0
+QUIET_NS = 10.0
 MODES = {"deep": 1, "light": 0}
-# the controller's output buffers as the macro has them
-OUTPUT_BUFFERS = {"rdy": ("XBRDY", "sg13g2_buf_1"), "slp": ("XBSLP", "sg13g2_buf_4"),
-                  "light_n": ("XBLIGHT", "sg13g2_buf_4"), "park": ("XBPARK", "sg13g2_buf_4")}
 HERE = Path(__file__).resolve().parent
 
 
+def entry(deep):
+    """Reset, a read that leaves word 1 on Q, then sleep entry as in operation and the clock stopped low."""
+    stim = Stimulus(PERIOD_NS)
+    stim.reset(release_ns=2.0)
+    stim.set(0.0, DEEP=deep)
+    stim.edge()
+    stim.access(1, read=True)
+    stim.edge(sleep=True)
+    stim.edge(sleep=True)
+    stim.stop_clock(QUIET_NS)
+    return stim
+
+
 def schedule(deep):
-    """The same pins for either mode but DEEP. The macro starts asleep with the clock stopped low, and Q holds
-    word 1, the complement of word 0."""
+    """The same pins for either mode but DEEP: asleep from the start with the clock stopped low, as the entry left
+    it, and Q holding word 1, the complement of word 0."""
     stim = Stimulus(PERIOD_NS)
     stim.set(0.0, RST_N=1, SLEEP=1, DEEP=deep)
     stim.stop_clock(QUIET_NS - PERIOD_NS)
-    for _ in range(2):
-        stim.edge(sleep=True)
+    stim.edge(sleep=True)
 
     # released just after a rise, so that SLEEP is seen a whole period later; RE stays high from then on
     release = stim.now + 0.1
@@ -42,51 +51,25 @@ def schedule(deep):
     return stim, plan
 
 
-def entry(deep):
-    """Reset, then sleep entry as in operation, then the clock stopped: the controller's asleep state."""
-    stim = Stimulus(PERIOD_NS)
-    stim.reset(release_ns=2.0)
-    stim.set(0.0, DEEP=deep)
-    stim.edge()
-    stim.edge()
-    for _ in range(3):
-        stim.edge(sleep=True)
-    stim.stop_clock(QUIET_NS)
-    return stim
-
-
-def held_word(instance, word):
-    """.ic lines that leave each read column's output latch holding a word, its sense output high on a parked
-    bitline."""
-    states = []
-    for bit in range(16):
-        high = (word >> bit) & 1
-        column = f"{instance}.xrs{bit}"
-        states += [f"v({column}.ln)={'{vdd}' if high else 0}", f"v({column}.lb)={0 if high else '{vdd}'}",
-                   f"v({column}.so)={{vdd}}"]
-    return [".ic " + " ".join(states[start:start + 6]) for start in range(0, len(states), 6)]
-
-
-def ctrl_deck():
-    lines = ["* wake_ctrl: sleep entry of the controllers alone, for their asleep state",
-             "* typed out by benches/gen_wake.py, edit the generator and not this file", "", *supplies()]
+def entry_deck():
+    lines = [*heading("* wake_entry: both macros enter sleep, for the periphery's asleep state", "gen_wake.py"),
+             *supplies()]
     for mode, deep in MODES.items():
         stim = entry(deep)
         stop = stim.now
-        lines += ["", f"* {mode} sleep", *stim.sources(f"_{mode}"),
-                  f"XCTRL_{mode} clk_{mode} rst_n_{mode} sleep_{mode} deep_{mode} rdy_i_{mode} slp_i_{mode} "
-                  f"light_n_i_{mode} park_i_{mode} vdd 0 vhr_ctrl"]
-        for output, (buffer, cell) in OUTPUT_BUFFERS.items():
-            lines.append(f"{buffer}_{mode} {output}_{mode} {output}_i_{mode} vdd 0 {cell}")
+        lines += ["", f"* {mode} sleep", *stim.sources(f"_{mode}"), *macro_lines(f"X{mode}", f"_{mode}")]
+        lines += cell_states(f"x{mode}.xcore", checkerboard)
     lines += [
         "",
         ".option method=gear reltol=1e-4 klu",
+        "* no operating point: with every latch of the macro in it, it fell back on gmin stepping for over ten minutes,",
+        "* so the run starts from the cells' initial states under reset, every other node at 0 V",
         ".control",
-        "* only the last nanosecond is kept: the state at its end is what the wake bench needs",
-        f"tran 0.1n {stop:.1f}n {stop - 1:.1f}n 0.5n",
+        "* every node is kept, for the last nanosecond only: the state at its end is where the wake bench starts",
+        f"tran 0.1n {stop:.1f}n {stop - 1:.1f}n 0.5n uic",
         "set wr_singlescale",
         "set wr_vecnames",
-        "wrdata wake_ctrl.txt all",
+        "wrdata wake_entry.txt all",
         ".endc",
         ".end",
     ]
@@ -98,20 +81,19 @@ def deck():
         *heading("* wake: release from settled deep and light sleep, first valid read, then every word", "gen_wake.py"),
         *supplies(),
     ]
-    plan = {"period_ns": PERIOD_NS, "quiet_ns": QUIET_NS, "modes": {}}
+    plan = {"period_ns": PERIOD_NS, "modes": {}}
     nodes = []
     for mode, deep in MODES.items():
         stim, plan["modes"][mode] = schedule(deep)
         plan["stop_ns"] = stim.now + 1.0
         lines += ["", f"* {mode} sleep", *stim.sources(f"_{mode}"), *macro_lines(f"X{mode}", f"_{mode}")]
-        lines += held_word(f"x{mode}.xcore", checkerboard(1))
         nodes += [f"clk_{mode}", f"rdy_{mode}"] + [f"q{bit}_{mode}" for bit in range(16)]
         nodes += [f"x{mode}.xcore.xarray.xt0_0.vgnd", f"x{mode}.xcore.slp"]
     release = plan["modes"]["deep"]["release_ns"]
     lines += [
         "",
-        "* asleep from the start: the tiles' settled state, from an operating point of one sleeping tile, and the",
-        "* controllers' asleep state, from their own sleep entry, both written by wake_run.py",
+        "* asleep from the start: every node as the sleep entry left it, but the tiles' nodes, which take the settled",
+        "* state of an operating point of one sleeping tile; wake_run.py writes them",
         ".include wake_state.sp",
         "",
         ".option method=gear reltol=1e-4 klu",
@@ -141,5 +123,5 @@ def deck():
 if __name__ == "__main__":
     text, plan = deck()
     (HERE / "wake.sp").write_text(text)
-    (HERE / "wake_ctrl.sp").write_text(ctrl_deck())
+    (HERE / "wake_entry.sp").write_text(entry_deck())
     (HERE / "wake.json").write_text(json.dumps(plan, indent=1) + "\n")

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
-"""The wake bench at signoff's corner: an operating point of one sleeping tile in each mode, the controllers' sleep
-entry, then both macros released from that state (benches/wake.sp). Prints the figures; exits 1 where a run fails."""
+"""The wake bench at signoff's corner: an operating point of one sleeping tile in each mode, both macros' sleep entry,
+then both macros released from the entry's state with every tile at the operating point's (benches/wake.sp). Prints
+the figures; exits 1 where a run fails."""
 
 import os
 import re
@@ -11,6 +12,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
 
+from stimulus import checkerboard  # noqa: E402
 from vhr import state, wake  # noqa: E402
 from vhr.waves import WaveError  # noqa: E402
 
@@ -18,7 +20,7 @@ MODES = {"deep": "xt", "light": "xl"}
 INCLUDE = re.compile(r"^\.include\s+macro/(\w+)\.sp\s*$", re.IGNORECASE)
 # a net inside a cell of the tile, which the flat extraction names xc0_0_q
 CELL_NET = re.compile(r"\b(xc\d+_\d+)\.([\w.]+)", re.IGNORECASE)
-ECHOED = re.compile(r"^(vgnd_\w+_mv) = (\S+)$")
+ECHOED = re.compile(r"^(vgnd_\w+_mv)\s*=\s*(\S+)$")
 
 
 def compose(deck, run, header, netlist):
@@ -86,20 +88,19 @@ def tile_state(values, vdd):
                                 for mode, tile in MODES.items()})
 
 
-def ctrl_state(values):
-    prefixes = {}
+def entry_state(values, vdd):
+    """Every node of both macros as the sleep entry left them, once each controller is asleep and Q holds word 1;
+    the tiles' own nodes are left out, for the sleeping tile's operating point gives them."""
+    word = checkerboard(1)
     for mode in MODES:
-        prefixes[f"xctrl_{mode}."] = [f"x{mode}.xcore.xctrl."]
-        for output, buffer in (("rdy", "xbrdy"), ("slp", "xbslp"), ("light_n", "xblight"), ("park", "xbpark")):
-            prefixes[f"{buffer}_{mode}."] = [f"x{mode}.xcore.{buffer}."]
-    found = state.moved(values, prefixes)
-    for mode in MODES:
-        for output in ("slp", "light_n", "park"):
-            found[f"x{mode}.xcore.{output}_i"] = values[f"{output}_i_{mode}"]
-            found[f"x{mode}.xcore.{output}"] = values[f"{output}_{mode}"]
-        found[f"x{mode}.xcore.rdy_i"] = values[f"rdy_i_{mode}"]
-        found[f"rdy_{mode}"] = values[f"rdy_{mode}"]
-    return found
+        expected = {f"x{mode}.xcore.slp": 1, f"x{mode}.xcore.park": 1, f"rdy_{mode}": 0,
+                    f"x{mode}.xcore.light_n": 1 if mode == "deep" else 0}
+        expected.update({f"q{bit}_{mode}": (word >> bit) & 1 for bit in range(16)})
+        for name, level in expected.items():
+            if (values[name] > vdd / 2) != bool(level):
+                raise WaveError(f"the {mode} macro did not reach its asleep state: {name} is not {level}")
+    tiles = tuple(f"x{mode}.xcore.xarray.xt" for mode in MODES)
+    return {name: value for name, value in values.items() if not name.startswith(tiles)}
 
 
 def run_wake():
@@ -113,14 +114,8 @@ def run_wake():
     figures = {"vgnd_op_deep_mv": 1e3 * tile["xt.vgnd"], "vgnd_op_light_mv": 1e3 * tile["xl.vgnd"]}
     initial = tile_state(tile, vdd)
 
-    simulate(compose("benches/wake_ctrl.sp", run, header, netlist), run)
-    controller = state.last_values(run / "wake_ctrl.txt")
-    for mode in MODES:
-        expected = {"slp": 1, "park": 1, "rdy": 0, "light_n": 1 if mode == "deep" else 0}
-        for output, level in expected.items():
-            if (controller[f"{output}_{mode}"] > vdd / 2) != bool(level):
-                raise WaveError(f"the {mode} controller did not reach its asleep state ({output} is not {level})")
-    initial.update(ctrl_state(controller))
+    simulate(compose("benches/wake_entry.sp", run, header, netlist), run)
+    initial.update(entry_state(state.last_values(run / "wake_entry.txt"), vdd))
     (run / "wake_state.sp").write_text("\n".join(state.ic_lines(initial)) + "\n")
 
     log = simulate(compose("benches/wake.sp", run, header, netlist), run)

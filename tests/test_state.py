@@ -32,7 +32,7 @@ def test_printed_values_fail_on_nothing_and_on_garble():
 def test_last_values_take_the_last_row(tmp_path):
     time = np.linspace(0, 1e-9, 11)
     write_table(tmp_path / "ctrl.txt", time, {"v(slp_deep)": np.linspace(0, 1.2, 11), "park_deep": np.linspace(1.2, 0, 11),
-                                              "vdd#branch": np.zeros(11)})
+                                              "vdd#branch": np.zeros(11), "time": time})
     values = state.last_values(tmp_path / "ctrl.txt")
     assert values == {"slp_deep": pytest.approx(1.2), "park_deep": pytest.approx(0.0)}
 

@@ -49,10 +49,9 @@ def test_stronger_pullup_lowers_the_margin():
     assert strong < nominal - 0.05
 
 
-def write(path, level, q, qb, vgnd=None):
+def write(path, level, q, qb, vgnd=None, header="v-sweep v(WBL0) v(xt.xc0_0.q) v(xt.xc0_0.qb) v(xt.vgnd)"):
     vgnd = np.full_like(level, 0.02) if vgnd is None else vgnd
     rows = np.column_stack([level, level, q, qb, vgnd])
-    header = "v-sweep v(WBL0) v(xt.xc0_0.q) v(xt.xc0_0.qb) v(xt.vgnd)"
     path.write_text(header + "\n" + "\n".join(" ".join(f"{value:.9e}" for value in row) for row in rows) + "\n")
 
 
@@ -62,6 +61,17 @@ def test_measure_in_millivolts(tmp_path):
     figures = write_margin.measure(tmp_path)
     assert figures["write_margin_mv"] == pytest.approx(250, abs=1.1)
     assert figures["vgnd_write_mv"] == pytest.approx(25, abs=0.5)
+
+
+def test_extracted_net_names(tmp_path):
+    level, q, qb = flipping_at(0.25)
+    header = "v-sweep v(WBL0) v(xt.xc0_0_q) v(xt.xc0_0_qb) v(xt.vgnd)"
+    write(tmp_path / "write_sweep.txt", level, q, qb, vgnd=0.1 * level, header=header)
+    assert write_margin.measure(tmp_path)["write_margin_mv"] == pytest.approx(250, abs=1.1)
+    swapped = "v-sweep v(WBL0) v(xt.xc0_0_qb) v(xt.xc0_0_q) v(xt.vgnd)"
+    write(tmp_path / "write_sweep.txt", level, q, qb, vgnd=0.1 * level, header=swapped)
+    with pytest.raises(WaveError):
+        write_margin.measure(tmp_path)
 
 
 def test_rising_sweep_is_refused(tmp_path):

@@ -19,19 +19,19 @@ echo "bits_held_op = $&held"
 
 * per bit, pA, pmos terminal currents are reported with the opposite sign
 let pullup = 0
-foreach d @n.xt.xc0_0.xpu1.nsg13_lv_pmos[ise] @n.xt.xc0_0.xpu1.nsg13_lv_pmos[ibe] @n.xt.xc0_1.xpu2.nsg13_lv_pmos[ise] @n.xt.xc0_1.xpu2.nsg13_lv_pmos[ibe] @n.xt.xc0_2.xpu1.nsg13_lv_pmos[ise] @n.xt.xc0_2.xpu1.nsg13_lv_pmos[ibe] @n.xt.xc0_3.xpu2.nsg13_lv_pmos[ise] @n.xt.xc0_3.xpu2.nsg13_lv_pmos[ibe] @n.xt.xc1_0.xpu2.nsg13_lv_pmos[ise] @n.xt.xc1_0.xpu2.nsg13_lv_pmos[ibe] @n.xt.xc1_1.xpu1.nsg13_lv_pmos[ise] @n.xt.xc1_1.xpu1.nsg13_lv_pmos[ibe] @n.xt.xc1_2.xpu2.nsg13_lv_pmos[ise] @n.xt.xc1_2.xpu2.nsg13_lv_pmos[ibe] @n.xt.xc1_3.xpu1.nsg13_lv_pmos[ise] @n.xt.xc1_3.xpu1.nsg13_lv_pmos[ibe] @n.xt.xc2_0.xpu1.nsg13_lv_pmos[ise] @n.xt.xc2_0.xpu1.nsg13_lv_pmos[ibe] @n.xt.xc2_1.xpu2.nsg13_lv_pmos[ise] @n.xt.xc2_1.xpu2.nsg13_lv_pmos[ibe] @n.xt.xc2_2.xpu1.nsg13_lv_pmos[ise] @n.xt.xc2_2.xpu1.nsg13_lv_pmos[ibe] @n.xt.xc2_3.xpu2.nsg13_lv_pmos[ise] @n.xt.xc2_3.xpu2.nsg13_lv_pmos[ibe] @n.xt.xc3_0.xpu2.nsg13_lv_pmos[ise] @n.xt.xc3_0.xpu2.nsg13_lv_pmos[ibe] @n.xt.xc3_1.xpu1.nsg13_lv_pmos[ise] @n.xt.xc3_1.xpu1.nsg13_lv_pmos[ibe] @n.xt.xc3_2.xpu2.nsg13_lv_pmos[ise] @n.xt.xc3_2.xpu2.nsg13_lv_pmos[ibe] @n.xt.xc3_3.xpu1.nsg13_lv_pmos[ise] @n.xt.xc3_3.xpu1.nsg13_lv_pmos[ibe]
+foreach d @n.xt.xc0_0.xcore.xpu1.nsg13_lv_pmos[ise] @n.xt.xc0_0.xcore.xpu1.nsg13_lv_pmos[ibe] @n.xt.xc0_1.xcore.xpu2.nsg13_lv_pmos[ise] @n.xt.xc0_1.xcore.xpu2.nsg13_lv_pmos[ibe] @n.xt.xc0_2.xcore.xpu1.nsg13_lv_pmos[ise] @n.xt.xc0_2.xcore.xpu1.nsg13_lv_pmos[ibe] @n.xt.xc0_3.xcore.xpu2.nsg13_lv_pmos[ise] @n.xt.xc0_3.xcore.xpu2.nsg13_lv_pmos[ibe] @n.xt.xc1_0.xcore.xpu2.nsg13_lv_pmos[ise] @n.xt.xc1_0.xcore.xpu2.nsg13_lv_pmos[ibe] @n.xt.xc1_1.xcore.xpu1.nsg13_lv_pmos[ise] @n.xt.xc1_1.xcore.xpu1.nsg13_lv_pmos[ibe] @n.xt.xc1_2.xcore.xpu2.nsg13_lv_pmos[ise] @n.xt.xc1_2.xcore.xpu2.nsg13_lv_pmos[ibe] @n.xt.xc1_3.xcore.xpu1.nsg13_lv_pmos[ise] @n.xt.xc1_3.xcore.xpu1.nsg13_lv_pmos[ibe] @n.xt.xc2_0.xcore.xpu1.nsg13_lv_pmos[ise] @n.xt.xc2_0.xcore.xpu1.nsg13_lv_pmos[ibe] @n.xt.xc2_1.xcore.xpu2.nsg13_lv_pmos[ise] @n.xt.xc2_1.xcore.xpu2.nsg13_lv_pmos[ibe] @n.xt.xc2_2.xcore.xpu1.nsg13_lv_pmos[ise] @n.xt.xc2_2.xcore.xpu1.nsg13_lv_pmos[ibe] @n.xt.xc2_3.xcore.xpu2.nsg13_lv_pmos[ise] @n.xt.xc2_3.xcore.xpu2.nsg13_lv_pmos[ibe] @n.xt.xc3_0.xcore.xpu2.nsg13_lv_pmos[ise] @n.xt.xc3_0.xcore.xpu2.nsg13_lv_pmos[ibe] @n.xt.xc3_1.xcore.xpu1.nsg13_lv_pmos[ise] @n.xt.xc3_1.xcore.xpu1.nsg13_lv_pmos[ibe] @n.xt.xc3_2.xcore.xpu2.nsg13_lv_pmos[ise] @n.xt.xc3_2.xcore.xpu2.nsg13_lv_pmos[ibe] @n.xt.xc3_3.xcore.xpu1.nsg13_lv_pmos[ise] @n.xt.xc3_3.xcore.xpu1.nsg13_lv_pmos[ibe]
   let pullup = pullup - $d/16*1e12
 end
 let pulldown = 0
-foreach d @n.xt.xc0_0.xpd2.nsg13_lv_nmos[ide] @n.xt.xc0_1.xpd1.nsg13_lv_nmos[ide] @n.xt.xc0_2.xpd2.nsg13_lv_nmos[ide] @n.xt.xc0_3.xpd1.nsg13_lv_nmos[ide] @n.xt.xc1_0.xpd1.nsg13_lv_nmos[ide] @n.xt.xc1_1.xpd2.nsg13_lv_nmos[ide] @n.xt.xc1_2.xpd1.nsg13_lv_nmos[ide] @n.xt.xc1_3.xpd2.nsg13_lv_nmos[ide] @n.xt.xc2_0.xpd2.nsg13_lv_nmos[ide] @n.xt.xc2_1.xpd1.nsg13_lv_nmos[ide] @n.xt.xc2_2.xpd2.nsg13_lv_nmos[ide] @n.xt.xc2_3.xpd1.nsg13_lv_nmos[ide] @n.xt.xc3_0.xpd1.nsg13_lv_nmos[ide] @n.xt.xc3_1.xpd2.nsg13_lv_nmos[ide] @n.xt.xc3_2.xpd1.nsg13_lv_nmos[ide] @n.xt.xc3_3.xpd2.nsg13_lv_nmos[ide]
+foreach d @n.xt.xc0_0.xcore.xpd2.nsg13_lv_nmos[ide] @n.xt.xc0_1.xcore.xpd1.nsg13_lv_nmos[ide] @n.xt.xc0_2.xcore.xpd2.nsg13_lv_nmos[ide] @n.xt.xc0_3.xcore.xpd1.nsg13_lv_nmos[ide] @n.xt.xc1_0.xcore.xpd1.nsg13_lv_nmos[ide] @n.xt.xc1_1.xcore.xpd2.nsg13_lv_nmos[ide] @n.xt.xc1_2.xcore.xpd1.nsg13_lv_nmos[ide] @n.xt.xc1_3.xcore.xpd2.nsg13_lv_nmos[ide] @n.xt.xc2_0.xcore.xpd2.nsg13_lv_nmos[ide] @n.xt.xc2_1.xcore.xpd1.nsg13_lv_nmos[ide] @n.xt.xc2_2.xcore.xpd2.nsg13_lv_nmos[ide] @n.xt.xc2_3.xcore.xpd1.nsg13_lv_nmos[ide] @n.xt.xc3_0.xcore.xpd1.nsg13_lv_nmos[ide] @n.xt.xc3_1.xcore.xpd2.nsg13_lv_nmos[ide] @n.xt.xc3_2.xcore.xpd1.nsg13_lv_nmos[ide] @n.xt.xc3_3.xcore.xpd2.nsg13_lv_nmos[ide]
   let pulldown = pulldown + $d/16*1e12
 end
 let access = 0
-foreach d @n.xt.xc0_0.xax1.nsg13_lv_nmos[ide] @n.xt.xc0_0.xax2.nsg13_lv_nmos[ide] @n.xt.xc0_1.xax1.nsg13_lv_nmos[ide] @n.xt.xc0_1.xax2.nsg13_lv_nmos[ide] @n.xt.xc0_2.xax1.nsg13_lv_nmos[ide] @n.xt.xc0_2.xax2.nsg13_lv_nmos[ide] @n.xt.xc0_3.xax1.nsg13_lv_nmos[ide] @n.xt.xc0_3.xax2.nsg13_lv_nmos[ide] @n.xt.xc1_0.xax1.nsg13_lv_nmos[ide] @n.xt.xc1_0.xax2.nsg13_lv_nmos[ide] @n.xt.xc1_1.xax1.nsg13_lv_nmos[ide] @n.xt.xc1_1.xax2.nsg13_lv_nmos[ide] @n.xt.xc1_2.xax1.nsg13_lv_nmos[ide] @n.xt.xc1_2.xax2.nsg13_lv_nmos[ide] @n.xt.xc1_3.xax1.nsg13_lv_nmos[ide] @n.xt.xc1_3.xax2.nsg13_lv_nmos[ide] @n.xt.xc2_0.xax1.nsg13_lv_nmos[ide] @n.xt.xc2_0.xax2.nsg13_lv_nmos[ide] @n.xt.xc2_1.xax1.nsg13_lv_nmos[ide] @n.xt.xc2_1.xax2.nsg13_lv_nmos[ide] @n.xt.xc2_2.xax1.nsg13_lv_nmos[ide] @n.xt.xc2_2.xax2.nsg13_lv_nmos[ide] @n.xt.xc2_3.xax1.nsg13_lv_nmos[ide] @n.xt.xc2_3.xax2.nsg13_lv_nmos[ide] @n.xt.xc3_0.xax1.nsg13_lv_nmos[ide] @n.xt.xc3_0.xax2.nsg13_lv_nmos[ide] @n.xt.xc3_1.xax1.nsg13_lv_nmos[ide] @n.xt.xc3_1.xax2.nsg13_lv_nmos[ide] @n.xt.xc3_2.xax1.nsg13_lv_nmos[ide] @n.xt.xc3_2.xax2.nsg13_lv_nmos[ide] @n.xt.xc3_3.xax1.nsg13_lv_nmos[ide] @n.xt.xc3_3.xax2.nsg13_lv_nmos[ide]
+foreach d @n.xt.xc0_0.xcore.xax1.nsg13_lv_nmos[ide] @n.xt.xc0_0.xcore.xax2.nsg13_lv_nmos[ide] @n.xt.xc0_1.xcore.xax1.nsg13_lv_nmos[ide] @n.xt.xc0_1.xcore.xax2.nsg13_lv_nmos[ide] @n.xt.xc0_2.xcore.xax1.nsg13_lv_nmos[ide] @n.xt.xc0_2.xcore.xax2.nsg13_lv_nmos[ide] @n.xt.xc0_3.xcore.xax1.nsg13_lv_nmos[ide] @n.xt.xc0_3.xcore.xax2.nsg13_lv_nmos[ide] @n.xt.xc1_0.xcore.xax1.nsg13_lv_nmos[ide] @n.xt.xc1_0.xcore.xax2.nsg13_lv_nmos[ide] @n.xt.xc1_1.xcore.xax1.nsg13_lv_nmos[ide] @n.xt.xc1_1.xcore.xax2.nsg13_lv_nmos[ide] @n.xt.xc1_2.xcore.xax1.nsg13_lv_nmos[ide] @n.xt.xc1_2.xcore.xax2.nsg13_lv_nmos[ide] @n.xt.xc1_3.xcore.xax1.nsg13_lv_nmos[ide] @n.xt.xc1_3.xcore.xax2.nsg13_lv_nmos[ide] @n.xt.xc2_0.xcore.xax1.nsg13_lv_nmos[ide] @n.xt.xc2_0.xcore.xax2.nsg13_lv_nmos[ide] @n.xt.xc2_1.xcore.xax1.nsg13_lv_nmos[ide] @n.xt.xc2_1.xcore.xax2.nsg13_lv_nmos[ide] @n.xt.xc2_2.xcore.xax1.nsg13_lv_nmos[ide] @n.xt.xc2_2.xcore.xax2.nsg13_lv_nmos[ide] @n.xt.xc2_3.xcore.xax1.nsg13_lv_nmos[ide] @n.xt.xc2_3.xcore.xax2.nsg13_lv_nmos[ide] @n.xt.xc3_0.xcore.xax1.nsg13_lv_nmos[ide] @n.xt.xc3_0.xcore.xax2.nsg13_lv_nmos[ide] @n.xt.xc3_1.xcore.xax1.nsg13_lv_nmos[ide] @n.xt.xc3_1.xcore.xax2.nsg13_lv_nmos[ide] @n.xt.xc3_2.xcore.xax1.nsg13_lv_nmos[ide] @n.xt.xc3_2.xcore.xax2.nsg13_lv_nmos[ide] @n.xt.xc3_3.xcore.xax1.nsg13_lv_nmos[ide] @n.xt.xc3_3.xcore.xax2.nsg13_lv_nmos[ide]
   let access = access + $d/16*1e12
 end
 let readgate = 0
-foreach d @n.xt.xc0_0.xrd.nsg13_lv_nmos[ige] @n.xt.xc0_1.xrd.nsg13_lv_nmos[ige] @n.xt.xc0_2.xrd.nsg13_lv_nmos[ige] @n.xt.xc0_3.xrd.nsg13_lv_nmos[ige] @n.xt.xc1_0.xrd.nsg13_lv_nmos[ige] @n.xt.xc1_1.xrd.nsg13_lv_nmos[ige] @n.xt.xc1_2.xrd.nsg13_lv_nmos[ige] @n.xt.xc1_3.xrd.nsg13_lv_nmos[ige] @n.xt.xc2_0.xrd.nsg13_lv_nmos[ige] @n.xt.xc2_1.xrd.nsg13_lv_nmos[ige] @n.xt.xc2_2.xrd.nsg13_lv_nmos[ige] @n.xt.xc2_3.xrd.nsg13_lv_nmos[ige] @n.xt.xc3_0.xrd.nsg13_lv_nmos[ige] @n.xt.xc3_1.xrd.nsg13_lv_nmos[ige] @n.xt.xc3_2.xrd.nsg13_lv_nmos[ige] @n.xt.xc3_3.xrd.nsg13_lv_nmos[ige]
+foreach d @n.xt.xc0_0.xcore.xrd.nsg13_lv_nmos[ige] @n.xt.xc0_1.xcore.xrd.nsg13_lv_nmos[ige] @n.xt.xc0_2.xcore.xrd.nsg13_lv_nmos[ige] @n.xt.xc0_3.xcore.xrd.nsg13_lv_nmos[ige] @n.xt.xc1_0.xcore.xrd.nsg13_lv_nmos[ige] @n.xt.xc1_1.xcore.xrd.nsg13_lv_nmos[ige] @n.xt.xc1_2.xcore.xrd.nsg13_lv_nmos[ige] @n.xt.xc1_3.xcore.xrd.nsg13_lv_nmos[ige] @n.xt.xc2_0.xcore.xrd.nsg13_lv_nmos[ige] @n.xt.xc2_1.xcore.xrd.nsg13_lv_nmos[ige] @n.xt.xc2_2.xcore.xrd.nsg13_lv_nmos[ige] @n.xt.xc2_3.xcore.xrd.nsg13_lv_nmos[ige] @n.xt.xc3_0.xcore.xrd.nsg13_lv_nmos[ige] @n.xt.xc3_1.xcore.xrd.nsg13_lv_nmos[ige] @n.xt.xc3_2.xcore.xrd.nsg13_lv_nmos[ige] @n.xt.xc3_3.xcore.xrd.nsg13_lv_nmos[ige]
   let readgate = readgate + $d/16*1e12
 end
 let footer = @n.xt.xg.xft.nsg13_lv_nmos[ide]/16*1e12

@@ -33,7 +33,7 @@ def last_values(path):
     values = {}
     for index, name in enumerate(names[1:], start=1):
         name = name.lower()
-        if "#" in name:
+        if "#" in name or name == "time":
             continue
         if name.startswith("v(") and name.endswith(")"):
             name = name[2:-1]

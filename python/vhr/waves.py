@@ -1,6 +1,7 @@
 """Reading ngspice wrdata tables (wr_singlescale, wr_vecnames) and sampling them."""
 
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -48,10 +49,16 @@ def read_table(path):
     return {name: data[:, index] for index, name in enumerate(names)}
 
 
+def schematic_name(name):
+    """A net of the drawn tile's extraction under its schematic name: signoff names a cell's net xc0_0_q where the
+    schematic has xc0_0.q."""
+    return re.sub(r"\b(xc\d+_\d+)_(q|qb)\b", r"\1.\2", name)
+
+
 def read_sweep(path, columns):
     """Named columns of a DC sweep's wrdata table, at least ten points."""
     names, data = read_columns(path, least_rows=10)
-    names = [name.lower() for name in names]
+    names = [schematic_name(name.lower()) for name in names]
     missing = [name for name in columns if name not in names]
     if missing:
         raise WaveError(f"{path}: no column {', '.join(missing)}")

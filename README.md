@@ -124,5 +124,5 @@ every configuration in signoff/ and prints signoff/pending, the list of what is 
 | python/vhr/ | measurements: function, wake, power, hold SNM, write margin |
 | tests/ | pytest tests of the measurements and their cases |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
-| doc/design_review.rst | design review findings and what covers them |
+| docs/review.md | design review findings and what covers each |
 | docs/ | review status, design failures |
