@@ -139,3 +139,14 @@ of the pads below; the two drain pads are 0.3 x 0.32 um.
 
 The deep clamp stood 0.17 um from the light clamp's pSD, under the 0.31 um pSD space. It moved 0.15 um along the
 strip.
+
+## Hold margin samples lost to operating points on the wrong state
+
+At ff_hot and fs_hot, -40 C, 3 and 8 of 30 mismatch samples gave no hold margin: each bisection point was a fresh
+operating point from nodesets, and some landed on an unstable balance (Q 0.819 V, QB 0.785 V, VGND 0.478 V at ff
+-40 C) or on the flipped state. A DC sweep that switched the write lines in one step also stranded the tile's cells,
+because VGND's own conductance in deep sleep is picosiemens. The hold bench now writes the tile within the sweep,
+ties VGND to ground through a bench conductance that falls a decade at a time and is exactly zero from the first
+measured point on, and raises one noise voltage by continuation from the held state: 10 mV steps to find the jump,
+then 1 mV steps. A first point not held, or a tile cell lost before the jump, fails the run. No sample is lost at
+1.08 V at any corner or temperature.
