@@ -94,12 +94,14 @@ def deck():
         "",
         "* asleep from the start: every node as the sleep entry left it, but the tiles' nodes, which take the settled",
         "* state of an operating point of one sleeping tile; wake_run.py writes them",
+        "* the initial operating point holds every node there; with uic instead, the devices' inner gate nodes start at",
+        "* 0 V and the glitch upsets the controller's flip-flops",
         ".include wake_state.sp",
         "",
         ".option method=gear reltol=1e-4 klu",
         *save_lines(nodes),
         ".control",
-        f"tran 0.1n {plan['stop_ns']:.1f}n 0 1n uic",
+        f"tran 0.1n {plan['stop_ns']:.1f}n 0 1n",
     ]
     for mode in MODES:
         lines += [

@@ -194,6 +194,8 @@ Crdy_light rdy_light 0 10f
 
 * asleep from the start: every node as the sleep entry left it, but the tiles' nodes, which take the settled
 * state of an operating point of one sleeping tile; wake_run.py writes them
+* the initial operating point holds every node there; with uic instead, the devices' inner gate nodes start at
+* 0 V and the glitch upsets the controller's flip-flops
 .include wake_state.sp
 
 .option method=gear reltol=1e-4 klu
@@ -203,7 +205,7 @@ Crdy_light rdy_light 0 10f
 .save v(q2_light) v(q3_light) v(q4_light) v(q5_light) v(q6_light) v(q7_light) v(q8_light) v(q9_light)
 .save v(q10_light) v(q11_light) v(q12_light) v(q13_light) v(q14_light) v(q15_light) v(xlight.xcore.xarray.xt0_0.vgnd) v(xlight.xcore.slp)
 .control
-tran 0.1n 221.0n 0 1n uic
+tran 0.1n 221.0n 0 1n
 meas tran vgnd_deep_start find v(xdeep.xcore.xarray.xt0_0.vgnd) at=0.1n
 meas tran vgnd_deep_end find v(xdeep.xcore.xarray.xt0_0.vgnd) at=9.9n
 let vgnd_deep_mv = 1e3 * vgnd_deep_end
