@@ -5,7 +5,7 @@ sequence at its awkward edges."""
 import json
 from pathlib import Path
 
-from stimulus import Stimulus, cell_states, checkerboard, heading, macro_lines, save_lines, supplies
+from stimulus import Stimulus, cell_states, checkerboard, heading, macro_lines, save_lines, supplies, transient
 
 PERIOD_NS = 10.0
 HOLD_NS = 1000.0
@@ -55,15 +55,7 @@ def deck(stim, plan):
         "",
         ".option method=gear reltol=1e-4 klu",
         *save_lines(nodes),
-        "* no operating point: with every latch of the macro in it, it fell back on gmin stepping for over ten minutes,",
-        "* so the run starts from the cells' initial states under reset, every other node at 0 V",
-        ".control",
-        f"tran 1n {plan['stop_ns']:.1f}n 0 2n uic",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "wrdata func.txt " + " ".join(f"v({node})" for node in nodes),
-        ".endc",
-        ".end",
+        *transient("func.txt", nodes, "1n", plan["stop_ns"], "2n"),
     ]
     return "\n".join(lines) + "\n"
 

@@ -5,7 +5,7 @@ address, enables and data arrive exactly the setup time before CLK rise."""
 import json
 from pathlib import Path
 
-from stimulus import Stimulus, cell_states, checkerboard, heading, macro_lines, save_lines, supplies
+from stimulus import Stimulus, cell_states, checkerboard, heading, macro_lines, save_lines, supplies, transient
 
 PERIOD_NS = 10.0
 SETUP_NS = 0.5
@@ -52,15 +52,7 @@ def deck(stim, plan):
         "",
         ".option method=gear reltol=1e-4 klu",
         *save_lines(nodes),
-        "* no operating point: with every latch of the macro in it, it fell back on gmin stepping for over ten minutes,",
-        "* so the run starts from the cells' initial states under reset, every other node at 0 V",
-        ".control",
-        f"tran 0.1n {plan['stop_ns']:.1f}n 0 0.5n uic",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "wrdata setup.txt " + " ".join(f"v({node})" for node in nodes),
-        ".endc",
-        ".end",
+        *transient("setup.txt", nodes, "0.1n", plan["stop_ns"], "0.5n"),
     ]
     return "\n".join(lines) + "\n"
 

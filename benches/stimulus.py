@@ -142,6 +142,21 @@ def save_lines(nodes):
     return [".save " + " ".join(f"v({node})" for node in nodes[start:start + 8]) for start in range(0, len(nodes), 8)]
 
 
+def transient(table, nodes, step, stop_ns, tmax):
+    """The control block of a whole-macro transient from the cells' initial states, its table of nodes written out."""
+    return [
+        "* no operating point: with every latch of the macro in it, it fell back on gmin stepping for over ten minutes,",
+        "* so the run starts from the cells' initial states under reset, every other node at 0 V",
+        ".control",
+        f"tran {step} {stop_ns:.1f}n 0 {tmax} uic",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"wrdata {table} " + " ".join(f"v({node})" for node in nodes),
+        ".endc",
+        ".end",
+    ]
+
+
 def cell_states(instance, word_of_row, extracted=TILE_DRAWN):
     """.ic lines that start every cell of the array at the bits given for each row. signoff renames a tile's inner
     nets only one level below the deck's own instance, so the cells' nets deep in the macro are named here as the

@@ -64,14 +64,22 @@ def write_vgnd(table, plan):
     return worst
 
 
-def measure(folder=None, plan_path="benches/func.json", vdd=None):
+def load(folder, plan_path, table_name):
+    """A bench's table from its run folder and its schedule."""
     folder = Path(folder) if folder else run_dir()
-    plan = json.loads(Path(plan_path).read_text())
-    table = read_table(folder / "func.txt")
+    return read_table(folder / table_name), json.loads(Path(plan_path).read_text())
+
+
+def access_figures(table, plan, vdd=None):
+    """Bits read back and the highest unselected wordline, for any bench with reads in its schedule."""
     vdd = supply() if vdd is None else vdd
+    return {"bits_ok": bits_ok(table, plan, vdd), "wl_unselected_max_mv": 1e3 * unselected_wordline(table, plan)}
+
+
+def measure(folder=None, plan_path="benches/func.json", vdd=None):
+    table, plan = load(folder, plan_path, "func.txt")
     return {
-        "bits_ok": bits_ok(table, plan, vdd),
-        "wl_unselected_max_mv": 1e3 * unselected_wordline(table, plan),
+        **access_figures(table, plan, vdd),
         "vgnd_deep_end_mv": 1e3 * hold_vgnd(table, plan, "deep"),
         "vgnd_light_end_mv": 1e3 * hold_vgnd(table, plan, "light"),
         "vgnd_write_peak_mv": 1e3 * write_vgnd(table, plan),
