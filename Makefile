@@ -60,5 +60,26 @@ crossings: all
 	  --out build/crossings/ff_m40_1v32
 	signoff sim signoff/sram.toml power -j 2 --corner ss_cold,ff_hot --out build/crossings/power
 
+# the hold bench must follow the cell's own netlist: a copy with the pull-ups shortened must move the margin
+HOLD_FAULT := tests/faults/hold_core_pullup.patch
+HOLD_SHIFT_MV := 5
+
+check-hold-core:
+	@set -e; scratch=$$(mktemp -d); trap 'rm -rf "$$scratch"' EXIT; \
+	rsync -a --exclude .git --exclude build --exclude .venv --exclude .pytest_cache ./ "$$scratch/copy/"; \
+	mkdir -p "$$scratch/copy/build"; cp -r build/layout "$$scratch/copy/build/"; \
+	patch -s -d "$$scratch/copy" -p1 < $(HOLD_FAULT); \
+	signoff sim signoff/sram.toml hold --corner tt --samples 0 -j 1 --out "$$scratch/project" > "$$scratch/project.log" 2>&1 || true; \
+	(cd "$$scratch/copy" && signoff sim signoff/sram.toml hold --corner tt --samples 0 -j 1 --out "$$scratch/fault") \
+	  > "$$scratch/fault.log" 2>&1 || true; \
+	project=$$(sed -n 's/^hold tt: snm_deep_mv=\([-+.0-9e]*\),.*/\1/p' "$$scratch/project.log"); \
+	fault=$$(sed -n 's/^hold tt: snm_deep_mv=\([-+.0-9e]*\),.*/\1/p' "$$scratch/fault.log"); \
+	if [ -z "$$project" ] || [ -z "$$fault" ]; then \
+	  echo "check-hold-core: no snm_deep_mv from the hold bench"; tail -n 5 "$$scratch/project.log" "$$scratch/fault.log"; exit 1; fi; \
+	echo "hold at tt: snm_deep_mv $$project mV in the project, $$fault mV with $(HOLD_FAULT)"; \
+	awk -v a="$$project" -v b="$$fault" -v least=$(HOLD_SHIFT_MV) \
+	  'BEGIN { shift = a - b; if (shift < 0) shift = -shift; if (shift > least) exit 0; \
+	  print "check-hold-core: the margin moved " shift " mV, not more than " least; exit 1 }'
+
 clean:
 	rm -rf build

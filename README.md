@@ -7,11 +7,14 @@ virtual ground VGND shared by a 4 x 4 tile, while the two-transistor read port s
 own footer, a long-channel sg13_lv NMOS that is on while the macro is active, and two sg13_lv PMOS clamps that hold
 VGND in sleep. In deep sleep only the narrow clamp conducts and VGND rises to about 0.3 V, which cuts the pull-downs'
 leakage; in light sleep the wide clamp joins it, VGND sits about 60 mV lower and the macro wakes one cycle sooner.
-The pull-ups' leakage, which VGND barely touches, is cut by their 2 um length.
+The pull-ups' leakage, which VGND barely touches, is cut by their 2 um length. The footer is a 0.3/1 um
+long-channel device stacked on a 0.3/0.13 um foot, because a single long sg13_lv device leaks more than the 16 cells
+it gates.
 
 Every block is a hand-written or script-typed SPICE subcircuit on the kit's sg13_lv devices, except the sleep
-controller, which is SystemVerilog synthesised onto sg13g2 standard cells. Everything is simulated as transistors
-in ngspice; nothing is drawn yet.
+controller, which is SystemVerilog synthesised onto sg13g2 standard cells. The 4 x 4 tile is drawn by a klayout.db
+script, is DRC clean and LVS matched, and its extraction takes the schematic's place in every bench of the macro. The
+periphery is simulated as schematic with estimated wire loads.
 
 ## Block diagram
 
@@ -27,41 +30,109 @@ in ngspice; nothing is drawn yet.
 
 ## Results
 
-Figures below are from the schematic with estimated wire loads; nothing is extracted yet. Each comes from
-`signoff sim signoff/sram.toml BENCH --corner CORNER` or from `signoff run signoff/sram.toml` on this configuration,
-at the corner named, and the bench's own figure names are given in brackets. Mismatch rows give mean minus three sigma of 30 fixed-seed samples.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 9380d31, which ran
+`signoff run signoff/sram.toml` and `signoff run signoff/tile.toml` (figures as the benches printed them, in the run
+folders under build/signoff/). The tile is simulated as its extraction (Magic, capacitance only) in every bench, the
+periphery as schematic; the hold bench's measured cell is the cell's schematic core on the extracted tile's VGND.
+Mismatch rows give mean minus three sigma of 30 fixed-seed samples. sram ends SIGNOFF OPEN: every row of the
+specification that is built is met, and what stays open is in signoff/pending (the model, the controller's bench,
+reset test and flow, and the datasheet). tile ends SIGNOFF PASS.
 
-| row | limit | figure | corner | bench [figure] | run time |
-|---|---|---|---|---|---|
-| function_tt: bits read back | 512 | 512, no other wordline above 2.5 mV | tt | func [bits_ok], default reltol | 26 min |
-| function: bits read back at every corner | 512 | 512 at tt, ss_cold, ff_hot, sf_cold and fs_hot; no other wordline above 9.3 mV (ff_hot) | every corner | func [bits_ok], reltol 1e-4 | 35 to 38 min a corner, 8 runs side by side |
-| read_access: RWL rise to sense output | 4.0 ns | 0.67 ns (0.39 tt, 0.28 ff_hot, 0.54 sf_cold, 0.47 fs_hot) | ss_cold | read [t_access_ns] | 7.6 min |
-| hold_snm_deep, 1.08 V, worst of -40 C and 85 C | 60 mV | 249 (tt), 263 (ss), 250 (sf), 224 (ff), 203 (fs) mV; not measured as a row, because 3 samples at ff_hot and 8 at fs_hot, both at -40 C, give no value | every corner | hold [snm_deep_mv] | 16 s a sample |
-| write_margin | 150 mV | 418 mV | ss_cold | write [write_margin_mv] | |
-| sleep_current: array, footers, clamps per bit | 300 pA | 196 pA (all cells 0; 186 with all 1) | ff_hot | leak [i_bit_pa] | 2 min |
-| sleep_current_stretch | 150 pA | 196 pA, missed | ff_hot | leak [i_bit_pa] | |
-| periphery_leakage | reported | 705 nA for the whole periphery | ff_hot | leak [i_periph_pa] | |
-| wake_time: release to first valid read | 40 ns | 32.1 ns deep, 22.1 ns light | ss_cold | wake [t_first_read_ns] | 19 min |
-| retention_settled (project's row) | 512 | 512 | ss_cold | wake [bits_ok_settled] | |
-| active_power at 100 MHz | 400 uW | 148 uW | tt | power [p_active_uw] | 11 min |
-| model_access, controller rows | | not built | | | |
+| row | limit | figure | corner | bench [figure] |
+|---|---|---|---|---|
+| function_tt: bits read back | 512 | 512 | tt | func [bits_ok] |
+| function: bits read back | 512 | 512 at tt, ss_cold, ff_hot, sf_cold and fs_hot | every corner | func [bits_ok] |
+| func_setup (project's row): every other word written and read at the setup time | 128 | 128 at every corner | every corner | setup [bits_ok] |
+| read_access: RWL rise to sense output, 16-row column of extracted tiles | 4.0 ns | 0.857 ns (0.488 tt, 0.347 ff_hot, 0.685 sf_cold, 0.601 fs_hot) | ss_cold | read [t_access_ns] |
+| hold_snm_deep, 1.08 V, -40 C and 85 C | 60 mV | 194.8 mV, worst at fs_hot 85 C; no sample lost of 300 | every corner | hold [snm_deep_mv] |
+| write_margin | 150 mV | 423.4 mV | ss_cold | write [write_margin_mv] |
+| sleep_current: array, footers and clamps per bit, extracted | 300 pA | 192.8 pA (all cells 0; 183.7 with all 1) | ff_hot | leak [i_bit_pa] |
+| tile_sleep_current: one extracted tile per bit | 300 pA | 183.1 pA | ff_hot | tile_leak [i_tile_bit_pa], signoff/tile.toml |
+| wake_time: release to first valid read, slower of deep and light | 40 ns | 32.0 ns deep, 22.0 ns light | ss_cold | wake [t_first_read_ns] |
+| retention_settled (project's row): every word after release from settled sleep | 512 | 512 at every corner | every corner | wake [bits_ok_settled] |
+| active_power at 100 MHz | 400 uW | 145.4 uW | tt | power [p_active_uw] |
+| sleep_current_stretch (stretch) | 150 pA | 192.8 pA, missed | ff_hot | leak [i_bit_pa] |
+| retention_0v9 (stretch), 0.9 V | 60 mV | not measured: 1 of 300 samples gave no value (ss_cold, -40 C, sample 17, where a point of the DC sweep just past the jump did not converge); the other 299 give 145.7 mV, worst at fs_hot 85 C | every corner | hold [snm_deep_mv] |
+| periphery_leakage (reported) | none | 704 nA for the whole periphery | ff_hot | leak [i_periph_pa] |
+| model_access, ctrl_bench, ctrl_reset, ctrl_setup_slack, ctrl_hold_slack, ctrl_route | | not built yet (signoff/pending) | | |
 
-The deep-sleep split per bit at ff_hot (leak, tile 0_0, all cells 0) is 27 pA in the off pull-ups, 118 pA in the
-off pull-downs, 4 pA in the access devices, 10 pA of read-port gate current, 11 pA in the footer and 3 pA in its
-driver; the clamps return 171 pA. VGND settles at 296 mV at ff_hot and at 370 mV (deep) and 305 mV (light) at
-ss_cold. At the end of the 1 us holds of func, VGND has only reached -22 mV (deep) and -36 mV (light) at tt, where
-the footer's turn-off coupled it below ground, and 118 mV at ff_hot, so func tests retention near full supply and the
-settled retention is the wake bench's. The periphery's leakage (row decoder, write drivers, read columns, controller and buffers) is more than ten
-times the array's and has no limit in the specification.
+Hold margin at 1.08 V per corner and temperature, mean minus three sigma (same run):
 
-The function bench at tt (`signoff run signoff/sram.toml`, schematic): the checkerboard is written, held 1 us in deep
-sleep with the clock stopped, read back, then the inverse is written, held 1 us in light sleep and read back.
+| corner | -40 C | 85 C |
+|---|---|---|
+| tt | 258.8 mV | 225.5 mV |
+| ss_cold | 257.8 mV | 244.9 mV |
+| ff_hot | 248.7 mV | 197.4 mV |
+| sf_cold | 248.6 mV | 240.7 mV |
+| fs_hot | 232.5 mV | 194.8 mV |
+
+The settled VGND that the wake bench starts from, from an operating point of one sleeping extracted tile, is 370 mV
+(deep) and 305 mV (light) at ss_cold and 296 and 237 mV at ff_hot; it drifts by less than 1 uV before the release.
+Light sleep wakes one cycle sooner at every corner (31.2 and 21.2 ns at tt). At the end of func's 1 us holds VGND has
+only reached -50 to -64 mV at the cold corners and tt, where the footer's turn-off couples it below ground, and 95 mV
+at ff_hot, so func tests retention near full supply and settled retention is the wake bench's. While a row is
+written, the VGND of the tiles on that row rises to 277 mV at tt and 324 mV at ff_hot (func [vgnd_write_peak_mv]):
+the four cells that flip in each tile draw their crossover current through the narrow stacked footer. The highest
+unselected wordline during any access is 60 mV at ff_hot (func and setup [wl_unselected_max_mv]), coupled from the
+selected one along the extracted tile.
+
+The deep-sleep split per bit at ff_hot (`make split`, tile_split on the schematic, all cells in a checkerboard) is
+27 pA in the off pull-ups, 118 pA in the off pull-downs, 4 pA in the access devices, 5 pA of read-port gate current,
+11 pA in the footer and 3 pA in its driver; the clamps return 171 pA. The periphery's leakage (row decoder, write
+drivers, read columns, controller and buffers) is more than ten times the array's and has no limit in the
+specification. The corners' crossings are recorded in docs/crossings.md.
+
+The function bench at tt (same run, extracted tile): the checkerboard is written, held 1 us in deep sleep with the
+clock stopped, read back, then the inverse is written, held 1 us in light sleep and read back.
 
 ![func at tt](docs/plots/func_tt.png)
 
-While a row is written, the VGND of the tiles on that row rises to about 380 mV at tt: the four cells that flip in
-each tile draw their crossover current through the narrow stacked footer. The writes and the other rows' data survive
-at every corner, but the footer is the first thing to widen if the write margin or the neighbours' hold needs it.
+## Run time
+
+The clean-clone `.ci/run` above took 48.8 min of wall time on 8 cores, 325 core-minutes of user time: build, tests
+and the rule script under a minute, `signoff run signoff/sram.toml` 48.3 min, `signoff run signoff/tile.toml` 15 s. signoff runs one ngspice
+thread a run and fills the cores; the five func runs set the floor. Core-minutes below are each bench's runs summed,
+from their run folders' file times.
+
+| bench | runs | core-minutes | longest run |
+|---|---|---|---|
+| func | 5 corners | 140 | 29.6 min |
+| wake (tile operating point, both macros' sleep entry, release) | 5 corners | 100 | 20.7 min |
+| setup | 5 corners | 36 | 7.6 min |
+| hold | 600 samples (two rows, 5 corners, 2 temperatures) | 35 | 0.4 min |
+| read | 5 corners | 4.8 | 1.1 min |
+| read under the planted fault rdsense_no_keeper | 5 corners | 5.5 | 1.2 min |
+| power | tt | 3.8 | 3.8 min |
+| leak | ff_hot | 1.5 | 1.5 min |
+| write | 30 samples | 1.2 | under 0.1 min |
+| tile: DRC, LVS, extraction, tile_leak, planted layout fault | | under 0.5 | |
+
+On a machine with two cores the same run would take about 165 min of wall time by this count, over the 120 min
+that CI allows there; on 8 cores it stays under 60 min.
+
+## Layout
+
+The 4 x 4 tile is drawn by layout/vhr_tile4x4.py, a klayout.db script that places the kit's SG13_dev PCells one at a
+time and draws the wiring (`make layout` writes build/layout/vhr_tile4x4.gds; the GDS is never committed). Cells are
+mirrored in pairs in x and y, and each cross-coupled pair is drawn symmetric with identical surroundings. Metal1
+carries the local wiring and the shared rails on the cell edges, Metal2 the wordlines and VGND straps, Metal3 the
+bitlines. The gate block (footer, clamps, footer driver) sits along the bottom edge, and a strap column on the right
+carries VGND, VSS and VDD. Each cell has a substrate tie under its VSS rail and a well tie under its VDD rail.
+
+| | width x height | area |
+|---|---|---|
+| cell | 4.78 x 4.56 um | 21.8 um^2 |
+| tile with its gate block | 21.45 x 22.24 um | 477.05 um^2, 29.8 um^2 per bit |
+
+`signoff run signoff/tile.toml` checks it: zero errors in the kit's KLayout DRC deck, an LVS match (Magic and
+netgen, 134 devices, 24 ports), and tile_sleep_current on the extraction. `make rules` runs the project's own rule
+script (python/vhr/rules.py) on the drawn tile: LU.b as the specification words it (every part of an N+ area outside
+a well within 20 um of a substrate tie) and the wide-metal spacing rules (Metal1 0.22 um beside lines wider than
+0.3 um, Metal2 to Metal5 0.24 um beside lines wider than 0.39 um, both over a run above 1 um, 0.6 um where width and
+run pass 10 um, TopMetal2 5 um). It finds no violation on the tile. The extracted wiring adds 25.5 fF to VGND and
+3.5 fF to each RBL per tile.
+
+![tile layout](docs/plots/tile_layout.png)
 
 ## Pins
 
@@ -98,31 +169,41 @@ down.
 
 ## Running
 
-The project needs ngspice, Yosys, Icarus Verilog, GNU make, Python 3 with numpy, pytest and matplotlib, the IHP
-SG13G2 kit under $PDK_ROOT, and `signoff`, the sign-off command installed on this machine. signoff runs the benches at
-every corner of the specification and holds each figure to its limit; its last line is the verdict, and only
-SIGNOFF PASS is signed off.
+The project needs ngspice, Yosys, Icarus Verilog, KLayout, Magic, Netgen, GNU make, Python 3 with numpy, pytest,
+matplotlib and klayout, the IHP SG13G2 kit under $PDK_ROOT, and `signoff`, the sign-off command installed on this
+machine. signoff runs the benches at every corner of the specification and holds each figure to its limit; its last
+line is the verdict, and only SIGNOFF PASS is signed off.
 
 ```
 make all && signoff sim signoff/sram.toml func --corner tt
-make test
+make test rules
 ```
 
-The first command builds the controller netlist and the typed-out netlists and runs the function bench at the typical
-corner; the second runs the measurement tests. `.ci/run` does both from a clean clone, then runs `signoff run` on
-every configuration in signoff/ and prints signoff/pending, the list of what is not met or not built yet.
+The first command builds the controller netlist, the typed-out netlists and the tile's layout, and runs the function
+bench at the typical corner; the second runs the measurement tests and the rule script on the drawn tile. `.ci/run`
+does both from a clean clone, then runs `signoff run` on every configuration in signoff/ and prints signoff/pending,
+the list of what is not met or not built yet. Outside CI: `make split` prints the per-device split of the deep-sleep
+current on the schematic, `make crossings` runs each block's shortest bench at the corners' crossings, and
+`make check-hold-core` checks that a change to the cell's netlist reaches the hold figure.
+
+The whole-macro benches start from the cells' initial states under reset with no operating point, because an
+operating point of the whole macro fell back on gmin stepping for over ten minutes. The wake bench is a command
+(benches/wake_run.py): it takes the settled sleep state from an operating point of one sleeping tile, runs both
+macros' sleep entry, and starts the release from the entry's state with every tile at the settled one. signoff renames
+a drawn tile's inner nets only one level below the deck's own instance of the tile, so the typed-out decks name the
+cells' nets deep in the macro as the extraction does (xc0_0_q).
 
 ## Files
 
 | path | content |
 |---|---|
-| cells/ | leaf blocks: bit cell, gate block, row decoder (typed out by gen_rowdec.py), write driver, read column |
+| cells/ | leaf blocks: bit cell and its open-gate core, gate block, row decoder (typed out by gen_rowdec.py), write driver, read column |
 | macro/ | tile, array and macro top, typed out by gen_netlists.py and gen_top.py |
+| layout/ | the tile's klayout.db script and the script of its picture |
 | rtl/vhr_ctrl.sv | sleep controller |
-| benches/ | signoff benches; func, leak, wake and power are typed out by their gen_*.py from stimulus.py |
+| benches/ | signoff benches; func, setup, leak, wake and power are typed out by their gen_*.py from stimulus.py; wake_run.py runs the wake bench |
 | benches/blocks/ | each block's own bench |
-| python/vhr/ | measurements: function, wake, power, hold SNM, write margin |
-| tests/ | pytest tests of the measurements and their cases |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
-| docs/review.md | design review findings and what covers each |
-| docs/ | review status, design failures |
+| python/vhr/ | measurements: function, wake, power, hold margin, write margin, state carried between runs, layout rules |
+| tests/ | pytest tests of the measurements, their cases, and the planted faults (tests/faults) |
+| signoff/ | sign-off configurations (sram.toml for the macro, tile.toml for the drawn tile), the locked limits and the pending list |
+| docs/ | design review table (review.md), design failures (failures.md), corner crossings (crossings.md), plots |

@@ -150,3 +150,20 @@ ties VGND to ground through a bench conductance that falls a decade at a time an
 measured point on, and raises one noise voltage by continuation from the held state: 10 mV steps to find the jump,
 then 1 mV steps. A first point not held, or a tile cell lost before the jump, fails the run. No sample is lost at
 1.08 V at any corner or temperature.
+
+## Wake bench started from a settled state that its own start upset
+
+Starting both macros with `uic` from initial conditions at the settled sleep state (every tile node from an
+operating point of one sleeping tile, the periphery at 0 V) put VGND at 495 mV within a nanosecond at tt: the write
+bitlines and the wordline drivers powered up from 0 V and pulled the cells' low nodes up. With the periphery's state
+taken from a sleep entry of both macros instead, `uic` still upset the deep macro's controller, because the devices'
+inner gate nodes start at 0 V: SLP fell at 0.3 ns and the deep wake read 41 ns. The release run now starts from an
+operating point held at the entry's state with every tile at the settled one, and VGND then drifts by less than
+1 uV before the release.
+
+## Deep probes of the drawn tile
+
+With the tile listed with its layout, the leak bench stopped on `.ic v(xzeros.xarray.xt0_0.xc0_0.q)`: signoff renames
+a drawn tile's inner nets only one level below the deck's own instance of the tile, and the extraction names the net
+xc0_0_q. The typed-out decks now name the cells' nets deep in the macro as the extraction does, and the write margin's
+reader takes either name.
