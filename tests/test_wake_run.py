@@ -1,0 +1,95 @@
+import importlib.util
+import sys
+from pathlib import Path
+
+import pytest
+
+from vhr.waves import WaveError
+
+BENCHES = Path(__file__).resolve().parent.parent / "benches"
+sys.path.insert(0, str(BENCHES))
+spec = importlib.util.spec_from_file_location("wake_run", BENCHES / "wake_run.py")
+wake_run = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(wake_run)
+
+VDD = 1.2
+DECK = """wake test
+.include macro/vhr_tile4x4.sp
+.include macro/vhr_array.sp
+.ic v(xdeep.xcore.xarray.xt0_0.xc0_0.q)=0 v(xdeep.xcore.xrs0.ln)=0
+"""
+
+
+def compose(tmp_path, netlist_text):
+    (tmp_path / "deck.sp").write_text(DECK)
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(netlist_text)
+    run = tmp_path / "run"
+    run.mkdir()
+    return wake_run.compose(tmp_path / "deck.sp", run, tmp_path / "header.spice", netlist).read_text()
+
+
+def test_compose_takes_the_extracted_tile(tmp_path):
+    text = compose(tmp_path, ".subckt vhr_tile4x4 WWL0 VDD VSS\nX0 xc0_0_q xc0_0_qb VSS VSS sg13_lv_nmos\n.ends\n")
+    assert "macro/vhr_tile4x4.sp" not in text
+    assert "macro/vhr_array.sp" in text
+    assert "v(xdeep.xcore.xarray.xt0_0.xc0_0_q)=0" in text
+    assert "v(xdeep.xcore.xrs0.ln)=0" in text
+
+
+def test_compose_keeps_the_schematic_tile(tmp_path):
+    text = compose(tmp_path, ".subckt vhr_cell8t WWL WBL\n.ends\n")
+    assert "macro/vhr_tile4x4.sp" in text
+    assert "v(xdeep.xcore.xarray.xt0_0.xc0_0.q)=0" in text
+
+
+def asleep(word=0x5555):
+    values = {"xdeep.xcore.slp": VDD, "xdeep.xcore.park": VDD, "rdy_deep": 0.0, "xdeep.xcore.light_n": VDD,
+              "xlight.xcore.slp": VDD, "xlight.xcore.park": VDD, "rdy_light": 0.0, "xlight.xcore.light_n": 0.0,
+              "xdeep.xcore.xarray.xt0_0.vgnd": 0.0, "xdeep.xcore.xdec.w0n": VDD}
+    for mode in ("deep", "light"):
+        values.update({f"q{bit}_{mode}": VDD * ((word >> bit) & 1) for bit in range(16)})
+    return values
+
+
+def test_entry_state_leaves_out_the_tiles():
+    found = wake_run.entry_state(asleep(), VDD)
+    assert "xdeep.xcore.xarray.xt0_0.vgnd" not in found
+    assert found["xdeep.xcore.xdec.w0n"] == VDD
+
+
+def test_entry_state_refuses_a_macro_awake_or_a_wrong_word():
+    awake = asleep()
+    awake["xdeep.xcore.slp"] = 0.0
+    with pytest.raises(WaveError):
+        wake_run.entry_state(awake, VDD)
+    with pytest.raises(WaveError):
+        wake_run.entry_state(asleep(word=0x5557), VDD)
+    swapped = asleep()
+    swapped["xdeep.xcore.light_n"], swapped["xlight.xcore.light_n"] = 0.0, VDD
+    with pytest.raises(WaveError):
+        wake_run.entry_state(swapped, VDD)
+
+
+def sleeping_tile(lost=()):
+    values = {"xt.vgnd": 0.3, "xl.vgnd": 0.24}
+    for tile in ("xt", "xl"):
+        for row in range(4):
+            for column in range(4):
+                bit = (row + column) % 2 ^ ((tile, row, column) in lost)
+                values[f"{tile}.xc{row}_{column}_q"] = VDD if bit else 0.3
+                values[f"{tile}.xc{row}_{column}_qb"] = 0.3 if bit else VDD
+    return values
+
+
+def test_tile_state_fills_every_tile_of_both_macros():
+    found = wake_run.tile_state(sleeping_tile(), VDD)
+    assert found["xdeep.xcore.xarray.xt3_2.vgnd"] == 0.3
+    assert found["xlight.xcore.xarray.xt0_1.vgnd"] == 0.24
+    assert found["xlight.xcore.xarray.xt2_2.xc0_1_q"] == VDD
+    assert len(found) == 2 * 16 * 33
+
+
+def test_tile_state_refuses_a_lost_cell():
+    with pytest.raises(WaveError):
+        wake_run.tile_state(sleeping_tile(lost=[("xl", 2, 3)]), VDD)
