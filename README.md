@@ -117,7 +117,7 @@ time and draws the wiring (`make layout` writes build/layout/vhr_tile4x4.gds; th
 mirrored in pairs in x and y. In each cell the two access devices, the two pull-downs and the two pull-ups, with their
 poly and contacts, are drawn mirror-symmetric about the cell's middle. The cross-coupling wires are not: Q crosses to
 the far gate strip on Metal2 and QB on Metal1, because a symmetric crossing needs a second layer for one net, and the
-read port sits on one side, as the 8T cell's read stack does. Metal1
+read port's gate loads QB alone, as the 8T cell's read stack does. Metal1
 carries the local wiring and the shared rails on the cell edges, Metal2 the wordlines and VGND straps, Metal3 the
 bitlines. The gate block (footer, clamps, footer driver) sits along the bottom edge, and a strap column on the right
 carries VGND, VSS and VDD. Each cell has a substrate tie under its VSS rail and a well tie under its VDD rail.
