@@ -30,7 +30,8 @@ periphery is simulated as schematic with estimated wire loads.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 9380d31, which ran
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 9380d31 (a second clean-clone run of
+c6977de printed the same row figures), which ran
 `signoff run signoff/sram.toml` and `signoff run signoff/tile.toml` (figures as the benches printed them, in the run
 folders under build/signoff/). The tile is simulated as its extraction (Magic, capacitance only) in every bench, the
 periphery as schematic; the hold bench's measured cell is the cell's schematic core on the extracted tile's VGND.
@@ -107,7 +108,7 @@ from their run folders' file times.
 | write | 30 samples | 1.2 | under 0.1 min |
 | tile: DRC, LVS, extraction, tile_leak, planted layout fault | | under 0.5 | |
 
-On a machine with two cores the same run would take about 165 min of wall time by this count, over the 120 min
+The second run took 49.5 min and 334 core-minutes. On a machine with two cores the same run would take about 165 min of wall time by this count, over the 120 min
 that CI allows there; on 8 cores it stays under 60 min.
 
 ## Layout
