@@ -37,7 +37,8 @@ folders under build/signoff/). The tile is simulated as its extraction (Magic, c
 periphery as schematic; the hold bench's measured cell is the cell's schematic core on the extracted tile's VGND.
 Mismatch rows give mean minus three sigma of 30 fixed-seed samples. sram ends SIGNOFF OPEN: every row of the
 specification that is built is met, and what stays open is in signoff/pending (the model, the controller's bench,
-reset test and flow, and the datasheet). tile ends SIGNOFF PASS.
+reset test and flow, the datasheet, and the two stretch figures below, which signoff prints but does not gate). tile
+ends SIGNOFF PASS.
 
 | row | limit | figure | corner | bench [figure] |
 |---|---|---|---|---|
