@@ -5,7 +5,7 @@ sequence at its awkward edges."""
 import json
 from pathlib import Path
 
-from stimulus import Stimulus, cell_states, checkerboard, heading, macro_lines, save_lines, supplies, transient
+from stimulus import ACCESS_NODES, Stimulus, access_deck, checkerboard
 
 PERIOD_NS = 10.0
 HOLD_NS = 1000.0
@@ -39,25 +39,11 @@ def schedule():
 
 
 def deck(stim, plan):
-    nodes = (["clk", "rdy"] + [f"q{bit}" for bit in range(16)]
-             + [f"xdut.xcore.wwl{row}" for row in range(16)] + [f"xdut.xcore.rwl{row}" for row in range(16)]
-             + [f"xdut.xcore.xarray.xt{row}_{column}.vgnd" for row in range(4) for column in range(4)]
+    nodes = (ACCESS_NODES + [f"xdut.xcore.xarray.xt{row}_{column}.vgnd" for row in range(4) for column in range(4)]
              + ["xdut.xcore.slp"])
-    lines = [
-        *heading("* func: checkerboard, 1 us deep sleep, read; inverse, 1 us light sleep, read", "gen_func.py"),
-        *supplies(),
-        *macro_lines(),
-        "",
-        *stim.sources(),
-        "",
-        "* every cell starts at the inverse of the first pattern, so that each write flips it",
-        *cell_states("xdut.xcore", lambda word: checkerboard(word, inverse=True)),
-        "",
-        ".option method=gear reltol=1e-4 klu",
-        *save_lines(nodes),
-        *transient("func.txt", nodes, "1n", plan["stop_ns"], "2n"),
-    ]
-    return "\n".join(lines) + "\n"
+    return access_deck("* func: checkerboard, 1 us deep sleep, read; inverse, 1 us light sleep, read", "gen_func.py",
+                       stim, "* every cell starts at the inverse of the first pattern, so that each write flips it",
+                       lambda word: checkerboard(word, inverse=True), nodes, "func.txt", "1n", plan["stop_ns"], "2n")
 
 
 if __name__ == "__main__":

@@ -5,7 +5,7 @@ address, enables and data arrive exactly the setup time before CLK rise."""
 import json
 from pathlib import Path
 
-from stimulus import Stimulus, cell_states, checkerboard, heading, macro_lines, save_lines, supplies, transient
+from stimulus import ACCESS_NODES, Stimulus, access_deck, checkerboard
 
 PERIOD_NS = 10.0
 SETUP_NS = 0.5
@@ -38,23 +38,9 @@ def schedule():
 
 
 def deck(stim, plan):
-    nodes = (["clk", "rdy"] + [f"q{bit}" for bit in range(16)]
-             + [f"xdut.xcore.wwl{row}" for row in range(16)] + [f"xdut.xcore.rwl{row}" for row in range(16)])
-    lines = [
-        *heading("* setup: every other word written and read with its inputs arriving at the setup time", "gen_setup.py"),
-        *supplies(),
-        *macro_lines(),
-        "",
-        *stim.sources(),
-        "",
-        "* every cell starts on the checkerboard",
-        *cell_states("xdut.xcore", checkerboard),
-        "",
-        ".option method=gear reltol=1e-4 klu",
-        *save_lines(nodes),
-        *transient("setup.txt", nodes, "0.1n", plan["stop_ns"], "0.5n"),
-    ]
-    return "\n".join(lines) + "\n"
+    return access_deck("* setup: every other word written and read with its inputs arriving at the setup time",
+                       "gen_setup.py", stim, "* every cell starts on the checkerboard", checkerboard, ACCESS_NODES,
+                       "setup.txt", "0.1n", plan["stop_ns"], "0.5n")
 
 
 if __name__ == "__main__":

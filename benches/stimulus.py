@@ -157,6 +157,29 @@ def transient(table, nodes, step, stop_ns, tmax):
     ]
 
 
+ACCESS_NODES = (["clk", "rdy"] + [f"q{bit}" for bit in range(16)]
+                + [f"xdut.xcore.wwl{row}" for row in range(16)] + [f"xdut.xcore.rwl{row}" for row in range(16)])
+
+
+def access_deck(title, generator, stim, start_note, word_of_row, nodes, table, step, stop_ns, tmax):
+    """A whole-macro deck of one stimulus: the macro and its loads, the pins, the cells' start, one transient."""
+    lines = [
+        *heading(title, generator),
+        *supplies(),
+        *macro_lines(),
+        "",
+        *stim.sources(),
+        "",
+        start_note,
+        *cell_states("xdut.xcore", word_of_row),
+        "",
+        ".option method=gear reltol=1e-4 klu",
+        *save_lines(nodes),
+        *transient(table, nodes, step, stop_ns, tmax),
+    ]
+    return "\n".join(lines) + "\n"
+
+
 def cell_states(instance, word_of_row, extracted=TILE_DRAWN):
     """.ic lines that start every cell of the array at the bits given for each row. signoff renames a tile's inner
     nets only one level below the deck's own instance, so the cells' nets deep in the macro are named here as the
