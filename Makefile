@@ -15,7 +15,7 @@ ctrl: build/ctrl/vhr_ctrl.sp
 build/ctrl/vhr_ctrl.json: rtl/vhr_ctrl.sv
 	mkdir -p build/ctrl build/tmp
 	TMPDIR=$(abspath build/tmp) yosys -q -l build/ctrl/yosys.log -p "read_verilog -sv $<; \
-	  synth -top vhr_ctrl -flatten; dfflibmap -liberty $(LIBERTY); abc -liberty $(LIBERTY); \
+	  synth -top vhr_ctrl -flatten -nofsm; dfflibmap -liberty $(LIBERTY); abc -liberty $(LIBERTY); \
 	  opt_clean; hilomap -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO; opt_clean; stat -liberty $(LIBERTY); \
 	  write_verilog -noattr build/ctrl/vhr_ctrl.v; write_json $@"
 

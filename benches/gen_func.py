@@ -16,7 +16,6 @@ HERE = Path(__file__).resolve().parent
 def schedule():
     stim = Stimulus(PERIOD_NS)
     stim.reset(release_ns=2.0)
-    stim.edge()
     plan = {"period_ns": PERIOD_NS, "reads": [], "writes": [], "holds": []}
 
     for phase, (deep, inverse) in enumerate(((1, False), (0, True))):

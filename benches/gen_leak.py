@@ -46,7 +46,6 @@ def split_lines():
 def deck(split=False):
     stim = Stimulus(PERIOD_NS)
     stim.reset(release_ns=2.0)
-    stim.edge()
     stim.edge(sleep=True, deep=True)
     stim.edge(sleep=True)
     stim.edge(sleep=True)

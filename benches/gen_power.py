@@ -16,7 +16,6 @@ def deck():
     stim = Stimulus(PERIOD_NS)
     stim.reset(release_ns=2.0)
     stim.edge()
-    stim.edge()
     start = stim.now
     reads = []
     for pair in range(PAIRS):

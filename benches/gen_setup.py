@@ -24,7 +24,6 @@ def word(row):
 def schedule():
     stim = Stimulus(PERIOD_NS)
     stim.reset(release_ns=2.0)
-    stim.edge()
     plan = {"period_ns": PERIOD_NS, "setup_ns": SETUP_NS, "writes": [], "reads": []}
     for row in WRITES:
         edge = stim.access_late(row, SETUP_NS, write=True, data=word(row))

@@ -19,7 +19,6 @@ def entry(deep):
     stim = Stimulus(PERIOD_NS)
     stim.reset(release_ns=2.0)
     stim.set(0.0, DEEP=deep)
-    stim.edge()
     stim.access(1, read=True)
     stim.edge(sleep=True)
     stim.edge(sleep=True)

@@ -8,7 +8,7 @@
 VDD vdd 0 {vdd}
 VBENCH vbench 0 {vdd}
 * pins from PWL sources through kit buffers, on the bench's own supply
-VCLK clk_src 0 PWL(0n 0 9.975n 0 10.025n {vdd} 14.975n {vdd} 15.025n 0 19.975n 0 20.025n {vdd} 24.975n {vdd} 25.025n 0 29.975n 0 30.025n {vdd} 34.975n {vdd} 35.025n 0 39.975n 0 40.025n {vdd} 44.975n {vdd} 45.025n 0)
+VCLK clk_src 0 PWL(0n 0 9.975n 0 10.025n {vdd} 14.975n {vdd} 15.025n 0 19.975n 0 20.025n {vdd} 24.975n {vdd} 25.025n 0 29.975n 0 30.025n {vdd} 34.975n {vdd} 35.025n 0 39.975n 0 40.025n {vdd} 44.975n {vdd} 45.025n 0 49.975n 0 50.025n {vdd} 54.975n {vdd} 55.025n 0)
 XBCLK clk clk_src vbench 0 sg13g2_buf_4
 VA0 a0_src 0 PWL(0.000n 0)
 XBA0 a0 a0_src vbench 0 sg13g2_buf_1
@@ -54,7 +54,7 @@ VD14 d14_src 0 PWL(0.000n 0)
 XBD14 d14 d14_src vbench 0 sg13g2_buf_1
 VD15 d15_src 0 PWL(0.000n 0)
 XBD15 d15 d15_src vbench 0 sg13g2_buf_1
-VSLEEP sleep_src 0 PWL(0.000n 0 15.100n 0 15.150n {vdd})
+VSLEEP sleep_src 0 PWL(0.000n 0 25.100n 0 25.150n {vdd})
 XBSLEEP sleep sleep_src vbench 0 sg13g2_buf_1
 VDEEP deep_src 0 PWL(0.000n {vdd})
 XBDEEP deep deep_src vbench 0 sg13g2_buf_1

@@ -46,51 +46,51 @@ XLrdy rdy_load rdy vbench 0 sg13g2_inv_1
 Crdy rdy 0 10f
 
 * pins from PWL sources through kit buffers, on the bench's own supply
-VCLK clk_src 0 PWL(0n 0 9.975n 0 10.025n {vdd} 14.975n {vdd} 15.025n 0 19.975n 0 20.025n {vdd} 24.975n {vdd} 25.025n 0 29.975n 0 30.025n {vdd} 34.975n {vdd} 35.025n 0 39.975n 0 40.025n {vdd} 44.975n {vdd} 45.025n 0 49.975n 0 50.025n {vdd} 54.975n {vdd} 55.025n 0 59.975n 0 60.025n {vdd} 64.975n {vdd} 65.025n 0 69.975n 0 70.025n {vdd} 74.975n {vdd} 75.025n 0 79.975n 0 80.025n {vdd} 84.975n {vdd} 85.025n 0 89.975n 0 90.025n {vdd} 94.975n {vdd} 95.025n 0 99.975n 0 100.025n {vdd} 104.975n {vdd} 105.025n 0 109.975n 0 110.025n {vdd} 114.975n {vdd} 115.025n 0 119.975n 0 120.025n {vdd} 124.975n {vdd} 125.025n 0 129.975n 0 130.025n {vdd} 134.975n {vdd} 135.025n 0 139.975n 0 140.025n {vdd} 144.975n {vdd} 145.025n 0 149.975n 0 150.025n {vdd} 154.975n {vdd} 155.025n 0 159.975n 0 160.025n {vdd} 164.975n {vdd} 165.025n 0 169.975n 0 170.025n {vdd} 174.975n {vdd} 175.025n 0 179.975n 0 180.025n {vdd} 184.975n {vdd} 185.025n 0 189.975n 0 190.025n {vdd} 194.975n {vdd} 195.025n 0)
+VCLK clk_src 0 PWL(0n 0 9.975n 0 10.025n {vdd} 14.975n {vdd} 15.025n 0 19.975n 0 20.025n {vdd} 24.975n {vdd} 25.025n 0 29.975n 0 30.025n {vdd} 34.975n {vdd} 35.025n 0 39.975n 0 40.025n {vdd} 44.975n {vdd} 45.025n 0 49.975n 0 50.025n {vdd} 54.975n {vdd} 55.025n 0 59.975n 0 60.025n {vdd} 64.975n {vdd} 65.025n 0 69.975n 0 70.025n {vdd} 74.975n {vdd} 75.025n 0 79.975n 0 80.025n {vdd} 84.975n {vdd} 85.025n 0 89.975n 0 90.025n {vdd} 94.975n {vdd} 95.025n 0 99.975n 0 100.025n {vdd} 104.975n {vdd} 105.025n 0 109.975n 0 110.025n {vdd} 114.975n {vdd} 115.025n 0 119.975n 0 120.025n {vdd} 124.975n {vdd} 125.025n 0 129.975n 0 130.025n {vdd} 134.975n {vdd} 135.025n 0 139.975n 0 140.025n {vdd} 144.975n {vdd} 145.025n 0 149.975n 0 150.025n {vdd} 154.975n {vdd} 155.025n 0 159.975n 0 160.025n {vdd} 164.975n {vdd} 165.025n 0 169.975n 0 170.025n {vdd} 174.975n {vdd} 175.025n 0 179.975n 0 180.025n {vdd} 184.975n {vdd} 185.025n 0 189.975n 0 190.025n {vdd} 194.975n {vdd} 195.025n 0 199.975n 0 200.025n {vdd} 204.975n {vdd} 205.025n 0)
 XBCLK clk clk_src vbench 0 sg13g2_buf_4
-VA0 a0_src 0 PWL(0.000n 0 40.100n 0 40.150n {vdd} 60.100n {vdd} 60.150n 0 80.100n 0 80.150n {vdd} 100.100n {vdd} 100.150n 0 120.100n 0 120.150n {vdd} 140.100n {vdd} 140.150n 0 160.100n 0 160.150n {vdd} 185.100n {vdd} 185.150n 0)
+VA0 a0_src 0 PWL(0.000n 0 50.100n 0 50.150n {vdd} 70.100n {vdd} 70.150n 0 90.100n 0 90.150n {vdd} 110.100n {vdd} 110.150n 0 130.100n 0 130.150n {vdd} 150.100n {vdd} 150.150n 0 170.100n 0 170.150n {vdd} 195.100n {vdd} 195.150n 0)
 XBA0 a0 a0_src vbench 0 sg13g2_buf_1
-VA1 a1_src 0 PWL(0.000n 0 20.100n 0 20.150n {vdd} 25.100n {vdd} 25.150n 0 30.100n 0 30.150n {vdd} 35.100n {vdd} 35.150n 0 40.100n 0 40.150n {vdd} 45.100n {vdd} 45.150n 0 50.100n 0 50.150n {vdd} 55.100n {vdd} 55.150n 0 65.100n 0 65.150n {vdd} 70.100n {vdd} 70.150n 0 75.100n 0 75.150n {vdd} 80.100n {vdd} 80.150n 0 85.100n 0 85.150n {vdd} 90.100n {vdd} 90.150n 0 95.100n 0 95.150n {vdd} 105.100n {vdd} 105.150n 0 110.100n 0 110.150n {vdd} 115.100n {vdd} 115.150n 0 120.100n 0 120.150n {vdd} 125.100n {vdd} 125.150n 0 130.100n 0 130.150n {vdd} 135.100n {vdd} 135.150n 0 145.100n 0 145.150n {vdd} 150.100n {vdd} 150.150n 0 155.100n 0 155.150n {vdd} 160.100n {vdd} 160.150n 0 165.100n 0 165.150n {vdd} 170.100n {vdd} 170.150n 0 175.100n 0 175.150n {vdd} 185.100n {vdd} 185.150n 0)
+VA1 a1_src 0 PWL(0.000n 0 30.100n 0 30.150n {vdd} 35.100n {vdd} 35.150n 0 40.100n 0 40.150n {vdd} 45.100n {vdd} 45.150n 0 50.100n 0 50.150n {vdd} 55.100n {vdd} 55.150n 0 60.100n 0 60.150n {vdd} 65.100n {vdd} 65.150n 0 75.100n 0 75.150n {vdd} 80.100n {vdd} 80.150n 0 85.100n 0 85.150n {vdd} 90.100n {vdd} 90.150n 0 95.100n 0 95.150n {vdd} 100.100n {vdd} 100.150n 0 105.100n 0 105.150n {vdd} 115.100n {vdd} 115.150n 0 120.100n 0 120.150n {vdd} 125.100n {vdd} 125.150n 0 130.100n 0 130.150n {vdd} 135.100n {vdd} 135.150n 0 140.100n 0 140.150n {vdd} 145.100n {vdd} 145.150n 0 155.100n 0 155.150n {vdd} 160.100n {vdd} 160.150n 0 165.100n 0 165.150n {vdd} 170.100n {vdd} 170.150n 0 175.100n 0 175.150n {vdd} 180.100n {vdd} 180.150n 0 185.100n 0 185.150n {vdd} 195.100n {vdd} 195.150n 0)
 XBA1 a1 a1_src vbench 0 sg13g2_buf_1
-VA2 a2_src 0 PWL(0.000n 0 100.100n 0 100.150n {vdd} 185.100n {vdd} 185.150n 0)
+VA2 a2_src 0 PWL(0.000n 0 110.100n 0 110.150n {vdd} 195.100n {vdd} 195.150n 0)
 XBA2 a2 a2_src vbench 0 sg13g2_buf_1
-VA3 a3_src 0 PWL(0.000n 0 20.100n 0 20.150n {vdd} 25.100n {vdd} 25.150n 0 30.100n 0 30.150n {vdd} 35.100n {vdd} 35.150n 0 40.100n 0 40.150n {vdd} 45.100n {vdd} 45.150n 0 50.100n 0 50.150n {vdd} 55.100n {vdd} 55.150n 0 60.100n 0 60.150n {vdd} 65.100n {vdd} 65.150n 0 70.100n 0 70.150n {vdd} 75.100n {vdd} 75.150n 0 80.100n 0 80.150n {vdd} 85.100n {vdd} 85.150n 0 90.100n 0 90.150n {vdd} 95.100n {vdd} 95.150n 0 100.100n 0 100.150n {vdd} 105.100n {vdd} 105.150n 0 110.100n 0 110.150n {vdd} 115.100n {vdd} 115.150n 0 120.100n 0 120.150n {vdd} 125.100n {vdd} 125.150n 0 130.100n 0 130.150n {vdd} 135.100n {vdd} 135.150n 0 140.100n 0 140.150n {vdd} 145.100n {vdd} 145.150n 0 150.100n 0 150.150n {vdd} 155.100n {vdd} 155.150n 0 160.100n 0 160.150n {vdd} 165.100n {vdd} 165.150n 0 170.100n 0 170.150n {vdd} 175.100n {vdd} 175.150n 0)
+VA3 a3_src 0 PWL(0.000n 0 30.100n 0 30.150n {vdd} 35.100n {vdd} 35.150n 0 40.100n 0 40.150n {vdd} 45.100n {vdd} 45.150n 0 50.100n 0 50.150n {vdd} 55.100n {vdd} 55.150n 0 60.100n 0 60.150n {vdd} 65.100n {vdd} 65.150n 0 70.100n 0 70.150n {vdd} 75.100n {vdd} 75.150n 0 80.100n 0 80.150n {vdd} 85.100n {vdd} 85.150n 0 90.100n 0 90.150n {vdd} 95.100n {vdd} 95.150n 0 100.100n 0 100.150n {vdd} 105.100n {vdd} 105.150n 0 110.100n 0 110.150n {vdd} 115.100n {vdd} 115.150n 0 120.100n 0 120.150n {vdd} 125.100n {vdd} 125.150n 0 130.100n 0 130.150n {vdd} 135.100n {vdd} 135.150n 0 140.100n 0 140.150n {vdd} 145.100n {vdd} 145.150n 0 150.100n 0 150.150n {vdd} 155.100n {vdd} 155.150n 0 160.100n 0 160.150n {vdd} 165.100n {vdd} 165.150n 0 170.100n 0 170.150n {vdd} 175.100n {vdd} 175.150n 0 180.100n 0 180.150n {vdd} 185.100n {vdd} 185.150n 0)
 XBA3 a3 a3_src vbench 0 sg13g2_buf_1
-VRE re_src 0 PWL(0.000n 0 20.100n 0 20.150n {vdd} 25.100n {vdd} 25.150n 0 30.100n 0 30.150n {vdd} 45.100n {vdd} 45.150n 0 50.100n 0 50.150n {vdd} 65.100n {vdd} 65.150n 0 70.100n 0 70.150n {vdd} 85.100n {vdd} 85.150n 0 90.100n 0 90.150n {vdd} 105.100n {vdd} 105.150n 0 110.100n 0 110.150n {vdd} 125.100n {vdd} 125.150n 0 130.100n 0 130.150n {vdd} 145.100n {vdd} 145.150n 0 150.100n 0 150.150n {vdd} 165.100n {vdd} 165.150n 0 170.100n 0 170.150n {vdd} 185.100n {vdd} 185.150n 0)
+VRE re_src 0 PWL(0.000n 0 30.100n 0 30.150n {vdd} 35.100n {vdd} 35.150n 0 40.100n 0 40.150n {vdd} 55.100n {vdd} 55.150n 0 60.100n 0 60.150n {vdd} 75.100n {vdd} 75.150n 0 80.100n 0 80.150n {vdd} 95.100n {vdd} 95.150n 0 100.100n 0 100.150n {vdd} 115.100n {vdd} 115.150n 0 120.100n 0 120.150n {vdd} 135.100n {vdd} 135.150n 0 140.100n 0 140.150n {vdd} 155.100n {vdd} 155.150n 0 160.100n 0 160.150n {vdd} 175.100n {vdd} 175.150n 0 180.100n 0 180.150n {vdd} 195.100n {vdd} 195.150n 0)
 XBRE re re_src vbench 0 sg13g2_buf_1
-VWE we_src 0 PWL(0.000n 0 20.100n 0 20.150n {vdd} 35.100n {vdd} 35.150n 0 40.100n 0 40.150n {vdd} 55.100n {vdd} 55.150n 0 60.100n 0 60.150n {vdd} 75.100n {vdd} 75.150n 0 80.100n 0 80.150n {vdd} 95.100n {vdd} 95.150n 0 100.100n 0 100.150n {vdd} 115.100n {vdd} 115.150n 0 120.100n 0 120.150n {vdd} 135.100n {vdd} 135.150n 0 140.100n 0 140.150n {vdd} 155.100n {vdd} 155.150n 0 160.100n 0 160.150n {vdd} 175.100n {vdd} 175.150n 0)
+VWE we_src 0 PWL(0.000n 0 30.100n 0 30.150n {vdd} 45.100n {vdd} 45.150n 0 50.100n 0 50.150n {vdd} 65.100n {vdd} 65.150n 0 70.100n 0 70.150n {vdd} 85.100n {vdd} 85.150n 0 90.100n 0 90.150n {vdd} 105.100n {vdd} 105.150n 0 110.100n 0 110.150n {vdd} 125.100n {vdd} 125.150n 0 130.100n 0 130.150n {vdd} 145.100n {vdd} 145.150n 0 150.100n 0 150.150n {vdd} 165.100n {vdd} 165.150n 0 170.100n 0 170.150n {vdd} 185.100n {vdd} 185.150n 0)
 XBWE we we_src vbench 0 sg13g2_buf_1
-VD0 d0_src 0 PWL(0.000n 0 25.100n 0 25.150n {vdd} 35.100n {vdd} 35.150n 0 40.100n 0 40.150n {vdd} 45.100n {vdd} 45.150n 0 50.100n 0 50.150n {vdd} 55.100n {vdd} 55.150n 0 65.100n 0 65.150n {vdd} 75.100n {vdd} 75.150n 0 80.100n 0 80.150n {vdd} 85.100n {vdd} 85.150n 0 90.100n 0 90.150n {vdd} 95.100n {vdd} 95.150n 0 105.100n 0 105.150n {vdd} 115.100n {vdd} 115.150n 0 120.100n 0 120.150n {vdd} 125.100n {vdd} 125.150n 0 130.100n 0 130.150n {vdd} 135.100n {vdd} 135.150n 0 145.100n 0 145.150n {vdd} 155.100n {vdd} 155.150n 0 160.100n 0 160.150n {vdd} 165.100n {vdd} 165.150n 0 170.100n 0 170.150n {vdd} 175.100n {vdd} 175.150n 0)
+VD0 d0_src 0 PWL(0.000n 0 35.100n 0 35.150n {vdd} 45.100n {vdd} 45.150n 0 50.100n 0 50.150n {vdd} 55.100n {vdd} 55.150n 0 60.100n 0 60.150n {vdd} 65.100n {vdd} 65.150n 0 75.100n 0 75.150n {vdd} 85.100n {vdd} 85.150n 0 90.100n 0 90.150n {vdd} 95.100n {vdd} 95.150n 0 100.100n 0 100.150n {vdd} 105.100n {vdd} 105.150n 0 115.100n 0 115.150n {vdd} 125.100n {vdd} 125.150n 0 130.100n 0 130.150n {vdd} 135.100n {vdd} 135.150n 0 140.100n 0 140.150n {vdd} 145.100n {vdd} 145.150n 0 155.100n 0 155.150n {vdd} 165.100n {vdd} 165.150n 0 170.100n 0 170.150n {vdd} 175.100n {vdd} 175.150n 0 180.100n 0 180.150n {vdd} 185.100n {vdd} 185.150n 0)
 XBD0 d0 d0_src vbench 0 sg13g2_buf_1
-VD1 d1_src 0 PWL(0.000n 0 20.100n 0 20.150n {vdd} 25.100n {vdd} 25.150n 0 30.100n 0 30.150n {vdd} 35.100n {vdd} 35.150n 0 45.100n 0 45.150n {vdd} 55.100n {vdd} 55.150n 0 60.100n 0 60.150n {vdd} 65.100n {vdd} 65.150n 0 70.100n 0 70.150n {vdd} 75.100n {vdd} 75.150n 0 85.100n 0 85.150n {vdd} 95.100n {vdd} 95.150n 0 100.100n 0 100.150n {vdd} 105.100n {vdd} 105.150n 0 110.100n 0 110.150n {vdd} 115.100n {vdd} 115.150n 0 125.100n 0 125.150n {vdd} 135.100n {vdd} 135.150n 0 140.100n 0 140.150n {vdd} 145.100n {vdd} 145.150n 0 150.100n 0 150.150n {vdd} 155.100n {vdd} 155.150n 0 165.100n 0 165.150n {vdd} 175.100n {vdd} 175.150n 0)
+VD1 d1_src 0 PWL(0.000n 0 30.100n 0 30.150n {vdd} 35.100n {vdd} 35.150n 0 40.100n 0 40.150n {vdd} 45.100n {vdd} 45.150n 0 55.100n 0 55.150n {vdd} 65.100n {vdd} 65.150n 0 70.100n 0 70.150n {vdd} 75.100n {vdd} 75.150n 0 80.100n 0 80.150n {vdd} 85.100n {vdd} 85.150n 0 95.100n 0 95.150n {vdd} 105.100n {vdd} 105.150n 0 110.100n 0 110.150n {vdd} 115.100n {vdd} 115.150n 0 120.100n 0 120.150n {vdd} 125.100n {vdd} 125.150n 0 135.100n 0 135.150n {vdd} 145.100n {vdd} 145.150n 0 150.100n 0 150.150n {vdd} 155.100n {vdd} 155.150n 0 160.100n 0 160.150n {vdd} 165.100n {vdd} 165.150n 0 175.100n 0 175.150n {vdd} 185.100n {vdd} 185.150n 0)
 XBD1 d1 d1_src vbench 0 sg13g2_buf_1
-VD2 d2_src 0 PWL(0.000n 0 25.100n 0 25.150n {vdd} 35.100n {vdd} 35.150n 0 40.100n 0 40.150n {vdd} 45.100n {vdd} 45.150n 0 50.100n 0 50.150n {vdd} 55.100n {vdd} 55.150n 0 65.100n 0 65.150n {vdd} 75.100n {vdd} 75.150n 0 80.100n 0 80.150n {vdd} 85.100n {vdd} 85.150n 0 90.100n 0 90.150n {vdd} 95.100n {vdd} 95.150n 0 105.100n 0 105.150n {vdd} 115.100n {vdd} 115.150n 0 120.100n 0 120.150n {vdd} 125.100n {vdd} 125.150n 0 130.100n 0 130.150n {vdd} 135.100n {vdd} 135.150n 0 145.100n 0 145.150n {vdd} 155.100n {vdd} 155.150n 0 160.100n 0 160.150n {vdd} 165.100n {vdd} 165.150n 0 170.100n 0 170.150n {vdd} 175.100n {vdd} 175.150n 0)
+VD2 d2_src 0 PWL(0.000n 0 35.100n 0 35.150n {vdd} 45.100n {vdd} 45.150n 0 50.100n 0 50.150n {vdd} 55.100n {vdd} 55.150n 0 60.100n 0 60.150n {vdd} 65.100n {vdd} 65.150n 0 75.100n 0 75.150n {vdd} 85.100n {vdd} 85.150n 0 90.100n 0 90.150n {vdd} 95.100n {vdd} 95.150n 0 100.100n 0 100.150n {vdd} 105.100n {vdd} 105.150n 0 115.100n 0 115.150n {vdd} 125.100n {vdd} 125.150n 0 130.100n 0 130.150n {vdd} 135.100n {vdd} 135.150n 0 140.100n 0 140.150n {vdd} 145.100n {vdd} 145.150n 0 155.100n 0 155.150n {vdd} 165.100n {vdd} 165.150n 0 170.100n 0 170.150n {vdd} 175.100n {vdd} 175.150n 0 180.100n 0 180.150n {vdd} 185.100n {vdd} 185.150n 0)
 XBD2 d2 d2_src vbench 0 sg13g2_buf_1
-VD3 d3_src 0 PWL(0.000n 0 20.100n 0 20.150n {vdd} 25.100n {vdd} 25.150n 0 30.100n 0 30.150n {vdd} 35.100n {vdd} 35.150n 0 45.100n 0 45.150n {vdd} 55.100n {vdd} 55.150n 0 60.100n 0 60.150n {vdd} 65.100n {vdd} 65.150n 0 70.100n 0 70.150n {vdd} 75.100n {vdd} 75.150n 0 85.100n 0 85.150n {vdd} 95.100n {vdd} 95.150n 0 100.100n 0 100.150n {vdd} 105.100n {vdd} 105.150n 0 110.100n 0 110.150n {vdd} 115.100n {vdd} 115.150n 0 125.100n 0 125.150n {vdd} 135.100n {vdd} 135.150n 0 140.100n 0 140.150n {vdd} 145.100n {vdd} 145.150n 0 150.100n 0 150.150n {vdd} 155.100n {vdd} 155.150n 0 165.100n 0 165.150n {vdd} 175.100n {vdd} 175.150n 0)
+VD3 d3_src 0 PWL(0.000n 0 30.100n 0 30.150n {vdd} 35.100n {vdd} 35.150n 0 40.100n 0 40.150n {vdd} 45.100n {vdd} 45.150n 0 55.100n 0 55.150n {vdd} 65.100n {vdd} 65.150n 0 70.100n 0 70.150n {vdd} 75.100n {vdd} 75.150n 0 80.100n 0 80.150n {vdd} 85.100n {vdd} 85.150n 0 95.100n 0 95.150n {vdd} 105.100n {vdd} 105.150n 0 110.100n 0 110.150n {vdd} 115.100n {vdd} 115.150n 0 120.100n 0 120.150n {vdd} 125.100n {vdd} 125.150n 0 135.100n 0 135.150n {vdd} 145.100n {vdd} 145.150n 0 150.100n 0 150.150n {vdd} 155.100n {vdd} 155.150n 0 160.100n 0 160.150n {vdd} 165.100n {vdd} 165.150n 0 175.100n 0 175.150n {vdd} 185.100n {vdd} 185.150n 0)
 XBD3 d3 d3_src vbench 0 sg13g2_buf_1
-VD4 d4_src 0 PWL(0.000n 0 25.100n 0 25.150n {vdd} 35.100n {vdd} 35.150n 0 40.100n 0 40.150n {vdd} 45.100n {vdd} 45.150n 0 50.100n 0 50.150n {vdd} 55.100n {vdd} 55.150n 0 65.100n 0 65.150n {vdd} 75.100n {vdd} 75.150n 0 80.100n 0 80.150n {vdd} 85.100n {vdd} 85.150n 0 90.100n 0 90.150n {vdd} 95.100n {vdd} 95.150n 0 105.100n 0 105.150n {vdd} 115.100n {vdd} 115.150n 0 120.100n 0 120.150n {vdd} 125.100n {vdd} 125.150n 0 130.100n 0 130.150n {vdd} 135.100n {vdd} 135.150n 0 145.100n 0 145.150n {vdd} 155.100n {vdd} 155.150n 0 160.100n 0 160.150n {vdd} 165.100n {vdd} 165.150n 0 170.100n 0 170.150n {vdd} 175.100n {vdd} 175.150n 0)
+VD4 d4_src 0 PWL(0.000n 0 35.100n 0 35.150n {vdd} 45.100n {vdd} 45.150n 0 50.100n 0 50.150n {vdd} 55.100n {vdd} 55.150n 0 60.100n 0 60.150n {vdd} 65.100n {vdd} 65.150n 0 75.100n 0 75.150n {vdd} 85.100n {vdd} 85.150n 0 90.100n 0 90.150n {vdd} 95.100n {vdd} 95.150n 0 100.100n 0 100.150n {vdd} 105.100n {vdd} 105.150n 0 115.100n 0 115.150n {vdd} 125.100n {vdd} 125.150n 0 130.100n 0 130.150n {vdd} 135.100n {vdd} 135.150n 0 140.100n 0 140.150n {vdd} 145.100n {vdd} 145.150n 0 155.100n 0 155.150n {vdd} 165.100n {vdd} 165.150n 0 170.100n 0 170.150n {vdd} 175.100n {vdd} 175.150n 0 180.100n 0 180.150n {vdd} 185.100n {vdd} 185.150n 0)
 XBD4 d4 d4_src vbench 0 sg13g2_buf_1
-VD5 d5_src 0 PWL(0.000n 0 20.100n 0 20.150n {vdd} 25.100n {vdd} 25.150n 0 30.100n 0 30.150n {vdd} 35.100n {vdd} 35.150n 0 45.100n 0 45.150n {vdd} 55.100n {vdd} 55.150n 0 60.100n 0 60.150n {vdd} 65.100n {vdd} 65.150n 0 70.100n 0 70.150n {vdd} 75.100n {vdd} 75.150n 0 85.100n 0 85.150n {vdd} 95.100n {vdd} 95.150n 0 100.100n 0 100.150n {vdd} 105.100n {vdd} 105.150n 0 110.100n 0 110.150n {vdd} 115.100n {vdd} 115.150n 0 125.100n 0 125.150n {vdd} 135.100n {vdd} 135.150n 0 140.100n 0 140.150n {vdd} 145.100n {vdd} 145.150n 0 150.100n 0 150.150n {vdd} 155.100n {vdd} 155.150n 0 165.100n 0 165.150n {vdd} 175.100n {vdd} 175.150n 0)
+VD5 d5_src 0 PWL(0.000n 0 30.100n 0 30.150n {vdd} 35.100n {vdd} 35.150n 0 40.100n 0 40.150n {vdd} 45.100n {vdd} 45.150n 0 55.100n 0 55.150n {vdd} 65.100n {vdd} 65.150n 0 70.100n 0 70.150n {vdd} 75.100n {vdd} 75.150n 0 80.100n 0 80.150n {vdd} 85.100n {vdd} 85.150n 0 95.100n 0 95.150n {vdd} 105.100n {vdd} 105.150n 0 110.100n 0 110.150n {vdd} 115.100n {vdd} 115.150n 0 120.100n 0 120.150n {vdd} 125.100n {vdd} 125.150n 0 135.100n 0 135.150n {vdd} 145.100n {vdd} 145.150n 0 150.100n 0 150.150n {vdd} 155.100n {vdd} 155.150n 0 160.100n 0 160.150n {vdd} 165.100n {vdd} 165.150n 0 175.100n 0 175.150n {vdd} 185.100n {vdd} 185.150n 0)
 XBD5 d5 d5_src vbench 0 sg13g2_buf_1
-VD6 d6_src 0 PWL(0.000n 0 25.100n 0 25.150n {vdd} 35.100n {vdd} 35.150n 0 40.100n 0 40.150n {vdd} 45.100n {vdd} 45.150n 0 50.100n 0 50.150n {vdd} 55.100n {vdd} 55.150n 0 65.100n 0 65.150n {vdd} 75.100n {vdd} 75.150n 0 80.100n 0 80.150n {vdd} 85.100n {vdd} 85.150n 0 90.100n 0 90.150n {vdd} 95.100n {vdd} 95.150n 0 105.100n 0 105.150n {vdd} 115.100n {vdd} 115.150n 0 120.100n 0 120.150n {vdd} 125.100n {vdd} 125.150n 0 130.100n 0 130.150n {vdd} 135.100n {vdd} 135.150n 0 145.100n 0 145.150n {vdd} 155.100n {vdd} 155.150n 0 160.100n 0 160.150n {vdd} 165.100n {vdd} 165.150n 0 170.100n 0 170.150n {vdd} 175.100n {vdd} 175.150n 0)
+VD6 d6_src 0 PWL(0.000n 0 35.100n 0 35.150n {vdd} 45.100n {vdd} 45.150n 0 50.100n 0 50.150n {vdd} 55.100n {vdd} 55.150n 0 60.100n 0 60.150n {vdd} 65.100n {vdd} 65.150n 0 75.100n 0 75.150n {vdd} 85.100n {vdd} 85.150n 0 90.100n 0 90.150n {vdd} 95.100n {vdd} 95.150n 0 100.100n 0 100.150n {vdd} 105.100n {vdd} 105.150n 0 115.100n 0 115.150n {vdd} 125.100n {vdd} 125.150n 0 130.100n 0 130.150n {vdd} 135.100n {vdd} 135.150n 0 140.100n 0 140.150n {vdd} 145.100n {vdd} 145.150n 0 155.100n 0 155.150n {vdd} 165.100n {vdd} 165.150n 0 170.100n 0 170.150n {vdd} 175.100n {vdd} 175.150n 0 180.100n 0 180.150n {vdd} 185.100n {vdd} 185.150n 0)
 XBD6 d6 d6_src vbench 0 sg13g2_buf_1
-VD7 d7_src 0 PWL(0.000n 0 20.100n 0 20.150n {vdd} 25.100n {vdd} 25.150n 0 30.100n 0 30.150n {vdd} 35.100n {vdd} 35.150n 0 45.100n 0 45.150n {vdd} 55.100n {vdd} 55.150n 0 60.100n 0 60.150n {vdd} 65.100n {vdd} 65.150n 0 70.100n 0 70.150n {vdd} 75.100n {vdd} 75.150n 0 85.100n 0 85.150n {vdd} 95.100n {vdd} 95.150n 0 100.100n 0 100.150n {vdd} 105.100n {vdd} 105.150n 0 110.100n 0 110.150n {vdd} 115.100n {vdd} 115.150n 0 125.100n 0 125.150n {vdd} 135.100n {vdd} 135.150n 0 140.100n 0 140.150n {vdd} 145.100n {vdd} 145.150n 0 150.100n 0 150.150n {vdd} 155.100n {vdd} 155.150n 0 165.100n 0 165.150n {vdd} 175.100n {vdd} 175.150n 0)
+VD7 d7_src 0 PWL(0.000n 0 30.100n 0 30.150n {vdd} 35.100n {vdd} 35.150n 0 40.100n 0 40.150n {vdd} 45.100n {vdd} 45.150n 0 55.100n 0 55.150n {vdd} 65.100n {vdd} 65.150n 0 70.100n 0 70.150n {vdd} 75.100n {vdd} 75.150n 0 80.100n 0 80.150n {vdd} 85.100n {vdd} 85.150n 0 95.100n 0 95.150n {vdd} 105.100n {vdd} 105.150n 0 110.100n 0 110.150n {vdd} 115.100n {vdd} 115.150n 0 120.100n 0 120.150n {vdd} 125.100n {vdd} 125.150n 0 135.100n 0 135.150n {vdd} 145.100n {vdd} 145.150n 0 150.100n 0 150.150n {vdd} 155.100n {vdd} 155.150n 0 160.100n 0 160.150n {vdd} 165.100n {vdd} 165.150n 0 175.100n 0 175.150n {vdd} 185.100n {vdd} 185.150n 0)
 XBD7 d7 d7_src vbench 0 sg13g2_buf_1
-VD8 d8_src 0 PWL(0.000n 0 25.100n 0 25.150n {vdd} 35.100n {vdd} 35.150n 0 40.100n 0 40.150n {vdd} 45.100n {vdd} 45.150n 0 50.100n 0 50.150n {vdd} 55.100n {vdd} 55.150n 0 65.100n 0 65.150n {vdd} 75.100n {vdd} 75.150n 0 80.100n 0 80.150n {vdd} 85.100n {vdd} 85.150n 0 90.100n 0 90.150n {vdd} 95.100n {vdd} 95.150n 0 105.100n 0 105.150n {vdd} 115.100n {vdd} 115.150n 0 120.100n 0 120.150n {vdd} 125.100n {vdd} 125.150n 0 130.100n 0 130.150n {vdd} 135.100n {vdd} 135.150n 0 145.100n 0 145.150n {vdd} 155.100n {vdd} 155.150n 0 160.100n 0 160.150n {vdd} 165.100n {vdd} 165.150n 0 170.100n 0 170.150n {vdd} 175.100n {vdd} 175.150n 0)
+VD8 d8_src 0 PWL(0.000n 0 35.100n 0 35.150n {vdd} 45.100n {vdd} 45.150n 0 50.100n 0 50.150n {vdd} 55.100n {vdd} 55.150n 0 60.100n 0 60.150n {vdd} 65.100n {vdd} 65.150n 0 75.100n 0 75.150n {vdd} 85.100n {vdd} 85.150n 0 90.100n 0 90.150n {vdd} 95.100n {vdd} 95.150n 0 100.100n 0 100.150n {vdd} 105.100n {vdd} 105.150n 0 115.100n 0 115.150n {vdd} 125.100n {vdd} 125.150n 0 130.100n 0 130.150n {vdd} 135.100n {vdd} 135.150n 0 140.100n 0 140.150n {vdd} 145.100n {vdd} 145.150n 0 155.100n 0 155.150n {vdd} 165.100n {vdd} 165.150n 0 170.100n 0 170.150n {vdd} 175.100n {vdd} 175.150n 0 180.100n 0 180.150n {vdd} 185.100n {vdd} 185.150n 0)
 XBD8 d8 d8_src vbench 0 sg13g2_buf_1
-VD9 d9_src 0 PWL(0.000n 0 20.100n 0 20.150n {vdd} 25.100n {vdd} 25.150n 0 30.100n 0 30.150n {vdd} 35.100n {vdd} 35.150n 0 45.100n 0 45.150n {vdd} 55.100n {vdd} 55.150n 0 60.100n 0 60.150n {vdd} 65.100n {vdd} 65.150n 0 70.100n 0 70.150n {vdd} 75.100n {vdd} 75.150n 0 85.100n 0 85.150n {vdd} 95.100n {vdd} 95.150n 0 100.100n 0 100.150n {vdd} 105.100n {vdd} 105.150n 0 110.100n 0 110.150n {vdd} 115.100n {vdd} 115.150n 0 125.100n 0 125.150n {vdd} 135.100n {vdd} 135.150n 0 140.100n 0 140.150n {vdd} 145.100n {vdd} 145.150n 0 150.100n 0 150.150n {vdd} 155.100n {vdd} 155.150n 0 165.100n 0 165.150n {vdd} 175.100n {vdd} 175.150n 0)
+VD9 d9_src 0 PWL(0.000n 0 30.100n 0 30.150n {vdd} 35.100n {vdd} 35.150n 0 40.100n 0 40.150n {vdd} 45.100n {vdd} 45.150n 0 55.100n 0 55.150n {vdd} 65.100n {vdd} 65.150n 0 70.100n 0 70.150n {vdd} 75.100n {vdd} 75.150n 0 80.100n 0 80.150n {vdd} 85.100n {vdd} 85.150n 0 95.100n 0 95.150n {vdd} 105.100n {vdd} 105.150n 0 110.100n 0 110.150n {vdd} 115.100n {vdd} 115.150n 0 120.100n 0 120.150n {vdd} 125.100n {vdd} 125.150n 0 135.100n 0 135.150n {vdd} 145.100n {vdd} 145.150n 0 150.100n 0 150.150n {vdd} 155.100n {vdd} 155.150n 0 160.100n 0 160.150n {vdd} 165.100n {vdd} 165.150n 0 175.100n 0 175.150n {vdd} 185.100n {vdd} 185.150n 0)
 XBD9 d9 d9_src vbench 0 sg13g2_buf_1
-VD10 d10_src 0 PWL(0.000n 0 25.100n 0 25.150n {vdd} 35.100n {vdd} 35.150n 0 40.100n 0 40.150n {vdd} 45.100n {vdd} 45.150n 0 50.100n 0 50.150n {vdd} 55.100n {vdd} 55.150n 0 65.100n 0 65.150n {vdd} 75.100n {vdd} 75.150n 0 80.100n 0 80.150n {vdd} 85.100n {vdd} 85.150n 0 90.100n 0 90.150n {vdd} 95.100n {vdd} 95.150n 0 105.100n 0 105.150n {vdd} 115.100n {vdd} 115.150n 0 120.100n 0 120.150n {vdd} 125.100n {vdd} 125.150n 0 130.100n 0 130.150n {vdd} 135.100n {vdd} 135.150n 0 145.100n 0 145.150n {vdd} 155.100n {vdd} 155.150n 0 160.100n 0 160.150n {vdd} 165.100n {vdd} 165.150n 0 170.100n 0 170.150n {vdd} 175.100n {vdd} 175.150n 0)
+VD10 d10_src 0 PWL(0.000n 0 35.100n 0 35.150n {vdd} 45.100n {vdd} 45.150n 0 50.100n 0 50.150n {vdd} 55.100n {vdd} 55.150n 0 60.100n 0 60.150n {vdd} 65.100n {vdd} 65.150n 0 75.100n 0 75.150n {vdd} 85.100n {vdd} 85.150n 0 90.100n 0 90.150n {vdd} 95.100n {vdd} 95.150n 0 100.100n 0 100.150n {vdd} 105.100n {vdd} 105.150n 0 115.100n 0 115.150n {vdd} 125.100n {vdd} 125.150n 0 130.100n 0 130.150n {vdd} 135.100n {vdd} 135.150n 0 140.100n 0 140.150n {vdd} 145.100n {vdd} 145.150n 0 155.100n 0 155.150n {vdd} 165.100n {vdd} 165.150n 0 170.100n 0 170.150n {vdd} 175.100n {vdd} 175.150n 0 180.100n 0 180.150n {vdd} 185.100n {vdd} 185.150n 0)
 XBD10 d10 d10_src vbench 0 sg13g2_buf_1
-VD11 d11_src 0 PWL(0.000n 0 20.100n 0 20.150n {vdd} 25.100n {vdd} 25.150n 0 30.100n 0 30.150n {vdd} 35.100n {vdd} 35.150n 0 45.100n 0 45.150n {vdd} 55.100n {vdd} 55.150n 0 60.100n 0 60.150n {vdd} 65.100n {vdd} 65.150n 0 70.100n 0 70.150n {vdd} 75.100n {vdd} 75.150n 0 85.100n 0 85.150n {vdd} 95.100n {vdd} 95.150n 0 100.100n 0 100.150n {vdd} 105.100n {vdd} 105.150n 0 110.100n 0 110.150n {vdd} 115.100n {vdd} 115.150n 0 125.100n 0 125.150n {vdd} 135.100n {vdd} 135.150n 0 140.100n 0 140.150n {vdd} 145.100n {vdd} 145.150n 0 150.100n 0 150.150n {vdd} 155.100n {vdd} 155.150n 0 165.100n 0 165.150n {vdd} 175.100n {vdd} 175.150n 0)
+VD11 d11_src 0 PWL(0.000n 0 30.100n 0 30.150n {vdd} 35.100n {vdd} 35.150n 0 40.100n 0 40.150n {vdd} 45.100n {vdd} 45.150n 0 55.100n 0 55.150n {vdd} 65.100n {vdd} 65.150n 0 70.100n 0 70.150n {vdd} 75.100n {vdd} 75.150n 0 80.100n 0 80.150n {vdd} 85.100n {vdd} 85.150n 0 95.100n 0 95.150n {vdd} 105.100n {vdd} 105.150n 0 110.100n 0 110.150n {vdd} 115.100n {vdd} 115.150n 0 120.100n 0 120.150n {vdd} 125.100n {vdd} 125.150n 0 135.100n 0 135.150n {vdd} 145.100n {vdd} 145.150n 0 150.100n 0 150.150n {vdd} 155.100n {vdd} 155.150n 0 160.100n 0 160.150n {vdd} 165.100n {vdd} 165.150n 0 175.100n 0 175.150n {vdd} 185.100n {vdd} 185.150n 0)
 XBD11 d11 d11_src vbench 0 sg13g2_buf_1
-VD12 d12_src 0 PWL(0.000n 0 25.100n 0 25.150n {vdd} 35.100n {vdd} 35.150n 0 40.100n 0 40.150n {vdd} 45.100n {vdd} 45.150n 0 50.100n 0 50.150n {vdd} 55.100n {vdd} 55.150n 0 65.100n 0 65.150n {vdd} 75.100n {vdd} 75.150n 0 80.100n 0 80.150n {vdd} 85.100n {vdd} 85.150n 0 90.100n 0 90.150n {vdd} 95.100n {vdd} 95.150n 0 105.100n 0 105.150n {vdd} 115.100n {vdd} 115.150n 0 120.100n 0 120.150n {vdd} 125.100n {vdd} 125.150n 0 130.100n 0 130.150n {vdd} 135.100n {vdd} 135.150n 0 145.100n 0 145.150n {vdd} 155.100n {vdd} 155.150n 0 160.100n 0 160.150n {vdd} 165.100n {vdd} 165.150n 0 170.100n 0 170.150n {vdd} 175.100n {vdd} 175.150n 0)
+VD12 d12_src 0 PWL(0.000n 0 35.100n 0 35.150n {vdd} 45.100n {vdd} 45.150n 0 50.100n 0 50.150n {vdd} 55.100n {vdd} 55.150n 0 60.100n 0 60.150n {vdd} 65.100n {vdd} 65.150n 0 75.100n 0 75.150n {vdd} 85.100n {vdd} 85.150n 0 90.100n 0 90.150n {vdd} 95.100n {vdd} 95.150n 0 100.100n 0 100.150n {vdd} 105.100n {vdd} 105.150n 0 115.100n 0 115.150n {vdd} 125.100n {vdd} 125.150n 0 130.100n 0 130.150n {vdd} 135.100n {vdd} 135.150n 0 140.100n 0 140.150n {vdd} 145.100n {vdd} 145.150n 0 155.100n 0 155.150n {vdd} 165.100n {vdd} 165.150n 0 170.100n 0 170.150n {vdd} 175.100n {vdd} 175.150n 0 180.100n 0 180.150n {vdd} 185.100n {vdd} 185.150n 0)
 XBD12 d12 d12_src vbench 0 sg13g2_buf_1
-VD13 d13_src 0 PWL(0.000n 0 20.100n 0 20.150n {vdd} 25.100n {vdd} 25.150n 0 30.100n 0 30.150n {vdd} 35.100n {vdd} 35.150n 0 45.100n 0 45.150n {vdd} 55.100n {vdd} 55.150n 0 60.100n 0 60.150n {vdd} 65.100n {vdd} 65.150n 0 70.100n 0 70.150n {vdd} 75.100n {vdd} 75.150n 0 85.100n 0 85.150n {vdd} 95.100n {vdd} 95.150n 0 100.100n 0 100.150n {vdd} 105.100n {vdd} 105.150n 0 110.100n 0 110.150n {vdd} 115.100n {vdd} 115.150n 0 125.100n 0 125.150n {vdd} 135.100n {vdd} 135.150n 0 140.100n 0 140.150n {vdd} 145.100n {vdd} 145.150n 0 150.100n 0 150.150n {vdd} 155.100n {vdd} 155.150n 0 165.100n 0 165.150n {vdd} 175.100n {vdd} 175.150n 0)
+VD13 d13_src 0 PWL(0.000n 0 30.100n 0 30.150n {vdd} 35.100n {vdd} 35.150n 0 40.100n 0 40.150n {vdd} 45.100n {vdd} 45.150n 0 55.100n 0 55.150n {vdd} 65.100n {vdd} 65.150n 0 70.100n 0 70.150n {vdd} 75.100n {vdd} 75.150n 0 80.100n 0 80.150n {vdd} 85.100n {vdd} 85.150n 0 95.100n 0 95.150n {vdd} 105.100n {vdd} 105.150n 0 110.100n 0 110.150n {vdd} 115.100n {vdd} 115.150n 0 120.100n 0 120.150n {vdd} 125.100n {vdd} 125.150n 0 135.100n 0 135.150n {vdd} 145.100n {vdd} 145.150n 0 150.100n 0 150.150n {vdd} 155.100n {vdd} 155.150n 0 160.100n 0 160.150n {vdd} 165.100n {vdd} 165.150n 0 175.100n 0 175.150n {vdd} 185.100n {vdd} 185.150n 0)
 XBD13 d13 d13_src vbench 0 sg13g2_buf_1
-VD14 d14_src 0 PWL(0.000n 0 25.100n 0 25.150n {vdd} 35.100n {vdd} 35.150n 0 40.100n 0 40.150n {vdd} 45.100n {vdd} 45.150n 0 50.100n 0 50.150n {vdd} 55.100n {vdd} 55.150n 0 65.100n 0 65.150n {vdd} 75.100n {vdd} 75.150n 0 80.100n 0 80.150n {vdd} 85.100n {vdd} 85.150n 0 90.100n 0 90.150n {vdd} 95.100n {vdd} 95.150n 0 105.100n 0 105.150n {vdd} 115.100n {vdd} 115.150n 0 120.100n 0 120.150n {vdd} 125.100n {vdd} 125.150n 0 130.100n 0 130.150n {vdd} 135.100n {vdd} 135.150n 0 145.100n 0 145.150n {vdd} 155.100n {vdd} 155.150n 0 160.100n 0 160.150n {vdd} 165.100n {vdd} 165.150n 0 170.100n 0 170.150n {vdd} 175.100n {vdd} 175.150n 0)
+VD14 d14_src 0 PWL(0.000n 0 35.100n 0 35.150n {vdd} 45.100n {vdd} 45.150n 0 50.100n 0 50.150n {vdd} 55.100n {vdd} 55.150n 0 60.100n 0 60.150n {vdd} 65.100n {vdd} 65.150n 0 75.100n 0 75.150n {vdd} 85.100n {vdd} 85.150n 0 90.100n 0 90.150n {vdd} 95.100n {vdd} 95.150n 0 100.100n 0 100.150n {vdd} 105.100n {vdd} 105.150n 0 115.100n 0 115.150n {vdd} 125.100n {vdd} 125.150n 0 130.100n 0 130.150n {vdd} 135.100n {vdd} 135.150n 0 140.100n 0 140.150n {vdd} 145.100n {vdd} 145.150n 0 155.100n 0 155.150n {vdd} 165.100n {vdd} 165.150n 0 170.100n 0 170.150n {vdd} 175.100n {vdd} 175.150n 0 180.100n 0 180.150n {vdd} 185.100n {vdd} 185.150n 0)
 XBD14 d14 d14_src vbench 0 sg13g2_buf_1
-VD15 d15_src 0 PWL(0.000n 0 20.100n 0 20.150n {vdd} 25.100n {vdd} 25.150n 0 30.100n 0 30.150n {vdd} 35.100n {vdd} 35.150n 0 45.100n 0 45.150n {vdd} 55.100n {vdd} 55.150n 0 60.100n 0 60.150n {vdd} 65.100n {vdd} 65.150n 0 70.100n 0 70.150n {vdd} 75.100n {vdd} 75.150n 0 85.100n 0 85.150n {vdd} 95.100n {vdd} 95.150n 0 100.100n 0 100.150n {vdd} 105.100n {vdd} 105.150n 0 110.100n 0 110.150n {vdd} 115.100n {vdd} 115.150n 0 125.100n 0 125.150n {vdd} 135.100n {vdd} 135.150n 0 140.100n 0 140.150n {vdd} 145.100n {vdd} 145.150n 0 150.100n 0 150.150n {vdd} 155.100n {vdd} 155.150n 0 165.100n 0 165.150n {vdd} 175.100n {vdd} 175.150n 0)
+VD15 d15_src 0 PWL(0.000n 0 30.100n 0 30.150n {vdd} 35.100n {vdd} 35.150n 0 40.100n 0 40.150n {vdd} 45.100n {vdd} 45.150n 0 55.100n 0 55.150n {vdd} 65.100n {vdd} 65.150n 0 70.100n 0 70.150n {vdd} 75.100n {vdd} 75.150n 0 80.100n 0 80.150n {vdd} 85.100n {vdd} 85.150n 0 95.100n 0 95.150n {vdd} 105.100n {vdd} 105.150n 0 110.100n 0 110.150n {vdd} 115.100n {vdd} 115.150n 0 120.100n 0 120.150n {vdd} 125.100n {vdd} 125.150n 0 135.100n 0 135.150n {vdd} 145.100n {vdd} 145.150n 0 150.100n 0 150.150n {vdd} 155.100n {vdd} 155.150n 0 160.100n 0 160.150n {vdd} 165.100n {vdd} 165.150n 0 175.100n 0 175.150n {vdd} 185.100n {vdd} 185.150n 0)
 XBD15 d15 d15_src vbench 0 sg13g2_buf_1
 VSLEEP sleep_src 0 PWL(0.000n 0)
 XBSLEEP sleep sleep_src vbench 0 sg13g2_buf_1
@@ -195,7 +195,7 @@ XBRST_N rst_n rst_n_src vbench 0 sg13g2_buf_1
 * no operating point: with every latch of the macro in it, it fell back on gmin stepping for over ten minutes,
 * so the run starts from the cells' initial states under reset, every other node at 0 V
 .control
-tran 0.1n 191.0n 0 0.2n uic
+tran 0.1n 201.0n 0 0.2n uic
 set wr_singlescale
 set wr_vecnames
 wrdata power.txt v(vdd) i(vdd) v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)

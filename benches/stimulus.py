@@ -9,6 +9,7 @@ from gen_netlists import TILE_DRAWN  # noqa: E402
 
 EDGE_NS = 0.05
 SKEW_NS = 0.1
+RESET_SYNC_EDGES = 2
 PINS = ["A0", "A1", "A2", "A3", "RE", "WE"] + [f"D{bit}" for bit in range(16)] + ["SLEEP", "DEEP", "RST_N"]
 
 
@@ -49,8 +50,12 @@ class Stimulus:
         self.set(time, RE=int(read), WE=int(write), **levels)
 
     def reset(self, release_ns):
+        """RST_N low from the start and released at release_ns, then the two rises of the controller's reset
+        synchroniser: the controller leaves reset at the second, and RDY rises at the fall after it."""
         self.set(0.0, RST_N=0)
         self.set(release_ns, RST_N=1)
+        for _ in range(RESET_SYNC_EDGES):
+            self.edge()
 
     def edge(self, sleep=None, deep=None):
         """One more rising edge with the enables low; SLEEP and DEEP move just after the last fall."""

@@ -1,4 +1,9 @@
 // vhr_ctrl: sleep sequencer of the retention macro
+//
+// RST_N asserts at once and is released through a two-flop synchroniser on CLK rise, so every flop leaves reset
+// at the same edge. Every register is given its value in every state, from the next state alone, so that any
+// combination of them (a flop that left reset an edge late, say) is a defined state again after one edge. SLP
+// and PARK only rise while RDY is 0, and RDY only rises while SLP is 0: RDY = 1 with SLP = 1 cannot be reached.
 
 module vhr_ctrl (
     input  logic clk,
@@ -18,69 +23,57 @@ module vhr_ctrl (
         WAKING   = 2'd3
     } state_t;
 
-    state_t state;
-    logic   accept;
+    state_t     state, next;
+    logic       accept;
+    logic [1:0] rst_pipe;
+    logic       rst_sync_n;
 
-    // state and array controls, all registered on the rising edge
+    // reset synchroniser: cleared at once by RST_N, released two rises after RST_N rises
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
+            rst_pipe <= 2'b00;
+        end else begin
+            rst_pipe <= {rst_pipe[0], 1'b1};
+        end
+    end
+    assign rst_sync_n = rst_pipe[1];
+
+    // sleep entry at the rise that sees SLEEP; the access latched at that rise completes in ENTERING
+    always_comb begin
+        case (state)
+            ACTIVE:   next = sleep ? ENTERING : ACTIVE;
+            ENTERING: next = ASLEEP;
+            // LIGHT_N = 1 in ASLEEP is deep sleep, which waits one more cycle for VGND to discharge
+            ASLEEP:   next = sleep ? ASLEEP : (light_n ? WAKING : ACTIVE);
+            default:  next = ACTIVE;
+        endcase
+    end
+
+    // state and array controls, all registered on the rising edge
+    always_ff @(posedge clk or negedge rst_sync_n) begin
+        if (!rst_sync_n) begin
             state   <= ACTIVE;
             accept  <= 1'b1;
             slp     <= 1'b0;
             park    <= 1'b0;
             light_n <= 1'b1;
         end else begin
-            case (state)
-                ACTIVE: begin
-                    if (sleep) begin
-                        state  <= ENTERING;
-                        accept <= 1'b0;
-                    end
-                end
-
-                // the access latched at the entry edge completes first
-                ENTERING: begin
-                    state   <= ASLEEP;
-                    slp     <= 1'b1;
-                    park    <= 1'b1;
-                    light_n <= deep;
-                end
-
-                // light_n still holds the mode taken at entry
-                ASLEEP: begin
-                    if (!sleep) begin
-                        slp     <= 1'b0;
-                        park    <= 1'b0;
-                        light_n <= 1'b1;
-                        if (light_n) begin
-                            state <= WAKING;
-                        end else begin
-                            state  <= ACTIVE;
-                            accept <= 1'b1;
-                        end
-                    end
-                end
-
-                // deep sleep waits one more cycle for VGND to discharge
-                WAKING: begin
-                    state  <= ACTIVE;
-                    accept <= 1'b1;
-                end
-
-                default: begin
-                    state  <= ACTIVE;
-                    accept <= 1'b0;
-                end
-            endcase
+            state   <= next;
+            accept  <= next == ACTIVE;
+            // footers off and read bitlines parked only once RDY has fallen
+            slp     <= next == ASLEEP && !rdy;
+            park    <= next == ASLEEP && !rdy;
+            // the mode is taken from DEEP at entry and held while asleep; light clamp off otherwise
+            light_n <= next != ASLEEP ? 1'b1 : (state == ENTERING ? deep : light_n);
         end
     end
 
     // ready is relaunched on the falling edge, half a cycle ahead of the input latches closing
-    always_ff @(negedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(negedge clk or negedge rst_sync_n) begin
+        if (!rst_sync_n) begin
             rdy <= 1'b0;
         end else begin
-            rdy <= accept;
+            rdy <= accept && !slp;
         end
     end
 
