@@ -20,14 +20,15 @@ def names(stem, count, base=0):
     return [f"{stem}{base + index}" for index in range(count)]
 
 
-def tile():
+def tile(name="vhr_tile4x4", gate="vhr_gate", note="16 cells on one virtual ground with their own gate block, devices only",
+         generator="macro/gen_netlists.py"):
     ports = (names("WWL", 4) + names("RWL", 4) + names("WBL", 4) + names("WBLB", 4) + names("RBL", 4)
              + ["SLP", "LIGHT_N", "VDD", "VSS"])
     lines = [
-        "* vhr_tile4x4: 16 cells on one virtual ground with their own gate block, devices only",
-        "* typed out by macro/gen_netlists.py, edit the generator and not this file",
+        f"* {name}: {note}",
+        f"* typed out by {generator}, edit the generator and not this file",
         "",
-        ".subckt vhr_tile4x4 " + " ".join(ports),
+        f".subckt {name} " + " ".join(ports),
         "",
     ]
     for row in range(4):
@@ -35,9 +36,9 @@ def tile():
             lines.append(f"XC{row}_{column} WWL{row} WBL{column} WBLB{column} RWL{row} RBL{column} VGND VDD VSS vhr_cell8t")
     lines += [
         "",
-        "XG VGND SLP LIGHT_N VDD VSS vhr_gate",
+        f"XG VGND SLP LIGHT_N VDD VSS {gate}",
         "",
-        ".ends vhr_tile4x4",
+        f".ends {name}",
     ]
     return "\n".join(lines) + "\n"
 
