@@ -40,11 +40,15 @@ module vhr_ctrl (
 
     // sleep entry at the rise that sees SLEEP; the access latched at that rise completes in ENTERING
     always_comb begin
+        next = ACTIVE;
         case (state)
-            ACTIVE:   next = sleep ? ENTERING : ACTIVE;
+            ACTIVE:   if (sleep) next = ENTERING;
             ENTERING: next = ASLEEP;
             // LIGHT_N = 1 in ASLEEP is deep sleep, which waits one more cycle for VGND to discharge
-            ASLEEP:   next = sleep ? ASLEEP : (light_n ? WAKING : ACTIVE);
+            ASLEEP: begin
+                if (sleep)        next = ASLEEP;
+                else if (light_n) next = WAKING;
+            end
             default:  next = ACTIVE;
         endcase
     end

@@ -1,0 +1,217 @@
+#!/usr/bin/env python3
+"""The controller's bench (no corner): the self-checking bench around the controller and the macro's model in
+Icarus and in Verilator, the reset test in Icarus, and the gate-level cases on the synthesised netlist in Icarus
+(tb/). Prints "failures = N" (failed checks of all runs together) and "reset_unknowns = N" (Icarus reset test).
+Logs go to $SIGNOFF_DIR, or build/ctrl_tb when run by hand; builds go to build/ctrl_tb. Exits 1 when a tool is
+missing, a compile or a run fails or times out, or a log lacks its final count."""
+
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+BUILD = ROOT / "build" / "ctrl_tb"
+RTL = ROOT / "rtl" / "vhr_ctrl.sv"
+NETLIST = ROOT / "build" / "ctrl" / "vhr_ctrl.v"
+MODEL = ROOT / "model" / "vhr_sram_model.sv"
+TB = ROOT / "tb"
+CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "verilog"
+FLOPS_INCLUDE = "vhr_ctrl_gate_flops.svh"
+TIMEOUT_S = 600  # a guard against a hung simulator, far above a normal run
+
+PACKAGE = [TB / "vhr_tb_pkg.sv"]
+CTRL_TB = PACKAGE + [TB / "vhr_ctrl_ref.sv", TB / "vhr_ctrl_seq.sv", TB / "vhr_macro_seq.sv", TB / "vhr_ctrl_tb.sv",
+                     MODEL, RTL]
+RESET_TB = PACKAGE + [TB / "vhr_reset_tb.sv", MODEL, RTL]
+GATE_TB = PACKAGE + [TB / "vhr_ctrl_ref.sv", TB / "vhr_ctrl_gate_tb.sv", NETLIST, CELLS / "sg13g2_stdcell.v",
+                     CELLS / "sg13g2_udp.v"]
+
+FLOP_CELL = re.compile(r"^sg13g2_s?df\w*$")
+INSTANCE = re.compile(r"^\s*(sg13g2_\w+)\s+(\\\S+|[A-Za-z_][\w$]*)\s*\((.*?)\)\s*;", re.MULTILINE | re.DOTALL)
+PIN = re.compile(r"\.(\w+)\s*\(\s*([^()]*?)\s*\)")
+IDENTIFIER = re.compile(r"^[A-Za-z_][\w$]*$")
+
+
+class BenchError(Exception):
+    pass
+
+
+def parse_count(text, name):
+    """The one line "name = N" of a log, N a count; missing, repeated or garbled fails."""
+    lines = [line.strip() for line in text.splitlines() if line.strip().split(" ", 1)[0] == name]
+    if not lines:
+        raise BenchError(f"no '{name} = N' line")
+    if len(lines) > 1:
+        raise BenchError(f"{len(lines)} '{name}' lines")
+    match = re.fullmatch(re.escape(name) + r" = (\d+)", lines[0])
+    if not match:
+        raise BenchError(f"garbled line '{lines[0]}'")
+    return int(match.group(1))
+
+
+def parse_log(text):
+    """The final count of failed checks of a bench's log and its FAIL lines as (check, what). A FAIL line out of
+    form, or a count that disagrees with the FAIL lines (some without a count, a count without any), fails."""
+    fails = []
+    for line in text.splitlines():
+        line = line.strip()
+        if line.split(" ", 1)[0] != "FAIL":
+            continue
+        match = re.fullmatch(r"FAIL (\w+): (.+)", line)
+        if not match:
+            raise BenchError(f"garbled line '{line}'")
+        fails.append((match.group(1), match.group(2)))
+    failures = parse_count(text, "failures")
+    if failures == 0 and fails:
+        raise BenchError(f"failures = 0 with {len(fails)} FAIL lines")
+    if failures > 0 and not fails:
+        raise BenchError(f"failures = {failures} with no FAIL line")
+    return failures, fails
+
+
+def verilog_name(name):
+    """A netlist name as a hierarchical reference takes it: plain, a bit of a plain vector, or escaped."""
+    if IDENTIFIER.match(name) or re.fullmatch(r"[A-Za-z_][\w$]*\[\d+\]", name):
+        return name
+    return (name if name.startswith("\\") else "\\" + name) + " "
+
+
+def state_flops(netlist, reset="rst_n"):
+    """The flip-flops of the netlist, by cell type, that are not the reset synchroniser's: (instance, cell, pins)
+    in the netlist's order. The synchroniser is the chain of flops cleared by the reset port itself whose last Q
+    clears other flops."""
+    alias = {}
+    for left, right in re.findall(r"^\s*assign\s+(\S+)\s*=\s*(\S+?)\s*;", netlist, re.MULTILINE):
+        alias[left] = right
+
+    def net(name):
+        seen = set()
+        while name in alias and name not in seen:
+            seen.add(name)
+            name = alias[name]
+        return name
+
+    flops = []
+    for cell, name, body in INSTANCE.findall(netlist):
+        if FLOP_CELL.match(cell):
+            flops.append((name, cell, {pin: net(value) for pin, value in PIN.findall(body)}))
+    reset = net(reset)
+    on_port = [flop for flop in flops if flop[2].get("RESET_B") == reset]
+    # nets that a synchroniser flop's Q drives: other flops' resets, then the D of a synchroniser flop
+    wanted = {pins["RESET_B"] for _, _, pins in flops if pins.get("RESET_B") not in (None, reset)}
+    sync = set()
+    while True:
+        found = {name for name, _, pins in on_port if name not in sync and pins.get("Q") in wanted}
+        if not found:
+            break
+        sync |= found
+        wanted = {pins.get("D") for name, _, pins in on_port if name in found}
+    return [flop for flop in flops if flop[0] not in sync]
+
+
+def flops_include(flops):
+    """The gate-level bench's view of the state flops: their count, names, and tasks that hold one's reset pin low,
+    free it, wait for the net that drives the pin to release, and wait for the next rise at its clock pin (the
+    cells are rising-edge flops; a falling-edge one has its clock inverted ahead of the pin)."""
+    held = [(name, cell, pins) for name, cell, pins in flops if "RESET_B" in pins and "CLK" in pins]
+    lines = [
+        "// the controller's state flops in build/ctrl/vhr_ctrl.v, found by cell type, the reset synchroniser's",
+        "// aside; written by benches/ctrl_run.py",
+        f"localparam int N_FLOPS = {len(held)};",
+        f"localparam int N_UNRESET = {len(flops) - len(held)};  // state flops without a reset or clock pin",
+        "",
+        "function automatic string flop_name(input int i);",
+        "    case (i)",
+    ]
+    for i, (name, cell, pins) in enumerate(held):
+        lines.append(f'        {i}: return "{name.lstrip(chr(92))} ({cell}, Q {pins.get("Q", "?")})";')
+    lines += ['        default: return "none";', "    endcase", "endfunction", ""]
+    for task, statement in (("hold_reset", "force dut.{name}.RESET_B = 1'b0;"),
+                            ("free_reset", "release dut.{name}.RESET_B;"),
+                            ("wait_reset_high", "wait (dut.{net} === 1'b1);"),
+                            ("wait_flop_clock", "@(posedge dut.{name}.CLK);")):
+        lines += [f"task automatic {task}(input int i);", "    case (i)"]
+        for i, (name, _, pins) in enumerate(held):
+            text = statement.format(name=verilog_name(name), net=verilog_name(pins["RESET_B"]))
+            lines.append(f"        {i}: {text}")
+        lines += ["        default: ;", "    endcase", "endtask", ""]
+    return "\n".join(lines)
+
+
+def run(command, log, cwd=ROOT):
+    """Runs a tool into a log; a missing tool, a non-zero exit or a time-out fails."""
+    if shutil.which(command[0]) is None and not Path(command[0]).exists():
+        raise BenchError(f"{command[0]} not found")
+    with log.open("w") as output:
+        output.write(" ".join(str(part) for part in command) + "\n")
+        output.flush()
+        try:
+            result = subprocess.run([str(part) for part in command], cwd=cwd, stdout=output,
+                                    stderr=subprocess.STDOUT, timeout=TIMEOUT_S)
+        except subprocess.TimeoutExpired:
+            raise BenchError(f"{command[0]} timed out after {TIMEOUT_S} s, see {log}") from None
+    if result.returncode != 0:
+        raise BenchError(f"{command[0]} exited with {result.returncode}, see {log}")
+    return log.read_text(errors="replace")
+
+
+def icarus(name, top, sources, logs, defines=()):
+    vvp = BUILD / f"{name}.vvp"
+    run(["iverilog", "-g2012", "-I", BUILD, "-s", top, "-o", vvp, *defines, *sources], logs / f"{name}_compile.log")
+    return run(["vvp", "-n", vvp], logs / f"{name}.log")
+
+
+def verilator(name, top, sources, logs, parameters=()):
+    mdir = BUILD / name
+    run(["verilator", "--binary", "--timing", "-j", "2", "-Wno-fatal", "--timescale", "1ns/1ps", "-Mdir", mdir,
+         "--top-module", top, "-o", top, *parameters, *sources], logs / f"{name}_compile.log")
+    return run([mdir / top], logs / f"{name}.log")
+
+
+def judged(name, text, logs):
+    try:
+        failures, fails = parse_log(text)
+    except BenchError as error:
+        raise BenchError(f"{name}: {error}, see {logs / (name + '.log')}") from None
+    for check in sorted({check for check, _ in fails}):
+        print(f"{name}: FAIL {check}", file=sys.stderr)
+    return failures
+
+
+def main():
+    logs = Path(os.environ["SIGNOFF_DIR"]) if os.environ.get("SIGNOFF_DIR") else BUILD
+    logs.mkdir(parents=True, exist_ok=True)
+    BUILD.mkdir(parents=True, exist_ok=True)
+    for source in (RTL, MODEL, *TB.glob("vhr_*.sv")):
+        if not source.exists():
+            raise BenchError(f"{source.relative_to(ROOT)} is missing")
+    if not NETLIST.exists() or NETLIST.stat().st_mtime < RTL.stat().st_mtime:
+        run(["make", "ctrl"], logs / "make_ctrl.log")
+    flops = state_flops(NETLIST.read_text())
+    (BUILD / FLOPS_INCLUDE).write_text(flops_include(flops) + "\n")
+    print(f"state flops: {', '.join(name for name, _, _ in flops) or 'none'}", file=sys.stderr)
+
+    failures = judged("icarus_ctrl", icarus("icarus_ctrl", "vhr_ctrl_tb", CTRL_TB, logs), logs)
+    text = icarus("icarus_reset", "vhr_reset_tb", RESET_TB, logs)
+    failures += judged("icarus_reset", text, logs)
+    try:
+        unknowns = parse_count(text, "reset_unknowns")
+    except BenchError as error:
+        raise BenchError(f"icarus_reset: {error}") from None
+    failures += judged("icarus_gate", icarus("icarus_gate", "vhr_ctrl_gate_tb", GATE_TB, logs), logs)
+    # Verilator runs the bench fast enough to place the orders in a window of three cycles, not two
+    failures += judged("verilator_ctrl", verilator("verilator_ctrl", "vhr_ctrl_tb", CTRL_TB, logs, ["-GWINDOW=3"]),
+                       logs)
+    print(f"failures = {failures}")
+    print(f"reset_unknowns = {unknowns}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except BenchError as error:
+        print(f"ctrl: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,9 @@
+# port delays move to the built tree's mean arrival; the flow has dropped SDC_FILE by now
+set ::clock_tree_built 1
+source $::env(CTRL_SDC_FILE)
+estimate_parasitics -placement
+
+repair_timing_helper
+
+detailed_placement
+check_placement -verbose

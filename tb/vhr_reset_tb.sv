@@ -1,0 +1,184 @@
+// vhr_reset_tb: reset test of the controller inside the macro's model, Icarus. Every flop starts unknown.
+// In reset and at every CLK edge of the five cycles after each release, an X or Z on RDY, SLP, LIGHT_N or PARK
+// counts as one unknown; so does an X or Z on Q after the first read that follows each release. The releases:
+// from power-up, then at offsets across the CLK period (within 1 to 3 ps of each edge among them), from active,
+// light and deep sleep, with SLEEP low and high. The log ends with "reset_unknowns = N" and "failures = N".
+`timescale 1ps/1ps
+
+module vhr_reset_tb;
+    import vhr_tb_pkg::*;
+
+    localparam longint PERIOD = 10000;  // ps, 100 MHz
+    localparam longint HALF = PERIOD / 2;
+    localparam longint EARLY = 4;       // ps, outputs sampled this long before each CLK edge
+    localparam longint SETTLE = 500;    // ps after a rise: the inputs move to the next access
+
+    logic        clk = 1'b0;
+    logic        rst_n, sleep, deep, re, we;
+    logic [3:0]  a;
+    logic [15:0] d;
+    logic [15:0] q;
+    logic        rdy;
+
+    vhr_sram_model u_mem (.CLK(clk), .RST_N(rst_n), .SLEEP(sleep), .DEEP(deep), .A(a), .RE(re), .WE(we), .D(d),
+                          .Q(q), .RDY(rdy));
+
+    int    unknowns = 0;
+    bit    watch = 1'b0;   // count the outputs' unknowns at every sample
+    bit    done = 1'b0;
+    string case_what = "";
+
+    function automatic void count(input string where);
+        logic [3:0] outs;
+        outs = {rdy, u_mem.slp, u_mem.light_n, u_mem.park};
+        for (int i = 3; i >= 0; i--) begin
+            if ($isunknown(outs[i])) begin
+                unknowns++;
+                $display("UNKNOWN %s: %s at %0d ps", pick(i == 3, "RDY", pick(i == 2, "SLP", pick(i == 1, "LIGHT_N",
+                         "PARK"))), where, $time);
+            end
+        end
+    endfunction
+
+    initial begin : clock
+        longint n;
+        n = 0;
+        while (!done) begin
+            #(HALF - EARLY);
+            n++;
+            if (watch) count(case_what);
+            #EARLY;
+            clk = n % 2 == 0;
+        end
+    end
+
+    // wait until the time t, if it is still ahead
+    task automatic at(input longint t);
+        // verilator lint_off ZERODLY
+        if (t > $time) #(t - $time);
+        // verilator lint_on ZERODLY
+    endtask
+
+    function automatic longint next_rise();
+        return ($time / PERIOD + 2) * PERIOD;
+    endfunction
+
+    // a write at the rise r and a read at r + PERIOD; Q checked before the read's fall
+    task automatic write_read(input longint r, input logic [3:0] row, input logic [15:0] word);
+        at(r - PERIOD + SETTLE);
+        we = 1'b1;
+        re = 1'b0;
+        a = row;
+        d = word;
+        at(r + SETTLE);
+        we = 1'b0;
+        re = 1'b1;
+        at(r + PERIOD + HALF - EARLY);
+        if ($isunknown(q)) begin
+            unknowns++;
+            $display("UNKNOWN Q: %s: the first read at %0d ps gives %h", case_what, r + PERIOD, q);
+        end
+        check(RESET_READ, q === word, $sformatf("%s: the first read at %0d ps gives %h, written %h", case_what,
+                                                r + PERIOD, q, word));
+        at(r + PERIOD + SETTLE);
+        re = 1'b0;
+    endtask
+
+    function automatic void in_reset();
+        count({case_what, ", in reset"});
+        check(RESET_VALUES, {rdy, u_mem.slp, u_mem.park, u_mem.light_n} === 4'b0001,
+              $sformatf("%s: in reset RDY %b SLP %b PARK %b LIGHT_N %b", case_what, rdy, u_mem.slp, u_mem.park,
+                        u_mem.light_n));
+    endfunction
+
+    // release offset i, in ps after a CLK rise (negative: before it)
+    localparam int N_OFFSETS = 15;
+    function automatic longint offset(input int i);
+        case (i)
+            0: return -3;
+            1: return -2;
+            2: return -1;
+            3: return 1;
+            4: return 2;
+            5: return 3;
+            6: return HALF / 4;
+            7: return HALF / 2;
+            8: return HALF - 3;
+            9: return HALF - 1;
+            10: return HALF + 1;
+            11: return HALF + 3;
+            12: return HALF + HALF / 2;
+            13: return PERIOD - HALF / 4;
+            default: return PERIOD - 10;
+        endcase
+    endfunction
+
+    // from: 0 active, 1 light sleep, 2 deep sleep
+    task automatic release_case(input int from, input bit sleep0, input longint o, input logic [15:0] word);
+        longint r0, r;
+        case_what = $sformatf("release %0d ps after a CLK rise, from %s, SLEEP %0d", o,
+                              pick(from == 0, "active", pick(from == 1, "light sleep", "deep sleep")), sleep0);
+        r0 = next_rise();
+        if (from != 0) begin
+            at(r0 - PERIOD + SETTLE);
+            deep = from == 2;
+            sleep = 1'b1;
+        end
+        // asserted in the high phase two cycles on, held two cycles
+        at(r0 + 2 * PERIOD + HALF / 2);
+        rst_n = 1'b0;
+        sleep = sleep0;
+        at(r0 + 4 * PERIOD + HALF / 2);
+        in_reset();
+        r = r0 + 5 * PERIOD;
+        at(r + o);
+        rst_n = 1'b1;
+        watch = 1'b1;
+        at(r + 6 * PERIOD);
+        watch = 1'b0;
+        if (sleep0) begin
+            at(r + 6 * PERIOD + SETTLE);
+            sleep = 1'b0;
+            at(r + 10 * PERIOD);
+        end
+        write_read(next_rise(), o[3:0] ^ 4'(from), word);
+    endtask
+
+    initial begin
+        require(RESET_VALUES);
+        require(RESET_READ);
+        rst_n = 1'bx;
+        sleep = 1'bx;
+        deep = 1'bx;
+        re = 1'bx;
+        we = 1'bx;
+        a = 4'bx;
+        d = 16'bx;
+        #1;
+        rst_n = 1'b0;
+        sleep = 1'b0;
+        deep = 1'b0;
+        re = 1'b0;
+        we = 1'b0;
+        a = 4'h0;
+        d = 16'h0;
+        case_what = "power-up";
+        at(PERIOD + HALF / 2);
+        in_reset();
+        at(2 * PERIOD + HALF + HALF / 2);
+        rst_n = 1'b1;
+        watch = 1'b1;
+        at(8 * PERIOD);
+        watch = 1'b0;
+        write_read(10 * PERIOD, 4'd5, 16'ha5c3);
+        for (int from = 0; from < 3; from++)
+            for (int sleep0 = 0; sleep0 < 2; sleep0++)
+                for (int i = 0; i < N_OFFSETS; i++)
+                    release_case(from, sleep0[0], offset(i), 16'h1111 * i[15:0] ^ 16'(from * 16'h0f0f));
+        done = 1'b1;
+        $display("reset_unknowns = %0d", unknowns);
+        report();
+        $finish;
+    end
+
+endmodule

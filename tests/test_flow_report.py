@@ -1,0 +1,120 @@
+import importlib.util
+import json
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+
+spec = importlib.util.spec_from_file_location("flow_run", ROOT / "flow" / "run.py")
+flow = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(flow)
+
+# a report of an earlier routed run of the controller: worst setup at slow (RDY, 2.2767), worst hold at fast (park, 0.1104)
+REPORT = (CASES / "flow_corners.rpt").read_text()
+DRC = (CASES / "flow_route_drc.rpt").read_text()
+
+
+def edit(text, header, old, new):
+    """Replace old by new inside the section under header only."""
+    start = text.index(f"== {header}\n")
+    end = text.index("\n== ", start + 1)
+    part = text[start:end]
+    assert old in part
+    return text[:start] + part.replace(old, new, 1) + text[end:]
+
+
+def drop(text, header):
+    start = text.index(f"== {header}\n")
+    end = text.index("\n== ", start + 1)
+    return text[:start] + text[end + 1:]
+
+
+def test_worst_slacks_of_the_routed_report():
+    figures = flow.timing(REPORT)
+    assert figures["setup"] == pytest.approx(2.2767)
+    assert figures["hold"] == pytest.approx(0.1104)
+    assert figures["rdy"][("setup", "slow")] == pytest.approx(2.2767)
+    assert figures["rdy"][("setup", "fast")] == pytest.approx(2.5888)
+    assert figures["rdy"][("hold", "fast")] == pytest.approx(5.1306)
+
+
+def test_negative_slack_at_the_other_corner_wins():
+    text = edit(REPORT, "setup fast", "clk                                     2.5888",
+                "clk                                    -0.4321")
+    text = edit(text, "hold slow", "asynchronous                            0.3211",
+                "asynchronous                           -0.0500")
+    figures = flow.timing(text)
+    assert figures["setup"] == pytest.approx(-0.4321)
+    assert figures["hold"] == pytest.approx(-0.0500)
+
+
+def test_violated_rdy_path_keeps_its_sign():
+    text = edit(REPORT, "rdy setup slow", "2.2767   slack (MET)", "-1.2500   slack (VIOLATED)")
+    assert flow.timing(text)["rdy"][("setup", "slow")] == pytest.approx(-1.25)
+
+
+def test_rdy_launched_at_the_rise_fails():
+    text = edit(REPORT, "rdy setup fast", "   5.0000    5.0000   clock clk' (rise edge)",
+                "   0.0000    0.0000   clock clk (rise edge)")
+    with pytest.raises(flow.FlowError, match="CLK fall"):
+        flow.timing(text)
+
+
+def test_rdy_given_a_full_cycle_fails():
+    text = edit(REPORT, "rdy setup slow", "  10.0000   10.0000   clock clk (rise edge)",
+                "  20.0000   20.0000   clock clk (rise edge)")
+    with pytest.raises(flow.FlowError, match="captured"):
+        flow.timing(text)
+
+
+def test_period_read_twice_as_long_fails():
+    with pytest.raises(flow.FlowError, match="CLK fall"):
+        flow.timing(REPORT.replace("== period 10.000000", "== period 20.000000"))
+
+
+@pytest.mark.parametrize("header", ["hold fast", "setup slow", "rdy hold slow", "check_setup"])
+def test_missing_section_fails(header):
+    with pytest.raises(flow.FlowError, match="no section"):
+        flow.timing(drop(REPORT, header))
+
+
+def test_cut_short_report_fails():
+    with pytest.raises(flow.FlowError, match="cut short"):
+        flow.timing(REPORT[: REPORT.index("== rdy setup fast")])
+
+
+def test_no_paths_fails():
+    start = REPORT.index("== setup fast\n") + len("== setup fast\n")
+    end = REPORT.index("== hold fast")
+    with pytest.raises(flow.FlowError, match="no paths"):
+        flow.timing(REPORT[:start] + "No paths found.\n\n" + REPORT[end:])
+
+
+def test_unconstrained_endpoint_fails():
+    text = REPORT.replace("== check_setup\n", "== check_setup\nWarning: There is 1 unconstrained endpoint.\n")
+    with pytest.raises(flow.FlowError, match="check_setup"):
+        flow.timing(text)
+
+
+def test_route_violations_counted():
+    assert flow.route_violations(json.dumps({"detailedroute__route__drc_errors": 0}), "") == 0
+    assert flow.route_violations(json.dumps({"detailedroute__route__drc_errors": 1}), DRC) == 1
+    assert flow.route_violations(json.dumps({"detailedroute__route__drc_errors": 2}), DRC + DRC) == 2
+
+
+@pytest.mark.parametrize("metrics, drc", [
+    (json.dumps({"detailedroute__route__drc_errors": 0}), DRC),
+    (json.dumps({"detailedroute__route__wirelength": 500}), ""),
+    (json.dumps({"detailedroute__route__drc_errors": "0"}), ""),
+    ('{"detailedroute__route__drc_errors": ', ""),
+])
+def test_route_violations_unread_fail(metrics, drc):
+    with pytest.raises(flow.FlowError):
+        flow.route_violations(metrics, drc)
+
+
+def test_missing_report_fails(tmp_path):
+    with pytest.raises(flow.FlowError, match="missing"):
+        flow.read(tmp_path / "6_corners.rpt")
