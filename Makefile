@@ -6,7 +6,7 @@ PYTHON ?= python3
 
 CTRL_PORTS := clk,rst_n,sleep,deep,rdy,slp,light_n,park
 
-.PHONY: all ctrl netlists layout test rules split crossings check-hold-core clean
+.PHONY: all ctrl netlists layout test rules split crossings compare check-hold-core clean
 
 all: ctrl netlists layout
 
@@ -29,6 +29,7 @@ netlists:
 	$(PYTHON) macro/gen_netlists.py
 	$(PYTHON) cells/gen_rowdec.py
 	$(PYTHON) benches/blocks/gen_rowdec.py
+	$(PYTHON) benches/compare/gen_compare.py
 	git diff --exit-code -- macro benches cells
 
 # PCells are evaluated at each run, so the GDS is always written afresh
@@ -59,6 +60,12 @@ crossings: all
 	signoff sim signoff/sram.toml $(CROSSING_BENCHES) -j 2 --samples 0 --corner ff_hot --at vdd=1.32 --at temp=-40 \
 	  --out build/crossings/ff_m40_1v32
 	signoff sim signoff/sram.toml power -j 2 --corner ss_cold,ff_hot --out build/crossings/power
+
+# the datasheet's comparisons, on the schematic at the five corners, outside CI; docs/datasheet.md records them
+COMPARE_CORNERS := tt,ss_cold,ff_hot,sf_cold,fs_hot
+compare: all
+	signoff sim signoff/sram.toml footer_hv latch_bank --schematic -j 2 --corner $(COMPARE_CORNERS) --out build/compare
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r benches/compare/footer_area.py
 
 # the hold bench must follow the cell's own netlist: a copy with the pull-ups shortened must move the margin
 HOLD_FAULT := tests/faults/hold_core_pullup.patch

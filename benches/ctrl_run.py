@@ -112,16 +112,29 @@ def state_flops(netlist, reset="rst_n"):
     return [flop for flop in flops if flop[0] not in sync]
 
 
-def flops_include(flops):
-    """The gate-level bench's view of the state flops: their count, names, and tasks that hold one's reset pin low,
-    free it, wait for the net that drives the pin to release, and wait for the next rise at its clock pin (the
-    cells are rising-edge flops; a falling-edge one has its clock inverted ahead of the pin)."""
-    held = [(name, cell, pins) for name, cell, pins in flops if "RESET_B" in pins and "CLK" in pins]
+def cell_resets(cells):
+    """The kit's flop models that clear through their own inverted reset net int_fwire_r (not (int_fwire_r,
+    RESET_B) ahead of the UDP)."""
+    found = set()
+    for name, body in re.findall(r"^module\s+(sg13g2_\w+)\s*\((.*?)^endmodule", cells, re.MULTILINE | re.DOTALL):
+        if re.search(r"\bnot\s*\(\s*int_fwire_r\s*,\s*\w*RESET_B\s*\)", body):
+            found.add(name)
+    return found
+
+
+def flops_include(flops, resettable):
+    """The gate-level bench's view of the state flops: their count, names, and tasks that hold one in reset,
+    free it, wait for the net on its reset pin to release, and wait for the next rise at its clock pin (the cells
+    are rising-edge flops; a falling-edge one has its clock inverted ahead of the pin). Icarus merges a cell's
+    input port with the net that drives it, so a force on the RESET_B pin would hold every flop on that net (and
+    RST_N itself); the hold forces the cell's own reset net after the pin's inverter instead."""
+    held = [(name, cell, pins) for name, cell, pins in flops
+            if "RESET_B" in pins and "CLK" in pins and cell in resettable]
     lines = [
         "// the controller's state flops in build/ctrl/vhr_ctrl.v, found by cell type, the reset synchroniser's",
         "// aside; written by benches/ctrl_run.py",
         f"localparam int N_FLOPS = {len(held)};",
-        f"localparam int N_UNRESET = {len(flops) - len(held)};  // state flops without a reset or clock pin",
+        f"localparam int N_UNRESET = {len(flops) - len(held)};  // state flops that cannot be held in reset",
         "",
         "function automatic string flop_name(input int i);",
         "    case (i)",
@@ -129,8 +142,8 @@ def flops_include(flops):
     for i, (name, cell, pins) in enumerate(held):
         lines.append(f'        {i}: return "{name.lstrip(chr(92))} ({cell}, Q {pins.get("Q", "?")})";')
     lines += ['        default: return "none";', "    endcase", "endfunction", ""]
-    for task, statement in (("hold_reset", "force dut.{name}.RESET_B = 1'b0;"),
-                            ("free_reset", "release dut.{name}.RESET_B;"),
+    for task, statement in (("hold_reset", "force dut.{name}.int_fwire_r = 1'b1;"),
+                            ("free_reset", "release dut.{name}.int_fwire_r;"),
                             ("wait_reset_high", "wait (dut.{net} === 1'b1);"),
                             ("wait_flop_clock", "@(posedge dut.{name}.CLK);")):
         lines += [f"task automatic {task}(input int i);", "    case (i)"]
@@ -185,13 +198,14 @@ def main():
     logs = Path(os.environ["SIGNOFF_DIR"]) if os.environ.get("SIGNOFF_DIR") else BUILD
     logs.mkdir(parents=True, exist_ok=True)
     BUILD.mkdir(parents=True, exist_ok=True)
-    for source in (RTL, MODEL, *TB.glob("vhr_*.sv")):
-        if not source.exists():
-            raise BenchError(f"{source.relative_to(ROOT)} is missing")
+    for source in (RTL, MODEL, *CTRL_TB, *RESET_TB, *GATE_TB):
+        if source != NETLIST and not source.exists():
+            raise BenchError(f"{source} is missing")
     if not NETLIST.exists() or NETLIST.stat().st_mtime < RTL.stat().st_mtime:
         run(["make", "ctrl"], logs / "make_ctrl.log")
     flops = state_flops(NETLIST.read_text())
-    (BUILD / FLOPS_INCLUDE).write_text(flops_include(flops) + "\n")
+    resettable = cell_resets((CELLS / "sg13g2_stdcell.v").read_text())
+    (BUILD / FLOPS_INCLUDE).write_text(flops_include(flops, resettable) + "\n")
     print(f"state flops: {', '.join(name for name, _, _ in flops) or 'none'}", file=sys.stderr)
 
     failures = judged("icarus_ctrl", icarus("icarus_ctrl", "vhr_ctrl_tb", CTRL_TB, logs), logs)

@@ -1,0 +1,400 @@
+#!/usr/bin/env python3
+"""The model bench at signoff's corner: block simulations (benches/model/*.sp) give the real-number model's
+parameters, the model runs in Icarus (benches/model/model_tb.sv), and the transistors' read column (benches/read.sp,
+its first read) gives the access time that the model's is compared with, both from RWL rise to sense output. The
+deep-sleep current per bit is fitted over temperature and supply and checked at two points the fit did not use.
+Prints the figures; exits 1 where a run fails. Logs and decks stay in $SIGNOFF_DIR."""
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "python"))
+sys.path.insert(0, str(ROOT / "benches"))
+
+from vhr import state  # noqa: E402
+from vhr.waves import WaveError, read_columns  # noqa: E402
+from wake_run import compose, simulate  # noqa: E402
+
+MODEL = ROOT / "model" / "vhr_sram_model.sv"
+CTRL = ROOT / "rtl" / "vhr_ctrl.sv"
+TB = ROOT / "benches" / "model" / "model_tb.sv"
+# the deep-sleep points the fit leaves out; model_tb.sv evaluates the model at the same two
+CHECK_POINTS = ((0.0, 1.14), (60.0, 1.26))
+# the controller's state is taken from its sleep entry at this time (benches/model/ctrl.sp)
+ASLEEP_NS = 40.0
+# the fit's supplies (the decks' temperatures are -40, 27 and 85 C)
+SUPPLIES = (1.08, 1.20, 1.32)
+# the tile's columns are 4 wide: a row's read wordline crosses four tiles
+TILES_PER_ROW = 4
+NUMBER = r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)"
+
+
+# ---- reading the decks' echoed lines ----
+
+def echoed(log, key, count=None):
+    """The numbers of every line "key n1 n2 ..." in a log; fails where none (or not `count` numbers) is found."""
+    rows = []
+    for line in log.splitlines():
+        parts = line.split()
+        if parts and parts[0] == key:
+            try:
+                values = [float(part) for part in parts[1:]]
+            except ValueError:
+                raise WaveError(f"{key}: not a number in '{line.strip()}' (a failed measure)") from None
+            if count is not None and len(values) != count:
+                raise WaveError(f"{key}: {len(values)} numbers where {count} were expected in '{line.strip()}'")
+            rows.append(values)
+    if not rows:
+        raise WaveError(f"no line '{key}' in the log")
+    return rows
+
+
+def one(log, key):
+    rows = echoed(log, key, 1)
+    if len(rows) != 1:
+        raise WaveError(f"{key} printed {len(rows)} times")
+    return rows[0][0]
+
+
+def meas(log, name):
+    """A .meas result "name = value" from an ngspice log; fails where it is missing or failed."""
+    found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*{NUMBER}", log, re.MULTILINE | re.IGNORECASE)
+    if re.search(rf"^\s*\.?meas\S*\s+\S+\s+{re.escape(name)}\b.*failed", log, re.MULTILINE | re.IGNORECASE):
+        raise WaveError(f"the measure {name} failed")
+    if len(found) != 1:
+        raise WaveError(f"the measure {name} gave {len(found)} values")
+    return float(found[0])
+
+
+# ---- the read path ----
+
+def crossing(v, y, level):
+    """The first v, in increasing v, at which y crosses level (linear between points); fails where it never does."""
+    v, y = np.asarray(v, float), np.asarray(y, float)
+    order = np.argsort(v)
+    v, y = v[order], y[order]
+    above = y > level
+    changes = np.nonzero(above[1:] != above[:-1])[0]
+    if len(changes) == 0:
+        raise WaveError(f"the curve never crosses {level:g}")
+    k = changes[0]
+    return float(v[k] + (level - y[k]) * (v[k + 1] - v[k]) / (y[k + 1] - y[k]))
+
+
+def effective_current(v, i, v_low, v_high):
+    """The constant current that moves a fixed capacitance from v_high down to v_low in the same time as the
+    measured I(V): (v_high - v_low) / integral dV / I. Fails where the sweep does not cover the range or the current
+    is not positive in it (the keeper would then hold the bitline)."""
+    v, i = np.asarray(v, float), np.asarray(i, float)
+    order = np.argsort(v)
+    v, i = v[order], i[order]
+    if v_high <= v_low:
+        raise WaveError("the swing is empty")
+    if v[0] > v_low + 1e-9 or v[-1] < v_high - 1e-9:
+        raise WaveError(f"the current sweep {v[0]:g}..{v[-1]:g} V does not cover {v_low:g}..{v_high:g} V")
+    grid = np.linspace(v_low, v_high, 201)
+    current = np.interp(grid, v, i)
+    if np.any(current <= 0):
+        raise WaveError("the net read current is not positive across the swing")
+    return float((v_high - v_low) / np.trapezoid(1.0 / current, grid))
+
+
+def mean_capacitance(bias, c, v_low, v_high):
+    """The charge per volt between v_low and v_high: the mean of C(V) over the swing, from small-signal points."""
+    bias, c = np.asarray(bias, float), np.asarray(c, float)
+    order = np.argsort(bias)
+    bias, c = bias[order], c[order]
+    if len(bias) < 2 or bias[0] > v_low + 1e-9 or bias[-1] < v_high - 1e-9:
+        raise WaveError(f"the capacitance points do not cover {v_low:g}..{v_high:g} V")
+    if np.any(c <= 0):
+        raise WaveError("a bitline capacitance is not positive")
+    grid = np.linspace(v_low, v_high, 201)
+    return float(np.trapezoid(np.interp(grid, bias, c), grid) / (v_high - v_low))
+
+
+def access_error_pct(model_ns, column_ns):
+    if not (column_ns > 0 and model_ns > 0):
+        raise WaveError(f"an access time is not positive: model {model_ns}, column {column_ns}")
+    return abs(model_ns - column_ns) / column_ns * 100.0
+
+
+# ---- sleep current ----
+
+def fit_leak(points, t_fit, v_fit):
+    """ln I = k0 + k1 dT + k2 dT^2 + k3 dV + k4 dT dV about (t_fit, v_fit), least squares over (T, V, I) points.
+    Fails where a current is not positive or the points cannot fix five coefficients."""
+    points = np.asarray(points, float)
+    if points.ndim != 2 or points.shape[1] != 3 or len(points) < 5:
+        raise WaveError("the fit needs at least five (T, V, I) points")
+    if np.any(points[:, 2] <= 0):
+        raise WaveError("a sleep current is not positive")
+    dt, dv = points[:, 0] - t_fit, points[:, 1] - v_fit
+    matrix = np.column_stack([np.ones_like(dt), dt, dt * dt, dv, dt * dv])
+    if np.linalg.matrix_rank(matrix) < 5:
+        raise WaveError("the points do not span temperature and supply")
+    coefficients, *_ = np.linalg.lstsq(matrix, np.log(points[:, 2]), rcond=None)
+    return [float(k) for k in coefficients]
+
+
+def leak_pa(k, t, v, t_fit, v_fit):
+    dt, dv = t - t_fit, v - v_fit
+    return math.exp(k[0] + k[1] * dt + k[2] * dt * dt + k[3] * dv + k[4] * dt * dv)
+
+
+def worst_error_pct(pairs):
+    """The largest absolute % error of (model, reference) pairs."""
+    pairs = list(pairs)
+    if not pairs:
+        raise WaveError("no points to compare")
+    worst = 0.0
+    for model, reference in pairs:
+        if not reference > 0 or not math.isfinite(model):
+            raise WaveError(f"cannot compare {model} with {reference}")
+        worst = max(worst, abs(model - reference) / reference * 100.0)
+    return worst
+
+
+# ---- the column's first read ----
+
+def first_read_deck(text, stop_ns=16.0):
+    """benches/read.sp cut to its first read (row 5 of column 1 holds 0, column 0 a 1): the transient stops after it
+    and only the measures of that read stay. Fails where the deck no longer has the lines it is cut at."""
+    keep = ("t_read0", "t_read0_ns", "so_read1_max", "q0_first", "q1_first")
+    lines, tran, measures = [], 0, set()
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".tran":
+            if len(words) < 3:
+                raise WaveError("the read deck's .tran line has no stop time")
+            words[2] = f"{stop_ns:g}n"
+            lines.append(" ".join(words))
+            tran += 1
+        elif words and words[0].lower() == ".meas":
+            if len(words) > 2 and words[2].lower() in keep:
+                lines.append(line)
+                measures.add(words[2].lower())
+        else:
+            lines.append(line)
+    if tran != 1 or measures != set(keep):
+        raise WaveError(f"the read deck has {tran} .tran lines and the measures {sorted(measures)}")
+    return "\n".join(lines) + "\n"
+
+
+def first_read(log, vdd):
+    """The column's access time of its first read, which stands only if both columns read right."""
+    t_ns = meas(log, "t_read0_ns")
+    if meas(log, "so_read1_max") >= vdd / 2:
+        raise WaveError("column 0's sense output rose on a read of 1")
+    if meas(log, "q0_first") <= vdd / 2 or meas(log, "q1_first") >= vdd / 2:
+        raise WaveError("the column's first read gave the wrong Q")
+    return t_ns
+
+
+# ---- the model ----
+
+def defparams(parameters):
+    return "".join(f"defparam u.{name} = {value:.9g};\n" for name, value in parameters.items())
+
+
+def read_defparams(text):
+    values = {}
+    for line in text.splitlines():
+        match = re.match(rf"^\s*defparam\s+u\.(\w+)\s*=\s*{NUMBER}\s*;\s*$", line)
+        if match:
+            values[match.group(1)] = float(match.group(2))
+        elif line.strip():
+            raise WaveError(f"not a parameter line: {line.strip()}")
+    if not values:
+        raise WaveError("no parameters")
+    return values
+
+
+def run_model(run, parameters):
+    (run / "model_params.svh").write_text(defparams(parameters))
+    binary = run / "model_tb.vvp"
+    log = run / "model_tb.log"
+    with log.open("w") as output:
+        compiled = subprocess.run(["iverilog", "-g2012", "-DMODEL_PARAMS", f"-I{run}", "-o", str(binary), str(CTRL),
+                                   str(MODEL), str(TB)], stdout=output, stderr=subprocess.STDOUT)
+        if compiled.returncode != 0:
+            raise WaveError(f"Icarus could not compile the model, see {log}")
+        result = subprocess.run(["vvp", "-n", str(binary)], stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                                text=True, timeout=300)
+        output.write(result.stdout)
+    if result.returncode != 0:
+        raise WaveError(f"the model's testbench failed, see {log}")
+    return result.stdout
+
+
+def model_figures(text):
+    values = {}
+    for line in text.splitlines():
+        match = re.match(rf"^(\w+)\s*=\s*{NUMBER}\s*$", line.strip())
+        if match:
+            values[match.group(1)] = float(match.group(2))
+    checks = [[float(x) for x in row] for row in re.findall(rf"^i_deep_check\s+{NUMBER}\s+{NUMBER}\s+{NUMBER}\s*$",
+                                                           text, re.MULTILINE)]
+    for name in ("model_failures", "t_access_model_ns", "t_clk_q_ns", "t_wake_deep_ns", "t_wake_light_ns"):
+        if name not in values:
+            raise WaveError(f"the model's testbench printed no {name}")
+    if values["model_failures"] != 0:
+        raise WaveError(f"the model failed {values['model_failures']:g} of its behaviour checks")
+    if values["t_access_model_ns"] <= 0:
+        raise WaveError("the model's read gave no sense output")
+    return values, checks
+
+
+# ---- the run ----
+
+def periph_state(run, vdd, supply):
+    """Initial conditions of the sleeping periphery at a supply: the controller as its sleep entry at vdd left it at
+    ASLEEP_NS, scaled to the supply, and each read column's output latch holding a checkerboard."""
+    names, data = read_columns(run / "ctrl_entry.txt", least_rows=2)
+    if names[0] != "time":
+        raise WaveError("ctrl_entry.txt: the first column is not time")
+    row = int(np.argmin(np.abs(data[:, 0] - ASLEEP_NS * 1e-9)))
+    if abs(data[row, 0] - ASLEEP_NS * 1e-9) > 1e-9:
+        raise WaveError(f"ctrl_entry.txt has no point near {ASLEEP_NS} ns")
+    values = {}
+    for index, name in enumerate(names[1:], start=1):
+        name = name.lower()
+        if name.startswith("xctrl.") and "#" not in name:
+            values[name] = float(data[row, index]) * supply / vdd
+    if not values:
+        raise WaveError("the controller's entry wrote no node of its own")
+    for bit in range(16):
+        values[f"xrs{bit}.ln"] = supply if bit % 2 == 0 else 0.0
+        values[f"xrs{bit}.lb"] = 0.0 if bit % 2 == 0 else supply
+    lines = [f".param vp = {supply:g}", *state.ic_lines(values)]
+    (run / "periph_state.sp").write_text("\n".join(lines) + "\n")
+
+
+def run_model_bench():
+    run = Path(os.environ["SIGNOFF_DIR"])
+    header = Path(os.environ["SIGNOFF_HEADER"])
+    netlist = Path(os.environ["SIGNOFF_NETLIST"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    temp = float(os.environ["SIGNOFF_TEMP"])
+    figures = {}
+
+    def deck(name):
+        return simulate(compose(f"benches/model/{name}.sp", run, header, netlist), run)
+
+    # bitline: net read current against the keeper over the swing, capacitance over the swing, wordline's load
+    column = deck("column")
+    names, data = read_columns(run / "column_dc.txt", least_rows=10)
+    rbl, i_net, so = data[:, 0], data[:, 1], data[:, 3]
+    v_trip_column = crossing(rbl, so, vdd / 2)
+    i_read = effective_current(rbl, i_net, v_trip_column, vdd)
+    c_points = np.array(echoed(column, "c_rbl_point", 2))
+    c_rbl = mean_capacitance(c_points[:, 0], c_points[:, 1], v_trip_column, vdd)
+    c_rwl_tile = one(column, "c_rwl_tile_ff")
+    i_supply = np.array(echoed(column, "i_read_supply", 2))
+    di_dv = float(np.polyfit(i_supply[:, 0], i_supply[:, 1], 1)[0]) * 1e6
+
+    # sense inverter: trip point, then its delay and the latch's on a bitline falling at the read's slope there
+    slope = float(np.interp(v_trip_column, rbl, i_net)) / (c_rbl * 1e-15)
+    (run / "model_ramp.sp").write_text(f".param t_ramp = {vdd / slope:.6e}\n.param c_rbl = {c_rbl:.6e}f\n")
+    sense = deck("sense")
+    v_trip = one(sense, "v_trip_v")
+    t_sense = one(sense, "t_sense_ns")
+    t_latch = one(sense, "t_latch_ns")
+    v_kick = one(sense, "v_kick_v")
+
+    # wordline
+    (run / "model_loads.sp").write_text(f".param c_rwl_row = {TILES_PER_ROW * c_rwl_tile:.6e}f\n")
+    wl = deck("wl")
+    t_wl = one(wl, "t_wl_ns")
+    t_rise = one(wl, "t_rwl_rise_ns")
+
+    # sleep currents, wake
+    tile = deck("tile_sleep")
+    t_vgnd = one(tile, "t_vgnd_ns")
+    rows = echoed(tile, "leak_point", 7)
+    for t, v, _, _, held, _, _ in rows:
+        if held != 32:
+            raise WaveError(f"at {t:g} C, {v:g} V the sleeping tiles hold {held:g} of 32 cells")
+    fit_rows = [r for r in rows if (r[0], r[1]) not in CHECK_POINTS]
+    check_rows = {(r[0], r[1]): r for r in rows if (r[0], r[1]) in CHECK_POINTS}
+    if len(fit_rows) != 9 or len(check_rows) != len(CHECK_POINTS):
+        raise WaveError(f"the tile gave {len(fit_rows)} fit points and {len(check_rows)} check points")
+    deep = fit_leak([(r[0], r[1], r[2]) for r in fit_rows], temp, vdd)
+    light = fit_leak([(r[0], r[1], r[3]) for r in fit_rows], temp, vdd)
+
+    ctrl = deck("ctrl")
+    asleep = echoed(ctrl, "ctrl_asleep", 3)[0]
+    if not (asleep[0] > vdd / 2 and asleep[1] < vdd / 2 and asleep[2] > vdd / 2):
+        raise WaveError("the controller did not reach deep sleep (SLP, RDY, LIGHT_N)")
+    t_slp = one(ctrl, "t_slp_ns")
+    periph_rows = []
+    for supply in SUPPLIES:
+        periph_state(run, vdd, supply)
+        log = deck("periph")
+        (run / f"periph_{supply:.2f}.log").write_text(log)
+        periph_rows += echoed(log, "periph_point", 3)
+    if len(periph_rows) != 9:
+        raise WaveError(f"the periphery gave {len(periph_rows)} points, not 9")
+    periph = fit_leak(periph_rows, temp, vdd)
+
+    fit_errors = {
+        "deep": worst_error_pct((leak_pa(deep, r[0], r[1], temp, vdd), r[2]) for r in fit_rows),
+        "light": worst_error_pct((leak_pa(light, r[0], r[1], temp, vdd), r[3]) for r in fit_rows),
+        "periph": worst_error_pct((leak_pa(periph, r[0], r[1], temp, vdd), r[2]) for r in periph_rows),
+    }
+
+    # the transistors' column, its first read
+    read = run / "read_first.sp"
+    composed = compose("benches/read.sp", run, header, netlist)
+    read.write_text(first_read_deck(composed.read_text()))
+    t_access_column = first_read(simulate(read, run), vdd)
+
+    # the model at this corner
+    parameters = {"VDD": vdd, "TEMP_C": temp, "V_FIT": vdd, "T_FIT_C": temp, "C_RBL_FF": c_rbl,
+                  "V_TRIP_FRAC": v_trip / vdd, "V_KICK_V": v_kick, "I_READ_UA": i_read * 1e6, "DI_READ_DV": di_dv,
+                  "T_SENSE_NS": t_sense, "T_RISE_NS": t_rise, "T_WL_NS": t_wl, "T_LATCH_NS": t_latch, "T_VGND_NS": t_vgnd,
+                  "T_SLP_NS": t_slp}
+    for prefix, k in (("DEEP", deep), ("LIGHT", light), ("PERIPH", periph)):
+        parameters.update({f"{prefix}_K{index}": value for index, value in enumerate(k)})
+    values, checks = model_figures(run_model(run, parameters))
+    if sorted((t, v) for t, v, _ in checks) != sorted(CHECK_POINTS):
+        raise WaveError("the model's testbench evaluated other check points than the tile's")
+    leak_err = worst_error_pct((i, check_rows[(t, v)][2]) for t, v, i in checks)
+
+    figures["access_err_pct"] = access_error_pct(values["t_access_model_ns"], t_access_column)
+    figures["t_access_model_ns"] = values["t_access_model_ns"]
+    figures["t_access_column_ns"] = t_access_column
+    figures["leak_err_pct"] = leak_err
+    figures.update({"c_rbl_ff": c_rbl, "v_trip_v": v_trip, "v_kick_v": v_kick, "i_read_ua": i_read * 1e6, "di_read_dv_ua": di_dv,
+                    "t_sense_ns": t_sense, "t_rwl_rise_ns": t_rise, "t_wl_ns": t_wl, "t_latch_ns": t_latch, "t_vgnd_ns": t_vgnd,
+                    "t_slp_ns": t_slp, "c_rwl_row_ff": TILES_PER_ROW * c_rwl_tile,
+                    "t_clk_q_model_ns": values["t_clk_q_ns"], "t_wake_deep_model_ns": values["t_wake_deep_ns"],
+                    "t_wake_light_model_ns": values["t_wake_light_ns"],
+                    "i_deep_bit_pa": leak_pa(deep, temp, vdd, temp, vdd),
+                    "i_light_bit_pa": leak_pa(light, temp, vdd, temp, vdd),
+                    "i_periph_sleep_pa": leak_pa(periph, temp, vdd, temp, vdd)})
+    for prefix, k in (("deep", deep), ("light", light), ("periph", periph)):
+        figures.update({f"{prefix}_k{index}": value for index, value in enumerate(k)})
+        figures[f"{prefix}_fit_err_pct"] = fit_errors[prefix]
+    return figures
+
+
+def main():
+    try:
+        figures = run_model_bench()
+    except (WaveError, KeyError, ValueError, OSError, subprocess.TimeoutExpired, np.linalg.LinAlgError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,255 @@
+`timescale 1ns/1ps
+
+// vhr_sram_model: real-number model of the 16 x 16 retention macro
+//
+// The controller is the RTL itself; the array, decoder and read column are equations whose parameters come from
+// block simulations of the transistor blocks (benches/model_run.py runs them at a corner and writes them). The
+// defaults are the typical corner's (tt, 1.20 V, 27 C), as the model bench fitted them there.
+//
+// Read path (architecture section 4, design review DR8):
+//   t_access = t_rise / 2 + C_rbl (VDD + V_kick - V_trip) / I_read + t_sense   RWL rise to sense output, as the
+//                                                                              read bench measures the transistors
+// t_rise: the wordline from VDD/2 to 90 %, over which the read stack's current grows from about nothing to I_read:
+// half of it is lost to the discharge, as for a current that grows linearly over the rise.
+// V_kick: the precharge device's turn-off at CLK rise lifts the floating bitline above VDD before the read.
+//   t_clk_q  = t_wl + t_access + t_latch                         CLK rise to Q
+// Sleep current, fitted per corner, T in C and V in volts about (T_FIT_C, V_FIT):
+//   I(T, V) = exp(k0 + k1 dT + k2 dT^2 + k3 dV + k4 dT dV),  dT = T - T_FIT_C, dV = V - V_FIT   pA
+// log-quadratic in T: subthreshold and junction leakage go as exp(-E/kT) and the threshold falls with T, near
+// linear in log I; the gate tunnelling of RD, flat in T, sets a floor at the cold end, and the quadratic term
+// takes the curvature that this gives.
+// linear-exponential in V: drain-induced barrier lowering shifts the off devices' threshold linearly with the
+// supply, and the gate-oxide tunnelling of RD grows about exponentially with it over the 1.08..1.32 V range.
+// The dT dV term: cold, the temperature-free gate tunnelling dominates and the current is steep in V; hot, the
+// subthreshold current dominates and is shallower in V (the tile's DC runs show 2.7x over the range at -40 C and
+// 1.4x at 85 C at tt), so the slope in V changes with T.
+// Wake (architecture section 3): from the release of SLEEP to the first read data
+//   t_wake = t_lead + N_edges T_CLK + t_clk_q,  N_edges = 1 light, 2 deep
+// valid while VGND is below 50 mV before the first wordline: t_slp + t_vgnd < N_edges T_CLK + t_wl.
+// Timing parameters hold at the fit's supply and temperature; at another VDD the delays scale as C V / I with the
+// read stack's current as the drive (I_read linear in V about V_FIT), and V_trip as a fixed fraction of VDD.
+
+// the delays are variables set from the parameters at time 0, which Verilator cannot see as nonzero
+// verilator lint_off ZERODLY
+module vhr_sram_model #(
+    parameter real VDD = 1.2,             // V, supply the model is evaluated at
+    parameter real TEMP_C = 27.0,         // C, temperature the sleep currents are evaluated at
+    parameter real V_FIT = 1.2,           // V, supply of the block simulations
+    parameter real T_FIT_C = 27.0,        // C, temperature of the block simulations
+
+    // read path
+    parameter real C_RBL_FF = 22.5,       // fF, read bitline of 16 rows with its read column, mean over the swing:
+                                          // small-signal runs of benches/model/column.sp (the tiles, their wire and
+                                          // the array's wire estimate, vhr_array_wires)
+    parameter real V_KICK_V = 0.07512,    // V, bitline above VDD after the precharge turns off: benches/model/sense.sp
+                                          // (a precharged column on a floating c_rbl, LOPEN falling, RSTB rising)
+    parameter real V_TRIP_FRAC = 0.5721,  // V_trip / VDD of the sense inverter: benches/model/sense.sp (DC)
+    parameter real I_READ_UA = 49.68,     // uA, net current that discharges RBL from VDD to V_trip: the read stack
+                                          // against the keeper, (VDD - V_trip) / integral dV / I(V) over a DC sweep
+                                          // of the held RBL in benches/model/column.sp
+    parameter real DI_READ_DV = 120.2,    // uA/V, slope of the read current with supply: same deck
+    parameter real T_SENSE_NS = 0.1432,   // ns, sense inverter's input crossing V_trip to output at VDD/2:
+                                          // benches/model/sense.sp (vhr_rdsense on an RBL ramp at the read's slope)
+    parameter real T_RISE_NS = 0.1062,    // ns, RWL from VDD/2 to 90 % with a row's load: benches/model/wl.sp
+    parameter real T_WL_NS = 0.4197,      // ns, CLK rise to RWL at VDD/2 through vhr_rowdec and the wordline load:
+                                          // benches/model/wl.sp
+    parameter real T_LATCH_NS = 0.3364,   // ns, sense output to Q at VDD/2 through the output latch and driver:
+                                          // benches/model/sense.sp
+    // wake
+    parameter real T_VGND_NS = 4.192,     // ns, SLP at VDD/2 to VGND below 50 mV from the deep-sleep operating point:
+                                          // benches/model/tile_sleep.sp
+    parameter real T_SLP_NS = 0.3148,     // ns, CLK rise to SLP falling across the 16 gate blocks: benches/model/ctrl.sp
+    parameter real T_CLK_NS = 10.0,       // ns, clock period assumed for the wake time
+    parameter real T_LEAD_NS = 9.9,       // ns, release of SLEEP ahead of the edge that sees it (worst: one period)
+
+    // sleep currents, pA; coefficients of ln I as above, fitted over -40, 27, 85 C by 1.08, 1.20, 1.32 V:
+    // per bit from benches/model/tile_sleep.sp (DC of one tile in deep and one in light sleep), the periphery's
+    // from benches/model/periph.sp (decoder, write drivers, read columns, controller and its line drivers)
+    parameter real DEEP_K0 = 2.013,       // ln pA per bit, deep sleep
+    parameter real DEEP_K1 = 0.01754,     // 1/C
+    parameter real DEEP_K2 = 1.0034e-04,  // 1/C^2
+    parameter real DEEP_K3 = 2.949,       // 1/V
+    parameter real DEEP_K4 = -0.02209,    // 1/(C V)
+    parameter real LIGHT_K0 = 2.252,      // ln pA per bit, light sleep
+    parameter real LIGHT_K1 = 0.01818,
+    parameter real LIGHT_K2 = 1.0116e-04,
+    parameter real LIGHT_K3 = 2.736,
+    parameter real LIGHT_K4 = -0.02213,   // 1/(C V)
+    parameter real PERIPH_K0 = 10.03,     // ln pA, periphery while asleep (decoder, drivers, read columns, ctrl)
+    parameter real PERIPH_K1 = 0.01565,
+    parameter real PERIPH_K2 = 1.6762e-04,
+    parameter real PERIPH_K3 = 1.601,
+    parameter real PERIPH_K4 = -0.01139   // 1/(C V)
+) (
+    input  logic        CLK, RST_N, SLEEP, DEEP,
+    input  logic [3:0]  A,
+    input  logic        RE, WE,        // RE and WE together write only
+    input  logic [15:0] D,
+    output logic [15:0] Q,
+    output logic        RDY
+);
+
+    // ---- equations ----
+
+    // read current at a supply, linear about the fit's
+    function automatic real i_read_ua(input real v);
+        return I_READ_UA + DI_READ_DV * (v - V_FIT);
+    endfunction
+
+    // a delay measured at V_FIT, scaled as C V / I to another supply
+    function automatic real scaled_ns(input real t_fit, input real v);
+        return t_fit * (v / V_FIT) * (I_READ_UA / i_read_ua(v));
+    endfunction
+
+    // RWL rise to sense output; fF V / uA = ns
+    function automatic real t_access_ns(input real v);
+        return scaled_ns(T_RISE_NS, v) / 2.0 + C_RBL_FF * (v + V_KICK_V * v / V_FIT - V_TRIP_FRAC * v) / i_read_ua(v)
+               + scaled_ns(T_SENSE_NS, v);
+    endfunction
+
+    function automatic real t_clk_q_ns(input real v);
+        return scaled_ns(T_WL_NS, v) + t_access_ns(v) + scaled_ns(T_LATCH_NS, v);
+    endfunction
+
+    function automatic real leak_pa(input real k0, input real k1, input real k2, input real k3, input real k4,
+                                    input real t_c, input real v);
+        real dt, dv;
+        dt = t_c - T_FIT_C;
+        dv = v - V_FIT;
+        return $exp(k0 + k1 * dt + k2 * dt * dt + k3 * dv + k4 * dt * dv);
+    endfunction
+
+    function automatic real i_deep_bit_pa(input real t_c, input real v);
+        return leak_pa(DEEP_K0, DEEP_K1, DEEP_K2, DEEP_K3, DEEP_K4, t_c, v);
+    endfunction
+
+    function automatic real i_light_bit_pa(input real t_c, input real v);
+        return leak_pa(LIGHT_K0, LIGHT_K1, LIGHT_K2, LIGHT_K3, LIGHT_K4, t_c, v);
+    endfunction
+
+    function automatic real i_periph_sleep_pa(input real t_c, input real v);
+        return leak_pa(PERIPH_K0, PERIPH_K1, PERIPH_K2, PERIPH_K3, PERIPH_K4, t_c, v);
+    endfunction
+
+    // release of SLEEP to the first read data; N_edges = 2 deep, 1 light
+    function automatic real t_wake_ns(input real v, input int edges);
+        return T_LEAD_NS + edges * T_CLK_NS + t_clk_q_ns(v);
+    endfunction
+
+    // VGND's slack ahead of the first wordline after the release (negative: the first read is not safe)
+    function automatic real wake_slack_ns(input real v, input int edges);
+        return edges * T_CLK_NS + scaled_ns(T_WL_NS, v) - T_SLP_NS - scaled_ns(T_VGND_NS, v);
+    endfunction
+
+    // figures of the model at (TEMP_C, VDD), for a testbench to read
+    real t_wl, t_access, t_latch, t_vgnd, t_clk_q, t_wake_deep, t_wake_light;
+    real i_bit_pa, i_periph_pa, i_sleep_pa;   // present mode; zero while active (not modelled)
+    initial begin
+        t_wl         = scaled_ns(T_WL_NS, VDD);
+        t_access     = t_access_ns(VDD);
+        t_latch      = scaled_ns(T_LATCH_NS, VDD);
+        t_vgnd       = scaled_ns(T_VGND_NS, VDD);
+        t_clk_q      = t_clk_q_ns(VDD);
+        t_wake_deep  = t_wake_ns(VDD, 2);
+        t_wake_light = t_wake_ns(VDD, 1);
+    end
+
+    // ---- controller: the RTL itself ----
+
+    logic slp, light_n, park;
+    vhr_ctrl u_ctrl (.clk(CLK), .rst_n(RST_N), .sleep(SLEEP), .deep(DEEP), .rdy(RDY), .slp(slp), .light_n(light_n),
+                     .park(park));
+
+    always @* begin
+        if (slp) begin
+            i_bit_pa    = light_n ? i_deep_bit_pa(TEMP_C, VDD) : i_light_bit_pa(TEMP_C, VDD);
+            i_periph_pa = i_periph_sleep_pa(TEMP_C, VDD);
+        end else begin
+            i_bit_pa    = 0.0;
+            i_periph_pa = 0.0;
+        end
+        i_sleep_pa = 256.0 * i_bit_pa + i_periph_pa;
+    end
+
+    // ---- array, decoder and read columns ----
+
+    logic [15:0] mem [16];
+    logic [15:0] rwl, wwl;
+    logic [15:0] so;     // sense outputs: high where the read cell holds 0 (its RBL discharged)
+
+    // input latches: RDY gates the enables ahead of them; they close at CLK rise
+    logic [3:0]  a_l;
+    logic        re_l, we_l;
+    logic [15:0] d_l;
+    always_ff @(posedge CLK) begin
+        a_l  <= A;
+        we_l <= WE & RDY;
+        re_l <= RE & ~WE & RDY;
+        d_l  <= D;
+    end
+
+    // VGND discharged: SLP has been low for t_slp + t_vgnd (an access before that is not reliable)
+    logic vgnd_low;
+    initial vgnd_low = 1'b1;
+    always begin : vgnd
+        @(slp);
+        if (slp !== 1'b0) begin
+            vgnd_low = 1'b0;
+        end else begin
+            #(T_SLP_NS + t_vgnd);
+            if (slp === 1'b0) vgnd_low = 1'b1;
+        end
+    end
+
+    initial begin
+        rwl = '0;
+        wwl = '0;
+        so  = '0;
+        Q   = '0;
+    end
+
+    // the latched row's wordline rises t_wl after CLK rise and falls at CLK fall
+    // and the read bitlines precharge, which clears the sense outputs
+    always @(negedge CLK) begin
+        rwl = '0;
+        wwl = '0;
+        so  = '0;
+    end
+
+    always begin : access
+        logic [3:0]  row;
+        logic [15:0] data;
+        logic        rd, wr;
+        @(posedge CLK);
+        #(t_wl);
+        row  = a_l;
+        data = d_l;
+        rd   = re_l;
+        wr   = we_l;
+        if (CLK === 1'b1 && (wr !== 1'b0 || rd !== 1'b0)) begin
+            if (wr === 1'b1) begin
+                wwl = 16'b1 << row;
+                if ($isunknown(row) || $isunknown(vgnd_low) || !vgnd_low) begin
+                    for (int i = 0; i < 16; i++) mem[i] = 'x;
+                end else begin
+                    mem[row] = data;
+                end
+            end else if (wr !== 1'b0) begin
+                // a write enable of unknown level may or may not write
+                for (int i = 0; i < 16; i++) mem[i] = 'x;
+            end else begin
+                rwl = 16'b1 << row;
+                data = $isunknown(row) ? 'x : mem[row];
+                #(t_access);
+                // the output latch closes at CLK fall: a sense output not yet there latches a wrong value;
+                // a cell whose VGND is still high reads unreliably
+                if (CLK !== 1'b1 || !vgnd_low || rd !== 1'b1) data = 'x;
+                so = ~data;
+                #(t_latch);
+                Q = data;
+            end
+        end
+    end
+
+endmodule
+// verilator lint_on ZERODLY

@@ -56,7 +56,12 @@ ends SIGNOFF PASS.
 | sleep_current_stretch (stretch) | 150 pA | 192.8 pA, missed | ff_hot | leak [i_bit_pa] |
 | retention_0v9 (stretch), 0.9 V | 60 mV | not measured: 1 of 300 samples gave no value (ss_cold, -40 C, sample 17, where a point of the DC sweep just past the jump did not converge); the other 299 give 145.7 mV, worst at fs_hot 85 C | every corner | hold [snm_deep_mv] |
 | periphery_leakage (reported) | none | 704 nA for the whole periphery | ff_hot | leak [i_periph_pa] |
-| model_access, ctrl_bench, ctrl_reset, ctrl_setup_slack, ctrl_hold_slack, ctrl_route | | not built yet (signoff/pending) | | |
+| ctrl_bench: failed checks of the controller's bench, Icarus and Verilator | 0 | 0 (run by hand of benches/ctrl_run.py on this version; not yet from a CI run) | none | ctrl [failures] |
+| ctrl_reset: outputs unknown after reset, Icarus | 0 | 0 (same run) | none | ctrl [reset_unknowns] |
+| ctrl_setup_slack, routed, slow and fast, 5% derate | 0 ns | 2.279 ns, RDY's half-cycle path at slow (`signoff sim signoff/sram.toml flow`; not yet from a CI run) | slow, fast Liberty | flow [setup_slack_ns] |
+| ctrl_hold_slack | 0 ns | 0.111 ns (same run) | slow, fast Liberty | flow [hold_slack_ns] |
+| ctrl_route: violations after detailed routing | 0 | 0 (same run) | | flow [route_violations] |
+| model_access: model against the column's read access | 15 % | 12.1 % at tt, 0.5 % at ff_hot (single-corner runs); the bench stops at ss_cold, sf_cold and fs_hot (signoff/pending) | every corner | model [access_err_pct] |
 
 Hold margin at 1.08 V per corner and temperature, mean minus three sigma (same run):
 
@@ -174,7 +179,7 @@ down.
 
 ## Running
 
-The project needs ngspice, Yosys, Icarus Verilog, KLayout, Magic, Netgen, GNU make, Python 3 with numpy, pytest,
+The project needs ngspice, Yosys, Icarus Verilog, Verilator, OpenROAD with OpenROAD-flow-scripts at $FLOW_HOME, KLayout, Magic, Netgen, GNU make, Python 3 with numpy, pytest,
 matplotlib and klayout, the IHP SG13G2 kit under $PDK_ROOT, and `signoff`, the sign-off command installed on this
 machine. signoff runs the benches at every corner of the specification and holds each figure to its limit; its last
 line is the verdict, and only SIGNOFF PASS is signed off.

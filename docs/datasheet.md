@@ -1,0 +1,106 @@
+# valueholdram: 16 x 16 retention SRAM macro, IHP SG13G2 — datasheet
+
+This datasheet is kept in docs/, the project's one documentation folder. Its curves are not drawn yet (signoff/pending,
+row datasheet); the tables below give the figures, each with the run that made it and whether it comes from the
+model, the schematic or the extracted tile.
+
+## What it is
+
+16 words of 16 bits for a PMIC sequencer's power-up tables and trim words, one 1.2 V supply (1.08 to 1.32 V,
+-40 to 85 C), synchronous to CLK up to 100 MHz. Asym8T cells: the cross-coupled inverters sit on a virtual ground
+VGND gated per 4 x 4 tile by a long-channel sg13_lv footer (1 um over a 0.13 um foot) and held in sleep by sg13_lv
+PMOS clamps; the read port stays on true ground. Three modes: ACTIVE; LIGHT sleep (wide clamp on, VGND lower, ready a
+cycle sooner); DEEP sleep (narrow clamp only, least leakage). The drawn tile is 21.45 x 22.24 um, 29.8 um² a bit.
+
+## Pins
+
+| pin | dir | meaning |
+|---|---|---|
+| VDD, VSS | supply | one supply; VSS is true ground for the read ports, substrate and periphery |
+| CLK | in | up to 100 MHz, may stop low or high; high phase access, low phase precharge |
+| A[3:0], RE, WE, D[15:0] | in | set up before CLK rise, held until the input latches close; RE and WE together write only |
+| Q[15:0] | out | read data, valid before CLK fall, held until the next read, also through sleep |
+| SLEEP | in | sampled at CLK rise: 1 asks for sleep, 0 for wake |
+| DEEP | in | 1 deep, 0 light; taken when sleep is entered |
+| RST_N | in | asynchronous reset, active low; released through a two-flop synchroniser on CLK rise |
+| RDY | out | 1 while accesses are accepted; an access latched while RDY = 0 fires no wordline |
+
+## Timing
+
+| quantity | value | source |
+|---|---|---|
+| setup of A, RE, WE, D before CLK rise | 0.5 ns: every other word written and read back with every input arriving exactly 0.5 ns before the rise, 128 of 128 bits at every corner | setup bench, schematic periphery on the extracted tile (`signoff run signoff/sram.toml`, CI) |
+| hold after CLK rise | inputs may move 0.1 ns after each edge (func bench's awkward edges, 512 of 512 bits at every corner) | func bench, same run |
+| RWL rise to sense output | 0.857 ns ss_cold, 0.488 tt, 0.347 ff_hot, 0.685 sf_cold, 0.601 fs_hot (limit 4 ns) | read bench, extracted column, CI run of 9380d31 |
+| CLK rise to Q | 1.19 ns at tt from the model (wordline 0.42 ns + access 0.43 ns + latch and driver 0.34 ns) | model, parameters from the model bench's block runs at tt (`signoff sim signoff/sram.toml model --corner tt`) |
+| wake, SLEEP released to first valid read | 32.0 ns deep, 22.0 ns light at ss_cold (limit 40 ns); 31.2 / 21.2 at tt | wake bench, extracted tile, CI run of 9380d31; 31.2 ns at tt again with the synchronised controller (`signoff sim signoff/sram.toml wake --corner tt`) |
+| reset release to RDY = 1 | the second CLK rise after RST_N rises releases the controller; RDY rises at the fall after it | controller RTL, ctrl bench |
+
+## Mode sequence
+
+- Sleep entry: SLEEP seen at rise k; the access latched at k completes; RDY falls at the fall after k; at rise k+1
+  SLP = 1 (footers off), PARK = 1 (read bitlines to VSS), LIGHT_N = DEEP. CLK must give that rise k+1; it may stop
+  after it.
+- Wake: SLEEP low seen at rise m: SLP = 0, PARK = 0; RDY rises at the fall after m (light) or m+1 (deep); the first
+  access is at rise m+1 (light) or m+2 (deep).
+- Reset: footers on, PARK = 0, LIGHT_N = 1, RDY = 0. SLP and PARK only rise while RDY = 0, and RDY only rises while
+  SLP = 0. Every register takes its value from the next state, so any mix of them is a defined state after one rise.
+
+## Rows
+
+The README's results table gives every row of the specification with its figure at each corner and its run. The
+controller's rows, from this version's benches:
+
+| row | limit | figure | source |
+|---|---|---|---|
+| ctrl_bench: failed checks, Icarus and Verilator | 0 | 0 | ctrl bench (`python3 benches/ctrl_run.py`, run by hand here) |
+| ctrl_reset: outputs unknown after reset, Icarus | 0 | 0 | same run |
+| ctrl_setup_slack, slow and fast, 5% derate, routed | 0 ns | 2.279 ns (RDY's half-cycle path, slow) | flow bench (`signoff sim signoff/sram.toml flow`) |
+| ctrl_hold_slack | 0 ns | 0.111 ns (a register to PARK/SLP, fast) | same run |
+| ctrl_route: violations after detailed routing | 0 | 0 | same run |
+| model_access: model against the column's read access | 15 % | 12.1 % at tt (model 0.429 ns, column 0.488 ns) | model bench at tt (`signoff sim signoff/sram.toml model --corner tt`), extracted tile |
+
+## The footer: long-channel sg13_lv stack against an sg13_hv device
+
+Bench footer_hv (`make compare`, `signoff sim signoff/sram.toml footer_hv --schematic` at the five corners): one tile
+of the product beside the same tile with benches/compare/vhr_gate_hv.sp, whose footer is a single sg13_hv nmos at the
+kit's least length (0.45 um), 0.4 um wide so that it sinks what the lv stack does at tt (7.2 against 7.3 uA at 0.1 V).
+Schematic tiles, 16 cells a tile, checkerboard.
+
+| corner | deep-sleep current per bit, lv / hv | light-sleep per bit, lv / hv | VGND deep, lv / hv | VGND light, lv / hv | SLP fall to VGND < 50 mV, lv / hv |
+|---|---|---|---|---|---|
+| tt | 6.58 / 6.57 pA | 9.50 / 9.48 pA | 308.4 / 308.8 mV | 243.7 / 244.0 mV | 2.78 / 2.43 ns |
+| ss_cold | 0.602 / 0.602 pA | 0.955 / 0.955 pA | 370.3 / 370.3 mV | 305.4 / 305.4 mV | 3.15 / 3.92 ns |
+| ff_hot | 184.0 / 182.8 pA | 234.4 / 233.2 pA | 296.5 / 298.3 mV | 237.6 / 238.9 mV | 2.87 / 2.01 ns |
+| sf_cold | 2.80 / 2.80 pA | 3.82 / 3.82 pA | 307.5 / 307.5 mV | 267.0 / 267.0 mV | 2.66 / 2.93 ns |
+| fs_hot | 37.99 / 37.42 pA | 56.41 / 55.86 pA | 315.7 / 319.2 mV | 231.5 / 233.7 mV | 3.86 / 3.44 ns |
+
+Area (benches/compare/footer_area.py, from the kit's PCells; the hv tile is not drawn, so its figure is an estimate):
+the lv stack's active area as the tile places it is 2.19 x 0.30 um (0.66 um²); the hv device's active is 1.13 x 0.40 um,
+but its thick-oxide island with the 0.27 um that lv active must keep from it (rule TGO.b) takes 2.21 x 1.98 um
+(4.38 um²), about 3.7 um² more in each tile's gate strip, and a second gate oxide in every tile.
+
+The choice: stacked under the 1 um device, the 0.13 um foot leaves the lv footer's off-current so small against the
+16 cells that the sleep current and VGND are those of the hv footer to within 1.1 % and 3.5 mV at every corner. The
+hv device wakes VGND faster at the hot corners and slower at the cold ones (3.92 against 3.15 ns at ss_cold, the corner
+that sets the wake row), and it costs a thick-oxide island in each tile. The lv stack gives the same retention current
+with one oxide and no island.
+
+## Against the latches it replaces
+
+Bench latch_bank (`signoff sim signoff/sram.toml latch_bank --schematic`): 256 of the kit's sg13g2_dlhq_1 holding a
+checkerboard with their gates closed, the state the sequencer's latch bank idles in; its current is the bank's own
+supply. The macro's figures are the leak bench's on the extracted tile (CI run of 9380d31): array (cells, footers,
+clamps) and periphery (row decoder, write drivers, read columns, controller) in deep sleep.
+
+| corner | latch bank, 256 bits | per bit | macro array, 256 bits | array + periphery |
+|---|---|---|---|---|
+| tt | 76.2 nA | 297.5 pA | not printed by the CI's leak run (its rows are at ff_hot) | |
+| ff_hot | 4.43 uA | 17.3 nA | 49.4 nA (192.8 pA a bit) | 0.75 uA (periphery 704 nA) |
+| ss_cold, sf_cold | not measured: the bank's transient at -40 C did not end within 15 minutes and was stopped | | | |
+
+Area per bit: the latch is 8.16 x 3.78 um, 30.8 um² (the kit's LEF and Liberty); the drawn tile gives 29.8 um² a bit
+for the array. The periphery is not drawn, so the macro's area with periphery is not given yet.
+
+At ff_hot the macro in deep sleep draws about a sixth of the latch bank's current with its periphery, and about a
+ninetieth without it: the periphery, not the array, sets the macro's shutdown current (design review L7).
