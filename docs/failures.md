@@ -167,3 +167,24 @@ With the tile listed with its layout, the leak bench stopped on `.ic v(xzeros.xa
 a drawn tile's inner nets only one level below the deck's own instance of the tile, and the extraction names the net
 xc0_0_q. The typed-out decks now name the cells' nets deep in the macro as the extraction does, and the write margin's
 reader takes either name.
+
+## Controller synchroniser and Icarus
+
+The repaired controller wrote its next state as `next = sleep ? ENTERING : ACTIVE;`. Yosys took it, Icarus refused it
+("This assignment requires an explicit cast"), so the controller's bench did not compile. The next state is now set by
+if statements, which both accept.
+
+## Latch bank from nodesets
+
+The bank of 256 sg13g2_dlhq_1 latches lost half its stored states at its operating point (gmin stepping left the
+nodesets), and a transient started with `uic` from the stored states still drew tens of uA at 10 ns. The bench now
+holds the stored states with `.ic` for the transient's own operating point (no `uic`) and reads the bank's current at
+the end: 256 bits held, 297.5 pA a bit at tt. At ss_cold and sf_cold that transient had not ended after 15 minutes
+and was stopped; those two corners stay unmeasured.
+
+## The flow's power grid
+
+The kit platform's grid (TopMetal rings, 75.6 um straps) needs a core at least 54 um a side; the controller's is 43 um,
+and the grid stage stopped (PDN-0185). flow/pdn.tcl gives it Metal1 rails and Metal4 stripes. A stripe on the core's
+east edge left one Metal3 spacing violation that took the router 27 iterations; a 14 um pitch moves the last stripe
+2.7 um inside the edge, and routing converges at its second iteration.

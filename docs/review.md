@@ -23,15 +23,15 @@ run is named, with the drawn tile simulated as its extraction and the periphery 
 | DR10 | Deep-sleep current at ff_hot did not add up | high | Per-device budget: long pull-ups, minimum-length pull-downs, narrow stacked footer | leak bench at ff_hot; `make split` prints the per-device split on the schematic | run: 192.8 pA per bit (leak, extracted tile) |
 | DR11 | The swept cell's crossover current lifts VGND during the butterfly | high | The margin is taken with VGND left to the tile's own gate block at every point | hold bench prints VGND at the trip point | run (`.ci/run`): VGND at the trip point printed at every corner and temperature (`vgnd_trip_q0_mv`, `vgnd_trip_q1_mv`) |
 | DR12 | Without tmax the function bench runs for hours | medium | tmax on every long transient; run times recorded | README's table of run times | recorded |
-| SR1 | CLK stopped as soon as RDY falls: the edge that sets SLP and PARK never comes | high | The pin table requires one more CLK rise after RDY falls | func keeps that edge; the controller bench's check that stops CLK right after it | not run yet: the controller bench is not built |
+| SR1 | CLK stopped as soon as RDY falls: the edge that sets SLP and PARK never comes | high | The pin table requires one more CLK rise after RDY falls | func keeps that edge; the controller bench's check that stops CLK right after it | the controller bench's check (tb/, `python3 benches/ctrl_run.py`, Icarus and Verilator): 0 failures on this version, run by hand; not yet from a CI run |
 | SR2 | An address latched late leaves the predecoders on the previous row, so a short pulse writes it | high | Setup time in the pin table with margin over the shortest measured | rowdec_unit's setup over every wordline; setup bench: every other word written and read with A, WE, RE and D arriving exactly 0.5 ns before CLK rise, row func_setup at every corner | run (`.ci/run`): 128 of 128 bits at every corner |
 | SR3 | RD's gate-oxide current leaves through RBL and is booked as periphery | medium | RA at the bitline, RD at VSS; leak takes the larger of the array's supply and ground currents, all cells at 0 and at 1 | leak bench (`i_bit_zeros_pa`, `i_bit_ones_pa`) | run: 192.8 and 183.7 pA per bit at ff_hot |
 | L1 | hold_snm_deep at ff_hot and fs_hot, -40 C: samples give no value, a fresh operating point lands on an unstable balance | high | One noise voltage drives both series sources and is swept by DC continuation from the held state; a first point not held or a tile cell lost before the jump fails the run | pytest of the sweep reader (known jump, first point flipped, tile cell lost); row hold_snm_deep at every corner and temperature | run (`.ci/run`): 194.8 mV worst (fs_hot 85 C), 300 of 300 samples at 1.08 V; at 0.9 V (stretch) 1 of 300 lost |
 | L2 | A change to the cell never reaches the hold figure: the bench measured its own copy | medium | The cell's file holds an open-gate core, and vhr_cell8t is that core closed; the hold bench instantiates the core | `make check-hold-core`: a patched copy with 0.13 um pull-ups moves snm_deep_mv | run: 330 mV in the project, 320 mV patched, at tt |
 | L3 | The keeper deleted from vhr_rdsense passes the read bench; read and array wire estimates differ | high | t_access_ns fails unless the long read is right; the read bench takes its word- and bitline wire from the array's own source (now the extracted tile) | planted fault rdsense_no_keeper, caught at ff_hot | run (`.ci/run`, faults): caught, 1000 ns at ff_hot and fs_hot |
 | L4 | LVS refuses the tile's ideal VGND capacitor; the leak benches probe devices by names that an extraction renames | high | The tile's schematic is devices only; signed benches read terminal currents only; the split moves to `make split` on the schematic | tile.toml's LVS; leak and tile_leak on the extracted tile | run: LVS match; tile_leak 183.1 pA per bit at ff_hot on the extraction |
-| L5 | RST_N released within a flop's recovery window with SLEEP = 1 splits the flops | high | Two-flop reset synchroniser; no re-encoding; illegal states recover | gate-level case with one flop's release an edge late | not run yet: the controller repair and its bench are not built |
+| L5 | RST_N released within a flop's recovery window with SLEEP = 1 splits the flops | high | Two-flop reset synchroniser; no re-encoding; illegal states recover | gate-level case with one flop's release an edge late | rtl/vhr_ctrl.sv now releases reset through a two-flop synchroniser, sets every register from the next state and interlocks RDY with SLP; Yosys with -nofsm. The gate-level case (tb/vhr_ctrl_gate_tb.sv, each state flop's release held back one edge) ran in the ctrl bench with 0 failures, by hand; func (512 bits) and wake (31.2 ns, 512 settled) at tt ran with the new netlist (`signoff sim signoff/sram.toml func|wake --corner tt`) |
 | L6 | CI took 80 min on 8 cores (about 660 core-minutes) | medium | KLU in transients, hold by continuation, wake started from its settled state, faults aimed at short benches, core-minutes recorded | README's table of run times | run (`.ci/run`): 48.8 min on 8 cores, 325 core-minutes |
-| L7 | Nothing compares the macro's shutdown current with the latches it replaces | medium | The datasheet compares array plus periphery with 256 sg13g2_dlhq_1 latches | datasheet | not run yet: the datasheet is not written |
+| L7 | Nothing compares the macro's shutdown current with the latches it replaces | medium | The datasheet compares array plus periphery with 256 sg13g2_dlhq_1 latches | datasheet | docs/datasheet.md: latch bank (bench latch_bank, schematic) 76.2 nA at tt and 4.43 uA at ff_hot against the macro's 0.75 uA at ff_hot with periphery, 49.4 nA without; ss_cold and sf_cold not measured |
 | L8 | The written tiles' VGND rises on every write, printed nowhere | medium | func prints the peak VGND of the written tiles; the alternating read-write bench runs at ss_cold and ff_hot as a crossing | func `vgnd_write_peak_mv`; power bench `reads_ok`, docs/crossings.md | run (`.ci/run`): 277 mV at tt, 324 mV at ff_hot; power reads 128 of 128 at ss_cold and ff_hot |
 | L9 | Two documentation folders and two review tables | low | One folder (docs/), one table (this one) | this file | done |
