@@ -179,8 +179,10 @@ def icarus(name, top, sources, logs, defines=()):
 
 def verilator(name, top, sources, logs, parameters=()):
     mdir = BUILD / name
+    # -O1 for the C++: half the build time of Verilator's -Os, and the bench runs about as fast
     run(["verilator", "--binary", "--timing", "-j", "2", "-Wno-fatal", "--timescale", "1ns/1ps", "-Mdir", mdir,
-         "--top-module", top, "-o", top, *parameters, *sources], logs / f"{name}_compile.log")
+         "--top-module", top, "-o", top, "-MAKEFLAGS", "OPT_FAST=-O1", "-MAKEFLAGS", "OPT_GLOBAL=-O1",
+         "-MAKEFLAGS", "OPT_SLOW=-O0", *parameters, *sources], logs / f"{name}_compile.log")
     return run([mdir / top], logs / f"{name}.log")
 
 

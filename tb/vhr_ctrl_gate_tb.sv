@@ -3,8 +3,9 @@
 //     compared with the sequence before every CLK edge.
 //   late flops (design review L5): each flop of the controller's state (the synchroniser's two aside) has its
 //     reset release held back by one edge of its own clock: held in reset through the first edge after the net
-//     on its RESET_B pin releases (the force is on the cell's reset net just after the pin, see ctrl_run.py). SLEEP low, high from reset, or rising for the first or second edge after the
-//     release; DEEP low and high. RDY = 1 never while SLP = 1; SLEEP = 1 then puts it to sleep, SLEEP = 0 wakes it.
+//     on its RESET_B pin releases (the force is on the cell's reset net just after the pin, see ctrl_run.py).
+//     SLEEP low, high from reset, or rising for the first or second edge after the release; DEEP low and high.
+//     RDY = 1 never while SLP = 1; SLEEP = 1 then puts it to sleep, SLEEP = 0 wakes it.
 // The flops come from vhr_ctrl_gate_flops.svh, which benches/ctrl_run.py writes from the netlist by cell type.
 `timescale 1ps/1ps
 
