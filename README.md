@@ -61,7 +61,7 @@ ends SIGNOFF PASS.
 | ctrl_setup_slack, routed, slow and fast, 5% derate | 0 ns | 2.279 ns, RDY's half-cycle path at slow (`signoff sim signoff/sram.toml flow`; not yet from a CI run) | slow, fast Liberty | flow [setup_slack_ns] |
 | ctrl_hold_slack | 0 ns | 0.111 ns (same run) | slow, fast Liberty | flow [hold_slack_ns] |
 | ctrl_route: violations after detailed routing | 0 | 0 (same run) | | flow [route_violations] |
-| model_access: model against the column's read access | 15 % | 12.1 % at tt, 0.5 % at ff_hot (single-corner runs); the bench stops at ss_cold, sf_cold and fs_hot (signoff/pending) | every corner | model [access_err_pct] |
+| model_access: model against the column's read access | 15 % | 5.19 % at tt (model 0.463 ns, column 0.488 ns), 0.54 % at ff_hot, from the clean-clone `.ci/run` of e4acf8d (its command-bench logs; the run had not ended when this was written); the bench stops at ss_cold, sf_cold and fs_hot (signoff/pending) | every corner | model [access_err_pct] |
 
 Hold margin at 1.08 V per corner and temperature, mean minus three sigma (same run):
 

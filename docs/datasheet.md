@@ -32,7 +32,7 @@ cycle sooner); DEEP sleep (narrow clamp only, least leakage). The drawn tile is 
 | setup of A, RE, WE, D before CLK rise | 0.5 ns: every other word written and read back with every input arriving exactly 0.5 ns before the rise, 128 of 128 bits at every corner | setup bench, schematic periphery on the extracted tile (`signoff run signoff/sram.toml`, CI) |
 | hold after CLK rise | inputs may move 0.1 ns after each edge (func bench's awkward edges, 512 of 512 bits at every corner) | func bench, same run |
 | RWL rise to sense output | 0.857 ns ss_cold, 0.488 tt, 0.347 ff_hot, 0.685 sf_cold, 0.601 fs_hot (limit 4 ns) | read bench, extracted column, CI run of 9380d31 |
-| CLK rise to Q | 1.19 ns at tt from the model (wordline 0.42 ns + access 0.43 ns + latch and driver 0.34 ns) | model, parameters from the model bench's block runs at tt (`signoff sim signoff/sram.toml model --corner tt`) |
+| CLK rise to Q | 1.22 ns at tt, 0.93 ns at ff_hot, from the model (at tt: wordline 0.42 ns + access 0.46 ns + latch and driver 0.34 ns) | model, parameters from the model bench's block runs in the clean-clone `.ci/run` of e4acf8d |
 | wake, SLEEP released to first valid read | 32.0 ns deep, 22.0 ns light at ss_cold (limit 40 ns); 31.2 / 21.2 at tt | wake bench, extracted tile, CI run of 9380d31; 31.2 ns at tt again with the synchronised controller (`signoff sim signoff/sram.toml wake --corner tt`) |
 | reset release to RDY = 1 | the second CLK rise after RST_N rises releases the controller; RDY rises at the fall after it | controller RTL, ctrl bench |
 
@@ -53,12 +53,12 @@ controller's rows, from this version's benches:
 
 | row | limit | figure | source |
 |---|---|---|---|
-| ctrl_bench: failed checks, Icarus and Verilator | 0 | 0 | ctrl bench (`python3 benches/ctrl_run.py`, run by hand here) |
+| ctrl_bench: failed checks, Icarus and Verilator | 0 | 0 | ctrl bench in the clean-clone `.ci/run` of e4acf8d |
 | ctrl_reset: outputs unknown after reset, Icarus | 0 | 0 | same run |
-| ctrl_setup_slack, slow and fast, 5% derate, routed | 0 ns | 2.279 ns (RDY's half-cycle path, slow) | flow bench (`signoff sim signoff/sram.toml flow`) |
+| ctrl_setup_slack, slow and fast, 5% derate, routed | 0 ns | 2.279 ns (RDY's half-cycle path, slow) | flow bench in the clean-clone `.ci/run` of e4acf8d |
 | ctrl_hold_slack | 0 ns | 0.111 ns (a register to PARK/SLP, fast) | same run |
 | ctrl_route: violations after detailed routing | 0 | 0 | same run |
-| model_access: model against the column's read access | 15 % | 12.1 % at tt (model 0.429 ns, column 0.488 ns) | model bench at tt (`signoff sim signoff/sram.toml model --corner tt`), extracted tile |
+| model_access: model against the column's read access | 15 % | 5.19 % at tt (model 0.463 ns, column 0.488 ns), 0.54 % at ff_hot; not measured at ss_cold, sf_cold, fs_hot (signoff/pending) | model bench in the clean-clone `.ci/run` of e4acf8d, extracted tile |
 
 ## The footer: long-channel sg13_lv stack against an sg13_hv device
 
