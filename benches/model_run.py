@@ -18,7 +18,6 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from vhr import state  # noqa: E402
 from vhr.waves import WaveError, read_columns  # noqa: E402
 from wake_run import compose, simulate  # noqa: E402
 
@@ -27,10 +26,6 @@ CTRL = ROOT / "rtl" / "vhr_ctrl.sv"
 TB = ROOT / "benches" / "model" / "model_tb.sv"
 # the deep-sleep points the fit leaves out; model_tb.sv evaluates the model at the same two
 CHECK_POINTS = ((0.0, 1.14), (60.0, 1.26))
-# the controller's state is taken from its sleep entry at this time (benches/model/ctrl.sp)
-ASLEEP_NS = 40.0
-# the fit's supplies (the decks' temperatures are -40, 27 and 85 C)
-SUPPLIES = (1.08, 1.20, 1.32)
 # the tile's columns are 4 wide: a row's read wordline crosses four tiles
 TILES_PER_ROW = 4
 NUMBER = r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)"
@@ -253,29 +248,6 @@ def model_figures(text):
 
 # ---- the run ----
 
-def periph_state(run, vdd, supply):
-    """Initial conditions of the sleeping periphery at a supply: the controller as its sleep entry at vdd left it at
-    ASLEEP_NS, scaled to the supply, and each read column's output latch holding a checkerboard."""
-    names, data = read_columns(run / "ctrl_entry.txt", least_rows=2)
-    if names[0] != "time":
-        raise WaveError("ctrl_entry.txt: the first column is not time")
-    row = int(np.argmin(np.abs(data[:, 0] - ASLEEP_NS * 1e-9)))
-    if abs(data[row, 0] - ASLEEP_NS * 1e-9) > 1e-9:
-        raise WaveError(f"ctrl_entry.txt has no point near {ASLEEP_NS} ns")
-    values = {}
-    for index, name in enumerate(names[1:], start=1):
-        name = name.lower()
-        if name.startswith("xctrl.") and "#" not in name:
-            values[name] = float(data[row, index]) * supply / vdd
-    if not values:
-        raise WaveError("the controller's entry wrote no node of its own")
-    for bit in range(16):
-        values[f"xrs{bit}.ln"] = supply if bit % 2 == 0 else 0.0
-        values[f"xrs{bit}.lb"] = 0.0 if bit % 2 == 0 else supply
-    lines = [f".param vp = {supply:g}", *state.ic_lines(values)]
-    (run / "periph_state.sp").write_text("\n".join(lines) + "\n")
-
-
 def run_model_bench():
     run = Path(os.environ["SIGNOFF_DIR"])
     header = Path(os.environ["SIGNOFF_HEADER"])
@@ -321,9 +293,10 @@ def run_model_bench():
     for t, v, _, _, held, _, _ in rows:
         if held != 32:
             raise WaveError(f"at {t:g} C, {v:g} V the sleeping tiles hold {held:g} of 32 cells")
+    rows = [[round(r[0], 1), round(r[1], 3), *r[2:]] for r in rows]
     fit_rows = [r for r in rows if (r[0], r[1]) not in CHECK_POINTS]
     check_rows = {(r[0], r[1]): r for r in rows if (r[0], r[1]) in CHECK_POINTS}
-    if len(fit_rows) != 9 or len(check_rows) != len(CHECK_POINTS):
+    if len(fit_rows) != 15 or len(check_rows) != len(CHECK_POINTS):
         raise WaveError(f"the tile gave {len(fit_rows)} fit points and {len(check_rows)} check points")
     deep = fit_leak([(r[0], r[1], r[2]) for r in fit_rows], temp, vdd)
     light = fit_leak([(r[0], r[1], r[3]) for r in fit_rows], temp, vdd)
@@ -333,14 +306,13 @@ def run_model_bench():
     if not (asleep[0] > vdd / 2 and asleep[1] < vdd / 2 and asleep[2] > vdd / 2):
         raise WaveError("the controller did not reach deep sleep (SLP, RDY, LIGHT_N)")
     t_slp = one(ctrl, "t_slp_ns")
-    periph_rows = []
-    for supply in SUPPLIES:
-        periph_state(run, vdd, supply)
-        log = deck("periph")
-        (run / f"periph_{supply:.2f}.log").write_text(log)
-        periph_rows += echoed(log, "periph_point", 3)
+    periph_rows = echoed(deck("periph"), "periph_point", 4)
     if len(periph_rows) != 9:
         raise WaveError(f"the periphery gave {len(periph_rows)} points, not 9")
+    for t, v, _, held in periph_rows:
+        if held != 16:
+            raise WaveError(f"at {t:g} C, {v:g} V {16 - held:g} of the read columns' output latches hold no value")
+    periph_rows = [row[:3] for row in periph_rows]
     periph = fit_leak(periph_rows, temp, vdd)
 
     fit_errors = {
@@ -363,6 +335,7 @@ def run_model_bench():
     for prefix, k in (("DEEP", deep), ("LIGHT", light), ("PERIPH", periph)):
         parameters.update({f"{prefix}_K{index}": value for index, value in enumerate(k)})
     values, checks = model_figures(run_model(run, parameters))
+    checks = [(round(t, 1), round(v, 3), i) for t, v, i in checks]
     if sorted((t, v) for t, v, _ in checks) != sorted(CHECK_POINTS):
         raise WaveError("the model's testbench evaluated other check points than the tile's")
     leak_err = worst_error_pct((i, check_rows[(t, v)][2]) for t, v, i in checks)

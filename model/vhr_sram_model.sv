@@ -38,10 +38,10 @@ module vhr_sram_model #(
     parameter real T_FIT_C = 27.0,        // C, temperature of the block simulations
 
     // read path
-    parameter real C_RBL_FF = 22.5,       // fF, read bitline of 16 rows with its read column, mean over the swing:
+    parameter real C_RBL_FF = 22.52,      // fF, read bitline of 16 rows with its read column, mean over the swing:
                                           // small-signal runs of benches/model/column.sp (the tiles, their wire and
                                           // the array's wire estimate, vhr_array_wires)
-    parameter real V_KICK_V = 0.07512,    // V, bitline above VDD after the precharge turns off: benches/model/sense.sp
+    parameter real V_KICK_V = 0.07507,    // V, bitline above VDD after the precharge turns off: benches/model/sense.sp
                                           // (a precharged column on a floating c_rbl, LOPEN falling, RSTB rising)
     parameter real V_TRIP_FRAC = 0.5721,  // V_trip / VDD of the sense inverter: benches/model/sense.sp (DC)
     parameter real I_READ_UA = 49.68,     // uA, net current that discharges RBL from VDD to V_trip: the read stack
@@ -50,10 +50,10 @@ module vhr_sram_model #(
     parameter real DI_READ_DV = 120.2,    // uA/V, slope of the read current with supply: same deck
     parameter real T_SENSE_NS = 0.1432,   // ns, sense inverter's input crossing V_trip to output at VDD/2:
                                           // benches/model/sense.sp (vhr_rdsense on an RBL ramp at the read's slope)
-    parameter real T_RISE_NS = 0.1062,    // ns, RWL from VDD/2 to 90 % with a row's load: benches/model/wl.sp
-    parameter real T_WL_NS = 0.4197,      // ns, CLK rise to RWL at VDD/2 through vhr_rowdec and the wordline load:
+    parameter real T_RISE_NS = 0.115,     // ns, RWL from VDD/2 to 90 % with a row's load: benches/model/wl.sp
+    parameter real T_WL_NS = 0.4265,      // ns, CLK rise to RWL at VDD/2 through vhr_rowdec and the wordline load:
                                           // benches/model/wl.sp
-    parameter real T_LATCH_NS = 0.3364,   // ns, sense output to Q at VDD/2 through the output latch and driver:
+    parameter real T_LATCH_NS = 0.3365,   // ns, sense output to Q at VDD/2 through the output latch and driver:
                                           // benches/model/sense.sp
     // wake
     parameter real T_VGND_NS = 4.192,     // ns, SLP at VDD/2 to VGND below 50 mV from the deep-sleep operating point:
@@ -62,24 +62,25 @@ module vhr_sram_model #(
     parameter real T_CLK_NS = 10.0,       // ns, clock period assumed for the wake time
     parameter real T_LEAD_NS = 9.9,       // ns, release of SLEEP ahead of the edge that sees it (worst: one period)
 
-    // sleep currents, pA; coefficients of ln I as above, fitted over -40, 27, 85 C by 1.08, 1.20, 1.32 V:
-    // per bit from benches/model/tile_sleep.sp (DC of one tile in deep and one in light sleep), the periphery's
-    // from benches/model/periph.sp (decoder, write drivers, read columns, controller and its line drivers)
-    parameter real DEEP_K0 = 2.013,       // ln pA per bit, deep sleep
-    parameter real DEEP_K1 = 0.01754,     // 1/C
-    parameter real DEEP_K2 = 1.0034e-04,  // 1/C^2
-    parameter real DEEP_K3 = 2.949,       // 1/V
-    parameter real DEEP_K4 = -0.02209,    // 1/(C V)
-    parameter real LIGHT_K0 = 2.252,      // ln pA per bit, light sleep
-    parameter real LIGHT_K1 = 0.01818,
-    parameter real LIGHT_K2 = 1.0116e-04,
-    parameter real LIGHT_K3 = 2.736,
+    // sleep currents, pA; coefficients of ln I as above, fitted by least squares: per bit over -40, -10, 27, 55,
+    // 85 C by 1.08, 1.20, 1.32 V from benches/model/tile_sleep.sp (DC of one tile in deep and one in light sleep),
+    // the periphery's over -40, 22.5, 85 C by the same supplies from benches/model/periph.sp (decoder, write
+    // drivers, read columns, the controller held in reset, its line drivers at their sleep levels)
+    parameter real DEEP_K0 = 2.017,       // ln pA per bit, deep sleep
+    parameter real DEEP_K1 = 0.01697,     // 1/C
+    parameter real DEEP_K2 = 9.8881e-05,  // 1/C^2
+    parameter real DEEP_K3 = 3.049,       // 1/V
+    parameter real DEEP_K4 = -0.02204,    // 1/(C V)
+    parameter real LIGHT_K0 = 2.257,      // ln pA per bit, light sleep
+    parameter real LIGHT_K1 = 0.01763,
+    parameter real LIGHT_K2 = 9.9406e-05,
+    parameter real LIGHT_K3 = 2.831,
     parameter real LIGHT_K4 = -0.02213,   // 1/(C V)
-    parameter real PERIPH_K0 = 10.03,     // ln pA, periphery while asleep (decoder, drivers, read columns, ctrl)
-    parameter real PERIPH_K1 = 0.01565,
-    parameter real PERIPH_K2 = 1.6762e-04,
-    parameter real PERIPH_K3 = 1.601,
-    parameter real PERIPH_K4 = -0.01139   // 1/(C V)
+    parameter real PERIPH_K0 = 9.387,     // ln pA, periphery while asleep (decoder, drivers, read columns, ctrl)
+    parameter real PERIPH_K1 = 0.02783,
+    parameter real PERIPH_K2 = 1.4642e-04,
+    parameter real PERIPH_K3 = 2.4,
+    parameter real PERIPH_K4 = -0.02599   // 1/(C V)
 ) (
     input  logic        CLK, RST_N, SLEEP, DEEP,
     input  logic [3:0]  A,

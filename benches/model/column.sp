@@ -7,9 +7,11 @@ VDD VDD 0 {vdd}
 VSS VSS 0 0
 
 * the column of read.sp: four tiles, write bitlines idle high, footers on, light clamps off; RBL1 is the measured
-* bitline, its neighbours held at VDD; row 5 holds 0 in column 1 (its read stack conducts) and the other 15 rows 1
+* bitline, its neighbours held at VDD; row 5 holds 0 in column 1 (its read stack conducts) and the other 15 rows 1;
+* the read cell is held at 0 by its own write port (WWL5 high, WBL1 low in its tile), for an operating point from
+* nodesets alone found it flipped at fs_hot
 XT0 VSS VSS VSS VSS VSS VSS VSS VSS VDD VDD VDD VDD VDD VDD VDD VDD VDD RBL1 VDD VDD VSS VDD VDD VSS vhr_tile4x4
-XT1 VSS VSS VSS VSS VSS RWL5 VSS VSS VDD VDD VDD VDD VDD VDD VDD VDD VDD RBL1 VDD VDD VSS VDD VDD VSS vhr_tile4x4
+XT1 VSS VDD VSS VSS VSS RWL5 VSS VSS VDD VSS VDD VDD VDD VDD VDD VDD VDD RBL1 VDD VDD VSS VDD VDD VSS vhr_tile4x4
 XT2 VSS VSS VSS VSS VSS VSS VSS VSS VDD VDD VDD VDD VDD VDD VDD VDD VDD RBL1 VDD VDD VSS VDD VDD VSS vhr_tile4x4
 XT3 VSS VSS VSS VSS VSS VSS VSS VSS VDD VDD VDD VDD VDD VDD VDD VDD VDD RBL1 VDD VDD VSS VDD VDD VSS vhr_tile4x4
 

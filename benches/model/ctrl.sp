@@ -1,5 +1,5 @@
-model ctrl: the controller's sleep entry, whose state at 40 ns starts benches/model/periph.sp, and CLK rise to SLP
-* falling across the array's 16 gate blocks at the wake edge
+model ctrl: the controller's sleep entry, checked asleep at 40 ns, and CLK rise to SLP falling across the array's
+* 16 gate blocks at the wake edge
 
 VC VC 0 {vdd}
 VB VB 0 {vdd}
@@ -43,9 +43,6 @@ XG15 VSS SLP VG VG VSS vhr_gate
 
 .control
 tran 10p 47.5n 35n 0.5n
-set wr_singlescale
-set wr_vecnames
-wrdata ctrl_entry.txt all
 let half = v(VC)[0] / 2
 set half_s = "$&half"
 meas tran t_clk when v(CLK)=$half_s rise=1

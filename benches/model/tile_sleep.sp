@@ -3,9 +3,11 @@ model tile_sleep: deep- and light-sleep current of one 4 x 4 tile at DC over tem
 
 .include macro/vhr_tile4x4.sp
 
-* each tile and its held-high pins on one source, whose current is then all that the tile draws
-VD VD 0 {vdd}
-VL VL 0 {vdd}
+* both tiles on one supply, swept; each tile and its held-high pins behind its own ammeter, whose current is then
+* all that the tile draws
+VSUP VS 0 {vdd}
+VMD VS VD 0
+VML VS VL 0
 VSS VSS 0 0
 * the deep tile's SLP steps from VD to 0 at 5 ns, through a source in series so that its current counts in VD's
 VSTEP VD SLPD PWL(0 0 5n 0 5.05n {vdd})
@@ -25,7 +27,7 @@ XL VSS VSS VSS VSS VSS VSS VSS VSS VL VL VL VL VL VL VL VL VSS VSS VSS VSS VL VS
 .nodeset v(xl.xc2_0.qb)={vdd} v(xl.xc2_0.q)=0.3 v(xl.xc2_1.q)={vdd} v(xl.xc2_1.qb)=0.3 v(xl.xc2_2.qb)={vdd} v(xl.xc2_2.q)=0.3 v(xl.xc2_3.q)={vdd} v(xl.xc2_3.qb)=0.3
 .nodeset v(xl.xc3_0.q)={vdd} v(xl.xc3_0.qb)=0.3 v(xl.xc3_1.qb)={vdd} v(xl.xc3_1.q)=0.3 v(xl.xc3_2.q)={vdd} v(xl.xc3_2.qb)=0.3 v(xl.xc3_3.qb)={vdd} v(xl.xc3_3.q)=0.3
 
-.save v(VD) v(VL) v(SLPD) v(xt.vgnd) v(xl.vgnd) i(VD) i(VL)
+.save v(VS) v(VD) v(VL) v(SLPD) v(xt.vgnd) v(xl.vgnd) i(VMD) i(VML)
 .save v(xt.xc0_0.q) v(xt.xc0_0.qb) v(xt.xc0_1.q) v(xt.xc0_1.qb) v(xt.xc0_2.q) v(xt.xc0_2.qb) v(xt.xc0_3.q) v(xt.xc0_3.qb) v(xt.xc1_0.q) v(xt.xc1_0.qb) v(xt.xc1_1.q) v(xt.xc1_1.qb) v(xt.xc1_2.q) v(xt.xc1_2.qb) v(xt.xc1_3.q) v(xt.xc1_3.qb) v(xt.xc2_0.q) v(xt.xc2_0.qb) v(xt.xc2_1.q) v(xt.xc2_1.qb) v(xt.xc2_2.q) v(xt.xc2_2.qb) v(xt.xc2_3.q) v(xt.xc2_3.qb) v(xt.xc3_0.q) v(xt.xc3_0.qb) v(xt.xc3_1.q) v(xt.xc3_1.qb) v(xt.xc3_2.q) v(xt.xc3_2.qb) v(xt.xc3_3.q) v(xt.xc3_3.qb) v(xl.xc0_0.q) v(xl.xc0_0.qb) v(xl.xc0_1.q) v(xl.xc0_1.qb) v(xl.xc0_2.q) v(xl.xc0_2.qb) v(xl.xc0_3.q) v(xl.xc0_3.qb) v(xl.xc1_0.q) v(xl.xc1_0.qb) v(xl.xc1_1.q) v(xl.xc1_1.qb) v(xl.xc1_2.q) v(xl.xc1_2.qb) v(xl.xc1_3.q) v(xl.xc1_3.qb) v(xl.xc2_0.q) v(xl.xc2_0.qb) v(xl.xc2_1.q) v(xl.xc2_1.qb) v(xl.xc2_2.q) v(xl.xc2_2.qb) v(xl.xc2_3.q) v(xl.xc2_3.qb) v(xl.xc3_0.q) v(xl.xc3_0.qb) v(xl.xc3_1.q) v(xl.xc3_1.qb) v(xl.xc3_2.q) v(xl.xc3_2.qb) v(xl.xc3_3.q) v(xl.xc3_3.qb)
 
 .control
@@ -41,57 +43,95 @@ meas tran t_vgnd_low when v(xt.vgnd)=0.05 fall=1
 let wake = (t_vgnd_low - t_slp_fall) * 1e9
 echo "t_vgnd_ns $&wake"
 
-* the fit's grid: three temperatures by three supplies
-foreach t -40 27 85
+* the fit's grid: five temperatures, each a sweep of the supply by continuation from the held state (an
+* operating point at each supply from the nodesets alone may land on another state); then two points the fit
+* does not use, the last of their own sweeps
+foreach t -40 -10 27 55 85
   option temp=$t
-  foreach v 1.08 1.20 1.32
-    alter VD dc=$v
-    alter VL dc=$v
-    op
-    let i_deep = -i(VD) / 16 * 1e12
-    let i_light = -i(VL) / 16 * 1e12
-    let held = 0
-    foreach d v(xt.xc0_0.qb)-v(xt.xc0_0.q) v(xt.xc0_1.q)-v(xt.xc0_1.qb) v(xt.xc0_2.qb)-v(xt.xc0_2.q) v(xt.xc0_3.q)-v(xt.xc0_3.qb) v(xt.xc1_0.q)-v(xt.xc1_0.qb) v(xt.xc1_1.qb)-v(xt.xc1_1.q) v(xt.xc1_2.q)-v(xt.xc1_2.qb) v(xt.xc1_3.qb)-v(xt.xc1_3.q) v(xt.xc2_0.qb)-v(xt.xc2_0.q) v(xt.xc2_1.q)-v(xt.xc2_1.qb) v(xt.xc2_2.qb)-v(xt.xc2_2.q) v(xt.xc2_3.q)-v(xt.xc2_3.qb) v(xt.xc3_0.q)-v(xt.xc3_0.qb) v(xt.xc3_1.qb)-v(xt.xc3_1.q) v(xt.xc3_2.q)-v(xt.xc3_2.qb) v(xt.xc3_3.qb)-v(xt.xc3_3.q) v(xl.xc0_0.qb)-v(xl.xc0_0.q) v(xl.xc0_1.q)-v(xl.xc0_1.qb) v(xl.xc0_2.qb)-v(xl.xc0_2.q) v(xl.xc0_3.q)-v(xl.xc0_3.qb) v(xl.xc1_0.q)-v(xl.xc1_0.qb) v(xl.xc1_1.qb)-v(xl.xc1_1.q) v(xl.xc1_2.q)-v(xl.xc1_2.qb) v(xl.xc1_3.qb)-v(xl.xc1_3.q) v(xl.xc2_0.qb)-v(xl.xc2_0.q) v(xl.xc2_1.q)-v(xl.xc2_1.qb) v(xl.xc2_2.qb)-v(xl.xc2_2.q) v(xl.xc2_3.q)-v(xl.xc2_3.qb) v(xl.xc3_0.q)-v(xl.xc3_0.qb) v(xl.xc3_1.qb)-v(xl.xc3_1.q) v(xl.xc3_2.q)-v(xl.xc3_2.qb) v(xl.xc3_3.qb)-v(xl.xc3_3.q)
-      if $d > 0.5
-        let held = held + 1
-      end
-    end
-    let vgd = v(xt.vgnd) * 1000
-    let vgl = v(xl.vgnd) * 1000
-    echo "leak_point $t $v $&i_deep $&i_light $&held $&vgd $&vgl"
+  dc VSUP 1.08 1.32 0.12
+  set tc = $t
+  set last = 0
+  let i_deep = i(VMD) / 16 * 1e12
+  let i_light = i(VML) / 16 * 1e12
+  let vgd = v(xt.vgnd) * 1000
+  let vgl = v(xl.vgnd) * 1000
+  let sup = v(VS)
+  let held = sup * 0
+  foreach d v(xt.xc0_0.qb)-v(xt.xc0_0.q) v(xt.xc0_1.q)-v(xt.xc0_1.qb) v(xt.xc0_2.qb)-v(xt.xc0_2.q) v(xt.xc0_3.q)-v(xt.xc0_3.qb) v(xt.xc1_0.q)-v(xt.xc1_0.qb) v(xt.xc1_1.qb)-v(xt.xc1_1.q) v(xt.xc1_2.q)-v(xt.xc1_2.qb) v(xt.xc1_3.qb)-v(xt.xc1_3.q) v(xt.xc2_0.qb)-v(xt.xc2_0.q) v(xt.xc2_1.q)-v(xt.xc2_1.qb) v(xt.xc2_2.qb)-v(xt.xc2_2.q) v(xt.xc2_3.q)-v(xt.xc2_3.qb) v(xt.xc3_0.q)-v(xt.xc3_0.qb) v(xt.xc3_1.qb)-v(xt.xc3_1.q) v(xt.xc3_2.q)-v(xt.xc3_2.qb) v(xt.xc3_3.qb)-v(xt.xc3_3.q) v(xl.xc0_0.qb)-v(xl.xc0_0.q) v(xl.xc0_1.q)-v(xl.xc0_1.qb) v(xl.xc0_2.qb)-v(xl.xc0_2.q) v(xl.xc0_3.q)-v(xl.xc0_3.qb) v(xl.xc1_0.q)-v(xl.xc1_0.qb) v(xl.xc1_1.qb)-v(xl.xc1_1.q) v(xl.xc1_2.q)-v(xl.xc1_2.qb) v(xl.xc1_3.qb)-v(xl.xc1_3.q) v(xl.xc2_0.qb)-v(xl.xc2_0.q) v(xl.xc2_1.q)-v(xl.xc2_1.qb) v(xl.xc2_2.qb)-v(xl.xc2_2.q) v(xl.xc2_3.q)-v(xl.xc2_3.qb) v(xl.xc3_0.q)-v(xl.xc3_0.qb) v(xl.xc3_1.qb)-v(xl.xc3_1.q) v(xl.xc3_2.q)-v(xl.xc3_2.qb) v(xl.xc3_3.qb)-v(xl.xc3_3.q)
+    let dd = $d
+    let held = held + (dd gt 0.5)
+  end
+  let k = 0
+  if $last = 1
+    let k = length(sup) - 1
+  end
+  while k < length(sup)
+    let p1 = sup[k]
+    let p2 = i_deep[k]
+    let p3 = i_light[k]
+    let p4 = held[k]
+    let p5 = vgd[k]
+    let p6 = vgl[k]
+    echo "leak_point $tc $&p1 $&p2 $&p3 $&p4 $&p5 $&p6"
+    let k = k + 1
   end
 end
-* two points the fit does not use
 option temp=0
-alter VD dc=1.14
-alter VL dc=1.14
-op
-let i_deep = -i(VD) / 16 * 1e12
-let i_light = -i(VL) / 16 * 1e12
-let held = 0
-foreach d v(xt.xc0_0.qb)-v(xt.xc0_0.q) v(xt.xc0_1.q)-v(xt.xc0_1.qb) v(xt.xc0_2.qb)-v(xt.xc0_2.q) v(xt.xc0_3.q)-v(xt.xc0_3.qb) v(xt.xc1_0.q)-v(xt.xc1_0.qb) v(xt.xc1_1.qb)-v(xt.xc1_1.q) v(xt.xc1_2.q)-v(xt.xc1_2.qb) v(xt.xc1_3.qb)-v(xt.xc1_3.q) v(xt.xc2_0.qb)-v(xt.xc2_0.q) v(xt.xc2_1.q)-v(xt.xc2_1.qb) v(xt.xc2_2.qb)-v(xt.xc2_2.q) v(xt.xc2_3.q)-v(xt.xc2_3.qb) v(xt.xc3_0.q)-v(xt.xc3_0.qb) v(xt.xc3_1.qb)-v(xt.xc3_1.q) v(xt.xc3_2.q)-v(xt.xc3_2.qb) v(xt.xc3_3.qb)-v(xt.xc3_3.q) v(xl.xc0_0.qb)-v(xl.xc0_0.q) v(xl.xc0_1.q)-v(xl.xc0_1.qb) v(xl.xc0_2.qb)-v(xl.xc0_2.q) v(xl.xc0_3.q)-v(xl.xc0_3.qb) v(xl.xc1_0.q)-v(xl.xc1_0.qb) v(xl.xc1_1.qb)-v(xl.xc1_1.q) v(xl.xc1_2.q)-v(xl.xc1_2.qb) v(xl.xc1_3.qb)-v(xl.xc1_3.q) v(xl.xc2_0.qb)-v(xl.xc2_0.q) v(xl.xc2_1.q)-v(xl.xc2_1.qb) v(xl.xc2_2.qb)-v(xl.xc2_2.q) v(xl.xc2_3.q)-v(xl.xc2_3.qb) v(xl.xc3_0.q)-v(xl.xc3_0.qb) v(xl.xc3_1.qb)-v(xl.xc3_1.q) v(xl.xc3_2.q)-v(xl.xc3_2.qb) v(xl.xc3_3.qb)-v(xl.xc3_3.q)
-  if $d > 0.5
-    let held = held + 1
-  end
-end
+dc VSUP 1.08 1.14 0.06
+set tc = 0
+set last = 1
+let i_deep = i(VMD) / 16 * 1e12
+let i_light = i(VML) / 16 * 1e12
 let vgd = v(xt.vgnd) * 1000
 let vgl = v(xl.vgnd) * 1000
-echo "leak_point 0 1.14 $&i_deep $&i_light $&held $&vgd $&vgl"
+let sup = v(VS)
+let held = sup * 0
+foreach d v(xt.xc0_0.qb)-v(xt.xc0_0.q) v(xt.xc0_1.q)-v(xt.xc0_1.qb) v(xt.xc0_2.qb)-v(xt.xc0_2.q) v(xt.xc0_3.q)-v(xt.xc0_3.qb) v(xt.xc1_0.q)-v(xt.xc1_0.qb) v(xt.xc1_1.qb)-v(xt.xc1_1.q) v(xt.xc1_2.q)-v(xt.xc1_2.qb) v(xt.xc1_3.qb)-v(xt.xc1_3.q) v(xt.xc2_0.qb)-v(xt.xc2_0.q) v(xt.xc2_1.q)-v(xt.xc2_1.qb) v(xt.xc2_2.qb)-v(xt.xc2_2.q) v(xt.xc2_3.q)-v(xt.xc2_3.qb) v(xt.xc3_0.q)-v(xt.xc3_0.qb) v(xt.xc3_1.qb)-v(xt.xc3_1.q) v(xt.xc3_2.q)-v(xt.xc3_2.qb) v(xt.xc3_3.qb)-v(xt.xc3_3.q) v(xl.xc0_0.qb)-v(xl.xc0_0.q) v(xl.xc0_1.q)-v(xl.xc0_1.qb) v(xl.xc0_2.qb)-v(xl.xc0_2.q) v(xl.xc0_3.q)-v(xl.xc0_3.qb) v(xl.xc1_0.q)-v(xl.xc1_0.qb) v(xl.xc1_1.qb)-v(xl.xc1_1.q) v(xl.xc1_2.q)-v(xl.xc1_2.qb) v(xl.xc1_3.qb)-v(xl.xc1_3.q) v(xl.xc2_0.qb)-v(xl.xc2_0.q) v(xl.xc2_1.q)-v(xl.xc2_1.qb) v(xl.xc2_2.qb)-v(xl.xc2_2.q) v(xl.xc2_3.q)-v(xl.xc2_3.qb) v(xl.xc3_0.q)-v(xl.xc3_0.qb) v(xl.xc3_1.qb)-v(xl.xc3_1.q) v(xl.xc3_2.q)-v(xl.xc3_2.qb) v(xl.xc3_3.qb)-v(xl.xc3_3.q)
+  let dd = $d
+  let held = held + (dd gt 0.5)
+end
+let k = 0
+if $last = 1
+  let k = length(sup) - 1
+end
+while k < length(sup)
+  let p1 = sup[k]
+  let p2 = i_deep[k]
+  let p3 = i_light[k]
+  let p4 = held[k]
+  let p5 = vgd[k]
+  let p6 = vgl[k]
+  echo "leak_point $tc $&p1 $&p2 $&p3 $&p4 $&p5 $&p6"
+  let k = k + 1
+end
 option temp=60
-alter VD dc=1.26
-alter VL dc=1.26
-op
-let i_deep = -i(VD) / 16 * 1e12
-let i_light = -i(VL) / 16 * 1e12
-let held = 0
-foreach d v(xt.xc0_0.qb)-v(xt.xc0_0.q) v(xt.xc0_1.q)-v(xt.xc0_1.qb) v(xt.xc0_2.qb)-v(xt.xc0_2.q) v(xt.xc0_3.q)-v(xt.xc0_3.qb) v(xt.xc1_0.q)-v(xt.xc1_0.qb) v(xt.xc1_1.qb)-v(xt.xc1_1.q) v(xt.xc1_2.q)-v(xt.xc1_2.qb) v(xt.xc1_3.qb)-v(xt.xc1_3.q) v(xt.xc2_0.qb)-v(xt.xc2_0.q) v(xt.xc2_1.q)-v(xt.xc2_1.qb) v(xt.xc2_2.qb)-v(xt.xc2_2.q) v(xt.xc2_3.q)-v(xt.xc2_3.qb) v(xt.xc3_0.q)-v(xt.xc3_0.qb) v(xt.xc3_1.qb)-v(xt.xc3_1.q) v(xt.xc3_2.q)-v(xt.xc3_2.qb) v(xt.xc3_3.qb)-v(xt.xc3_3.q) v(xl.xc0_0.qb)-v(xl.xc0_0.q) v(xl.xc0_1.q)-v(xl.xc0_1.qb) v(xl.xc0_2.qb)-v(xl.xc0_2.q) v(xl.xc0_3.q)-v(xl.xc0_3.qb) v(xl.xc1_0.q)-v(xl.xc1_0.qb) v(xl.xc1_1.qb)-v(xl.xc1_1.q) v(xl.xc1_2.q)-v(xl.xc1_2.qb) v(xl.xc1_3.qb)-v(xl.xc1_3.q) v(xl.xc2_0.qb)-v(xl.xc2_0.q) v(xl.xc2_1.q)-v(xl.xc2_1.qb) v(xl.xc2_2.qb)-v(xl.xc2_2.q) v(xl.xc2_3.q)-v(xl.xc2_3.qb) v(xl.xc3_0.q)-v(xl.xc3_0.qb) v(xl.xc3_1.qb)-v(xl.xc3_1.q) v(xl.xc3_2.q)-v(xl.xc3_2.qb) v(xl.xc3_3.qb)-v(xl.xc3_3.q)
-  if $d > 0.5
-    let held = held + 1
-  end
-end
+dc VSUP 1.08 1.26 0.06
+set tc = 60
+set last = 1
+let i_deep = i(VMD) / 16 * 1e12
+let i_light = i(VML) / 16 * 1e12
 let vgd = v(xt.vgnd) * 1000
 let vgl = v(xl.vgnd) * 1000
-echo "leak_point 60 1.26 $&i_deep $&i_light $&held $&vgd $&vgl"
+let sup = v(VS)
+let held = sup * 0
+foreach d v(xt.xc0_0.qb)-v(xt.xc0_0.q) v(xt.xc0_1.q)-v(xt.xc0_1.qb) v(xt.xc0_2.qb)-v(xt.xc0_2.q) v(xt.xc0_3.q)-v(xt.xc0_3.qb) v(xt.xc1_0.q)-v(xt.xc1_0.qb) v(xt.xc1_1.qb)-v(xt.xc1_1.q) v(xt.xc1_2.q)-v(xt.xc1_2.qb) v(xt.xc1_3.qb)-v(xt.xc1_3.q) v(xt.xc2_0.qb)-v(xt.xc2_0.q) v(xt.xc2_1.q)-v(xt.xc2_1.qb) v(xt.xc2_2.qb)-v(xt.xc2_2.q) v(xt.xc2_3.q)-v(xt.xc2_3.qb) v(xt.xc3_0.q)-v(xt.xc3_0.qb) v(xt.xc3_1.qb)-v(xt.xc3_1.q) v(xt.xc3_2.q)-v(xt.xc3_2.qb) v(xt.xc3_3.qb)-v(xt.xc3_3.q) v(xl.xc0_0.qb)-v(xl.xc0_0.q) v(xl.xc0_1.q)-v(xl.xc0_1.qb) v(xl.xc0_2.qb)-v(xl.xc0_2.q) v(xl.xc0_3.q)-v(xl.xc0_3.qb) v(xl.xc1_0.q)-v(xl.xc1_0.qb) v(xl.xc1_1.qb)-v(xl.xc1_1.q) v(xl.xc1_2.q)-v(xl.xc1_2.qb) v(xl.xc1_3.qb)-v(xl.xc1_3.q) v(xl.xc2_0.qb)-v(xl.xc2_0.q) v(xl.xc2_1.q)-v(xl.xc2_1.qb) v(xl.xc2_2.qb)-v(xl.xc2_2.q) v(xl.xc2_3.q)-v(xl.xc2_3.qb) v(xl.xc3_0.q)-v(xl.xc3_0.qb) v(xl.xc3_1.qb)-v(xl.xc3_1.q) v(xl.xc3_2.q)-v(xl.xc3_2.qb) v(xl.xc3_3.qb)-v(xl.xc3_3.q)
+  let dd = $d
+  let held = held + (dd gt 0.5)
+end
+let k = 0
+if $last = 1
+  let k = length(sup) - 1
+end
+while k < length(sup)
+  let p1 = sup[k]
+  let p2 = i_deep[k]
+  let p3 = i_light[k]
+  let p4 = held[k]
+  let p5 = vgd[k]
+  let p6 = vgl[k]
+  echo "leak_point $tc $&p1 $&p2 $&p3 $&p4 $&p5 $&p6"
+  let k = k + 1
+end
 .endc
 
 .end
