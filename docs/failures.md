@@ -188,3 +188,13 @@ The kit platform's grid (TopMetal rings, 75.6 um straps) needs a core at least 5
 and the grid stage stopped (PDN-0185). flow/pdn.tcl gives it Metal1 rails and Metal4 stripes. A stripe on the core's
 east edge left one Metal3 spacing violation that took the router 27 iterations; a 14 um pitch moves the last stripe
 2.7 um inside the edge, and routing converges at its second iteration.
+
+## The model's read access and leakage fit
+
+- Read access: the model's first access came out 23 % short at tt. Two effects were missing:
+  - the bitline starts the read 60 to 89 mV above VDD, kicked up when the precharge turns off;
+  - the read current only builds up as the wordline finishes rising.
+
+  The equation now has V_kick (benches/model/sense.sp) and half the wordline's rise. The error is 4 to 9 % on a copy of the tree.
+- Leakage fit: at ss_cold, 1.32 V the fit's tiles lost every cell, because each point was an operating point from nodesets set for 1.08 V. The supply is now swept by continuation from the held state.
+- Column's read cell: at fs_hot its operating point came out flipped. It is now held at 0 by its own write port.
