@@ -22,7 +22,8 @@ CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref"
 FLOPS_INCLUDE = "vhr_ctrl_gate_flops.svh"
 TIMEOUT_S = 600  # a guard against a hung simulator, far above a normal run
 
-PACKAGE = [TB / "vhr_tb_pkg.sv"]
+# the checks and shared timing, and the clock of every bench
+PACKAGE = [TB / "vhr_tb_pkg.sv", TB / "vhr_tb_clock.sv"]
 CTRL_TB = PACKAGE + [TB / "vhr_ctrl_ref.sv", TB / "vhr_ctrl_seq.sv", TB / "vhr_macro_seq.sv", TB / "vhr_ctrl_tb.sv",
                      MODEL, RTL]
 RESET_TB = PACKAGE + [TB / "vhr_reset_tb.sv", MODEL, RTL]

@@ -12,11 +12,7 @@
 module vhr_ctrl_gate_tb;
     import vhr_tb_pkg::*;
 
-    localparam longint PERIOD = 10000;  // ps, 100 MHz
-    localparam longint HALF = PERIOD / 2;
-    localparam longint EARLY = 4;       // ps, outputs compared this long before each CLK edge
-
-    logic clk = 1'b0;
+    logic clk, before_rise, before_fall;
     logic rst_n, sleep, deep;
     wire  rdy, slp, light_n, park;
     logic e_rdy, e_slp, e_park, e_light_n;
@@ -32,41 +28,19 @@ module vhr_ctrl_gate_tb;
     bit    done = 1'b0;
     string case_what = "";
 
+    vhr_tb_clock u_clock (.run(1'b1), .done(done), .clk(clk), .before_rise(before_rise), .before_fall(before_fall));
+
     function automatic string outputs();
-        return $sformatf("RDY %b SLP %b PARK %b LIGHT_N %b (sequence: %b %b %b %b)", rdy, slp, park, light_n,
-                         e_rdy, e_slp, e_park, e_light_n);
+        return outputs_text({rdy, slp, park, light_n}, {e_rdy, e_slp, e_park, e_light_n});
     endfunction
 
-    initial begin : clock
-        longint n;
-        n = 0;
-        while (!done) begin
-            #(HALF - EARLY);
-            n++;
-            if (compare_on)
-                check(GATE_SEQUENCE, {rdy, slp, park, light_n} === {e_rdy, e_slp, e_park, e_light_n},
-                      $sformatf("%s: at %0d ps %s", case_what, $time, outputs()));
-            check(GATE_RDY_SLP, !(rdy === 1'b1 && slp === 1'b1), $sformatf("%s: at %0d ps", case_what, $time));
-            #EARLY;
-            clk = n % 2 == 0;
-        end
+    // EARLY before each edge's time: the outputs against the sequence (in the sequence cases) and RDY-SLP; RDY-SLP
+    // between the samples as well
+    always @(posedge before_rise or posedge before_fall) begin
+        if (compare_on) compare(GATE_SEQUENCE, {rdy, slp, park, light_n}, {e_rdy, e_slp, e_park, e_light_n}, case_what);
+        rdy_slp_sample(GATE_RDY_SLP, rdy, slp, case_what);
     end
-
-    always @(rdy or slp) begin
-        if (rdy === 1'b1 && slp === 1'b1) check(GATE_RDY_SLP, 1'b0, $sformatf("%s: RDY and SLP both 1 at %0d ps",
-                                                                              case_what, $time));
-    end
-
-    // wait until the time t, if it is still ahead
-    task automatic at(input longint t);
-        // verilator lint_off ZERODLY
-        if (t > $time) #(t - $time);
-        // verilator lint_on ZERODLY
-    endtask
-
-    function automatic longint next_rise();
-        return ($time / PERIOD + 2) * PERIOD;
-    endfunction
+    always @(rdy or slp) rdy_slp_change(GATE_RDY_SLP, rdy, slp, case_what);
 
     // reset released o ps after a rise, then sleep and wake in the mode DEEP gives
     task automatic sequence_case(input longint o, input bit sleep0, input bit deep0);
@@ -134,19 +108,13 @@ module vhr_ctrl_gate_tb;
                                                                        outputs()));
     endtask
 
+    initial require(GATE_FLOPS, GATE_SEQUENCE, GATE_RDY_SLP, GATE_LATE_SLEEP, GATE_LATE_WAKE);
+
     initial begin
-        require(GATE_FLOPS);
-        require(GATE_SEQUENCE);
-        require(GATE_RDY_SLP);
-        require(GATE_LATE_SLEEP);
-        require(GATE_LATE_WAKE);
-        rst_n = 1'bx;
-        sleep = 1'bx;
-        deep = 1'bx;
+        // the inputs unknown for the first ps
+        {rst_n, sleep, deep} = 'x;
         #1;
-        rst_n = 1'b0;
-        sleep = 1'b0;
-        deep = 1'b0;
+        {rst_n, sleep, deep} = '0;
         check(GATE_FLOPS, N_FLOPS > 0 && N_UNRESET == 0,
               $sformatf("%0d state flops in the netlist, %0d of them without a reset pin", N_FLOPS, N_UNRESET));
         for (int sleep0 = 0; sleep0 < 2; sleep0++)

@@ -19,34 +19,27 @@ module vhr_ctrl_ref (
     output logic light_n
 );
 
+    import vhr_tb_pkg::IN_RESET;
+
     typedef enum int {ACTIVE, ENTERING, ASLEEP, WAKING} mode_t;
 
     mode_t mode;
     int    rises;   // CLK rises seen with RST_N high since the last reset, counted up to 2
 
-    task automatic reset();
-        mode    = ACTIVE;
-        rises   = 0;
-        rdy     = 1'b0;
-        slp     = 1'b0;
-        park    = 1'b0;
-        light_n = 1'b1;
+    // the start of the sequence with the outputs {RDY, SLP, PARK, LIGHT_N} given: unknown before the first reset
+    task automatic restart(input logic [3:0] outputs);
+        mode  = ACTIVE;
+        rises = 0;
+        {rdy, slp, park, light_n} = outputs;
     endtask
 
-    initial begin
-        mode    = ACTIVE;
-        rises   = 0;
-        rdy     = 1'bx;
-        slp     = 1'bx;
-        park    = 1'bx;
-        light_n = 1'bx;
-    end
+    initial restart('x);
 
-    always @(negedge rst_n) reset();
+    always @(negedge rst_n) restart(IN_RESET);
 
     always @(posedge clk) begin
         if (rst_n !== 1'b1) begin
-            reset();
+            restart(IN_RESET);
         end else if (rises < 2) begin
             rises++;
         end else begin

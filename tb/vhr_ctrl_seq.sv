@@ -18,66 +18,39 @@ module vhr_ctrl_seq #(
 );
     import vhr_tb_pkg::*;
 
-    localparam longint PERIOD = 10000;  // ps, 100 MHz
-    localparam longint HALF = PERIOD / 2;
-    localparam longint EARLY = 4;       // ps, outputs compared this long before each CLK edge
     localparam int TAIL = 4;            // cycles the inputs are held after the window
     localparam int START_ACTIVE = 0, START_ASLEEP = 1, START_RESET = 2, START_RESET_SLEEP = 3;
 
-    logic clk = 1'b0;
+    logic clk, before_rise, before_fall;
     logic rst_n, sleep, deep;
     logic rdy, slp, light_n, park;
     logic e_rdy, e_slp, e_park, e_light_n;
+    bit   clk_run = 1'b1;
+
+    vhr_tb_clock u_clock (.run(clk_run), .done(done), .clk(clk), .before_rise(before_rise),
+                          .before_fall(before_fall));
 
     vhr_ctrl u_ctrl (.clk(clk), .rst_n(rst_n), .sleep(sleep), .deep(deep), .rdy(rdy), .slp(slp),
                      .light_n(light_n), .park(park));
     vhr_ctrl_ref u_ref (.clk(clk), .rst_n(rst_n), .sleep(sleep), .deep(deep), .rdy(e_rdy), .slp(e_slp),
                         .park(e_park), .light_n(e_light_n));
 
-    bit     clk_run = 1'b1;
     bit     compare_on = 1'b0;
     check_t seq_check = ORDERS_SEQUENCE;
     string  case_what = "";
 
     function automatic string outputs();
-        return $sformatf("RDY %b SLP %b PARK %b LIGHT_N %b (sequence: %b %b %b %b)", rdy, slp, park, light_n,
-                         e_rdy, e_slp, e_park, e_light_n);
+        return outputs_text({rdy, slp, park, light_n}, {e_rdy, e_slp, e_park, e_light_n});
     endfunction
 
-    // CLK rises at multiples of PERIOD and falls half way, while clk_run; the outputs are compared EARLY before
-    // each edge's time, whether or not the clock runs
-    initial begin : clock
-        longint n;
-        n = 0;
-        while (!done) begin
-            #(HALF - EARLY);
-            n++;
-            if (compare_on) begin
-                check(seq_check, {rdy, slp, park, light_n} === {e_rdy, e_slp, e_park, e_light_n},
-                      $sformatf("%s: at %0d ps %s", case_what, $time, outputs()));
-                check(RDY_SLP, !(rdy === 1'b1 && slp === 1'b1), $sformatf("%s: at %0d ps", case_what, $time));
-            end
-            #EARLY;
-            if (clk_run) clk = n % 2 == 0;
+    // the outputs compared EARLY before each edge's time, whether or not the clock runs; RDY-SLP between as well
+    always @(posedge before_rise or posedge before_fall) begin
+        if (compare_on) begin
+            compare(seq_check, {rdy, slp, park, light_n}, {e_rdy, e_slp, e_park, e_light_n}, case_what);
+            rdy_slp_sample(RDY_SLP, rdy, slp, case_what);
         end
     end
-
-    // between the samples as well
-    always @(rdy or slp) begin
-        if (rdy === 1'b1 && slp === 1'b1) check(RDY_SLP, 1'b0, $sformatf("%s: RDY and SLP both 1 at %0d ps",
-                                                                         case_what, $time));
-    end
-
-    // wait until the time t, if it is still ahead
-    task automatic at(input longint t);
-        // verilator lint_off ZERODLY
-        if (t > $time) #(t - $time);
-        // verilator lint_on ZERODLY
-    endtask
-
-    function automatic longint next_rise();
-        return ($time / PERIOD + 2) * PERIOD;
-    endfunction
+    always @(rdy or slp) rdy_slp_change(RDY_SLP, rdy, slp, case_what);
 
     function automatic bit defined_state();
         case ({rdy, slp, park, light_n})
@@ -95,6 +68,19 @@ module vhr_ctrl_seq #(
         endcase
     endfunction
 
+    // held in reset from half a cycle before the rise r0 with SLEEP and DEEP as given; released (free = 1) in
+    // the low phase after r0
+    task automatic reset_pulse(input longint r0, input bit sleep0, input bit deep0, input bit free);
+        at(r0 - HALF / 2);
+        rst_n = 1'b0;
+        sleep = sleep0;
+        deep  = deep0;
+        if (free) begin
+            at(r0 + HALF + HALF / 2);
+            rst_n = 1'b1;
+        end
+    endtask
+
     task automatic orders_case(input int start, input bit deep0, input int a, input int b, input int c,
                                input int d);
         longint r0, w0, te;
@@ -102,19 +88,10 @@ module vhr_ctrl_seq #(
         case_what = $sformatf("orders: start %s, DEEP %0d, SLEEP edges at slots %0d %0d, DEEP at %0d, RST_N at %0d",
                               start_name(start), deep0, a, b, c, d);
         seq_check = ORDERS_SEQUENCE;
-        at(r0 - HALF / 2);
-        rst_n = 1'b0;
-        sleep = start == START_RESET_SLEEP;
-        deep  = deep0;
+        reset_pulse(r0, start == START_RESET_SLEEP, deep0, start == START_ACTIVE || start == START_ASLEEP);
         case (start)
-            START_ACTIVE: begin
-                at(r0 + HALF + HALF / 2);
-                rst_n = 1'b1;
-                w0 = r0 + 4 * PERIOD;
-            end
+            START_ACTIVE: w0 = r0 + 4 * PERIOD;
             START_ASLEEP: begin
-                at(r0 + HALF + HALF / 2);
-                rst_n = 1'b1;
                 at(r0 + 2 * PERIOD + HALF + HALF / 2);
                 sleep = 1'b1;
                 w0 = r0 + 6 * PERIOD;
@@ -157,12 +134,7 @@ module vhr_ctrl_seq #(
         r0 = next_rise();
         case_what = $sformatf("sr1: DEEP %0d", deep0);
         seq_check = SR1_STOPPED;
-        at(r0 - HALF / 2);
-        rst_n = 1'b0;
-        sleep = 1'b0;
-        deep  = deep0;
-        at(r0 + HALF + HALF / 2);
-        rst_n = 1'b1;
+        reset_pulse(r0, 1'b0, deep0, 1'b1);
         k = r0 + 4 * PERIOD;
         at(k - HALF / 2);
         sleep = 1'b1;
@@ -182,40 +154,13 @@ module vhr_ctrl_seq #(
                                                                     outputs()));
     endtask
 
-    // release offset i, in ps after a CLK rise (negative: before it)
-    localparam int N_OFFSETS = 15;
-    function automatic longint offset(input int i);
-        case (i)
-            0: return -3;
-            1: return -2;
-            2: return -1;
-            3: return 1;
-            4: return 2;
-            5: return 3;
-            6: return HALF / 4;
-            7: return HALF / 2;
-            8: return HALF - 3;
-            9: return HALF - 1;
-            10: return HALF + 1;
-            11: return HALF + 3;
-            12: return HALF + HALF / 2;
-            13: return PERIOD - HALF / 4;
-            default: return PERIOD - 10;
-        endcase
-    endfunction
-
     task automatic release_case(input bit asleep, input bit sleep0, input bit deep0, input longint o);
         longint r0, r, ra, rb, f;
         r0 = next_rise();
         case_what = $sformatf("reset release %0d ps after a CLK rise, from %s, SLEEP %0d, DEEP %0d", o,
                               pick(asleep, "asleep", "active"), sleep0, deep0);
         seq_check = RESET_SEQUENCE;
-        at(r0 - HALF / 2);
-        rst_n = 1'b0;
-        sleep = 1'b0;
-        deep  = deep0;
-        at(r0 + HALF + HALF / 2);
-        rst_n = 1'b1;
+        reset_pulse(r0, 1'b0, deep0, 1'b1);
         if (asleep) begin
             at(r0 + 2 * PERIOD + HALF + HALF / 2);
             sleep = 1'b1;
@@ -225,7 +170,7 @@ module vhr_ctrl_seq #(
         rst_n = 1'b0;
         sleep = sleep0;
         at(r0 + 6 * PERIOD + HALF + HALF / 2);
-        check(RESET_RELEASE, {rdy, slp, park, light_n} === 4'b0001, $sformatf("%s: in reset %s", case_what,
+        check(RESET_RELEASE, {rdy, slp, park, light_n} === IN_RESET, $sformatf("%s: in reset %s", case_what,
                                                                               outputs()));
         r = r0 + 7 * PERIOD;
         at(r + o);
@@ -258,21 +203,13 @@ module vhr_ctrl_seq #(
                         release_case(asleep[0], sleep0[0], deep0[0], offset(i));
     endtask
 
+    initial require(ORDERS_SEQUENCE, ORDERS_DEFINED, ORDERS_WAKE, SR1_STOPPED, RDY_SLP, RESET_RELEASE, RESET_SEQUENCE);
+
     initial begin
-        require(ORDERS_SEQUENCE);
-        require(ORDERS_DEFINED);
-        require(ORDERS_WAKE);
-        require(SR1_STOPPED);
-        require(RDY_SLP);
-        require(RESET_RELEASE);
-        require(RESET_SEQUENCE);
-        rst_n = 1'bx;
-        sleep = 1'bx;
-        deep  = 1'bx;
+        // the inputs unknown for the first ps
+        {rst_n, sleep, deep} = 'x;
         #1;
-        rst_n = 1'b0;
-        sleep = 1'b0;
-        deep  = 1'b0;
+        {rst_n, sleep, deep} = '0;
         compare_on = 1'b1;
         sr1_case(1'b0);
         sr1_case(1'b1);

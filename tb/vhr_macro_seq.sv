@@ -14,25 +14,20 @@ module vhr_macro_seq (
 );
     import vhr_tb_pkg::*;
 
-    localparam longint PERIOD = 10000;  // ps, 100 MHz
-    localparam longint HALF = PERIOD / 2;
-    localparam longint EARLY = 4;       // ps, outputs sampled this long before each CLK edge
-    localparam longint SETTLE = 500;    // ps after a rise: the inputs move to the next access
-
-    logic        clk = 1'b0;
-    logic        rst_n, sleep, deep, re, we;
+    logic        clk, before_rise, before_fall;
+    logic        rst_n, sleep, deep, re, we, rdy;
     logic [3:0]  a;
-    logic [15:0] d;
-    logic [15:0] q;
-    logic        rdy;
+    logic [15:0] d, q;
     logic        e_rdy, e_slp, e_park, e_light_n;
+    bit          clk_run = 1'b1;
 
+    vhr_tb_clock u_clock (.run(clk_run), .done(done), .clk(clk), .before_rise(before_rise),
+                          .before_fall(before_fall));
     vhr_sram_model u_mem (.CLK(clk), .RST_N(rst_n), .SLEEP(sleep), .DEEP(deep), .A(a), .RE(re), .WE(we), .D(d),
                           .Q(q), .RDY(rdy));
     vhr_ctrl_ref u_ref (.clk(clk), .rst_n(rst_n), .sleep(sleep), .deep(deep), .rdy(e_rdy), .slp(e_slp),
                         .park(e_park), .light_n(e_light_n));
 
-    bit    clk_run = 1'b1;
     bit    compare_on = 1'b0;
     string case_what = "";
 
@@ -110,65 +105,44 @@ module vhr_macro_seq (
         end
     endfunction
 
-    // CLK rises at multiples of PERIOD and falls half way, while clk_run. Before each rise the last access is
-    // judged and the next one's inputs, RDY, memory and Q are taken; before each fall, Q.
-    initial begin : clock
-        longint n;
-        n = 0;
-        while (!done) begin
-            #(HALF - EARLY);
-            n++;
-            if (compare_on) begin
-                check(MACRO_SEQUENCE, {rdy, u_mem.slp, u_mem.park, u_mem.light_n} ===
-                      {e_rdy, e_slp, e_park, e_light_n},
-                      $sformatf("%s: at %0d ps RDY %b SLP %b PARK %b LIGHT_N %b (sequence: %b %b %b %b)", case_what,
-                                $time, rdy, u_mem.slp, u_mem.park, u_mem.light_n, e_rdy, e_slp, e_park, e_light_n));
-                check(RDY_SLP, !(rdy === 1'b1 && u_mem.slp === 1'b1), $sformatf("%s: macro at %0d ps", case_what,
-                                                                               $time));
+    // EARLY before each edge's time, whether or not the clock runs, the outputs are compared with the sequence;
+    // before each rise the last access is judged and the next one's inputs, RDY, memory and Q are taken; before
+    // each fall, Q. RDY-SLP between the samples as well.
+    always @(posedge before_rise or posedge before_fall) begin
+        if (compare_on) begin
+            compare(MACRO_SEQUENCE, {rdy, u_mem.slp, u_mem.park, u_mem.light_n}, {e_rdy, e_slp, e_park, e_light_n},
+                    {"macro, ", case_what});
+            rdy_slp_sample(RDY_SLP, rdy, u_mem.slp, {"macro, ", case_what});
+        end
+        if (before_rise) begin
+            if (latched && rose) begin
+                judge();
+                latched = 1'b0;
             end
-            if (n % 2 == 0) begin
-                if (latched && rose) begin
-                    judge();
-                    latched = 1'b0;
-                end
-                if (clk_run && compare_on) begin
-                    latched = 1'b1;
-                    rose = 1'b0;
-                    l_t = $time + EARLY;
-                    l_rdy = rdy;
-                    l_re = re;
-                    l_we = we;
-                    l_a = a;
-                    l_d = d;
-                    l_q = q;
-                    for (int i = 0; i < 16; i++) l_mem[i] = u_mem.mem[i];
-                    rwl_seen = 16'h0;
-                    wwl_seen = 16'h0;
-                end
-            end else begin
-                q_fall = q;
+            if (clk_run && compare_on) begin
+                latched = 1'b1;
+                rose = 1'b0;
+                l_t = $time + EARLY;
+                l_rdy = rdy;
+                l_re = re;
+                l_we = we;
+                l_a = a;
+                l_d = d;
+                l_q = q;
+                for (int i = 0; i < 16; i++) l_mem[i] = u_mem.mem[i];
+                rwl_seen = 16'h0;
+                wwl_seen = 16'h0;
             end
-            #EARLY;
-            if (clk_run) clk = n % 2 == 0;
+        end else begin
+            q_fall = q;
         end
     end
-
-    always @(rdy or u_mem.slp) begin
-        if (rdy === 1'b1 && u_mem.slp === 1'b1) check(RDY_SLP, 1'b0, $sformatf("%s: macro RDY and SLP both 1 at %0d ps",
-                                                                               case_what, $time));
-    end
+    always @(rdy or u_mem.slp) rdy_slp_change(RDY_SLP, rdy, u_mem.slp, {"macro, ", case_what});
 
     // ---- sequence ----
 
     longint r;                  // the rise that latches the inputs set next
     logic   sleep_next = 1'b0;  // SLEEP for that rise
-
-    // wait until the time t, if it is still ahead
-    task automatic at(input longint t);
-        // verilator lint_off ZERODLY
-        if (t > $time) #(t - $time);
-        // verilator lint_on ZERODLY
-    endtask
 
     // inputs for the rise r, set SETTLE after the rise before it
     task automatic access(input bit re_v, input bit we_v, input int a_v, input logic [15:0] d_v);
@@ -277,29 +251,13 @@ module vhr_macro_seq (
         end
     endtask
 
+    initial require(MACRO_SEQUENCE, DEAD_ACCESS, LIVE_ACCESS, FIRST_READ, WAKE_EARLY, ROUND_TRIP, RDY_SLP);
+
     initial begin
-        require(MACRO_SEQUENCE);
-        require(DEAD_ACCESS);
-        require(LIVE_ACCESS);
-        require(FIRST_READ);
-        require(WAKE_EARLY);
-        require(ROUND_TRIP);
-        require(RDY_SLP);
-        rst_n = 1'bx;
-        sleep = 1'bx;
-        deep = 1'bx;
-        re = 1'bx;
-        we = 1'bx;
-        a = 4'bx;
-        d = 16'bx;
+        // the inputs unknown for the first ps
+        {rst_n, sleep, deep, re, we, a, d} = 'x;
         #1;
-        rst_n = 1'b0;
-        sleep = 1'b0;
-        deep = 1'b0;
-        re = 1'b0;
-        we = 1'b0;
-        a = 4'h0;
-        d = 16'h0;
+        {rst_n, sleep, deep, re, we, a, d} = '0;
         compare_on = 1'b1;
         case_what = "reset";
         // released between the first and second rise; accesses at the rises before RDY rises fire nothing

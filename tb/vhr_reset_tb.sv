@@ -8,17 +8,10 @@
 module vhr_reset_tb;
     import vhr_tb_pkg::*;
 
-    localparam longint PERIOD = 10000;  // ps, 100 MHz
-    localparam longint HALF = PERIOD / 2;
-    localparam longint EARLY = 4;       // ps, outputs sampled this long before each CLK edge
-    localparam longint SETTLE = 500;    // ps after a rise: the inputs move to the next access
-
-    logic        clk = 1'b0;
-    logic        rst_n, sleep, deep, re, we;
+    logic        clk, before_rise, before_fall;
+    logic        rst_n, sleep, deep, re, we, rdy;
     logic [3:0]  a;
-    logic [15:0] d;
-    logic [15:0] q;
-    logic        rdy;
+    logic [15:0] d, q;
 
     vhr_sram_model u_mem (.CLK(clk), .RST_N(rst_n), .SLEEP(sleep), .DEEP(deep), .A(a), .RE(re), .WE(we), .D(d),
                           .Q(q), .RDY(rdy));
@@ -27,6 +20,8 @@ module vhr_reset_tb;
     bit    watch = 1'b0;   // count the outputs' unknowns at every sample
     bit    done = 1'b0;
     string case_what = "";
+
+    vhr_tb_clock u_clock (.run(1'b1), .done(done), .clk(clk), .before_rise(before_rise), .before_fall(before_fall));
 
     function automatic void count(input string where);
         logic [3:0] outs;
@@ -40,28 +35,7 @@ module vhr_reset_tb;
         end
     endfunction
 
-    initial begin : clock
-        longint n;
-        n = 0;
-        while (!done) begin
-            #(HALF - EARLY);
-            n++;
-            if (watch) count(case_what);
-            #EARLY;
-            clk = n % 2 == 0;
-        end
-    end
-
-    // wait until the time t, if it is still ahead
-    task automatic at(input longint t);
-        // verilator lint_off ZERODLY
-        if (t > $time) #(t - $time);
-        // verilator lint_on ZERODLY
-    endtask
-
-    function automatic longint next_rise();
-        return ($time / PERIOD + 2) * PERIOD;
-    endfunction
+    always @(posedge before_rise or posedge before_fall) if (watch) count(case_what);
 
     // a write at the rise r and a read at r + PERIOD; Q checked before the read's fall
     task automatic write_read(input longint r, input logic [3:0] row, input logic [15:0] word);
@@ -86,31 +60,9 @@ module vhr_reset_tb;
 
     function automatic void in_reset();
         count({case_what, ", in reset"});
-        check(RESET_VALUES, {rdy, u_mem.slp, u_mem.park, u_mem.light_n} === 4'b0001,
+        check(RESET_VALUES, {rdy, u_mem.slp, u_mem.park, u_mem.light_n} === IN_RESET,
               $sformatf("%s: in reset RDY %b SLP %b PARK %b LIGHT_N %b", case_what, rdy, u_mem.slp, u_mem.park,
                         u_mem.light_n));
-    endfunction
-
-    // release offset i, in ps after a CLK rise (negative: before it)
-    localparam int N_OFFSETS = 15;
-    function automatic longint offset(input int i);
-        case (i)
-            0: return -3;
-            1: return -2;
-            2: return -1;
-            3: return 1;
-            4: return 2;
-            5: return 3;
-            6: return HALF / 4;
-            7: return HALF / 2;
-            8: return HALF - 3;
-            9: return HALF - 1;
-            10: return HALF + 1;
-            11: return HALF + 3;
-            12: return HALF + HALF / 2;
-            13: return PERIOD - HALF / 4;
-            default: return PERIOD - 10;
-        endcase
     endfunction
 
     // from: 0 active, 1 light sleep, 2 deep sleep
@@ -144,24 +96,13 @@ module vhr_reset_tb;
         write_read(next_rise(), o[3:0] ^ 4'(from), word);
     endtask
 
+    initial require(RESET_VALUES, RESET_READ);
+
     initial begin
-        require(RESET_VALUES);
-        require(RESET_READ);
-        rst_n = 1'bx;
-        sleep = 1'bx;
-        deep = 1'bx;
-        re = 1'bx;
-        we = 1'bx;
-        a = 4'bx;
-        d = 16'bx;
+        // the inputs unknown for the first ps
+        {rst_n, sleep, deep, re, we, a, d} = 'x;
         #1;
-        rst_n = 1'b0;
-        sleep = 1'b0;
-        deep = 1'b0;
-        re = 1'b0;
-        we = 1'b0;
-        a = 4'h0;
-        d = 16'h0;
+        {rst_n, sleep, deep, re, we, a, d} = '0;
         case_what = "power-up";
         at(PERIOD + HALF / 2);
         in_reset();

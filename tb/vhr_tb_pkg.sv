@@ -1,6 +1,8 @@
-// vhr_tb_pkg: the named checks of the controller's benches. Each evaluation of a check is counted; a failed one
-// prints "FAIL <check>: <what>" (the first few of each check, the rest counted only), and report() ends the log
-// with "failures = N". A check that a bench requires but never evaluated counts as one failure.
+// vhr_tb_pkg: the named checks of the controller's benches and what the benches share. Each evaluation of a check
+// is counted; a failed one prints "FAIL <check>: <what>" (the first few of each check, the rest counted only), and
+// report() ends the log with "failures = N". A check that a bench requires but never evaluated counts as one
+// failure. Shared: the clock's timing (the clock itself is vhr_tb_clock), waiting until a time, the reset release
+// offsets, the comparison of the controller's outputs with its sequence and the RDY-SLP interlock check.
 `timescale 1ps/1ps
 
 package vhr_tb_pkg;
@@ -30,6 +32,14 @@ package vhr_tb_pkg;
     } check_t;
 
     localparam int SHOWN = 10;  // failures printed per check
+
+    localparam longint PERIOD = 10000;  // ps, CLK at 100 MHz
+    localparam longint HALF = PERIOD / 2;
+    localparam longint EARLY = 4;       // ps, outputs sampled this long before each CLK edge
+    localparam longint SETTLE = 500;    // ps after a rise: the inputs move to the next access
+
+    // {RDY, SLP, PARK, LIGHT_N} during reset
+    localparam logic [3:0] IN_RESET = 4'b0001;
 
     int  evaluated [N_CHECKS];
     int  failed    [N_CHECKS];
@@ -67,8 +77,14 @@ package vhr_tb_pkg;
         return if_false;
     endfunction
 
-    function automatic void require(check_t c);
-        required[c] = 1'b1;
+    // the checks that a bench must evaluate, up to eight (N_CHECKS: none)
+    function automatic void require(input check_t c0, input check_t c1 = N_CHECKS, input check_t c2 = N_CHECKS,
+                                    input check_t c3 = N_CHECKS, input check_t c4 = N_CHECKS,
+                                    input check_t c5 = N_CHECKS, input check_t c6 = N_CHECKS,
+                                    input check_t c7 = N_CHECKS);
+        check_t c [8];
+        c = '{c0, c1, c2, c3, c4, c5, c6, c7};
+        for (int i = 0; i < 8; i++) if (c[i] != N_CHECKS) required[c[i]] = 1'b1;
     endfunction
 
     function automatic void check(check_t c, bit ok, string what);
@@ -79,6 +95,66 @@ package vhr_tb_pkg;
             if (failed[c] == SHOWN + 1) $display("FAIL %s: further failures of this check counted, not printed",
                                                  check_name(c));
         end
+    endfunction
+
+    // wait until the time t, if it is still ahead
+    task automatic at(input longint t);
+        // verilator lint_off ZERODLY
+        if (t > $time) #(t - $time);
+        // verilator lint_on ZERODLY
+    endtask
+
+    // the CLK rise after the next one
+    function automatic longint next_rise();
+        return ($time / PERIOD + 2) * PERIOD;
+    endfunction
+
+    // reset release offset i, in ps after a CLK rise (negative: before it): within 1 to 3 ps of each edge, and
+    // between them
+    localparam int N_OFFSETS = 15;
+    function automatic longint offset(input int i);
+        case (i)
+            0: return -3;
+            1: return -2;
+            2: return -1;
+            3: return 1;
+            4: return 2;
+            5: return 3;
+            6: return HALF / 4;
+            7: return HALF / 2;
+            8: return HALF - 3;
+            9: return HALF - 1;
+            10: return HALF + 1;
+            11: return HALF + 3;
+            12: return HALF + HALF / 2;
+            13: return PERIOD - HALF / 4;
+            default: return PERIOD - 10;
+        endcase
+    endfunction
+
+    // the outputs {RDY, SLP, PARK, LIGHT_N} and the sequence's
+    function automatic string outputs_text(input logic [3:0] outs, input logic [3:0] expected);
+        return $sformatf("RDY %b SLP %b PARK %b LIGHT_N %b (sequence: %b %b %b %b)", outs[3], outs[2], outs[1],
+                         outs[0], expected[3], expected[2], expected[1], expected[0]);
+    endfunction
+
+    // the outputs {RDY, SLP, PARK, LIGHT_N} against the sequence's, now (the text written only for a failure, these
+    // two being evaluated at every sample)
+    function automatic void compare(input check_t c, input logic [3:0] outs, input logic [3:0] expected,
+                                    input string what);
+        if (outs === expected) check(c, 1'b1, "");
+        else check(c, 1'b0, $sformatf("%s: at %0d ps %s", what, $time, outputs_text(outs, expected)));
+    endfunction
+
+    // RDY = 1 never while SLP = 1: sampled (every call evaluates the check) ...
+    function automatic void rdy_slp_sample(input check_t c, input logic rdy, input logic slp, input string what);
+        if (!(rdy === 1'b1 && slp === 1'b1)) check(c, 1'b1, "");
+        else check(c, 1'b0, $sformatf("%s: at %0d ps", what, $time));
+    endfunction
+
+    // ... and on any change of RDY or SLP between the samples (only a failure is counted)
+    function automatic void rdy_slp_change(input check_t c, input logic rdy, input logic slp, input string what);
+        if (rdy === 1'b1 && slp === 1'b1) check(c, 1'b0, $sformatf("%s: RDY and SLP both 1 at %0d ps", what, $time));
     endfunction
 
     // one line per check, then the total
