@@ -6,7 +6,7 @@ PYTHON ?= python3
 
 CTRL_PORTS := clk,rst_n,sleep,deep,rdy,slp,light_n,park
 
-.PHONY: all ctrl netlists layout test rules split crossings compare check-hold-core clean
+.PHONY: all ctrl netlists layout test rules split crossings compare check-hold-core datasheet clean
 
 all: ctrl netlists layout
 
@@ -87,6 +87,12 @@ check-hold-core:
 	awk -v a="$$project" -v b="$$fault" -v least=$(HOLD_SHIFT_MV) \
 	  'BEGIN { shift = a - b; if (shift < 0) shift = -shift; if (shift > least) exit 0; \
 	  print "check-hold-core: the margin moved " shift " mV, not more than " least; exit 1 }'
+
+# the datasheet's curves (docs/plots) and per-corner rows (docs/datasheet_rows.md) from a whole sign-off run of
+# signoff/sram.toml and signoff/tile.toml, e.g. make datasheet BUILD=build/signoff
+datasheet:
+	@test -n "$(BUILD)" || { echo "datasheet: name the sign-off run's folder, e.g. make datasheet BUILD=build/signoff"; exit 1; }
+	$(PYTHON) scripts/plot_datasheet.py --build $(BUILD)
 
 clean:
 	rm -rf build
