@@ -63,9 +63,17 @@ crossings: all
 
 # the datasheet's comparisons, on the schematic at the five corners, outside CI; docs/datasheet.md records them
 COMPARE_CORNERS := tt,ss_cold,ff_hot,sf_cold,fs_hot
-compare: all
+# the controller's placed cell area, for the periphery's area estimate
+PERIPH_FLOW := build/flow/logs/ihp-sg13g2/vhr_ctrl/base/6_report.json
+
+compare: all $(PERIPH_FLOW)
 	signoff sim signoff/sram.toml footer_hv latch_bank --schematic -j 2 --corner $(COMPARE_CORNERS) --out build/compare
+	signoff sim signoff/sram.toml leak -j 2 --corner $(COMPARE_CORNERS) --out build/compare/leak
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r benches/compare/footer_area.py
+	$(PYTHON) benches/compare/periph_area.py
+
+$(PERIPH_FLOW): rtl/vhr_ctrl.sv flow/config.mk flow/run.py
+	signoff sim signoff/sram.toml flow --out build/compare/flow
 
 # the hold bench must follow the cell's own netlist: a copy with the pull-ups shortened must move the margin
 HOLD_FAULT := tests/faults/hold_core_pullup.patch

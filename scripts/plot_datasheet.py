@@ -531,7 +531,7 @@ def at_words(at):
 
 def corner_table(run):
     """Each row of values.csv with its figures by corner and what table.md prints for it. A row must be printed in
-    table.md and measured at each of its corners."""
+    table.md and measured at each of its corners; a row of table.md with no figure must be printed 'not measured'."""
     specs, rows, corners = run["specs"], run["rows"], run["corners"]
     by_about = {}
     for name, spec in specs.items():
@@ -576,9 +576,15 @@ def corner_table(run):
                       "where": line["Where"], "least": line["Least"], "greatest": line["Greatest"],
                       "unit": row["unit"], "netlist": " / ".join(row["netlists"]), "status": line["Status"],
                       "statistic": any(key[2] for key in row["groups"])})
-    unprinted = [name for name in printed if name not in rows]
-    if unprinted:
-        raise DatasheetError(f"{run['folder'] / 'values.csv'} has no figure for row {', '.join(unprinted)}")
+    # a row that signoff prints as not measured has no line in values.csv: it stands in the table as such
+    for name, line in printed.items():
+        if name in rows:
+            continue
+        if not line["Status"].startswith("not measured"):
+            raise DatasheetError(f"{run['folder'] / 'values.csv'} has no figure for row {name} ({line['Status']})")
+        table.append({"name": name, "limit": line["Limit"], "cells": {corner: "not measured" for corner in corners},
+                      "worst": "", "where": "", "least": "", "greatest": "", "unit": line["Unit"], "netlist": "",
+                      "status": line["Status"], "statistic": False})
     return table
 
 

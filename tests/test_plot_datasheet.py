@@ -264,6 +264,20 @@ def test_table_row_not_measured_fails(tmp_path):
         plot_datasheet.corner_table(run)
 
 
+def test_table_row_printed_not_measured_stands_as_such(tmp_path):
+    text = "\n".join(line for line in (CASES / "datasheet_values.csv").read_text().splitlines()
+                     if not line.startswith("sleep_current")) + "\n"
+    folder = spec_folder(tmp_path, text)
+    table = (folder / "table.md").read_text().replace(
+        "| deep-sleep current per bit | at most 300 | 192.76 | pA | ff_hot | 192.76 | 192.76 | met on the extracted netlist |",
+        "| deep-sleep current per bit | at most 300 |  | pA |  |  |  | not measured (stretch) |")
+    (folder / "table.md").write_text(table)
+    rows = table_cells(plot_datasheet.read_run(folder, CONFIG))
+    assert rows["sleep_current"]["cells"] == {"tt": "not measured", "ss_cold": "not measured", "ff_hot": "not measured"}
+    assert rows["sleep_current"]["status"] == "not measured (stretch)"
+    assert rows["read_access"]["cells"]["ss_cold"] == "0.8573"
+
+
 def test_run_without_table_fails(tmp_path):
     folder = spec_folder(tmp_path)
     (folder / "table.md").unlink()

@@ -134,17 +134,40 @@ def latch_bank():
     for word in range(WORDS):
         lines += [f"XL{word}_{bit} Q{word}_{bit} D{bit} G{word} VDD VSS sg13g2_dlhq_1" for bit in range(BITS)]
     lines.append("")
-    sets = []
+    held = []
+    hints = []
     for word in range(WORDS):
         for bit in range(BITS):
-            level = "{vdd}" if stored(word, bit) else "0"
-            other = "0" if stored(word, bit) else "{vdd}"
-            sets += [f"v(xl{word}_{bit}.qint)={level}", f"v(xl{word}_{bit}.qint_b)={other}"]
-    lines += [".ic " + " ".join(sets[index:index + 8]) for index in range(0, len(sets), 8)]
-    lines += ["", "* an operating point from nodesets loses half the states in gmin stepping, and a start with uic leaves",
-              "* tens of uA flowing at 10 ns: the transient starts from the operating point with the stored states",
-              "* held (.ic without uic), and the bank's current is read at its end",
-              ".control", "tran 10p 10n", "let last = length(time) - 1", "let held = 0"]
+            cell = f"xl{word}_{bit}"
+            high, low = ("{vdd}", "0") if stored(word, bit) else ("0", "{vdd}")
+            held.append(f"v({cell}.qint)={high}")
+            hints += [f"v({cell}.qint_b)={low}", f"v(q{word}_{bit})={high}", f"v({cell}.gate_b)={{vdd}}",
+                      f"v({cell}.gate_bb)=0", f"v({cell}.db)={'0' if stored(0, bit) else '{vdd}'}"]
+    lines += [
+        "* the stored state: each latch's storage node held in the transient's operating point (.ic without uic)",
+        "* one node a latch: in each Newton iteration of that operating point ngspice clears the row of every .ic node,",
+        "* looking up every circuit node; with two nodes a latch an iteration cost as much as 16 transient ones",
+    ]
+    lines += [".ic " + " ".join(held[index:index + 8]) for index in range(0, len(held), 8)]
+    lines += [
+        "* every other driven node of the latch at the level its state and its inputs give, so that Newton converges",
+        "* from its first guess in about 20 iterations: from 0 V it fell back on gmin stepping, which at -40 C took over",
+        "* 15 minutes; the floating nodes between two off devices are left to the operating point",
+    ]
+    lines += [".nodeset " + " ".join(hints[index:index + 8]) for index in range(0, len(hints), 8)]
+    lines += [
+        "",
+        "* gear: a latch's supply current rings under the trapezoidal rule; klu for the factoring",
+        ".option method=gear klu",
+        ".save i(VDD) v(VDD) " + " ".join(f"v(q{word}_{bit})" for word in range(WORDS) for bit in range(BITS)),
+        "",
+        "* released from the operating point, the nodes held there settle within a nanosecond; the bank's current is",
+        "* read at 1 ns and 10 ns and must agree within 1 %",
+        ".control",
+        "tran 0.1n 10n",
+        "let last = length(time) - 1",
+        "let held = 0",
+    ]
     for word in range(WORDS):
         for bit in range(BITS):
             q = f"v(q{word}_{bit})[last]"
@@ -152,11 +175,18 @@ def latch_bank():
             lines += [f"if {test}", "  let held = held + 1", "end"]
     lines += [
         'echo "bits_held = $&held"',
+        "meas tran i_early find i(VDD) at=1n",
         "let bank = -i(VDD)[last]*1e9",
-        "let per_bit = -i(VDD)[last]/256*1e12",
+        f"let per_bit = -i(VDD)[last]/{WORDS * BITS}*1e12",
+        f"let per_bit_early = -i_early/{WORDS * BITS}*1e12",
+        "let settle = abs(per_bit - per_bit_early)/per_bit*100",
+        'echo "i_bit_1ns_pa = $&per_bit_early"',
+        'echo "settle_pct = $&settle"',
         f"if held = {WORDS * BITS}",
-        '  echo "i_bank_na = $&bank"',
-        '  echo "i_bit_pa = $&per_bit"',
+        "  if settle < 1",
+        '    echo "i_bank_na = $&bank"',
+        '    echo "i_bit_pa = $&per_bit"',
+        "  end",
         "end",
         ".endc",
         "",

@@ -88,19 +88,36 @@ with one oxide and no island.
 
 ## Against the latches it replaces
 
-Bench latch_bank (`signoff sim signoff/sram.toml latch_bank --schematic`): 256 of the kit's sg13g2_dlhq_1 holding a
-checkerboard with their gates closed, the state the sequencer's latch bank idles in; its current is the bank's own
-supply. The macro's figures are the leak bench's on the extracted tile (CI run of 9380d31): array (cells, footers,
-clamps) and periphery (row decoder, write drivers, read columns, controller) in deep sleep.
+Bench latch_bank (`make compare`: `signoff sim signoff/sram.toml latch_bank --schematic` at the five corners): 256 of
+the kit's sg13g2_dlhq_1 holding a checkerboard with their gates closed, the state the sequencer's latch bank idles
+in; its current is the bank's own supply, read at 1 ns and at 10 ns of a transient from the held state (they agree
+within 0.001 %). The macro's side is the leak bench at the same corners (`signoff sim signoff/sram.toml leak
+--corner ...`, extracted tile, periphery as schematic): the array (cells, footers, clamps; the worse of all cells at
+0 and all at 1) and the periphery (row decoder, write drivers, read columns, controller, buffers) in deep sleep. Both
+run on this version.
 
-| corner | latch bank, 256 bits | per bit | macro array, 256 bits | array + periphery |
-|---|---|---|---|---|
-| tt | 76.2 nA | 297.5 pA | not printed by the CI's leak run (its rows are at ff_hot) | |
-| ff_hot | 4.43 uA | 17.3 nA | 49.4 nA (192.8 pA a bit) | 0.75 uA (periphery 704 nA) |
-| ss_cold, sf_cold | not measured: the bank's transient at -40 C did not end within 15 minutes and was stopped | | | |
+| corner | latch bank, per bit | latch bank, 256 bits | macro array, per bit | macro array, 256 bits | periphery | array + periphery (per bit) | bank / (array + periphery) |
+|---|---|---|---|---|---|---|---|
+| tt | 298 pA | 76.2 nA | 7.59 pA | 1.94 nA | 12.9 nA | 14.8 nA (57.8 pA) | 5.1 |
+| ss_cold | 12.7 pA | 3.25 nA | 0.704 pA | 0.180 nA | 0.644 nA | 0.824 nA (3.22 pA) | 3.9 |
+| ff_hot | 17.3 nA | 4.43 uA | 193 pA | 49.3 nA | 695 nA | 744 nA (2.91 nA) | 6.0 |
+| sf_cold | 64.8 pA | 16.6 nA | 3.18 pA | 0.815 nA | 3.06 nA | 3.88 nA (15.1 pA) | 4.3 |
+| fs_hot | 2.11 nA | 539 nA | 39.4 pA | 10.1 nA | 93.1 nA | 103 nA (403 pA) | 5.2 |
 
-Area per bit: the latch is 8.16 x 3.78 um, 30.8 um² (the kit's LEF and Liberty); the drawn tile gives 29.8 um² a bit
-for the array. The periphery is not drawn, so the macro's area with periphery is not given yet.
+The array alone draws 18 to 90 times less than the latch bank; with its periphery the macro draws 4 to 6 times
+less. The periphery, not the array, sets the macro's shutdown current (design review L7).
 
-At ff_hot the macro in deep sleep draws about a sixth of the latch bank's current with its periphery, and about a
-ninetieth without it: the periphery, not the array, sets the macro's shutdown current (design review L7).
+Area per bit (`make compare`, benches/compare/periph_area.py):
+
+| | area per bit | source |
+|---|---|---|
+| sg13g2_dlhq_1 latch | 30.8 um² (8.16 x 3.78 um) | the kit's LEF |
+| macro array | 29.8 um² (tile 477.05 um² for 16 bits) | the drawn tile |
+| macro with periphery | 49.6 um² (12,693 um² in all), an estimate | see below |
+
+The periphery is not drawn, so its area is an estimate: 5,060 um². The kit cells count at their LEF size (the four
+buffers, 51 um²) and the controller at the flow's placed cell area (653 um²). Each hand-drawn transistor counts at
+the active area the kit's PCell draws for it, and that sum is divided by the packing the drawn tile reaches (its 134
+devices' active is 12.0 % of its area): row decoder 2,184 um², write drivers 865 um², read columns 1,308 um². The
+kit's own standard cells pack their active at 28 to 51 %, so a periphery drawn as tightly as those would take about
+half this area; 49.6 um² a bit is the pessimistic figure.

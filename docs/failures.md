@@ -174,13 +174,18 @@ The repaired controller wrote its next state as `next = sleep ? ENTERING : ACTIV
 ("This assignment requires an explicit cast"), so the controller's bench did not compile. The next state is now set by
 if statements, which both accept.
 
-## Latch bank from nodesets
+## Latch bank from nodesets, and at -40 C
 
 The bank of 256 sg13g2_dlhq_1 latches lost half its stored states at its operating point (gmin stepping left the
-nodesets), and a transient started with `uic` from the stored states still drew tens of uA at 10 ns. The bench now
-holds the stored states with `.ic` for the transient's own operating point (no `uic`) and reads the bank's current at
-the end: 256 bits held, 297.5 pA a bit at tt. At ss_cold and sf_cold that transient had not ended after 15 minutes
-and was stopped; those two corners stay unmeasured.
+nodesets), and a transient started with `uic` from the stored states still drew tens of uA at 10 ns. Holding both
+storage nodes of every latch with `.ic` (512 nodes) then gave 256 bits at tt and ff_hot, but at ss_cold and sf_cold
+the transient had not ended after 15 minutes. Each `.ic` node costs a pass over every circuit node in each Newton
+iteration of the transient's operating point (0.67 s an iteration with KLU), and with every other node starting at
+0 V Newton did not converge at -40 C and fell back on gmin stepping. At t = 0 the `.ic` clamp also fed the high
+nodes' leakage in place of the supply (9.4 against 12.7 pA a bit at ss_cold). The bench now holds only each latch's
+qint with `.ic`, puts its other driven nodes at their levels with `.nodeset`, runs gear with KLU for 10 ns and reads
+the bank's current at 1 and 10 ns (they agree within 0.001 % at every corner): 256 bits at every corner, 0.9 to 1.5
+core-minutes a corner.
 
 ## The flow's power grid
 
@@ -198,3 +203,42 @@ east edge left one Metal3 spacing violation that took the router 27 iterations; 
   The equation now has V_kick (benches/model/sense.sp) and half the wordline's rise. The error is 4 to 9 % on a copy of the tree.
 - Leakage fit: at ss_cold, 1.32 V the fit's tiles lost every cell, because each point was an operating point from nodesets set for 1.08 V. The supply is now swept by continuation from the held state.
 - Column's read cell: at fs_hot its operating point came out flipped. It is now held at 0 by its own write port.
+
+## Deep-sleep current above the stretch figure (tried, not adopted)
+
+The array draws 192.8 pA a bit at ff_hot on the extracted tile (leak, all cells 0), against the stretch figure of
+150 pA. The deep clamp, a single 0.15/0.5 um pmos, holds VGND at 296 mV there, and the off pull-downs carry 118 of
+the tile's 184 pA a bit (`make split`). A weaker clamp lets VGND rise until the cells' own current meets it. On the
+schematic tile at ff_hot (tile_leak, `--schematic`, on copies with the clamp's length changed), the clamp's length
+gave:
+
+| deep clamp | VGND deep | current per bit |
+|---|---|---|
+| 0.5 um (the product) | 296 mV | 184.0 pA |
+| 1 um | 307 mV | 177.0 pA |
+| 2 um | 322 mV | 168.3 pA |
+| 8 um | 362 mV | 146.9 pA |
+| 12 um | 376 mV | 140.1 pA |
+| 20 um | 397 mV | 131.3 pA |
+| three 6.5 um in series | 396 mV | 131.6 pA |
+| none (gate at VDD) | 16 of 32 cells lost | |
+
+A trial drew the clamp as three 0.15/6.2 um pmos in series (18.6 um) in the empty strip left of the footer, with the
+tile's outline unchanged (DRC clean, LVS matched, 136 devices). On its extraction the array drew 140.9 pA a bit at
+ff_hot (leak) and the tile 131.8 pA; wake at ss_cold stayed at 32.0 ns with 512 bits retained. What stopped it:
+
+- VGND in deep sleep rose to 419 mV at ss_cold and to about 400 mV at the hot corners. The hold bench then lost
+  samples at -40 C (13 of 30 at ss_cold, 7 of 30 at fs_hot, 1.08 V). Its VGND tie fell a decade every 35 mV of the
+  sweep, a factor of 1.93 a step: behind the weak clamp one step moved VGND by 70 mV and Newton landed the tile's
+  cells on the flipped state. The same sample held its state with the sweep five times finer, and gave 279 mV
+  with the slower tie below.
+- A tie falling a decade every 97.5 mV, plus 1000 iterations for the first operating point, brought every sample at
+  1.08 V back except two operating points at ss_cold, -40 C. It doubled the hold bench's time to about 15 s a sample,
+  about 90 more core-minutes in CI.
+- At 0.9 V, one sample at fs_hot, 85 C lost a neighbouring cell of the tile before the measured cell flipped. The
+  measured cell's crossover current lifts a VGND that the weak clamp no longer holds, which is a real loss of margin.
+  At ss_cold, -40 C, 10 of 30 samples jumped to another solution in the fine sweep.
+
+The product keeps the 0.5 um clamp. The trial stands as a branch of the repository, deep-clamp-trial. Taking it up
+needs a hold bench that stays within CI's time on the weak clamp, and the 0.9 V retention of a tile whose neighbour
+is disturbed.
