@@ -163,8 +163,9 @@ def run(command, log, cwd=ROOT):
         output.write(" ".join(str(part) for part in command) + "\n")
         output.flush()
         try:
-            result = subprocess.run([str(part) for part in command], cwd=cwd, stdout=output,
-                                    stderr=subprocess.STDOUT, timeout=TIMEOUT_S)
+            # no tool may wait on an input that is never closed
+            result = subprocess.run([str(part) for part in command], cwd=cwd, stdin=subprocess.DEVNULL,
+                                    stdout=output, stderr=subprocess.STDOUT, timeout=TIMEOUT_S)
         except subprocess.TimeoutExpired:
             raise BenchError(f"{command[0]} timed out after {TIMEOUT_S} s, see {log}") from None
     if result.returncode != 0:
@@ -205,7 +206,12 @@ def main():
         if source != NETLIST and not source.exists():
             raise BenchError(f"{source} is missing")
     if not NETLIST.exists() or NETLIST.stat().st_mtime < RTL.stat().st_mtime:
-        run(["make", "ctrl"], logs / "make_ctrl.log")
+        try:
+            run(["make", "ctrl"], logs / "make_ctrl.log")
+        finally:
+            # Yosys's own log lives in the tree's build folder, which a planted fault's copy loses: keep a copy
+            if (BUILD.parent / "ctrl" / "yosys.log").exists() and logs != BUILD:
+                shutil.copy(BUILD.parent / "ctrl" / "yosys.log", logs / "yosys.log")
     flops = state_flops(NETLIST.read_text())
     resettable = cell_resets((CELLS / "sg13g2_stdcell.v").read_text())
     (BUILD / FLOPS_INCLUDE).write_text(flops_include(flops, resettable) + "\n")

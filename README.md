@@ -30,15 +30,15 @@ periphery is simulated as schematic with estimated wire loads.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 9380d31 (a second clean-clone run of
-c6977de printed the same row figures), which ran
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 4e3e459 with an empty HOME, which ran
 `signoff run signoff/sram.toml` and `signoff run signoff/tile.toml` (figures as the benches printed them, in the run
-folders under build/signoff/). The tile is simulated as its extraction (Magic, capacitance only) in every bench, the
-periphery as schematic; the hold bench's measured cell is the cell's schematic core on the extracted tile's VGND.
-Mismatch rows give mean minus three sigma of 30 fixed-seed samples. sram ends SIGNOFF OPEN: every row of the
-specification that is built is met, and what stays open is in signoff/pending (the model, the controller's bench,
-reset test and flow, the datasheet, and the two stretch figures below, which signoff prints but does not gate). tile
-ends SIGNOFF PASS.
+folders under build/signoff/); the rows that were built before print the same figures as the earlier clean-clone runs
+of 9380d31 and c6977de. The tile is simulated as its extraction (Magic, capacitance only) in every bench, the
+periphery as schematic; the hold bench's measured cell is the cell's schematic core on the extracted tile's VGND, and
+the model bench's blocks are schematics. Mismatch rows give mean minus three sigma of 30 fixed-seed samples. Every
+row of the specification is met; the two stretch figures below are not, and signoff prints them without gating. The
+verdicts are the run's last lines: see the run time below. docs/datasheet_rows.md lists every row at every corner,
+made from the same run.
 
 | row | limit | figure | corner | bench [figure] |
 |---|---|---|---|---|
@@ -56,12 +56,13 @@ ends SIGNOFF PASS.
 | sleep_current_stretch (stretch) | 150 pA | 192.8 pA, missed | ff_hot | leak [i_bit_pa] |
 | retention_0v9 (stretch), 0.9 V | 60 mV | not measured: 1 of 300 samples gave no value (ss_cold, -40 C, sample 17, where a point of the DC sweep just past the jump did not converge); the other 299 give 145.7 mV, worst at fs_hot 85 C | every corner | hold [snm_deep_mv] |
 | periphery_leakage (reported) | none | 704 nA for the whole periphery | ff_hot | leak [i_periph_pa] |
-| ctrl_bench: failed checks of the controller's bench, Icarus and Verilator | 0 | 0 (run by hand of benches/ctrl_run.py on this version; not yet from a CI run) | none | ctrl [failures] |
-| ctrl_reset: outputs unknown after reset, Icarus | 0 | 0 (same run) | none | ctrl [reset_unknowns] |
-| ctrl_setup_slack, routed, slow and fast, 5% derate | 0 ns | 2.279 ns, RDY's half-cycle path at slow (`signoff sim signoff/sram.toml flow`; not yet from a CI run) | slow, fast Liberty | flow [setup_slack_ns] |
-| ctrl_hold_slack | 0 ns | 0.111 ns (same run) | slow, fast Liberty | flow [hold_slack_ns] |
-| ctrl_route: violations after detailed routing | 0 | 0 (same run) | | flow [route_violations] |
-| model_access: model against the column's read access | 15 % | 5.19 % at tt (model 0.463 ns, column 0.488 ns), 0.54 % at ff_hot, from the clean-clone `.ci/run` of e4acf8d (its command-bench logs; the run had not ended when this was written); the bench stops at ss_cold, sf_cold and fs_hot (signoff/pending) | every corner | model [access_err_pct] |
+| ctrl_bench: failed checks of the controller's bench, Icarus and Verilator | 0 | 0 | none | ctrl [failures] |
+| ctrl_reset: outputs unknown after reset, Icarus | 0 | 0 | none | ctrl [reset_unknowns] |
+| ctrl_setup_slack, routed, slow and fast, 5% derate | 0 ns | 2.279 ns, RDY's half-cycle path at slow | slow, fast Liberty | flow [setup_slack_ns] |
+| ctrl_hold_slack | 0 ns | 0.111 ns | slow, fast Liberty | flow [hold_slack_ns] |
+| ctrl_route: violations after detailed routing | 0 | 0 | | flow [route_violations] |
+| model_access: the model's read access against the column's, RWL rise to sense output | 15 % | 8.79 % (model 0.782 ns, column 0.857 ns); 4.16 tt, 0.25 ff_hot, 7.90 sf_cold, 5.25 fs_hot | ss_cold | model [access_err_pct] |
+| model_leak (project's row): the model's deep-sleep current of a tile against the transistors' at 0 C, 1.14 V and 60 C, 1.26 V, points its fit left out | 15 % | 11.38 %; 6.58 tt, 1.88 ff_hot, 5.27 sf_cold, 2.97 fs_hot | ss_cold | model [leak_err_pct] |
 
 Hold margin at 1.08 V per corner and temperature, mean minus three sigma (same run):
 
@@ -96,26 +97,46 @@ clock stopped, read back, then the inverse is written, held 1 us in light sleep 
 
 ## Run time
 
-The clean-clone `.ci/run` above took 48.8 min of wall time on 8 cores, 325 core-minutes of user time: build, tests
-and the rule script under a minute, `signoff run signoff/sram.toml` 48.3 min, `signoff run signoff/tile.toml` 15 s. signoff runs one ngspice
-thread a run and fills the cores; the five func runs set the floor. Core-minutes below are each bench's runs summed,
-from their run folders' file times.
+The clean-clone `.ci/run` above took 97.8 min of wall time on this machine's 8 cores and 647 core-minutes of user time
+(`/usr/bin/time`): build, tests and the rule script about a minute, `signoff run signoff/sram.toml` 96.8 min (its
+benches 86.7 min, the planted faults 10.1 min), `signoff run signoff/tile.toml` 20 s. signoff runs one ngspice thread a
+run and fills the cores; the five func runs set the floor. Core-minutes below are each bench's runs summed, from their
+run folders' file times, so they include the slowing of a full machine.
 
 | bench | runs | core-minutes | longest run |
 |---|---|---|---|
-| func | 5 corners | 140 | 29.6 min |
-| wake (tile operating point, both macros' sleep entry, release) | 5 corners | 100 | 20.7 min |
-| setup | 5 corners | 36 | 7.6 min |
-| hold | 600 samples (two rows, 5 corners, 2 temperatures) | 35 | 0.4 min |
-| read | 5 corners | 4.8 | 1.1 min |
-| read under the planted fault rdsense_no_keeper | 5 corners | 5.5 | 1.2 min |
-| power | tt | 3.8 | 3.8 min |
-| leak | ff_hot | 1.5 | 1.5 min |
-| write | 30 samples | 1.2 | under 0.1 min |
+| func | 5 corners | 257 | 54.8 min |
+| wake (tile operating point, both macros' sleep entry, release) | 5 corners | 179 | 39.3 min |
+| hold | 600 samples (two rows, 5 corners, 2 temperatures) | 89 | 1.0 min |
+| setup | 5 corners | 66 | 14.0 min |
+| model (block decks, the column's first read, the model in Icarus) | 5 corners | 11 | 2.8 min |
+| read | 5 corners | 9.8 | 2.1 min |
+| power | tt | 7.3 | 7.3 min |
+| leak | ff_hot | 2.9 | 2.9 min |
+| write | 30 samples | 2.6 | 0.1 min |
+| flow (stock OpenROAD flow on the controller) | one | 1.4 | 1.4 min |
+| ctrl (controller bench, Icarus and Verilator, gate-level) | one | 0.8 | 0.8 min |
+| planted faults, in that run: read under rdsense_no_keeper, model under rdsense_strong_keeper, ctrl under ctrl_sync_one_flop | 5, 5, 1 | 34 | 10 min |
 | tile: DRC, LVS, extraction, tile_leak, planted layout fault | | under 0.5 | |
 
-The second run took 49.5 min and 334 core-minutes. On a machine with two cores the same run would take about 165 min of wall time by this count, over the 120 min
-that CI allows there; on 8 cores it stays under 60 min.
+This is twice the 325 core-minutes and 48.8 min of the earlier clean-clone run of 9380d31 on the same benches: every
+bench took about twice its earlier time, func 48 to 55 min a corner against 30, while the controller, model, flow and
+fault benches added about 60 core-minutes. The cause of the general slowing is not found; the run is over the 60 min
+aimed at for 8 cores (design review L6).
+
+That run ended SIGNOFF PASS for tile and SIGNOFF FAIL for sram, on its planted faults alone; every row passed. Two
+faults went uncaught there:
+
+- rdsense_strong_keeper was entered against model_access. It pushed the model's error to 18.3 % at ss_cold, but at
+  sf_cold the column read the wrong value and the model bench gave no figure, which signoff counts as an error and
+  not as a catch. The keeper at 0.3 and 0.5 um, tried after, only slows the read, and the model follows it (at most
+  9.9 %), as a model fitted to the blocks should. The fault is now entered against read_access. There the read bench
+  gives 1000 ns at sf_cold, the wrong-read figure, and between 0.43 and 1.79 ns at the other corners
+  (`signoff sim signoff/sram.toml read` on a patched copy).
+- ctrl_sync_one_flop: in the fault's copy, Yosys ran past the ctrl bench's 600 s limit. It was caught in the
+  previous landing's CI and again in a later `signoff run signoff/sram.toml --only faults` on this
+  tree (486080 failures), and synthesis takes under a second by hand. The cause is not found. benches/ctrl_run.py
+  now gives the tools a closed input and keeps Yosys's log beside the bench's.
 
 ## Layout
 
@@ -154,7 +175,7 @@ run pass 10 um, TopMetal2 5 um). It finds no violation on the tile. The extracte
 | Q[15:0] | output | read data, valid before CLK fall and held until the next read, also through sleep; Q moves during a read cycle |
 | SLEEP | input | sampled at CLK rise: 1 asks for sleep, 0 for wake |
 | DEEP | input | static: 1 deep sleep, 0 light sleep, taken when sleep is entered |
-| RST_N | input | asynchronous reset of the controller, active low |
+| RST_N | input | reset of the controller, active low: asserted at once, released through a two-flop synchroniser on CLK rise |
 | RDY | output | 1 while accesses are accepted; an access latched while RDY = 0 fires no wordline |
 
 The setup time has margin over the shortest one measured in the row decoder's bench (0.10 ns at ss_cold, 0.05 ns at
@@ -168,8 +189,10 @@ half a cycle before the input latches close. SLEEP seen at edge k lets the acces
 falls at the following CLK fall, and edge k+1 turns the footers off (SLP), parks the read bitlines at VSS (PARK) and
 sets the clamp from DEEP (LIGHT_N = DEEP). SLEEP low seen at edge m turns the footers back on and releases the
 bitlines; RDY rises at the fall after edge m in light sleep or after edge m+1 in deep sleep, so the first read is at
-edge m+1 or m+2. Reset turns the footers on, sets LIGHT_N = 1 and RDY = 0; RDY rises at the first CLK fall after
-release.
+edge m+1 or m+2. Reset turns the footers on, sets PARK = 0, LIGHT_N = 1 and RDY = 0 at once; its release passes two flops on CLK rise,
+so every register leaves reset on the same edge, the second rise after RST_N rises, and RDY rises at the fall after
+it. Every register takes its value from the next state, so any mix of register values is a defined state after one
+rise; SLP and PARK only rise while RDY = 0, and RDY only rises while SLP = 0.
 
 Inside a cycle the order is set by construction. At CLK rise the input latches close, then the strobes rise from the
 latched enables, then one wordline. At CLK fall the wordline and strobes fall, the output latch closes as RSTB falls,
@@ -194,7 +217,9 @@ bench at the typical corner; the second runs the measurement tests and the rule 
 does both from a clean clone, then runs `signoff run` on every configuration in signoff/ and prints signoff/pending,
 the list of what is not met or not built yet. Outside CI: `make split` prints the per-device split of the deep-sleep
 current on the schematic, `make crossings` runs each block's shortest bench at the corners' crossings, and
-`make check-hold-core` checks that a change to the cell's netlist reaches the hold figure.
+`make check-hold-core` checks that a change to the cell's netlist reaches the hold figure, `make compare` runs the
+datasheet's two comparisons (benches/compare/) and the periphery's area estimate, and `make datasheet BUILD=build/signoff`
+draws the datasheet's curves and per-corner rows from a whole sign-off run (scripts/plot_datasheet.py).
 
 The whole-macro benches start from the cells' initial states under reset with no operating point, because an
 operating point of the whole macro fell back on gmin stepping for over ten minutes. The wake bench is a command
@@ -211,9 +236,15 @@ cells' nets deep in the macro as the extraction does (xc0_0_q).
 | macro/ | tile, array and macro top, typed out by gen_netlists.py and gen_top.py |
 | layout/ | the tile's klayout.db script and the script of its picture |
 | rtl/vhr_ctrl.sv | sleep controller |
+| tb/ | the controller's self-checking bench, reset test and gate-level late-flop cases (Icarus and Verilator), run by benches/ctrl_run.py |
+| model/ | real-number SystemVerilog model of the macro (vhr_sram_model.sv) and its sweep over temperature and supply (sweep.py) |
+| flow/ | the stock OpenROAD flow on the controller (config, constraints, run.py) |
 | benches/ | signoff benches; func, setup, leak, wake and power are typed out by their gen_*.py from stimulus.py; wake_run.py runs the wake bench |
 | benches/blocks/ | each block's own bench |
+| benches/model/ | the model bench's block decks and testbench, run by benches/model_run.py |
+| benches/compare/ | the datasheet's comparisons: hv footer, latch bank, periphery area |
+| scripts/ | the controller's netlist to SPICE, the func plot, the datasheet's curves and rows |
 | python/vhr/ | measurements: function, wake, power, hold margin, write margin, state carried between runs, layout rules |
 | tests/ | pytest tests of the measurements, their cases, and the planted faults (tests/faults) |
 | signoff/ | sign-off configurations (sram.toml for the macro, tile.toml for the drawn tile), the locked limits and the pending list |
-| docs/ | design review table (review.md), design failures (failures.md), corner crossings (crossings.md), plots |
+| docs/ | datasheet (datasheet.md and its generated datasheet_rows.md), design review table (review.md), design failures (failures.md), corner crossings (crossings.md), plots |

@@ -1,8 +1,12 @@
 # valueholdram: 16 x 16 retention SRAM macro, IHP SG13G2 — datasheet
 
-This datasheet is kept in docs/, the project's one documentation folder. Its curves are not drawn yet (signoff/pending,
-row datasheet); the tables below give the figures, each with the run that made it and whether it comes from the
-model, the schematic or the extracted tile.
+This datasheet is kept in docs/, the project's one documentation folder. Each figure names the run that made it and
+whether it comes from the model, the schematic or the extracted tile. The sign-off figures come from the clean-clone
+`.ci/run` of commit 4e3e459 (`signoff run signoff/sram.toml` and `signoff/tile.toml`); its curves and the per-corner
+table docs/datasheet_rows.md were drawn from that run by `make datasheet BUILD=...` (scripts/plot_datasheet.py). In
+the run's values the netlist reads "schematic" wherever any block of a bench is a schematic: the read, hold, leak,
+func, setup, wake and power benches simulate the drawn tile as its extraction and the periphery as schematic; the
+model bench's blocks are all schematics.
 
 ## What it is
 
@@ -29,11 +33,11 @@ cycle sooner); DEEP sleep (narrow clamp only, least leakage). The drawn tile is 
 
 | quantity | value | source |
 |---|---|---|
-| setup of A, RE, WE, D before CLK rise | 0.5 ns: every other word written and read back with every input arriving exactly 0.5 ns before the rise, 128 of 128 bits at every corner | setup bench, schematic periphery on the extracted tile (`signoff run signoff/sram.toml`, CI) |
+| setup of A, RE, WE, D before CLK rise | 0.5 ns: every other word written and read back with every input arriving exactly 0.5 ns before the rise, 128 of 128 bits at every corner | setup bench, schematic periphery on the extracted tile (`signoff run signoff/sram.toml`, run of 4e3e459) |
 | hold after CLK rise | inputs may move 0.1 ns after each edge (func bench's awkward edges, 512 of 512 bits at every corner) | func bench, same run |
-| RWL rise to sense output | 0.857 ns ss_cold, 0.488 tt, 0.347 ff_hot, 0.685 sf_cold, 0.601 fs_hot (limit 4 ns) | read bench, extracted column, CI run of 9380d31 |
-| CLK rise to Q | 1.22 ns at tt, 0.93 ns at ff_hot, from the model (at tt: wordline 0.42 ns + access 0.46 ns + latch and driver 0.34 ns) | model, parameters from the model bench's block runs in the clean-clone `.ci/run` of e4acf8d |
-| wake, SLEEP released to first valid read | 32.0 ns deep, 22.0 ns light at ss_cold (limit 40 ns); 31.2 / 21.2 at tt | wake bench, extracted tile, CI run of 9380d31; 31.2 ns at tt again with the synchronised controller (`signoff sim signoff/sram.toml wake --corner tt`) |
+| RWL rise to sense output | 0.857 ns ss_cold, 0.488 tt, 0.347 ff_hot, 0.685 sf_cold, 0.601 fs_hot (limit 4 ns) | read bench, column of extracted tiles, run of 4e3e459 |
+| CLK rise to Q | 1.23 ns tt, 1.91 ss_cold, 0.93 ff_hot, 1.57 sf_cold, 1.54 fs_hot, from the model (at tt: wordline 0.43 ns + access 0.47 ns + latch and driver 0.34 ns) | model, parameters from the model bench's block runs (schematic) at each corner, run of 4e3e459 |
+| wake, SLEEP released to first valid read | deep / light: 32.0 / 22.0 ns ss_cold (limit 40 ns), 31.2 / 21.2 tt, 30.9 / 20.9 ff_hot, 31.6 / 21.6 sf_cold, 31.6 / 21.6 fs_hot; the model gives 31.8 / 21.8 at ss_cold | wake bench, extracted tile, run of 4e3e459; model bench |
 | reset release to RDY = 1 | the second CLK rise after RST_N rises releases the controller; RDY rises at the fall after it | controller RTL, ctrl bench |
 
 ## Mode sequence
@@ -48,17 +52,36 @@ cycle sooner); DEEP sleep (narrow clamp only, least leakage). The drawn tile is 
 
 ## Rows
 
-The README's results table gives every row of the specification with its figure at each corner and its run. The
-controller's rows, from this version's benches:
+Every row of the specification and of the project at every corner, with its limit, worst figure and verdict, is in
+docs/datasheet_rows.md (generated from the run above). All rows are met; of the stretch figures, the deep-sleep current
+of 150 pA a bit is missed (192.8 pA at ff_hot) and the hold margin at 0.9 V is not measured (one of 300 samples at
+ss_cold, -40 C does not converge past the jump; the other 299 give 145.7 mV at worst against 60 mV).
 
-| row | limit | figure | source |
-|---|---|---|---|
-| ctrl_bench: failed checks, Icarus and Verilator | 0 | 0 | ctrl bench in the clean-clone `.ci/run` of e4acf8d |
-| ctrl_reset: outputs unknown after reset, Icarus | 0 | 0 | same run |
-| ctrl_setup_slack, slow and fast, 5% derate, routed | 0 ns | 2.279 ns (RDY's half-cycle path, slow) | flow bench in the clean-clone `.ci/run` of e4acf8d |
-| ctrl_hold_slack | 0 ns | 0.111 ns (a register to PARK/SLP, fast) | same run |
-| ctrl_route: violations after detailed routing | 0 | 0 | same run |
-| model_access: model against the column's read access | 15 % | 5.19 % at tt (model 0.463 ns, column 0.488 ns), 0.54 % at ff_hot; not measured at ss_cold, sf_cold, fs_hot (signoff/pending) | model bench in the clean-clone `.ci/run` of e4acf8d, extracted tile |
+## Curves
+
+Read access from RWL rise to the sense output against supply: the model's curve at each corner's temperature
+(model/sweep.py on the parameters the model bench fitted at that corner) and the transistors' figures at the corner's
+own supply (the read bench's column and the model bench's own copy of it; they coincide). The model stays 0.3 to 8.8 %
+below the transistors at the five corners (row model_access); away from the corner's supply the curve is the model's
+alone.
+
+![read access](plots/read_access.png)
+
+Deep- and light-sleep current per bit against temperature at 1.08, 1.2 and 1.32 V, for the tt and ff processes: the
+model's curves, the tile points it was fitted on (filled) and the two points its fit left out (open, row model_leak,
+worst 11.4 % at ss_cold), with the leak bench's whole-array figure at ff_hot (star). The curves between the points are
+the model's.
+
+![sleep current](plots/sleep_current.png)
+
+The deep-sleep hold margin of the mismatch run at 1.08 V: each of the 30 samples at each corner and temperature, with
+the mean minus three sigma that the row judges.
+
+![hold margin](plots/hold_spread.png)
+
+The drawn tile (21.45 x 22.24 um):
+
+![tile layout](plots/tile_layout.png)
 
 ## The footer: long-channel sg13_lv stack against an sg13_hv device
 
