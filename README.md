@@ -134,9 +134,9 @@ faults went uncaught there:
   gives 1000 ns at sf_cold, the wrong-read figure, and between 0.43 and 1.79 ns at the other corners
   (`signoff sim signoff/sram.toml read` on a patched copy).
 - ctrl_sync_one_flop: in the fault's copy, Yosys ran past the ctrl bench's 600 s limit. It was caught in the
-  previous landing's CI and again in a later `signoff run signoff/sram.toml --only faults` on this
-  tree (486080 failures), and synthesis takes under a second by hand. The cause is not found. benches/ctrl_run.py
-  now gives the tools a closed input and keeps Yosys's log beside the bench's.
+  previous landing's CI, and a later `signoff run signoff/sram.toml --only faults` on this tree gave 486080 failures
+  in its ctrl run before it was stopped; synthesis takes under a second by hand. The cause is not found.
+  benches/ctrl_run.py now gives the tools a closed input and keeps Yosys's log beside the bench's.
 
 ## Layout
 

@@ -242,3 +242,17 @@ ff_hot (leak) and the tile 131.8 pA; wake at ss_cold stayed at 32.0 ns with 512 
 The product keeps the 0.5 um clamp. The trial stands as a branch of the repository, deep-clamp-trial. Taking it up
 needs a hold bench that stays within CI's time on the weak clamp, and the 0.9 V retention of a tile whose neighbour
 is disturbed.
+
+## Planted faults that signoff did not count as caught
+
+In the clean-clone run of 4e3e459 every row passed, but two planted faults went uncaught:
+
+- rdsense_strong_keeper (the read column's keeper at minimum length) was entered against model_access. It took the
+  model's error to 18.3 % at ss_cold, but at sf_cold the column read the wrong value, so the model bench gave no
+  figure there. signoff counts a run with no figure as an error, not as a catch. A keeper at 0.3 or 0.5 um only slows
+  the read, and the model, fitted to the same blocks, follows it within 9.9 %. The fault now stands against
+  read_access. With the patch, the read bench gives 1000 ns at sf_cold, its figure for a wrong read, and a figure at
+  every other corner.
+- ctrl_sync_one_flop: the fault copy's `make ctrl` ran past the bench's 600 s limit inside Yosys, where it takes
+  under a second by hand and in the fault run of the landing before. No cause was found. The bench now runs every tool
+  with its input closed and keeps Yosys's log with its own logs, so that the next stall leaves a trace.
