@@ -256,3 +256,12 @@ In the clean-clone run of 4e3e459 every row passed, but two planted faults went 
 - ctrl_sync_one_flop: the fault copy's `make ctrl` ran past the bench's 600 s limit inside Yosys, where it takes
   under a second by hand and in the fault run of the landing before. No cause was found. The bench now runs every tool
   with its input closed and keeps Yosys's log with its own logs, so that the next stall leaves a trace.
+
+## Hold margin at 0.9 V: one sample without a value
+
+At 0.9 V (the stretch row retention_0v9) one of 300 samples, ss_cold, -40 C, seed 17, gives no value: the operating
+point that starts its sweep does not converge. With `.option itl1=1000` in benches/hold.sp that sample converged and
+gave 240 mV, and the 1.08 V row kept every figure (194.8 mV worst, 300 of 300), but sample 4 at the same corner then
+lost a cell of the tile at sweep 0.45 V, before its jump, so the row still had one sample without a value
+(`signoff sim signoff/sram.toml hold -j 8`, whole bench). The option was not kept. The other 299 samples give
+145.7 mV at worst (fs_hot, 85 C) against 60 mV.
