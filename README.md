@@ -124,6 +124,9 @@ bench took about twice its earlier time, func 48 to 55 min a corner against 30, 
 fault benches added about 60 core-minutes. The cause of the general slowing is not found; the run is over the 60 min
 aimed at for 8 cores (design review L6).
 
+Outside CI, `make compare` runs footer_hv (about 1 core-minute a corner), latch_bank (0.9 to 1.5) and leak (2.4 to
+2.8) at the five corners, and periph_area.py in under a second; `make datasheet` takes under a minute.
+
 That run ended SIGNOFF PASS for tile and SIGNOFF FAIL for sram, on its planted faults alone; every row passed. Two
 faults went uncaught there:
 

@@ -85,7 +85,9 @@ The drawn tile (21.45 x 22.24 um):
 
 ## The footer: long-channel sg13_lv stack against an sg13_hv device
 
-Bench footer_hv (`make compare`, `signoff sim signoff/sram.toml footer_hv --schematic` at the five corners): one tile
+Bench footer_hv (`make compare`, `signoff sim signoff/sram.toml footer_hv --schematic` at the five corners, run on the tree
+of b64ef94; the cells, vhr_gate, vhr_gate_hv.sp and footer_hv.sp are unchanged since, and the run took about a
+core-minute a corner): one tile
 of the product beside the same tile with benches/compare/vhr_gate_hv.sp, whose footer is a single sg13_hv nmos at the
 kit's least length (0.45 um), 0.4 um wide so that it sinks what the lv stack does at tt (7.2 against 7.3 uA at 0.1 V).
 Schematic tiles, 16 cells a tile, checkerboard.
@@ -126,6 +128,11 @@ run on this version.
 | ff_hot | 17.3 nA | 4.43 uA | 193 pA | 49.3 nA | 695 nA | 744 nA (2.91 nA) | 6.0 |
 | sf_cold | 64.8 pA | 16.6 nA | 3.18 pA | 0.815 nA | 3.06 nA | 3.88 nA (15.1 pA) | 4.3 |
 | fs_hot | 2.11 nA | 539 nA | 39.4 pA | 10.1 nA | 93.1 nA | 103 nA (403 pA) | 5.2 |
+
+The latches' outputs Q are not loaded: the gate leakage of the logic a real bank would drive is not in its figure.
+The latch bank took 0.9 to 1.5 core-minutes a corner, leak 2.4 to 2.8 (`make compare`, and the latch bank again at
+ss_cold with its supply current written out: it settles within 0.5 ns of the release to 3.25 nA and stays there to
+10 ns, with the stored levels flat).
 
 The array alone draws 18 to 90 times less than the latch bank; with its periphery the macro draws 4 to 6 times
 less. The periphery, not the array, sets the macro's shutdown current (design review L7).
