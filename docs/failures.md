@@ -259,9 +259,16 @@ In the clean-clone run of 4e3e459 every row passed, but two planted faults went 
 
 ## Hold margin at 0.9 V: one sample without a value
 
-At 0.9 V (the stretch row retention_0v9) one of 300 samples, ss_cold, -40 C, seed 17, gives no value: the operating
-point that starts its sweep does not converge. With `.option itl1=1000` in benches/hold.sp that sample converged and
-gave 240 mV, and the 1.08 V row kept every figure (194.8 mV worst, 300 of 300), but sample 4 at the same corner then
-lost a cell of the tile at sweep 0.45 V, before its jump, so the row still had one sample without a value
-(`signoff sim signoff/sram.toml hold -j 8`, whole bench). The option was not kept. The other 299 samples give
-145.7 mV at worst (fs_hot, 85 C) against 60 mV.
+At 0.9 V (the stretch row retention_0v9) one of 300 samples, ss_cold, -40 C, seed 17, gives no value. Its log shows
+where: the second sweep with Q = 1 stops at sweep 0.34 V, near the noise level where the cell flips, after Newton's
+50 iterations, gmin stepping, source stepping and the transient operating point all failed there ("trouble with node
+xt.vgnd"). The other 299 samples give 145.7 mV at worst (fs_hot, 85 C) against 60 mV. Attempts, each a whole
+`signoff sim signoff/sram.toml hold` run on the 600 samples:
+
+1. `.option itl1=1000` in benches/hold.sp: sample 17 converged and gave 240 mV, and the 1.08 V row kept every figure
+   (194.8 mV worst, 300 of 300), but sample 4 at the same corner then lost a cell of the tile at sweep 0.45 V, before
+   its jump, so the row still had one sample without a value (`-j 8`). Not kept.
+2. `.option itl2=500` (500 Newton iterations a sweep point before the fallbacks): sample 17 converged and gave
+   240 mV, and the 1.08 V row kept every figure (194.8 mV worst), but two other samples at 0.9 V then lost a cell of the
+   tile before their jump (tt, -40 C, sample 3, at sweep -0.41 V; fs_hot, 85 C, sample 3, at 0.37 V), so two of 300
+   gave no value (`-j 3`, 31.6 min). More iterations let Newton land on another state of the bistable tile. Not kept.
