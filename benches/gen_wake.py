@@ -6,7 +6,7 @@ and the schedule benches/wake.json."""
 import json
 from pathlib import Path
 
-from stimulus import Stimulus, cell_states, checkerboard, heading, macro_lines, save_lines, supplies
+from stimulus import MACRO_OPTIONS, Stimulus, cell_states, checkerboard, heading, macro_lines, save_lines, supplies
 
 PERIOD_NS = 10.0
 QUIET_NS = 10.0
@@ -60,7 +60,7 @@ def entry_deck():
         lines += cell_states(f"x{mode}.xcore", checkerboard)
     lines += [
         "",
-        ".option method=gear reltol=1e-4 klu",
+        *MACRO_OPTIONS,
         "* no operating point: with every latch of the macro in it, it fell back on gmin stepping for over ten minutes,",
         "* so the run starts from the cells' initial states under reset, every other node at 0 V",
         ".control",
@@ -97,7 +97,7 @@ def deck():
         "* 0 V and the glitch upsets the controller's flip-flops",
         ".include wake_state.sp",
         "",
-        ".option method=gear reltol=1e-4 klu",
+        *MACRO_OPTIONS,
         *save_lines(nodes),
         ".control",
         f"tran 0.1n {plan['stop_ns']:.1f}n 0 1n",

@@ -162,6 +162,15 @@ def transient(table, nodes, step, stop_ns, tmax):
     ]
 
 
+# the whole macro's transient: Newton held to reltol 1e-4, for at the default 1e-3 the function bench stopped at ss_cold
+# on a timestep too small at the controller's outputs; trtol 70 puts the step's truncation bound back where reltol 1e-3
+# and the default trtol 7 put it (the bound scales with their product), which halves the time points
+MACRO_OPTIONS = [
+    "* Newton to reltol 1e-4; the step's truncation bound, reltol times trtol, as at ngspice's defaults",
+    ".option method=gear reltol=1e-4 trtol=70 klu",
+]
+
+
 ACCESS_NODES = (["clk", "rdy"] + [f"q{bit}" for bit in range(16)]
                 + [f"xdut.xcore.wwl{row}" for row in range(16)] + [f"xdut.xcore.rwl{row}" for row in range(16)])
 
@@ -178,7 +187,7 @@ def access_deck(title, generator, stim, start_note, word_of_row, nodes, table, s
         start_note,
         *cell_states("xdut.xcore", word_of_row),
         "",
-        ".option method=gear reltol=1e-4 klu",
+        *MACRO_OPTIONS,
         *save_lines(nodes),
         *transient(table, nodes, step, stop_ns, tmax),
     ]

@@ -198,7 +198,8 @@ Crdy_light rdy_light 0 10f
 * 0 V and the glitch upsets the controller's flip-flops
 .include wake_state.sp
 
-.option method=gear reltol=1e-4 klu
+* Newton to reltol 1e-4; the step's truncation bound, reltol times trtol, as at ngspice's defaults
+.option method=gear reltol=1e-4 trtol=70 klu
 .save v(clk_deep) v(rdy_deep) v(q0_deep) v(q1_deep) v(q2_deep) v(q3_deep) v(q4_deep) v(q5_deep)
 .save v(q6_deep) v(q7_deep) v(q8_deep) v(q9_deep) v(q10_deep) v(q11_deep) v(q12_deep) v(q13_deep)
 .save v(q14_deep) v(q15_deep) v(xdeep.xcore.xarray.xt0_0.vgnd) v(xdeep.xcore.slp) v(clk_light) v(rdy_light) v(q0_light) v(q1_light)

@@ -108,6 +108,20 @@ light-sleep read, with a timestep too small at an output of the controller's fli
 (itl4 = 100) stopped it at exactly the same point. With reltol = 1e-4 the run completed with 512 of 512 bits, in
 40 min instead of 18. The function and wake benches now run at reltol = 1e-4.
 
+With the repaired controller the same happens: at reltol = 1e-3 the function bench at ss_cold stopped 1346.7 ns into
+the run, 1.7 ns after a CLK fall that ended a read, on a timestep too small at the controller's LIGHT_N output. The
+tight tolerance also doubled the time points (15194 at tt against 7477 at 1e-3), and the whole-macro benches came to
+take 49 to 55 min a corner on this machine, past CI's limit in a whole run. ngspice bounds a step's truncation error
+by the product of reltol and trtol, while reltol alone sets Newton's test of convergence; so the whole-macro benches
+(function, setup, wake) now keep reltol = 1e-4 and set trtol = 70, the truncation bound of the defaults (1e-3 and 7).
+Run by hand on the CI run's decks: ss_cold completed with 512 of 512 bits in 26 min (7288 points) against 51 min at
+trtol 7; sf_cold and ff_hot likewise, 512 bits in 25 and 24 min; the other printed figures moved by at most 4.1 mV: the
+unselected wordlines' glitch peak (36.99 against 40.82 mV at sf_cold) and VGND's peak during writes (328.5 against
+324.4 mV at ff_hot). At reltol = 3e-4 and trtol 7, ss_cold also
+completed (35 min, 10554 points). `signoff sim signoff/sram.toml wake setup -j 8` with trtol 70: 512 bits settled and
+128 setup bits at every corner; wake 19 to 21 min a corner against 39 before, setup 6 to 7 against 14; first read
+after release 32.07 ns at ss_cold against 32.03, and within 0.06 ns of the earlier run at every corner and mode.
+
 ## A read column without its keeper passed the read bench
 
 With the keeper deleted from vhr_rdsense, the read bench's second read, whose high phase lasted 1 us, still read a 1
