@@ -97,10 +97,10 @@ check-hold-core:
 	  print "check-hold-core: the margin moved " shift " mV, not more than " least; exit 1 }'
 
 # the datasheet's curves (docs/plots) and per-corner rows (docs/datasheet_rows.md) from a whole sign-off run of
-# signoff/sram.toml and signoff/tile.toml, e.g. make datasheet BUILD=build/signoff
+# signoff/sram.toml and signoff/tile.toml, e.g. make datasheet BUILD=build/signoff RUN="the run's command and commit"
 datasheet:
 	@test -n "$(BUILD)" || { echo "datasheet: name the sign-off run's folder, e.g. make datasheet BUILD=build/signoff"; exit 1; }
-	$(PYTHON) scripts/plot_datasheet.py --build $(BUILD)
+	$(PYTHON) scripts/plot_datasheet.py --build $(BUILD) $(if $(RUN),--run "$(RUN)")
 
 clean:
 	rm -rf build
