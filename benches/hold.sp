@@ -38,8 +38,9 @@ XM WWL WBL WBL RWL RBL xt.vgnd VDD VSS Q QB GATE_Q GATE_QB vhr_cell8t_core
 
 * one noise voltage, copied in series with both gates, each copy pushing the stored state toward flipping
 * stored = 0 holds Q low: GATE_Q below QB raises Q, GATE_QB above Q lowers QB; stored = 1 reverses both
-* from zero it follows the sweep up to the knee and a tenth of it beyond: 10 mV steps, then 1 mV steps
-BNOISE NOISE 0 V = pwl(v(SWEEP), -1, {-vdd/2}, -0.39, {-vdd/2}, -0.33, 0, 1, 0) + min(max(v(SWEEP), 0), {knee}) + max(v(SWEEP) - {knee}, 0)/10
+* from zero it follows the sweep up to the knee and a twentieth of it beyond: 10 mV steps, then 0.5 mV steps, for at
+* 1 mV one sample (ss_cold, -40 C, 0.9 V, seed 17) found no solution at its jump (failure note: hold margin at 0.9 V)
+BNOISE NOISE 0 V = pwl(v(SWEEP), -1, {-vdd/2}, -0.39, {-vdd/2}, -0.33, 0, 1, 0) + min(max(v(SWEEP), 0), {knee}) + max(v(SWEEP) - {knee}, 0)/20
 EQ GATE_Q QB NOISE 0 {2*stored-1}
 EQB GATE_QB Q NOISE 0 {1-2*stored}
 
@@ -67,7 +68,7 @@ foreach state 0 1
   end
   alterparam knee = $&knee
   reset
-  let stop = knee + 0.4
+  let stop = knee + 0.5
   dc VSWEEP -0.42 $&stop 10m
   let tile = 10
   foreach difference v(xt.xc0_0.qb)-v(xt.xc0_0.q) v(xt.xc0_1.q)-v(xt.xc0_1.qb) v(xt.xc0_2.qb)-v(xt.xc0_2.q) v(xt.xc0_3.q)-v(xt.xc0_3.qb) v(xt.xc1_0.qb)-v(xt.xc1_0.q) v(xt.xc1_1.q)-v(xt.xc1_1.qb) v(xt.xc1_2.qb)-v(xt.xc1_2.q) v(xt.xc1_3.q)-v(xt.xc1_3.qb) v(xt.xc2_0.qb)-v(xt.xc2_0.q) v(xt.xc2_1.q)-v(xt.xc2_1.qb) v(xt.xc2_2.qb)-v(xt.xc2_2.q) v(xt.xc2_3.q)-v(xt.xc2_3.qb) v(xt.xc3_0.qb)-v(xt.xc3_0.q) v(xt.xc3_1.q)-v(xt.xc3_1.qb) v(xt.xc3_2.qb)-v(xt.xc3_2.q) v(xt.xc3_3.q)-v(xt.xc3_3.qb)

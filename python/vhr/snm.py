@@ -2,7 +2,7 @@
 
 The bench drives the measured cell's cross-coupled gates through one noise voltage, copied in series with each gate
 with the sign that pushes the stored state toward flipping, and sweeps it by continuation on the tile's own VGND.
-Below zero the sweep writes the tile and brings it into deep sleep; from zero it raises the noise, in 1 mV steps near
+Below zero the sweep writes the tile and brings it into deep sleep; from zero it raises the noise, in 0.5 mV steps near
 the jump. Each sweep is a table: the sweep, the noise, Q, QB, VGND, the smallest difference that a cell of the tile
 holds in the sense of its data, and the supply. The margin is the last noise at which the cell holds its state, the
 side of the largest square in that state's lobe of the butterfly, with every cell of the tile intact up to it. The

@@ -54,7 +54,7 @@ made from the same run.
 | retention_settled (project's row): every word after release from settled sleep | 512 | 512 at every corner | every corner | wake [bits_ok_settled] |
 | active_power at 100 MHz | 400 uW | 145.4 uW | tt | power [p_active_uw] |
 | sleep_current_stretch (stretch) | 150 pA | 192.8 pA, missed | ff_hot | leak [i_bit_pa] |
-| retention_0v9 (stretch), 0.9 V | 60 mV | not measured: 1 of 300 samples gave no value (ss_cold, -40 C, sample 17, where a point of the DC sweep just past the jump did not converge); the other 299 give 145.7 mV, worst at fs_hot 85 C | every corner | hold [snm_deep_mv] |
+| retention_0v9 (stretch), 0.9 V | 60 mV | 146.0 mV, worst at fs_hot 85 C; no sample lost of 300 | every corner | hold [snm_deep_mv] |
 | periphery_leakage (reported) | none | 704 nA for the whole periphery | ff_hot | leak [i_periph_pa] |
 | ctrl_bench: failed checks of the controller's bench, Icarus and Verilator | 0 | 0 | none | ctrl [failures] |
 | ctrl_reset: outputs unknown after reset, Icarus | 0 | 0 | none | ctrl [reset_unknowns] |

@@ -54,8 +54,8 @@ cycle sooner); DEEP sleep (narrow clamp only, least leakage). The drawn tile is 
 
 Every row of the specification and of the project at every corner, with its limit, worst figure and verdict, is in
 docs/datasheet_rows.md (generated from the run above). All rows are met; of the stretch figures, the deep-sleep current
-of 150 pA a bit is missed (192.8 pA at ff_hot) and the hold margin at 0.9 V is not measured (one of 300 samples at
-ss_cold, -40 C does not converge past the jump; the other 299 give 145.7 mV at worst against 60 mV).
+of 150 pA a bit is missed (192.8 pA at ff_hot); the hold margin at 0.9 V is met, 146.0 mV at worst (fs_hot, 85 C)
+against 60 mV, on all 300 samples.
 
 ## Curves
 

@@ -271,12 +271,12 @@ In the clean-clone run of 4e3e459 every row passed, but two planted faults went 
   under a second by hand and in the fault run of the landing before. No cause was found. The bench now runs every tool
   with its input closed and keeps Yosys's log with its own logs, so that the next stall leaves a trace.
 
-## Hold margin at 0.9 V: one sample without a value
+## Hold margin at 0.9 V: one sample without a value (fixed)
 
-At 0.9 V (the stretch row retention_0v9) one of 300 samples, ss_cold, -40 C, seed 17, gives no value. Its log shows
+At 0.9 V (the stretch row retention_0v9) one of 300 samples, ss_cold, -40 C, seed 17, gave no value. Its log showed
 where: the second sweep with Q = 1 stops at sweep 0.34 V, near the noise level where the cell flips, after Newton's
 50 iterations, gmin stepping, source stepping and the transient operating point all failed there ("trouble with node
-xt.vgnd"). The other 299 samples give 145.7 mV at worst (fs_hot, 85 C) against 60 mV. Attempts, each a whole
+xt.vgnd"). The other 299 samples gave 145.7 mV at worst (fs_hot, 85 C) against 60 mV. Attempts, each a whole
 `signoff sim signoff/sram.toml hold` run on the 600 samples:
 
 1. `.option itl1=1000` in benches/hold.sp: sample 17 converged and gave 240 mV, and the 1.08 V row kept every figure
@@ -286,3 +286,9 @@ xt.vgnd"). The other 299 samples give 145.7 mV at worst (fs_hot, 85 C) against 6
    240 mV, and the 1.08 V row kept every figure (194.8 mV worst), but two other samples at 0.9 V then lost a cell of the
    tile before their jump (tt, -40 C, sample 3, at sweep -0.41 V; fs_hot, 85 C, sample 3, at 0.37 V), so two of 300
    gave no value (`-j 3`, 31.6 min). More iterations let Newton land on another state of the bistable tile. Not kept.
+3. Finer steps past the knee, with the default iterations: the noise rises by a twentieth of the sweep (0.5 mV steps,
+   was a tenth, 1 mV) and the sweep runs 0.5 V past the knee (25 mV of noise, was 40). Sample 17 then converges at
+   every point and gives 240 mV (245.5 with Q = 0); all 600 samples give a value, the 0.9 V row 146.0 mV at worst
+   (fs_hot, 85 C) and the 1.08 V row 194.8 mV as before (`signoff sim signoff/sram.toml hold -j 8`, 6.5 min, 50
+   core-minutes). Kept. Why the smaller step converges was not studied apart; a nearer last solution at the jump is
+   the likely reason.

@@ -26,7 +26,7 @@ run is named, with the drawn tile simulated as its extraction and the periphery 
 | SR1 | CLK stopped as soon as RDY falls: the edge that sets SLP and PARK never comes | high | The pin table requires one more CLK rise after RDY falls | func keeps that edge; the controller bench's check that stops CLK right after it | run: the controller bench's check that stops CLK right after the edge that follows RDY's fall finds SLP = 1 (474 cases in Icarus), 0 failures (clean-clone `.ci/run` of 4e3e459) |
 | SR2 | An address latched late leaves the predecoders on the previous row, so a short pulse writes it | high | Setup time in the pin table with margin over the shortest measured | rowdec_unit's setup over every wordline; setup bench: every other word written and read with A, WE, RE and D arriving exactly 0.5 ns before CLK rise, row func_setup at every corner | run (`.ci/run`): 128 of 128 bits at every corner |
 | SR3 | RD's gate-oxide current leaves through RBL and is booked as periphery | medium | RA at the bitline, RD at VSS; leak takes the larger of the array's supply and ground currents, all cells at 0 and at 1 | leak bench (`i_bit_zeros_pa`, `i_bit_ones_pa`) | run: 192.8 and 183.7 pA per bit at ff_hot |
-| L1 | hold_snm_deep at ff_hot and fs_hot, -40 C: samples give no value, a fresh operating point lands on an unstable balance | high | One noise voltage drives both series sources and is swept by DC continuation from the held state; a first point not held or a tile cell lost before the jump fails the run | pytest of the sweep reader (known jump, first point flipped, tile cell lost); row hold_snm_deep at every corner and temperature | run (`.ci/run`): 194.8 mV worst (fs_hot 85 C), 300 of 300 samples at 1.08 V; at 0.9 V (stretch) 1 of 300 lost |
+| L1 | hold_snm_deep at ff_hot and fs_hot, -40 C: samples give no value, a fresh operating point lands on an unstable balance | high | One noise voltage drives both series sources and is swept by DC continuation from the held state; a first point not held or a tile cell lost before the jump fails the run | pytest of the sweep reader (known jump, first point flipped, tile cell lost); row hold_snm_deep at every corner and temperature | run (`.ci/run`): 194.8 mV worst (fs_hot 85 C), 300 of 300 samples at 1.08 V; at 0.9 V (stretch) 146.0 mV, 300 of 300, after finer steps past the knee (design failures: hold margin at 0.9 V) |
 | L2 | A change to the cell never reaches the hold figure: the bench measured its own copy | medium | The cell's file holds an open-gate core, and vhr_cell8t is that core closed; the hold bench instantiates the core | `make check-hold-core`: a patched copy with 0.13 um pull-ups moves snm_deep_mv | run: 330 mV in the project, 320 mV patched, at tt |
 | L3 | The keeper deleted from vhr_rdsense passes the read bench; read and array wire estimates differ | high | t_access_ns fails unless the long read is right; the read bench takes its word- and bitline wire from the array's own source (now the extracted tile) | planted fault rdsense_no_keeper, caught at ff_hot | run (`.ci/run`, faults): caught, 1000 ns at ff_hot and fs_hot |
 | L4 | LVS refuses the tile's ideal VGND capacitor; the leak benches probe devices by names that an extraction renames | high | The tile's schematic is devices only; signed benches read terminal currents only; the split moves to `make split` on the schematic | tile.toml's LVS; leak and tile_leak on the extracted tile | run: LVS match; tile_leak 183.1 pA per bit at ff_hot on the extraction |
