@@ -12,12 +12,17 @@ all: ctrl netlists layout
 
 ctrl: build/ctrl/vhr_ctrl.sp
 
+# ABC's temporary folder is a short fresh one under /tmp, never the tree's: Yosys drives ABC through a command line
+# that names that folder, and with TERM unset ABC hangs for good once the line reaches 80 characters (a TMPDIR of 36
+# or more, as a copy of the tree under /var/tmp gives; failure note: planted faults that signoff did not count)
 build/ctrl/vhr_ctrl.json: rtl/vhr_ctrl.sv
-	mkdir -p build/ctrl build/tmp
-	TMPDIR=$(abspath build/tmp) yosys -q -l build/ctrl/yosys.log -p "read_verilog -sv $<; \
+	mkdir -p build/ctrl
+	tmp=$$(mktemp -d /tmp/vhr-yosys.XXXXXX) && \
+	TMPDIR=$$tmp yosys -q -l build/ctrl/yosys.log -p "read_verilog -sv $<; \
 	  synth -top vhr_ctrl -flatten -nofsm; dfflibmap -liberty $(LIBERTY); abc -liberty $(LIBERTY); \
 	  opt_clean; hilomap -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO; opt_clean; stat -liberty $(LIBERTY); \
-	  write_verilog -noattr build/ctrl/vhr_ctrl.v; write_json $@"
+	  write_verilog -noattr build/ctrl/vhr_ctrl.v; write_json $@"; \
+	status=$$?; rm -rf $$tmp; exit $$status
 
 build/ctrl/vhr_ctrl.sp: build/ctrl/vhr_ctrl.json scripts/netlist_to_spice.py
 	$(PYTHON) scripts/netlist_to_spice.py $< --top vhr_ctrl --kit-spice $(KIT_SPICE) \

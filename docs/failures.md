@@ -253,9 +253,20 @@ ff_hot (leak) and the tile 131.8 pA; wake at ss_cold stayed at 32.0 ns with 512 
   measured cell's crossover current lifts a VGND that the weak clamp no longer holds, which is a real loss of margin.
   At ss_cold, -40 C, 10 of 30 samples jumped to another solution in the fine sweep.
 
+A third attempt took the same drawn clamp (the trial's gate block and layout on the product's tree) with the hold
+bench's slow tie, 1000 first-point iterations and the finer steps past the knee that fixed the 0.9 V sample of the
+product (hold margin at 0.9 V, below). The tile passed DRC and LVS and drew 131.8 pA a bit (tile_leak on its
+extraction, `signoff run signoff/tile.toml`); the hold bench (`signoff sim signoff/sram.toml hold -j 7`, 12.7 min,
+87 core-minutes) lost 1 of 300 samples at 1.08 V (ss_cold, -40 C, seed 27) and 11 of 300 at 0.9 V: eight lost a
+tile cell before the jump, three at ss_cold, -40 C found no operating point, and one at ff_hot, -40 C did not hold
+its state at the first point. In seed 27 a tile cell jumps from +0.647 V to -0.644 V between two sweep points while
+VGND moves by 1.6 mV, so Newton lands on another solution: the bench cannot measure the weak clamp. Where it gave
+figures at 1.08 V, the lowest sample of each corner and temperature lies between 30 mV below and 12 mV above the
+product's (same bench, same seeds). Not adopted.
+
 The product keeps the 0.5 um clamp. The trial stands as a branch of the repository, deep-clamp-trial. Taking it up
-needs a hold bench that stays within CI's time on the weak clamp, and the 0.9 V retention of a tile whose neighbour
-is disturbed.
+needs a hold bench that converges on the weak clamp within CI's time, and the 0.9 V retention of a tile whose
+neighbour is disturbed.
 
 ## Planted faults that signoff did not count as caught
 
@@ -268,8 +279,15 @@ In the clean-clone run of 4e3e459 every row passed, but two planted faults went 
   read_access. With the patch, the read bench gives 1000 ns at sf_cold, its figure for a wrong read, and a figure at
   every other corner.
 - ctrl_sync_one_flop: the fault copy's `make ctrl` ran past the bench's 600 s limit inside Yosys, where it takes
-  under a second by hand and in the fault run of the landing before. No cause was found. The bench now runs every tool
-  with its input closed and keeps Yosys's log with its own logs, so that the next stall leaves a trace.
+  under a second by hand and in the fault run of the landing before. The bench then ran every tool with its input
+  closed and kept Yosys's log with its own logs; the next clean-clone run (of 9a9b155) stalled the same way, its log
+  ending where Yosys hands the netlist to ABC. Cause, found by reproducing it: the recipe set TMPDIR to the tree's
+  own build/tmp, and signoff's copy of the tree lies under /var/tmp/signoff-XXXXXXXX/, so the folder is long. Yosys
+  drives ABC through a command line that names its temporary folder, and with TERM unset (as in CI and in signoff's
+  runs) ABC waits for good once that line reaches 80 characters: a TMPDIR of 36 characters or more hangs, 35 passes,
+  on a two-gate design as on the controller, and TERM=xterm passes at any length. The recipe now gives Yosys a fresh
+  folder under /tmp (21 characters) and removes it after; tests/test_ctrl_synthesis.py runs `make` from a copy at a
+  long path with TERM unset, and the old recipe fails it after its 60 s limit.
 
 ## Hold margin at 0.9 V: one sample without a value (fixed)
 
