@@ -30,14 +30,14 @@ periphery is simulated as schematic with estimated wire loads.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 4e3e459 with an empty HOME, which ran
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 7a69b6d with an empty HOME, which ran
 `signoff run signoff/sram.toml` and `signoff run signoff/tile.toml` (figures as the benches printed them, in the run
-folders under build/signoff/); the rows that were built before print the same figures as the earlier clean-clone runs
-of 9380d31 and c6977de. The tile is simulated as its extraction (Magic, capacitance only) in every bench, the
+folders under build/signoff/); the clean-clone run of 9a9b155 before it printed the same figure for every row. The tile is simulated as its extraction (Magic, capacitance only) in every bench, the
 periphery as schematic; the hold bench's measured cell is the cell's schematic core on the extracted tile's VGND, and
 the model bench's blocks are schematics. Mismatch rows give mean minus three sigma of 30 fixed-seed samples. Every
-row of the specification is met; the two stretch figures below are not, and signoff prints them without gating. The
-verdicts are the run's last lines: see the run time below. docs/datasheet_rows.md lists every row at every corner,
+row of the specification is met, and so is the stretch figure at 0.9 V; the stretch figure of the deep-sleep current
+is not, and signoff prints it without gating. The run ended SIGNOFF PASS for sram and for tile, with every planted
+fault caught: see the run time below. docs/datasheet_rows.md lists every row at every corner,
 made from the same run.
 
 | row | limit | figure | corner | bench [figure] |
@@ -50,12 +50,12 @@ made from the same run.
 | write_margin | 150 mV | 423.4 mV | ss_cold | write [write_margin_mv] |
 | sleep_current: array, footers and clamps per bit, extracted | 300 pA | 192.8 pA (all cells 0; 183.7 with all 1) | ff_hot | leak [i_bit_pa] |
 | tile_sleep_current: one extracted tile per bit | 300 pA | 183.1 pA | ff_hot | tile_leak [i_tile_bit_pa], signoff/tile.toml |
-| wake_time: release to first valid read, slower of deep and light | 40 ns | 32.0 ns deep, 22.0 ns light | ss_cold | wake [t_first_read_ns] |
+| wake_time: release to first valid read, slower of deep and light | 40 ns | 32.07 ns deep, 22.09 ns light | ss_cold | wake [t_first_read_ns] |
 | retention_settled (project's row): every word after release from settled sleep | 512 | 512 at every corner | every corner | wake [bits_ok_settled] |
 | active_power at 100 MHz | 400 uW | 145.4 uW | tt | power [p_active_uw] |
-| sleep_current_stretch (stretch) | 150 pA | 192.8 pA, missed | ff_hot | leak [i_bit_pa] |
+| sleep_current_stretch (stretch) | 150 pA | 192.8 pA, missed; out of reach after three attempts with a longer deep clamp, where the hold bench loses samples (design failures) | ff_hot | leak [i_bit_pa] |
 | retention_0v9 (stretch), 0.9 V | 60 mV | 146.0 mV, worst at fs_hot 85 C; no sample lost of 300 | every corner | hold [snm_deep_mv] |
-| periphery_leakage (reported) | none | 704 nA for the whole periphery | ff_hot | leak [i_periph_pa] |
+| periphery_leakage (reported) | none | 694.7 nA for the whole periphery | ff_hot | leak [i_periph_pa] |
 | ctrl_bench: failed checks of the controller's bench, Icarus and Verilator | 0 | 0 | none | ctrl [failures] |
 | ctrl_reset: outputs unknown after reset, Icarus | 0 | 0 | none | ctrl [reset_unknowns] |
 | ctrl_setup_slack, routed, slow and fast, 5% derate | 0 ns | 2.279 ns, RDY's half-cycle path at slow | slow, fast Liberty | flow [setup_slack_ns] |
@@ -68,21 +68,21 @@ Hold margin at 1.08 V per corner and temperature, mean minus three sigma (same r
 
 | corner | -40 C | 85 C |
 |---|---|---|
-| tt | 258.8 mV | 225.5 mV |
-| ss_cold | 257.8 mV | 244.9 mV |
-| ff_hot | 248.7 mV | 197.4 mV |
-| sf_cold | 248.6 mV | 240.7 mV |
-| fs_hot | 232.5 mV | 194.8 mV |
+| tt | 258.9 mV | 225.7 mV |
+| ss_cold | 258.3 mV | 245.3 mV |
+| ff_hot | 248.8 mV | 197.8 mV |
+| sf_cold | 248.6 mV | 241.0 mV |
+| fs_hot | 232.8 mV | 194.8 mV |
 
 The settled VGND that the wake bench starts from, from an operating point of one sleeping extracted tile, is 370 mV
-(deep) and 305 mV (light) at ss_cold and 296 and 237 mV at ff_hot; it drifts by less than 1 uV before the release.
-Light sleep wakes one cycle sooner at every corner (31.2 and 21.2 ns at tt). At the end of func's 1 us holds VGND has
-only reached -50 to -64 mV at the cold corners and tt, where the footer's turn-off couples it below ground, and 95 mV
-at ff_hot, so func tests retention near full supply and settled retention is the wake bench's. While a row is
-written, the VGND of the tiles on that row rises to 277 mV at tt and 324 mV at ff_hot (func [vgnd_write_peak_mv]):
-the four cells that flip in each tile draw their crossover current through the narrow stacked footer. The highest
-unselected wordline during any access is 60 mV at ff_hot (func and setup [wl_unselected_max_mv]), coupled from the
-selected one along the extracted tile.
+(deep) and 305 mV (light) at ss_cold and 296 and 237 mV at ff_hot; it drifts by less than 3 uV before the release.
+Light sleep wakes one cycle sooner at every corner (31.27 and 21.26 ns at tt). At the end of func's 1 us holds VGND
+has only reached -50 to -63 mV at the cold corners and tt, where the footer's turn-off couples it below ground, 34 to
+35 mV at fs_hot and 95 mV at ff_hot, so func tests retention near full supply and settled retention is the wake
+bench's. While a row is written, the VGND of the tiles on that row rises to 278 mV at tt and 329 mV at ff_hot (func
+[vgnd_write_peak_mv]): the four cells that flip in each tile draw their crossover current through the narrow stacked
+footer. The highest unselected wordline during any access is 58 mV at ff_hot (func [wl_unselected_max_mv]; 55 mV in
+setup), coupled from the selected one along the extracted tile.
 
 The deep-sleep split per bit at ff_hot (`make split`, tile_split on the schematic, all cells in a checkerboard) is
 27 pA in the off pull-ups, 118 pA in the off pull-downs, 4 pA in the access devices, 5 pA of read-port gate current,
@@ -97,49 +97,49 @@ clock stopped, read back, then the inverse is written, held 1 us in light sleep 
 
 ## Run time
 
-The clean-clone `.ci/run` above took 97.8 min of wall time on this machine's 8 cores and 647 core-minutes of user time
-(`/usr/bin/time`): build, tests and the rule script about a minute, `signoff run signoff/sram.toml` 96.8 min (its
-benches 86.7 min, the planted faults 10.1 min), `signoff run signoff/tile.toml` 20 s. signoff runs one ngspice thread a
-run and fills the cores; the five func runs set the floor. Core-minutes below are each bench's runs summed, from their
-run folders' file times, so they include the slowing of a full machine.
+The clean-clone `.ci/run` above took 44.0 min of wall time on this machine's 8 cores and 291 core-minutes of user
+time (`/usr/bin/time`): build, tests and the rule script 33 s, `signoff run signoff/sram.toml` 43.3 min (its benches
+38.8 min, the planted faults 4.5 min), `signoff run signoff/tile.toml` 11 s. signoff runs one ngspice thread a run and
+fills the cores; the five func runs set the floor. Core-minutes below are each bench's runs summed, from their run
+folders' file times, so they include the slowing of a full machine.
 
 | bench | runs | core-minutes | longest run |
 |---|---|---|---|
-| func | 5 corners | 257 | 54.8 min |
-| wake (tile operating point, both macros' sleep entry, release) | 5 corners | 179 | 39.3 min |
-| hold | 600 samples (two rows, 5 corners, 2 temperatures) | 89 | 1.0 min |
-| setup | 5 corners | 66 | 14.0 min |
-| model (block decks, the column's first read, the model in Icarus) | 5 corners | 11 | 2.8 min |
-| read | 5 corners | 9.8 | 2.1 min |
-| power | tt | 7.3 | 7.3 min |
-| leak | ff_hot | 2.9 | 2.9 min |
-| write | 30 samples | 2.6 | 0.1 min |
-| flow (stock OpenROAD flow on the controller) | one | 1.4 | 1.4 min |
-| ctrl (controller bench, Icarus and Verilator, gate-level) | one | 0.8 | 0.8 min |
-| planted faults, in that run: read under rdsense_no_keeper, model under rdsense_strong_keeper, ctrl under ctrl_sync_one_flop | 5, 5, 1 | 34 | 10 min |
+| func | 5 corners | 99.9 | 21.2 min |
+| wake (tile operating point, both macros' sleep entry, release) | 5 corners | 72.7 | 16.1 min |
+| hold | 600 samples (two rows, 5 corners, 2 temperatures) | 53.8 | 0.2 min |
+| setup | 5 corners | 24.6 | 5.2 min |
+| model (block decks, the column's first read, the model in Icarus) | 5 corners | 7.8 | 2.1 min |
+| read | 5 corners | 7.1 | 1.5 min |
+| power | tt | 6.0 | 6.0 min |
+| leak | ff_hot | 2.1 | 2.1 min |
+| write | 30 samples | 1.4 | 0.1 min |
+| flow (stock OpenROAD flow on the controller) | one | 1.0 | 1.0 min |
+| ctrl (controller bench, Icarus and Verilator, gate-level) | one | 0.6 | 0.6 min |
+| planted faults: read under rdsense_no_keeper and under rdsense_strong_keeper, ctrl under ctrl_sync_one_flop | 5, 5, 1 | 15.0 | 1.7 min |
 | tile: DRC, LVS, extraction, tile_leak, planted layout fault | | under 0.5 | |
 
-This is twice the 325 core-minutes and 48.8 min of the earlier clean-clone run of 9380d31 on the same benches: every
-bench took about twice its earlier time, func 48 to 55 min a corner against 30, while the controller, model, flow and
-fault benches added about 60 core-minutes. The cause of the general slowing is not found; the run is over the 60 min
-aimed at for 8 cores (design review L6).
+The earlier clean-clone run of 4e3e459 took 97.8 min and 647 core-minutes, and the landing after it ran past CI's
+120 min. Three things changed since. The whole-macro benches (func, setup, wake) now run Newton at reltol 1e-4 with
+ngspice's default truncation bound (trtol 70, was 1), which halves their time points; their figures moved by at most
+4.1 mV and 0.06 ns (design failures: timestep too small in the function bench at ss_cold). The controller's synthesis
+no longer hangs in a planted fault's copy, which had cost that run's faults 10 min (design failures: planted faults
+that signoff did not count as caught). And the machine's speed varies from day to day: on 2026-12-24 the same hold
+deck, from 4e33231 and from the tree of that day, took about 14 s a sample on one core, against 3.5 s in an earlier
+run and 5.4 s in the run above, and func at tt took 26 min a corner against 21 here. On a slow day this run would take
+about 60 min on 8 cores.
 
 Outside CI, `make compare` runs footer_hv (about 1 core-minute a corner), latch_bank (0.9 to 1.5) and leak (2.4 to
 2.8) at the five corners, and periph_area.py in under a second; `make datasheet` takes under a minute.
 
-That run ended SIGNOFF PASS for tile and SIGNOFF FAIL for sram, on its planted faults alone; every row passed. Two
-faults went uncaught there:
-
-- rdsense_strong_keeper was entered against model_access. It pushed the model's error to 18.3 % at ss_cold, but at
-  sf_cold the column read the wrong value and the model bench gave no figure, which signoff counts as an error and
-  not as a catch. The keeper at 0.3 and 0.5 um, tried after, only slows the read, and the model follows it (at most
-  9.9 %), as a model fitted to the blocks should. The fault is now entered against read_access. There the read bench
-  gives 1000 ns at sf_cold, the wrong-read figure, and between 0.43 and 1.79 ns at the other corners
-  (`signoff sim signoff/sram.toml read` on a patched copy).
-- ctrl_sync_one_flop: in the fault's copy, Yosys ran past the ctrl bench's 600 s limit. It was caught in the
-  previous landing's CI, and a later `signoff run signoff/sram.toml --only faults` on this tree gave 486080 failures
-  in its ctrl run before it was stopped; synthesis takes under a second by hand. The cause is not found.
-  benches/ctrl_run.py now gives the tools a closed input and keeps Yosys's log beside the bench's.
+Of the planted faults, rdsense_no_keeper is caught by read_access at ff_hot and fs_hot (1000 ns, the figure of a
+wrong read), rdsense_strong_keeper by read_access at sf_cold (1000 ns), ctrl_sync_one_flop by ctrl_bench (486080
+failed checks), and the tile's planted layout fault by signoff/tile.toml. Two of them went uncaught in the run of
+4e3e459: rdsense_strong_keeper was then entered against model_access, where the model, fitted to the same blocks,
+follows a slower keeper, and ctrl_sync_one_flop stalled in Yosys. The stall's cause: the synthesis recipe put ABC's
+temporary folder in the tree's build folder, and in signoff's copy of the tree under /var/tmp that path is long
+enough that, with TERM unset, ABC waits for good on its own command line. The recipe now uses a fresh short folder
+under /tmp.
 
 ## Layout
 

@@ -2,7 +2,7 @@
 
 This datasheet is kept in docs/, the project's one documentation folder. Each figure names the run that made it and
 whether it comes from the model, the schematic or the extracted tile. The sign-off figures come from the clean-clone
-`.ci/run` of commit 4e3e459 (`signoff run signoff/sram.toml` and `signoff/tile.toml`); its curves and the per-corner
+`.ci/run` of commit 7a69b6d (`signoff run signoff/sram.toml` and `signoff/tile.toml`); its curves and the per-corner
 table docs/datasheet_rows.md were drawn from that run by `make datasheet BUILD=...` (scripts/plot_datasheet.py). In
 the run's values the netlist reads "schematic" wherever any block of a bench is a schematic: the read, hold, leak,
 func, setup, wake and power benches simulate the drawn tile as its extraction and the periphery as schematic; the
@@ -33,11 +33,11 @@ cycle sooner); DEEP sleep (narrow clamp only, least leakage). The drawn tile is 
 
 | quantity | value | source |
 |---|---|---|
-| setup of A, RE, WE, D before CLK rise | 0.5 ns: every other word written and read back with every input arriving exactly 0.5 ns before the rise, 128 of 128 bits at every corner | setup bench, schematic periphery on the extracted tile (`signoff run signoff/sram.toml`, run of 4e3e459) |
+| setup of A, RE, WE, D before CLK rise | 0.5 ns: every other word written and read back with every input arriving exactly 0.5 ns before the rise, 128 of 128 bits at every corner | setup bench, schematic periphery on the extracted tile (`signoff run signoff/sram.toml`, run of 7a69b6d) |
 | hold after CLK rise | inputs may move 0.1 ns after each edge (func bench's awkward edges, 512 of 512 bits at every corner) | func bench, same run |
-| RWL rise to sense output | 0.857 ns ss_cold, 0.488 tt, 0.347 ff_hot, 0.685 sf_cold, 0.601 fs_hot (limit 4 ns) | read bench, column of extracted tiles, run of 4e3e459 |
-| CLK rise to Q | 1.23 ns tt, 1.91 ss_cold, 0.93 ff_hot, 1.57 sf_cold, 1.54 fs_hot, from the model (at tt: wordline 0.43 ns + access 0.47 ns + latch and driver 0.34 ns) | model, parameters from the model bench's block runs (schematic) at each corner, run of 4e3e459 |
-| wake, SLEEP released to first valid read | deep / light: 32.0 / 22.0 ns ss_cold (limit 40 ns), 31.2 / 21.2 tt, 30.9 / 20.9 ff_hot, 31.6 / 21.6 sf_cold, 31.6 / 21.6 fs_hot; the model gives 31.8 / 21.8 at ss_cold | wake bench, extracted tile, run of 4e3e459; model bench |
+| RWL rise to sense output | 0.857 ns ss_cold, 0.488 tt, 0.347 ff_hot, 0.685 sf_cold, 0.601 fs_hot (limit 4 ns) | read bench, column of extracted tiles, run of 7a69b6d |
+| CLK rise to Q | 1.23 ns tt, 1.91 ss_cold, 0.93 ff_hot, 1.57 sf_cold, 1.54 fs_hot, from the model (at tt: wordline 0.43 ns + access 0.47 ns + latch and driver 0.34 ns) | model, parameters from the model bench's block runs (schematic) at each corner, run of 7a69b6d |
+| wake, SLEEP released to first valid read | deep / light: 32.07 / 22.09 ns ss_cold (limit 40 ns), 31.27 / 21.26 tt, 30.92 / 20.92 ff_hot, 31.70 / 21.69 sf_cold, 31.62 / 21.64 fs_hot; the model gives 31.8 / 21.8 at ss_cold | wake bench, extracted tile, run of 7a69b6d; model bench |
 | reset release to RDY = 1 | the second CLK rise after RST_N rises releases the controller; RDY rises at the fall after it | controller RTL, ctrl bench |
 
 ## Mode sequence

@@ -289,6 +289,9 @@ In the clean-clone run of 4e3e459 every row passed, but two planted faults went 
   folder under /tmp (21 characters) and removes it after; tests/test_ctrl_synthesis.py runs `make` from a copy at a
   long path with TERM unset, and the old recipe fails it after its 60 s limit.
 
+In the clean-clone run of 7a69b6d all three planted faults of signoff/sram.toml were caught: rdsense_no_keeper and
+rdsense_strong_keeper by read_access, ctrl_sync_one_flop by ctrl_bench, its synthesis taking under a second.
+
 ## Hold margin at 0.9 V: one sample without a value (fixed)
 
 At 0.9 V (the stretch row retention_0v9) one of 300 samples, ss_cold, -40 C, seed 17, gave no value. Its log showed
