@@ -119,15 +119,16 @@ folders' file times, so they include the slowing of a full machine.
 | planted faults: read under rdsense_no_keeper and under rdsense_strong_keeper, ctrl under ctrl_sync_one_flop | 5, 5, 1 | 15.0 | 1.7 min |
 | tile: DRC, LVS, extraction, tile_leak, planted layout fault | | under 0.5 | |
 
-The earlier clean-clone run of 4e3e459 took 97.8 min and 647 core-minutes, and the landing after it ran past CI's
-120 min. Three things changed since. The whole-macro benches (func, setup, wake) now run Newton at reltol 1e-4 with
-ngspice's default truncation bound (trtol 70, was 1), which halves their time points; their figures moved by at most
-4.1 mV and 0.06 ns (design failures: timestep too small in the function bench at ss_cold). The controller's synthesis
-no longer hangs in a planted fault's copy, which had cost that run's faults 10 min (design failures: planted faults
-that signoff did not count as caught). And the machine's speed varies from day to day: on 2026-12-24 the same hold
-deck, from 4e33231 and from the tree of that day, took about 14 s a sample on one core, against 3.5 s in an earlier
-run and 5.4 s in the run above, and func at tt took 26 min a corner against 21 here. On a slow day this run would take
-about 60 min on 8 cores.
+The earlier clean-clone run of 4e3e459 took 97.8 min and 647 core-minutes, and the landing after it ran past CI's 120
+min. Three things changed since. The whole-macro benches (func, setup, wake) now run Newton at reltol 1e-4 with trtol
+70 (was the default 7), which puts the step's truncation bound, reltol times trtol, back at ngspice's default and
+halves their time points; their figures moved by at most 4.1 mV and 0.06 ns (design failures: timestep too small in
+the function bench at ss_cold). The controller's synthesis no longer hangs in a planted fault's copy, which had cost
+that run's faults 10 min (design failures: planted faults that signoff did not count as caught). And the machine's
+speed varies from day to day: on 2026-12-24 the same hold deck, from 4e33231 and from the tree of that day, took about
+14 s a sample on one core, against 3.5 s in an earlier run and 5.4 s in the run above, and func with the present
+solver settings took 26, 24 and 25 min at ss_cold, ff_hot and sf_cold against 21.2, 18.9 and 20.0 here. Scaled by those
+ratios, this run would take about 60 min on 8 cores on a slow day (an estimate, not a run).
 
 Outside CI, `make compare` runs footer_hv (about 1 core-minute a corner), latch_bank (0.9 to 1.5) and leak (2.4 to
 2.8) at the five corners, and periph_area.py in under a second; `make datasheet` takes under a minute.
