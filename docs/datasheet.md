@@ -40,6 +40,24 @@ cycle sooner); DEEP sleep (narrow clamp only, least leakage). The drawn tile is 
 | wake, SLEEP released to first valid read | deep / light: 32.07 / 22.09 ns ss_cold (limit 40 ns), 31.27 / 21.26 tt, 30.92 / 20.92 ff_hot, 31.70 / 21.69 sf_cold, 31.62 / 21.64 fs_hot; the model gives 31.8 / 21.8 at ss_cold | wake bench, extracted tile, run of 7a69b6d; model bench |
 | reset release to RDY = 1 | the second CLK rise after RST_N rises releases the controller; RDY rises at the fall after it | controller RTL, ctrl bench |
 
+Over the supply range the transistor benches run at one supply a corner, and CI has no time for more; the table below
+is the model's alone (model/sweep.py on the parameters that the model bench fitted at each corner in the run of
+7a69b6d, as `make datasheet` runs it). The model's delays scale as C V / I with the read stack's current; they carry
+no temperature term of their own, so each corner's row holds at that corner's temperature. Wake is deep / light, at
+100 MHz.
+
+| corner (its temperature) | wake at 1.08 V | wake at 1.20 V | wake at 1.32 V | CLK to Q at 1.08 / 1.20 / 1.32 V |
+|---|---|---|---|---|
+| tt (27 C) | 31.46 / 21.46 ns | 31.13 / 21.13 ns | 30.95 / 20.95 ns | 1.56 / 1.23 / 1.05 ns |
+| ss_cold (-40 C) | 31.81 / 21.81 ns | 31.35 / 21.35 ns | 31.11 / 21.11 ns | 1.91 / 1.45 / 1.21 ns |
+| ff_hot (85 C) | 31.19 / 21.19 ns | 30.96 / 20.96 ns | 30.83 / 20.83 ns | 1.29 / 1.06 / 0.93 ns |
+| sf_cold (-40 C) | 31.47 / 21.47 ns | 31.12 / 21.12 ns | 30.93 / 20.93 ns | 1.57 / 1.22 / 1.03 ns |
+| fs_hot (85 C) | 31.44 / 21.44 ns | 31.20 / 21.20 ns | 31.05 / 21.05 ns | 1.54 / 1.30 / 1.15 ns |
+
+At each corner's own supply (1.2 V tt, 1.32 V ff_hot, 1.08 V the others) the model's deep wake lies 0.09 to 0.26 ns
+below the wake bench's on the extracted tile (31.81 against 32.07 ns at ss_cold); where that difference comes from was
+not studied.
+
 ## Mode sequence
 
 - Sleep entry: SLEEP seen at rise k; the access latched at k completes; RDY falls at the fall after k; at rise k+1
