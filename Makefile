@@ -12,9 +12,9 @@ all: ctrl netlists layout
 
 ctrl: build/ctrl/vhr_ctrl.sp
 
-# ABC's temporary folder is a short fresh one under /tmp, never the tree's: Yosys drives ABC through a command line
-# that names that folder, and with TERM unset ABC hangs for good once the line reaches 80 characters (a TMPDIR of 36
-# or more, as a copy of the tree under /var/tmp gives; failure note: planted faults that signoff did not count)
+# ABC's temporary folder is a short fresh one under /tmp, never the tree's: with TERM unset, Yosys's ABC hung for good
+# with a TMPDIR of 36 characters or more and passed at 35, and a copy of the tree under /var/tmp gives 40 (failure
+# note: planted faults that signoff did not count as caught)
 build/ctrl/vhr_ctrl.json: rtl/vhr_ctrl.sv
 	mkdir -p build/ctrl
 	tmp=$$(mktemp -d /tmp/vhr-yosys.XXXXXX) && \

@@ -139,7 +139,7 @@ failed checks), and the tile's planted layout fault by signoff/tile.toml. Two of
 4e3e459: rdsense_strong_keeper was then entered against model_access, where the model, fitted to the same blocks,
 follows a slower keeper, and ctrl_sync_one_flop stalled in Yosys. The stall's cause: the synthesis recipe put ABC's
 temporary folder in the tree's build folder, and in signoff's copy of the tree under /var/tmp that path is long
-enough that, with TERM unset, ABC waits for good on its own command line. The recipe now uses a fresh short folder
+enough (36 characters or more) that, with TERM unset, ABC hangs for good. The recipe now uses a fresh short folder
 under /tmp.
 
 ## Layout

@@ -282,10 +282,12 @@ In the clean-clone run of 4e3e459 every row passed, but two planted faults went 
   under a second by hand and in the fault run of the landing before. The bench then ran every tool with its input
   closed and kept Yosys's log with its own logs; the next clean-clone run (of 9a9b155) stalled the same way, its log
   ending where Yosys hands the netlist to ABC. Cause, found by reproducing it: the recipe set TMPDIR to the tree's
-  own build/tmp, and signoff's copy of the tree lies under /var/tmp/signoff-XXXXXXXX/, so the folder is long. Yosys
-  drives ABC through a command line that names its temporary folder, and with TERM unset (as in CI and in signoff's
-  runs) ABC waits for good once that line reaches 80 characters: a TMPDIR of 36 characters or more hangs, 35 passes,
-  on a two-gate design as on the controller, and TERM=xterm passes at any length. The recipe now gives Yosys a fresh
+  own build/tmp, and signoff's copy of the tree lies under /var/tmp/signoff-XXXXXXXX/, so the folder is long. With
+  TERM unset (as in CI and in signoff's runs) Yosys's ABC hung for good with a TMPDIR of 36 characters or more and
+  passed at 35, on a two-gate design as on the controller (each length run once, 10 s limit), and with TERM=xterm it
+  passed at every length tried, up to 73. Yosys hands ABC a command line that names that folder; at 36 characters
+  the line with ABC's prompt comes to about 80, so a terminal-width limit in ABC's line reading is the likely
+  mechanism, not traced in ABC's source. The recipe now gives Yosys a fresh
   folder under /tmp (21 characters) and removes it after; tests/test_ctrl_synthesis.py runs `make` from a copy at a
   long path with TERM unset, and the old recipe fails it after its 60 s limit.
 

@@ -11,25 +11,25 @@ run is named, with the drawn tile simulated as its extraction and the periphery 
 
 | id | failing case | severity | fix | covered by | status |
 |---|---|---|---|---|---|
-| DR1 | Write row 5, then read it: NAND2-only predecode gives one-cold lines, so NAND3 plus inverter raises the 9 rows not addressed | high | Predecoders are NAND2 plus inverter (one-hot high); wordline = NAND3(PA, PB, strobe) plus inverter | func prints `wl_unselected_max_mv` over every write and read; rowdec_unit walks all 32 wordlines; setup prints it too | run (`.ci/run`): 43 mV at tt, 60 mV at ff_hot, coupled along the extracted tile; rowdec_unit 1.8 to 3.0 mV at the crossings |
-| DR2 | Inputs moving 0.2 ns after CLK rise or just after CLK fall write another row | high | Latches close before the strobes rise and reopen only after both strobes fall (LOPEN = !CLK & !RSTB & !WSTB); the write driver's latch takes LOPEN | func: a decoy 0.1 ns after each rise and the real inputs 0.1 ns after each fall, at every corner | run (`.ci/run`): 512 of 512 bits at every corner |
+| DR1 | Write row 5, then read it: NAND2-only predecode gives one-cold lines, so NAND3 plus inverter raises the 9 rows not addressed | high | Predecoders are NAND2 plus inverter (one-hot high); wordline = NAND3(PA, PB, strobe) plus inverter | func prints `wl_unselected_max_mv` over every write and read; rowdec_unit walks all 32 wordlines; setup prints it too | run (clean-clone `.ci/run` of 7a69b6d): 41 mV at tt, 58 mV at ff_hot (func), coupled along the extracted tile; rowdec_unit 1.8 to 3.0 mV at the crossings |
+| DR2 | Inputs moving 0.2 ns after CLK rise or just after CLK fall write another row | high | Latches close before the strobes rise and reopen only after both strobes fall (LOPEN = !CLK & !RSTB & !WSTB); the write driver's latch takes LOPEN | func: a decoy 0.1 ns after each rise and the real inputs 0.1 ns after each fall, at every corner | run (clean-clone `.ci/run` of 7a69b6d): 512 of 512 bits at every corner |
 | DR3 | Read with CLK stopped high at ff_hot: 15 leaking cells pull RBL through the sense inverter's trip | high | Weak keeper PMOS from the sense output | read bench's second read with a 10 us high phase; the access time stands only if it is right; planted fault rdsense_no_keeper | run: RBL at 1.318 V after 10 us at ff_hot; without the keeper 0.013 V and the bench prints 1000 ns |
 | DR4 | The first read after wake equals the word Q already holds, so the measure passes on a stale value | medium | Q holds the complement before sleep; the measure waits for the last of 16 bits, confirmed at CLK fall | wake bench; pytest case in which one bit never arrives | test passes |
 | DR5 | Write margin swept upward from the written branch reads near VDD and always passes | high | The cell holds the opposite value and the low bitline is swept down from VDD | write bench; pytest of the margin code in both sweep directions | test passes; row write_margin at ss_cold with 30 samples |
-| DR6 | A 1 us hold barely charges VGND, so the function rows test full-supply retention only | medium | func prints VGND at the end of each hold; the wake bench reads every word back from the settled sleep state | row retention_settled at every corner | run (`.ci/run`): 512 bits at every corner; VGND at the end of func's holds -64 to 95 mV |
+| DR6 | A 1 us hold barely charges VGND, so the function rows test full-supply retention only | medium | func prints VGND at the end of each hold; the wake bench reads every word back from the settled sleep state | row retention_settled at every corner | run (clean-clone `.ci/run` of 7a69b6d): 512 bits at every corner; VGND at the end of func's holds -63 to 95 mV |
 | DR7 | RDY launched on the rising edge races the latches that close on the same edge | high | RDY is relaunched on CLK fall | func's awkward edges at every corner; the controller bench (ctrl) | run: func's awkward edges at every corner (512 bits); the controller bench's sequences and release at each phase of CLK, Icarus and Verilator, 0 failures (clean-clone `.ci/run` of 7a69b6d) |
 | DR8 | The model's access time includes CLK to wordline while the transistors' starts at RWL rise | medium | Both sides measure RWL rise to sense output | model bench | run: model_access 0.25 to 8.79 % over the five corners, at most 15 (clean-clone `.ci/run` of 7a69b6d) |
 | DR9 | LIGHT_N is not reset, so it is unknown after reset | medium | Reset sets LIGHT_N = 1 | controller reset test in Icarus | run: ctrl_reset 0 outputs unknown after reset, and the reset values checked in 91 cases (clean-clone `.ci/run` of 7a69b6d) |
-| DR10 | Deep-sleep current at ff_hot did not add up | high | Per-device budget: long pull-ups, minimum-length pull-downs, narrow stacked footer | leak bench at ff_hot; `make split` prints the per-device split on the schematic | run: 192.8 pA per bit (leak, extracted tile; the stretch figure of 150 pA is missed). A trial with an 18.6 um deep clamp gave 140.9 pA but lost hold samples and a neighbour cell at 0.9 V, and with the hold bench's finer steps still 1 of 300 samples at 1.08 V and 11 of 300 at 0.9 V, so after three attempts it was not adopted (design failures: deep-sleep current above the stretch figure) |
-| DR11 | The swept cell's crossover current lifts VGND during the butterfly | high | The margin is taken with VGND left to the tile's own gate block at every point | hold bench prints VGND at the trip point | run (`.ci/run`): VGND at the trip point printed at every corner and temperature (`vgnd_trip_q0_mv`, `vgnd_trip_q1_mv`) |
+| DR10 | Deep-sleep current at ff_hot did not add up | high | Per-device budget: long pull-ups, minimum-length pull-downs, narrow stacked footer | leak bench at ff_hot; `make split` prints the per-device split on the schematic | run: 192.8 pA per bit (leak, extracted tile, clean-clone `.ci/run` of 7a69b6d; the stretch figure of 150 pA is missed). A trial with an 18.6 um deep clamp gave 140.9 pA but lost hold samples and a neighbour cell at 0.9 V, and with the hold bench's finer steps still 1 of 300 samples at 1.08 V and 11 of 300 at 0.9 V, so after three attempts it was not adopted (design failures: deep-sleep current above the stretch figure) |
+| DR11 | The swept cell's crossover current lifts VGND during the butterfly | high | The margin is taken with VGND left to the tile's own gate block at every point | hold bench prints VGND at the trip point | run (clean-clone `.ci/run` of 7a69b6d): VGND at the trip point printed at every corner and temperature (`vgnd_trip_q0_mv`, `vgnd_trip_q1_mv`) |
 | DR12 | Without tmax the function bench runs for hours | medium | tmax on every long transient; run times recorded | README's table of run times | recorded |
 | SR1 | CLK stopped as soon as RDY falls: the edge that sets SLP and PARK never comes | high | The pin table requires one more CLK rise after RDY falls | func keeps that edge; the controller bench's check that stops CLK right after it | run: the controller bench's check that stops CLK right after the edge that follows RDY's fall finds SLP = 1 (474 cases in Icarus), 0 failures (clean-clone `.ci/run` of 7a69b6d) |
-| SR2 | An address latched late leaves the predecoders on the previous row, so a short pulse writes it | high | Setup time in the pin table with margin over the shortest measured | rowdec_unit's setup over every wordline; setup bench: every other word written and read with A, WE, RE and D arriving exactly 0.5 ns before CLK rise, row func_setup at every corner | run (`.ci/run`): 128 of 128 bits at every corner |
-| SR3 | RD's gate-oxide current leaves through RBL and is booked as periphery | medium | RA at the bitline, RD at VSS; leak takes the larger of the array's supply and ground currents, all cells at 0 and at 1 | leak bench (`i_bit_zeros_pa`, `i_bit_ones_pa`) | run: 192.8 and 183.7 pA per bit at ff_hot |
-| L1 | hold_snm_deep at ff_hot and fs_hot, -40 C: samples give no value, a fresh operating point lands on an unstable balance | high | One noise voltage drives both series sources and is swept by DC continuation from the held state; a first point not held or a tile cell lost before the jump fails the run | pytest of the sweep reader (known jump, first point flipped, tile cell lost); row hold_snm_deep at every corner and temperature | run (`.ci/run`): 194.8 mV worst (fs_hot 85 C), 300 of 300 samples at 1.08 V; at 0.9 V (stretch) 146.0 mV, 300 of 300, after finer steps past the knee (design failures: hold margin at 0.9 V) |
-| L2 | A change to the cell never reaches the hold figure: the bench measured its own copy | medium | The cell's file holds an open-gate core, and vhr_cell8t is that core closed; the hold bench instantiates the core | `make check-hold-core`: a patched copy with 0.13 um pull-ups moves snm_deep_mv | run: 330 mV in the project, 320 mV patched, at tt |
-| L3 | The keeper deleted from vhr_rdsense passes the read bench; read and array wire estimates differ | high | t_access_ns fails unless the long read is right; the read bench takes its word- and bitline wire from the array's own source (now the extracted tile) | planted fault rdsense_no_keeper, caught at ff_hot | run (`.ci/run`, faults): caught, 1000 ns at ff_hot and fs_hot |
-| L4 | LVS refuses the tile's ideal VGND capacitor; the leak benches probe devices by names that an extraction renames | high | The tile's schematic is devices only; signed benches read terminal currents only; the split moves to `make split` on the schematic | tile.toml's LVS; leak and tile_leak on the extracted tile | run: LVS match; tile_leak 183.1 pA per bit at ff_hot on the extraction |
+| SR2 | An address latched late leaves the predecoders on the previous row, so a short pulse writes it | high | Setup time in the pin table with margin over the shortest measured | rowdec_unit's setup over every wordline; setup bench: every other word written and read with A, WE, RE and D arriving exactly 0.5 ns before CLK rise, row func_setup at every corner | run (clean-clone `.ci/run` of 7a69b6d): 128 of 128 bits at every corner |
+| SR3 | RD's gate-oxide current leaves through RBL and is booked as periphery | medium | RA at the bitline, RD at VSS; leak takes the larger of the array's supply and ground currents, all cells at 0 and at 1 | leak bench (`i_bit_zeros_pa`, `i_bit_ones_pa`) | run (clean-clone `.ci/run` of 7a69b6d): 192.8 and 183.7 pA per bit at ff_hot |
+| L1 | hold_snm_deep at ff_hot and fs_hot, -40 C: samples give no value, a fresh operating point lands on an unstable balance | high | One noise voltage drives both series sources and is swept by DC continuation from the held state; a first point not held or a tile cell lost before the jump fails the run | pytest of the sweep reader (known jump, first point flipped, tile cell lost); row hold_snm_deep at every corner and temperature | run (clean-clone `.ci/run` of 7a69b6d): 194.8 mV worst (fs_hot 85 C), 300 of 300 samples at 1.08 V; at 0.9 V (stretch) 146.0 mV, 300 of 300, after finer steps past the knee (design failures: hold margin at 0.9 V) |
+| L2 | A change to the cell never reaches the hold figure: the bench measured its own copy | medium | The cell's file holds an open-gate core, and vhr_cell8t is that core closed; the hold bench instantiates the core | `make check-hold-core`: a patched copy with 0.13 um pull-ups moves snm_deep_mv | run: 330.5 mV in the project, 320 mV patched, at tt (`make check-hold-core` on the tree of 6d93845) |
+| L3 | The keeper deleted from vhr_rdsense passes the read bench; read and array wire estimates differ | high | t_access_ns fails unless the long read is right; the read bench takes its word- and bitline wire from the array's own source (now the extracted tile) | planted fault rdsense_no_keeper, caught at ff_hot | run (clean-clone `.ci/run` of 7a69b6d, faults): caught, 1000 ns at ff_hot and fs_hot |
+| L4 | LVS refuses the tile's ideal VGND capacitor; the leak benches probe devices by names that an extraction renames | high | The tile's schematic is devices only; signed benches read terminal currents only; the split moves to `make split` on the schematic | tile.toml's LVS; leak and tile_leak on the extracted tile | run (clean-clone `.ci/run` of 7a69b6d): LVS match; tile_leak 183.1 pA per bit at ff_hot on the extraction |
 | L5 | RST_N released within a flop's recovery window with SLEEP = 1 splits the flops | high | Two-flop reset synchroniser; no re-encoding; illegal states recover | gate-level case with one flop's release an edge late | run: two-flop synchroniser, every register from the next state, RDY interlocked with SLP, Yosys -nofsm; the gate-level case with each state flop's release an edge late gives 0 failures; the planted fault ctrl_sync_one_flop (controller tapped at the first flop) is caught by ctrl_bench (486080 failed checks); func and wake at every corner with the new netlist (clean-clone `.ci/run` of 7a69b6d) |
 | L6 | CI took 80 min on 8 cores (about 660 core-minutes) | medium | KLU in transients, hold by continuation, wake started from its settled state, faults aimed at short benches, core-minutes recorded | README's table of run times | run: the clean-clone `.ci/run` of 7a69b6d took 44.0 min on 8 cores and 291 core-minutes (the run of 4e3e459: 97.8 min, 647). Whole-macro benches at ngspice's default truncation bound halve their time points; the controller's synthesis no longer stalls in a fault's copy; the machine's own speed varies about 2.5 times from day to day on the same deck (README: run time) |
 | L7 | Nothing compares the macro's shutdown current with the latches it replaces | medium | The datasheet compares array plus periphery with 256 sg13g2_dlhq_1 latches | datasheet | run: the datasheet compares the latch bank (latch_bank) with the macro's array and array plus periphery (leak) at the five corners: the array draws 18 to 90 times less, array plus periphery 4 to 6 times less; area per bit 30.8 um² (latch), 29.8 (array), 49.6 with the periphery's estimate (`make compare`) |
