@@ -3,9 +3,16 @@
 
 from pathlib import Path
 
-# the drawn tile holds every word- and bitline across it and the tiles abut, so the array adds no wire of its own;
-# its extraction takes the tile's place in every bench
+# the drawn tile's lines stop short of its edges: bitlines at the cells' top and bottom, not through the gate strip,
+# wordlines at the cells' right edge, not past the strap column; its extraction takes the tile's place in every bench
 TILE_DRAWN = True
+
+# the crossing segments between abutted tiles, an estimate until the array is drawn: the gap a tile of 21.45 x 22.24 um
+# leaves beside its 4 x 4 cells of 4.78 x 4.56 um, at each line's own extracted wire per um of the drawn tile
+# (Magic, capacitance only, fF a tile over 19.12 um of wordline and 18.24 um of bitline)
+CROSSING_UM = {"row": 21.45 - 4 * 4.78, "column": 22.24 - 4 * 4.56}
+DRAWN_UM = {"row": 4 * 4.78, "column": 4 * 4.56}
+EXTRACTED_FF = {"WWL": 5.97, "RWL": 5.75, "WBL": 2.83, "WBLB": 3.34, "RBL": 3.48}
 
 # the estimate that stood before the tile was drawn: cells of 4.2 x 4.8 um, a 3 um gate strip, 0.2 fF/um
 CELL_WIDTH_UM = 4.2
@@ -50,12 +57,24 @@ def array_ports():
     return [f"{stem}{index}" for stem in LINES for index in range(16)] + ["SLP", "LIGHT_N", "VDD", "VSS"]
 
 
+def crossing_ff(stem):
+    """Wire between the four tiles a line crosses, at the drawn line's extracted fF per um."""
+    direction = LINES[stem]
+    return 4 * CROSSING_UM[direction] * EXTRACTED_FF[stem] / DRAWN_UM[direction]
+
+
 def wires():
     """Estimated wire of every word- and bitline across the four tiles it crosses; the read bench uses it too."""
     ports = [f"{stem}{index}" for stem in LINES for index in range(16)] + ["VSS"]
     if TILE_DRAWN:
-        return [".subckt vhr_array_wires " + " ".join(ports), "* none: the extracted tiles hold this wire",
-                ".ends vhr_array_wires"], ports
+        lines = [".subckt vhr_array_wires " + " ".join(ports),
+                 "* crossing segments between abutted tiles, estimated until the array is drawn: per tile crossed "
+                 + ", ".join(f"{stem} {crossing_ff(stem) / 4:.2f} fF" for stem in LINES)]
+        for stem in LINES:
+            for index in range(16):
+                lines.append(f"C{stem}{index} {stem}{index} VSS {crossing_ff(stem):.2f}f")
+        lines.append(".ends vhr_array_wires")
+        return lines, ports
     per_tile = {"row": 4 * CELL_WIDTH_UM * WIRE_FF_PER_UM,
                 "column": (4 * CELL_HEIGHT_UM + GATE_STRIP_UM) * WIRE_FF_PER_UM}
     lines = [".subckt vhr_array_wires " + " ".join(ports),
@@ -70,7 +89,7 @@ def wires():
 def array():
     wire_lines, wire_ports = wires()
     lines = [
-        "* vhr_array: 4 x 4 tiles" + ("" if TILE_DRAWN else " with estimated wire loads"),
+        "* vhr_array: 4 x 4 tiles with estimated wire " + ("between them" if TILE_DRAWN else "loads"),
         "* typed out by macro/gen_netlists.py, edit the generator and not this file",
         "",
         ".subckt vhr_array " + " ".join(array_ports()),
