@@ -2,7 +2,12 @@ PDK_ROOT ?= /opt/pdk
 STDCELL := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 LIBERTY := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 KIT_SPICE := $(STDCELL)/spice/sg13g2_stdcell.spice
-PYTHON ?= python3
+# the tree's own virtual environment, made from the system's Python only when PYTHON is its interpreter: bare for the
+# typing scripts, with the measurements' packages for the tests, the rule script and the datasheet
+VENV := .venv
+PYTHON ?= $(VENV)/bin/python3
+VENV_PYTHON := $(filter $(VENV)/bin/python3,$(PYTHON))
+VENV_PACKAGES := $(if $(VENV_PYTHON),$(VENV)/packages.stamp)
 
 CTRL_PORTS := clk,rst_n,sleep,deep,rdy,slp,light_n,park
 
@@ -42,10 +47,22 @@ layout:
 	mkdir -p build/layout
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/vhr_tile4x4.py
 
-test:
+$(VENV)/bin/python3:
+	/usr/bin/python3 -m venv $(VENV)
+
+# pip only for a package that is missing
+$(VENV)/packages.stamp: | $(VENV)/bin/python3
+	$(VENV)/bin/python3 -c "import numpy, pytest, matplotlib, klayout.db" 2>/dev/null || \
+	  $(VENV)/bin/python3 -m pip install -q --disable-pip-version-check numpy pytest matplotlib klayout
+	touch $@
+
+build/ctrl/vhr_ctrl.sp netlists: | $(VENV_PYTHON)
+datasheet compare: $(VENV_PACKAGES)
+
+test: $(VENV_PACKAGES)
 	PYTHONPATH=python $(PYTHON) -m pytest tests -q
 
-rules:
+rules: $(VENV_PACKAGES)
 	PYTHONPATH=python $(PYTHON) -m vhr.rules build/layout/vhr_tile4x4.gds
 
 # per-device split of the deep-sleep current, schematic only: an extracted netlist renames the devices

@@ -206,8 +206,8 @@ down.
 
 ## Running
 
-The project needs ngspice, Yosys, Icarus Verilog, Verilator, OpenROAD with OpenROAD-flow-scripts at $FLOW_HOME, KLayout, Magic, Netgen, GNU make, Python 3 with numpy, pytest,
-matplotlib and klayout, the IHP SG13G2 kit under $PDK_ROOT, and `signoff`, the sign-off command installed on this
+The project needs ngspice, Yosys, Icarus Verilog, Verilator, OpenROAD with OpenROAD-flow-scripts at $FLOW_HOME, KLayout, Magic, Netgen, GNU make, Python 3 at /usr/bin/python3
+with its venv module, the IHP SG13G2 kit under $PDK_ROOT, and `signoff`, the sign-off command installed on this
 machine. signoff runs the benches at every corner of the specification and holds each figure to its limit; its last
 line is the verdict, and only SIGNOFF PASS is signed off.
 
@@ -217,9 +217,13 @@ make test rules
 ```
 
 The first command builds the controller netlist, the typed-out netlists and the tile's layout, and runs the function
-bench at the typical corner; the second runs the measurement tests and the rule script on the drawn tile. `.ci/run`
+bench at the typical corner; the second runs the measurement tests and the rule script on the drawn tile. Both set
+themselves up: the Makefile makes a virtual environment, .venv in the tree, from /usr/bin/python3 and pip-installs
+numpy, pytest, matplotlib and klayout into it when one is missing (`make test rules PYTHON=python3` uses another
+interpreter and makes none). `.ci/run`
 does both from a clean clone, then runs `signoff run` on every configuration in signoff/ and prints signoff/pending,
-the list of what is not met or not built yet. Outside CI: `make split` prints the per-device split of the deep-sleep
+the list of what is not met or not built yet; the benches' own commands call `python3` from PATH, which needs numpy,
+so `.ci/run` puts .venv/bin first for them. Outside CI: `make split` prints the per-device split of the deep-sleep
 current on the schematic, `make crossings` runs each block's shortest bench at the corners' crossings, and
 `make check-hold-core` checks that a change to the cell's netlist reaches the hold figure, `make compare` runs the
 datasheet's two comparisons (benches/compare/) and the periphery's area estimate, and `make datasheet BUILD=build/signoff`
