@@ -1,10 +1,13 @@
-"""Bits read back, wordline isolation and VGND at the end of each hold, from the func bench's table and schedule."""
+"""Bits read back, wordline isolation, VGND at the end of each hold and the write strobe's lag behind the wordline,
+from the func bench's table and schedule."""
 
 import json
 import sys
 from pathlib import Path
 
-from vhr.waves import WaveError, at, main, peak, read_table, run_dir, supply
+import numpy as np
+
+from vhr.waves import WaveError, at, column, main, peak, read_table, run_dir, supply
 
 SAMPLE_BEFORE_FALL_NS = 0.1
 WINDOW_AFTER_FALL_NS = 1.0
@@ -64,6 +67,33 @@ def write_vgnd(table, plan):
     return worst
 
 
+def falling_crossing(table, node, level, start_s, stop_s):
+    """The first time a node falls through a level inside a window, linearly interpolated."""
+    time = table["time"]
+    values = column(table, node)
+    inside = np.flatnonzero((time >= start_s) & (time <= stop_s))
+    for index in inside[:-1]:
+        if values[index] > level >= values[index + 1]:
+            share = (values[index] - level) / (values[index] - values[index + 1])
+            return float(time[index] + share * (time[index + 1] - time[index]))
+    raise WaveError(f"{node} does not fall through {level:.3f} V from {start_s * 1e9:.3f} to {stop_s * 1e9:.3f} ns")
+
+
+def write_strobe_gap(table, plan, vdd):
+    """The smallest time over all writes from the written row's write wordline falling through VDD/2 to WSTB falling
+    through VDD/2, in each write's cycle; negative when WSTB falls first."""
+    if not plan["writes"]:
+        raise WaveError("the schedule has no writes")
+    gaps = []
+    for write in plan["writes"]:
+        start = write["edge_ns"] * 1e-9
+        stop = start + plan["period_ns"] * 1e-9
+        wordline = falling_crossing(table, f"xdut.xcore.wwl{write['row']}", vdd / 2, start, stop)
+        strobe = falling_crossing(table, "xdut.xcore.wstb", vdd / 2, start, stop)
+        gaps.append(strobe - wordline)
+    return min(gaps)
+
+
 def load(folder, plan_path, table_name):
     """A bench's table from its run folder and its schedule."""
     folder = Path(folder) if folder else run_dir()
@@ -78,11 +108,13 @@ def access_figures(table, plan, vdd=None):
 
 def measure(folder=None, plan_path="benches/func.json", vdd=None):
     table, plan = load(folder, plan_path, "func.txt")
+    vdd = supply() if vdd is None else vdd
     return {
         **access_figures(table, plan, vdd),
         "vgnd_deep_end_mv": 1e3 * hold_vgnd(table, plan, "deep"),
         "vgnd_light_end_mv": 1e3 * hold_vgnd(table, plan, "light"),
         "vgnd_write_peak_mv": 1e3 * write_vgnd(table, plan),
+        "wl_wstb_gap_min_ns": 1e9 * write_strobe_gap(table, plan, vdd),
     }
 
 
