@@ -13,7 +13,7 @@ XPU2 QB GATE_QB VDD VDD sg13_lv_pmos w=0.15u l=2u ng=1 ad=0.051p as=0.051p pd=0.
 XPD1 Q  GATE_Q  VGND VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XPD2 QB GATE_QB VGND VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 
-* write access, longer than the pull-down so that a wordline with both bitlines high does not flip the cell
+* write access, longer than the pull-down; a high wordline with both bitlines at VDD still loses its data at ff_hot
 XAX1 WBL  WWL Q  VSS sg13_lv_nmos w=0.15u l=0.2u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XAX2 WBLB WWL QB VSS sg13_lv_nmos w=0.15u l=0.2u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 
