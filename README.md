@@ -34,7 +34,8 @@ Every figure below comes from one run of `.ci/run` on a clean clone of commit 7a
 `signoff run signoff/sram.toml` and `signoff run signoff/tile.toml` (figures as the benches printed them, in the run
 folders under build/signoff/); the clean-clone run of 9a9b155 before it printed the same figure for every row. The tile is simulated as its extraction (Magic, capacitance only) in every bench, the
 periphery as schematic; the hold bench's measured cell is the cell's schematic core on the extracted tile's VGND, and
-the model bench's blocks are schematics. Mismatch rows give mean minus three sigma of 30 fixed-seed samples. Every
+the model bench's column and sleeping tile are the extracted tile, its other blocks schematics.
+Mismatch rows give mean minus three sigma of 30 fixed-seed samples. Every
 row of the specification is met, and so is the stretch figure at 0.9 V; the stretch figure of the deep-sleep current
 is not, and signoff prints it without gating. The run ended SIGNOFF PASS for sram and for tile, with every planted
 fault caught: see the run time below. docs/datasheet_rows.md lists every row at every corner,
@@ -84,7 +85,8 @@ bench's. While a row is written, the VGND of the tiles on that row rises to 278 
 footer. The highest unselected wordline during any access is 58 mV at ff_hot (func [wl_unselected_max_mv]; 55 mV in
 setup), coupled from the selected one along the extracted tile.
 
-The deep-sleep split per bit at ff_hot (`make split`, tile_split on the schematic, all cells in a checkerboard) is
+The deep-sleep split per bit at ff_hot (`make split`, tile_split on the schematic, all cells in a checkerboard;
+that run's output is not committed and the commit it ran on is not recorded) is
 27 pA in the off pull-ups, 118 pA in the off pull-downs, 4 pA in the access devices, 5 pA of read-port gate current,
 11 pA in the footer and 3 pA in its driver; the clamps return 171 pA. The periphery's leakage (row decoder, write
 drivers, read columns, controller and buffers) is more than ten times the array's and has no limit in the
@@ -175,7 +177,7 @@ run pass 10 um, TopMetal2 5 um). It finds no violation on the tile. The extracte
 |---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V; VSS is true ground for the read ports, substrate and periphery |
 | CLK | input | up to 100 MHz; high phase accesses, low phase precharges; may stop low or high while asleep, must run to wake |
-| A[3:0], RE, WE, D[15:0] | input | sampled at CLK rise; setup 0.5 ns, hold 0.1 ns; RE and WE together write only |
+| A[3:0], RE, WE, D[15:0] | input | sampled at CLK rise; setup 0.5 ns, hold 0.1 ns, exact at the benches' sources ahead of their buffers, not at the pins; RE and WE together write only |
 | Q[15:0] | output | read data, valid before CLK fall and held until the next read, also through sleep; Q moves during a read cycle |
 | SLEEP | input | sampled at CLK rise: 1 asks for sleep, 0 for wake |
 | DEEP | input | static: 1 deep sleep, 0 light sleep, taken when sleep is entered |

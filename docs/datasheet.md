@@ -6,7 +6,7 @@ whether it comes from the model, the schematic or the extracted tile. The sign-o
 table docs/datasheet_rows.md were drawn from that run by `make datasheet BUILD=...` (scripts/plot_datasheet.py). In
 the run's values the netlist reads "schematic" wherever any block of a bench is a schematic: the read, hold, leak,
 func, setup, wake and power benches simulate the drawn tile as its extraction and the periphery as schematic; the
-model bench's blocks are all schematics.
+model bench's column and sleeping tile are the extracted tile, its other blocks schematics.
 
 ## What it is
 
@@ -33,10 +33,10 @@ cycle sooner); DEEP sleep (narrow clamp only, least leakage). The drawn tile is 
 
 | quantity | value | source |
 |---|---|---|
-| setup of A, RE, WE, D before CLK rise | 0.5 ns: every other word written and read back with every input arriving exactly 0.5 ns before the rise, 128 of 128 bits at every corner | setup bench, schematic periphery on the extracted tile (`signoff run signoff/sram.toml`, run of 7a69b6d) |
-| hold after CLK rise | inputs may move 0.1 ns after each edge (func bench's awkward edges, 512 of 512 bits at every corner) | func bench, same run |
+| setup of A, RE, WE, D before CLK rise | 0.5 ns: every other word written and read back with every input arriving exactly 0.5 ns before the rise at the bench's sources, ahead of its sg13g2_buf_1 input and sg13g2_buf_4 clock drivers, so not exactly at the pins, 128 of 128 bits at every corner | setup bench, schematic periphery on the extracted tile (`signoff run signoff/sram.toml`, run of 7a69b6d) |
+| hold after CLK rise | inputs may move 0.1 ns after each edge at the bench's sources, ahead of its drivers, so not exactly at the pins (func bench's awkward edges, 512 of 512 bits at every corner) | func bench, same run |
 | RWL rise to sense output | 0.857 ns ss_cold, 0.488 tt, 0.347 ff_hot, 0.685 sf_cold, 0.601 fs_hot (limit 4 ns) | read bench, column of extracted tiles, run of 7a69b6d |
-| CLK rise to Q | 1.23 ns tt, 1.91 ss_cold, 0.93 ff_hot, 1.57 sf_cold, 1.54 fs_hot, from the model (at tt: wordline 0.43 ns + access 0.47 ns + latch and driver 0.34 ns) | model, parameters from the model bench's block runs (schematic) at each corner, run of 7a69b6d |
+| CLK rise to Q | 1.23 ns tt, 1.91 ss_cold, 0.93 ff_hot, 1.57 sf_cold, 1.54 fs_hot, from the model (at tt: wordline 0.43 ns + access 0.47 ns + latch and driver 0.34 ns) | model, parameters from the model bench's block runs (periphery as schematic, column on the extracted tile) at each corner, run of 7a69b6d |
 | wake, SLEEP released to first valid read | deep / light: 32.07 / 22.09 ns ss_cold (limit 40 ns), 31.27 / 21.26 tt, 30.92 / 20.92 ff_hot, 31.70 / 21.69 sf_cold, 31.62 / 21.64 fs_hot; the model gives 31.8 / 21.8 at ss_cold | wake bench, extracted tile, run of 7a69b6d; model bench |
 | reset release to RDY = 1 | the second CLK rise after RST_N rises releases the controller; RDY rises at the fall after it | controller RTL, ctrl bench |
 
@@ -79,8 +79,9 @@ against 60 mV, on all 300 samples.
 
 Read access from RWL rise to the sense output against supply: the model's curve at each corner's temperature
 (model/sweep.py on the parameters the model bench fitted at that corner) and the transistors' figures at the corner's
-own supply (the read bench's column and the model bench's own copy of it; they coincide). The model stays 0.3 to 8.8 %
-below the transistors at the five corners (row model_access); away from the corner's supply the curve is the model's
+own supply (the read bench's column and the model bench's own copy of it; they coincide). The model lies 4.2 to 8.8 %
+below the transistors at tt, ss_cold, sf_cold and fs_hot and 0.25 % above them at ff_hot (row model_access);
+away from the corner's supply the curve is the model's
 alone.
 
 ![read access](plots/read_access.png)
@@ -105,7 +106,7 @@ The drawn tile (21.45 x 22.24 um):
 
 Bench footer_hv (`make compare`, `signoff sim signoff/sram.toml footer_hv --schematic` at the five corners, run on the tree
 of b64ef94; the cells, vhr_gate, vhr_gate_hv.sp and footer_hv.sp are unchanged since, and the run took about a
-core-minute a corner): one tile
+core-minute a corner; the table is that run's output on the schematic, whose run folders are not committed): one tile
 of the product beside the same tile with benches/compare/vhr_gate_hv.sp, whose footer is a single sg13_hv nmos at the
 kit's least length (0.45 um), 0.4 um wide so that it sinks what the lv stack does at tt (7.2 against 7.3 uA at 0.1 V).
 Schematic tiles, 16 cells a tile, checkerboard.
@@ -126,7 +127,9 @@ but its thick-oxide island with the 0.27 um that lv active must keep from it (ru
 The choice: stacked under the 1 um device, the 0.13 um foot leaves the lv footer's off-current so small against the
 16 cells that the sleep current and VGND are those of the hv footer to within 1.1 % and 3.5 mV at every corner. The
 hv device wakes VGND faster at the hot corners and slower at the cold ones (3.92 against 3.15 ns at ss_cold, the corner
-that sets the wake row), and it costs a thick-oxide island in each tile. The lv stack gives the same retention current
+that sets the wake row, both on the schematic; the extracted tile's lv footer takes 4.79 ns there, t_vgnd_50mv_ns of
+`signoff sim signoff/tile.toml tile_leak --corner ss_cold -j 1` on the tree of 0aeaebf),
+and it costs a thick-oxide island in each tile. The lv stack gives the same retention current
 with one oxide and no island.
 
 ## Against the latches it replaces

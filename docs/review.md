@@ -35,3 +35,5 @@ run is named, with the drawn tile simulated as its extraction and the periphery 
 | L7 | Nothing compares the macro's shutdown current with the latches it replaces | medium | The datasheet compares array plus periphery with 256 sg13g2_dlhq_1 latches | datasheet | run: the datasheet compares the latch bank (latch_bank) with the macro's array and array plus periphery (leak) at the five corners: the array draws 18 to 90 times less, array plus periphery 4 to 6 times less; area per bit 30.8 um² (latch), 29.8 (array), 49.6 with the periphery's estimate (`make compare`) |
 | L8 | The written tiles' VGND rises on every write, printed nowhere | medium | func prints the peak VGND of the written tiles; the alternating read-write bench runs at ss_cold and ff_hot as a crossing | func `vgnd_write_peak_mv`; power bench `reads_ok`, docs/crossings.md | run (clean-clone `.ci/run` of 7a69b6d): 278 mV at tt, 329 mV at ff_hot; power reads 128 of 128 at ss_cold and ff_hot |
 | L9 | Two documentation folders and two review tables | low | One folder (docs/), one table (this one) | this file | done |
+| N2 | Read at ss_cold on a column of four extracted tiles: the drawn tile's bitlines (Metal3) and wordlines (Metal2) stop short of its edges, so the wire between abutted tiles was in no bench and the array's wire subcircuit was empty | medium | The crossing segments' estimate in the array's wire until the array is drawn: 4.0 um a tile on each bitline through the gate strip and 2.33 um on each wordline past the strap column, at each line's own fF per um of the extracted tile (Magic, capacitance only: 3.48 fF over 18.24 um of RBL, 0.19 fF/um), which adds 3.05 fF to each RBL, 2.48 and 2.93 fF to WBL and WBLB, 2.91 fF to each WWL and 2.80 fF to each RWL | read bench and every whole-macro bench through vhr_array | run: read_access at ss_cold 0.857 ns without the segments and 0.948 ns with them, +0.091 ns (`signoff sim signoff/sram.toml read --corner ss_cold -j 1`, on the trees of f0b3279 and 84a3ee6); the model bench was not rerun; the tile's own lines are not drawn to its edges yet |
+| N4 | A write at ff_hot on the extracted array: a cell on a high write wordline with both write bitlines at VDD loses its data, and WSTB may release the bitlines before the wordline is down | high | func prints `wl_wstb_gap_min_ns`, the smallest time over all writes from the written row's write wordline falling through VDD/2 to WSTB falling through VDD/2 (negative when WSTB falls first), and fails when either has no falling crossing in the write's cycle or the table lacks the column | func `wl_wstb_gap_min_ns`; tests/test_func.py | test: two writes with gaps of 0.30 and 0.12 ns in both orders give 0.12 ns, a WSTB falling 0.2 ns before the wordline gives -0.2 ns, a missing column, a missing crossing and a garbled column fail; not run on the func bench yet, whose deck does not save WSTB |
