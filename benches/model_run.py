@@ -24,8 +24,15 @@ from wake_run import compose, simulate  # noqa: E402
 MODEL = ROOT / "model" / "vhr_sram_model.sv"
 CTRL = ROOT / "rtl" / "vhr_ctrl.sv"
 TB = ROOT / "benches" / "model" / "model_tb.sv"
-# the deep-sleep points the fit leaves out; model_tb.sv evaluates the model at the same two
+# the tile's fit grid (benches/model/tile_sleep.sp) and the two points the fit leaves out; model_tb.sv evaluates
+# the model at the same two
+FIT_TEMPS = (-40.0, -10.0, 27.0, 55.0, 85.0)
+FIT_SUPPLIES = (1.08, 1.2, 1.32)
 CHECK_POINTS = ((0.0, 1.14), (60.0, 1.26))
+# the periphery's grid (benches/model/periph.sp)
+PERIPH_TEMPS = (-40.0, -8.75, 22.5, 53.75, 85.0)
+# the clock periods at which model_tb.sv prints the model's wake
+WAKE_PERIODS = {"10": 10.0, "12p5": 12.5, "20": 20.0}
 # the tile's columns are 4 wide: a row's read wordline crosses four tiles
 TILES_PER_ROW = 4
 NUMBER = r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)"
@@ -122,25 +129,129 @@ def access_error_pct(model_ns, column_ns):
 
 # ---- sleep current ----
 
+# I(T, V) = exp(f0 + fT dT + fV dV) + exp(s0 + sT dT + sV dV) pA about (t_fit, v_fit): a floor (gate tunnelling
+# and junctions, slow in T, steep in V) and the off devices' subthreshold exponential (steep in T). Tried on the
+# tile's points at the five corners: ln I quadratic in T missed its own points by up to 17.5 %, ln I with a cubic
+# term by 7.2 %, a floor flat in T by 15.8 % (the floor itself rises about 0.9 %/C); this form by 3.9 %.
+LEAK_TERMS = ("F0", "FT", "FV", "S0", "ST", "SV")
+# starting points of the fit: floor's T slope, exponential's T slope (1/C), floor's share at the centre
+LEAK_STARTS = [(a, b, share) for a in (0.0, 0.01) for b in (0.03, 0.06, 0.1) for share in (0.2, 0.5, 0.8)]
+
+
+def leak_terms(k, dt, dv):
+    return np.exp(k[0] + k[1] * dt + k[2] * dv), np.exp(k[3] + k[4] * dt + k[5] * dv)
+
+
 def fit_leak(points, t_fit, v_fit):
-    """ln I = k0 + k1 dT + k2 dT^2 + k3 dV + k4 dT dV about (t_fit, v_fit), least squares over (T, V, I) points.
-    Fails where a current is not positive or the points cannot fix five coefficients."""
+    """The six coefficients of the floor and the exponential about (t_fit, v_fit): least squares in ln I over
+    (T, V, I) points, by Levenberg-Marquardt from each of LEAK_STARTS, the best kept; the term slower in T first.
+    Fails where a current is not positive or not a number, where the points do not span four temperatures and two
+    supplies, or where the best fit leaves its coefficients unfixed (a Jacobian of rank below six)."""
     points = np.asarray(points, float)
-    if points.ndim != 2 or points.shape[1] != 3 or len(points) < 5:
-        raise WaveError("the fit needs at least five (T, V, I) points")
-    if np.any(points[:, 2] <= 0):
+    if points.ndim != 2 or points.shape[1] != 3 or len(points) < 8:
+        raise WaveError("the fit needs at least eight (T, V, I) points")
+    if not np.all(np.isfinite(points)) or np.any(points[:, 2] <= 0):
         raise WaveError("a sleep current is not positive")
-    dt, dv = points[:, 0] - t_fit, points[:, 1] - v_fit
-    matrix = np.column_stack([np.ones_like(dt), dt, dt * dt, dv, dt * dv])
-    if np.linalg.matrix_rank(matrix) < 5:
-        raise WaveError("the points do not span temperature and supply")
-    coefficients, *_ = np.linalg.lstsq(matrix, np.log(points[:, 2]), rcond=None)
-    return [float(k) for k in coefficients]
+    if len(np.unique(points[:, 0])) < 4 or len(np.unique(points[:, 1])) < 2:
+        raise WaveError("the points do not span four temperatures and two supplies")
+    dt, dv, y = points[:, 0] - t_fit, points[:, 1] - v_fit, np.log(points[:, 2])
+
+    def residual(k):
+        floor, slope = leak_terms(k, dt, dv)
+        return np.log(floor + slope) - y
+
+    def jacobian(k):
+        floor, slope = leak_terms(k, dt, dv)
+        wf, ws = floor / (floor + slope), slope / (floor + slope)
+        return np.column_stack([wf, wf * dt, wf * dv, ws, ws * dt, ws * dv])
+
+    best = None
+    centre = float(np.exp(np.mean(y)))
+    for a, b, share in LEAK_STARTS:
+        k = np.array([math.log(share * centre), a, 3.0, math.log((1 - share) * centre), b, 1.0])
+        r = residual(k)
+        cost, damping = float(r @ r), 1e-3
+        for _ in range(2000):
+            j = jacobian(k)
+            normal = j.T @ j
+            with np.errstate(all="ignore"):
+                step = np.linalg.solve(normal + damping * np.diag(np.diag(normal) + 1e-12), -j.T @ r)
+                trial = k + step
+                r_trial = residual(trial)
+            cost_trial = float(r_trial @ r_trial)
+            if np.isfinite(cost_trial) and cost_trial < cost:
+                k, r, cost, damping = trial, r_trial, cost_trial, max(damping / 3, 1e-12)
+                if np.max(np.abs(step)) < 1e-11:
+                    break
+            else:
+                damping *= 4
+                if damping > 1e12:
+                    break
+        if best is None or cost < best[0]:
+            best = (cost, k)
+    k = best[1]
+    if np.linalg.matrix_rank(jacobian(k)) < 6:
+        raise WaveError("the points do not fix the floor and the exponential apart")
+    if k[1] > k[4]:
+        k = np.concatenate([k[3:], k[:3]])
+    return [float(x) for x in k]
 
 
 def leak_pa(k, t, v, t_fit, v_fit):
-    dt, dv = t - t_fit, v - v_fit
-    return math.exp(k[0] + k[1] * dt + k[2] * dt * dt + k[3] * dv + k[4] * dt * dv)
+    floor, slope = leak_terms(k, t - t_fit, v - v_fit)
+    return float(floor + slope)
+
+
+def grid_rows(rows, temps, supplies, extra=()):
+    """Rows (T, V, ...) with T and V rounded as the decks print them, split into the grid's and the extra points';
+    fails where a point is missing, repeated or off both."""
+    rows = [(round(r[0], 2), round(r[1], 3), *r[2:]) for r in rows]
+    keys = [(r[0], r[1]) for r in rows]
+    grid = {(t, v) for t in temps for v in supplies}
+    wanted = grid | set(extra)
+    if len(set(keys)) != len(keys):
+        raise WaveError("a point is printed twice")
+    if set(keys) != wanted:
+        missing = sorted(wanted - set(keys))
+        stray = sorted(set(keys) - wanted)
+        raise WaveError(f"points missing {missing}, points off the grid {stray}")
+    return [r for r in rows if (r[0], r[1]) in grid], {(r[0], r[1]): r for r in rows if (r[0], r[1]) in extra}
+
+
+def tile_rows(log):
+    """The tile's points "leak_point T V I_deep I_light held vgnd_deep vgnd_light": the fit's (T, V, I_deep,
+    I_light) and the check points' by (T, V). Fails on a garbled line, a missing or repeated point or a lost cell."""
+    rows = echoed(log, "leak_point", 7)
+    for t, v, _, _, held, _, _ in rows:
+        if held != 32:
+            raise WaveError(f"at {t:g} C, {v:g} V the sleeping tiles hold {held:g} of 32 cells")
+    fit, check = grid_rows([r[:4] for r in rows], FIT_TEMPS, FIT_SUPPLIES, CHECK_POINTS)
+    return fit, check
+
+
+def periph_rows(log):
+    """The periphery's points "periph_point T V I held" as (T, V, I). Fails as tile_rows does, or where an output
+    latch holds no value."""
+    rows = echoed(log, "periph_point", 4)
+    for t, v, _, held in rows:
+        if held != 16:
+            raise WaveError(f"at {t:g} C, {v:g} V {16 - held:g} of the read columns' output latches hold no value")
+    fit, _ = grid_rows([r[:3] for r in rows], PERIPH_TEMPS, FIT_SUPPLIES)
+    return fit
+
+
+def leak_error_pct(fit_pct, heldout_pct):
+    """model_leak: the worse of the fit's miss on its own points and the model's on the points the fit left out."""
+    for value in (fit_pct, heldout_pct):
+        if not (math.isfinite(value) and value >= 0):
+            raise WaveError(f"not an error in %: {value}")
+    return max(fit_pct, heldout_pct)
+
+
+def same_equation(model_pa, fit_pa):
+    """The model's current at a point (Icarus) against the fit's (Python): the two read the same equation."""
+    if not (fit_pa > 0 and abs(model_pa - fit_pa) <= 1e-5 * fit_pa):
+        raise WaveError(f"the model gives {model_pa} pA where its fit gives {fit_pa} pA")
 
 
 def worst_error_pct(pairs):
@@ -234,9 +345,12 @@ def model_figures(text):
         match = re.match(rf"^(\w+)\s*=\s*{NUMBER}\s*$", line.strip())
         if match:
             values[match.group(1)] = float(match.group(2))
-    checks = [[float(x) for x in row] for row in re.findall(rf"^i_deep_check\s+{NUMBER}\s+{NUMBER}\s+{NUMBER}\s*$",
-                                                           text, re.MULTILINE)]
-    for name in ("model_failures", "t_access_model_ns", "t_clk_q_ns", "t_wake_deep_ns", "t_wake_light_ns"):
+    checks = {mode: [[float(x) for x in row]
+                     for row in re.findall(rf"^i_{mode}_check\s+{NUMBER}\s+{NUMBER}\s+{NUMBER}\s*$", text, re.MULTILINE)]
+              for mode in ("deep", "light")}
+    wake = [f"t_wake_{mode}_{tag}_ns" for mode in ("deep", "light") for tag in WAKE_PERIODS]
+    for name in ("model_failures", "t_access_model_ns", "t_clk_q_ns", "t_wake_deep_ns", "t_wake_light_ns",
+                 "wake_rises_deep", "wake_rises_light", "t_clk_max_deep_ns", "t_clk_max_light_ns", *wake):
         if name not in values:
             raise WaveError(f"the model's testbench printed no {name}")
     if values["model_failures"] != 0:
@@ -289,15 +403,7 @@ def run_model_bench():
     # sleep currents, wake
     tile = deck("tile_sleep")
     t_vgnd = one(tile, "t_vgnd_ns")
-    rows = echoed(tile, "leak_point", 7)
-    for t, v, _, _, held, _, _ in rows:
-        if held != 32:
-            raise WaveError(f"at {t:g} C, {v:g} V the sleeping tiles hold {held:g} of 32 cells")
-    rows = [[round(r[0], 1), round(r[1], 3), *r[2:]] for r in rows]
-    fit_rows = [r for r in rows if (r[0], r[1]) not in CHECK_POINTS]
-    check_rows = {(r[0], r[1]): r for r in rows if (r[0], r[1]) in CHECK_POINTS}
-    if len(fit_rows) != 15 or len(check_rows) != len(CHECK_POINTS):
-        raise WaveError(f"the tile gave {len(fit_rows)} fit points and {len(check_rows)} check points")
+    fit_rows, check_rows = tile_rows(tile)
     deep = fit_leak([(r[0], r[1], r[2]) for r in fit_rows], temp, vdd)
     light = fit_leak([(r[0], r[1], r[3]) for r in fit_rows], temp, vdd)
 
@@ -306,19 +412,13 @@ def run_model_bench():
     if not (asleep[0] > vdd / 2 and asleep[1] < vdd / 2 and asleep[2] > vdd / 2):
         raise WaveError("the controller did not reach deep sleep (SLP, RDY, LIGHT_N)")
     t_slp = one(ctrl, "t_slp_ns")
-    periph_rows = echoed(deck("periph"), "periph_point", 4)
-    if len(periph_rows) != 9:
-        raise WaveError(f"the periphery gave {len(periph_rows)} points, not 9")
-    for t, v, _, held in periph_rows:
-        if held != 16:
-            raise WaveError(f"at {t:g} C, {v:g} V {16 - held:g} of the read columns' output latches hold no value")
-    periph_rows = [row[:3] for row in periph_rows]
-    periph = fit_leak(periph_rows, temp, vdd)
+    periph_points = periph_rows(deck("periph"))
+    periph = fit_leak(periph_points, temp, vdd)
 
     fit_errors = {
         "deep": worst_error_pct((leak_pa(deep, r[0], r[1], temp, vdd), r[2]) for r in fit_rows),
         "light": worst_error_pct((leak_pa(light, r[0], r[1], temp, vdd), r[3]) for r in fit_rows),
-        "periph": worst_error_pct((leak_pa(periph, r[0], r[1], temp, vdd), r[2]) for r in periph_rows),
+        "periph": worst_error_pct((leak_pa(periph, r[0], r[1], temp, vdd), r[2]) for r in periph_points),
     }
 
     # the transistors' column, its first read
@@ -333,28 +433,41 @@ def run_model_bench():
                   "T_SENSE_NS": t_sense, "T_RISE_NS": t_rise, "T_WL_NS": t_wl, "T_LATCH_NS": t_latch, "T_VGND_NS": t_vgnd,
                   "T_SLP_NS": t_slp}
     for prefix, k in (("DEEP", deep), ("LIGHT", light), ("PERIPH", periph)):
-        parameters.update({f"{prefix}_K{index}": value for index, value in enumerate(k)})
+        parameters.update({f"{prefix}_{term}": value for term, value in zip(LEAK_TERMS, k)})
     values, checks = model_figures(run_model(run, parameters))
-    checks = [(round(t, 1), round(v, 3), i) for t, v, i in checks]
-    if sorted((t, v) for t, v, _ in checks) != sorted(CHECK_POINTS):
-        raise WaveError("the model's testbench evaluated other check points than the tile's")
-    leak_err = worst_error_pct((i, check_rows[(t, v)][2]) for t, v, i in checks)
+    heldout = {}
+    for mode, k, column in (("deep", deep, 2), ("light", light, 3)):
+        points = [(round(t, 1), round(v, 3), i) for t, v, i in checks[mode]]
+        if sorted((t, v) for t, v, _ in points) != sorted(CHECK_POINTS):
+            raise WaveError(f"the model's testbench evaluated other {mode} check points than the tile's")
+        for t, v, i in points:
+            same_equation(i, leak_pa(k, t, v, temp, vdd))
+        heldout[mode] = worst_error_pct((i, check_rows[(t, v)][column]) for t, v, i in points)
 
     figures["access_err_pct"] = access_error_pct(values["t_access_model_ns"], t_access_column)
     figures["t_access_model_ns"] = values["t_access_model_ns"]
     figures["t_access_column_ns"] = t_access_column
-    figures["leak_err_pct"] = leak_err
+    figures["leak_err_pct"] = leak_error_pct(fit_errors["deep"], heldout["deep"])
+    figures["leak_fit_err_pct"] = fit_errors["deep"]
+    figures["leak_heldout_err_pct"] = heldout["deep"]
+    figures["light_fit_err_pct"] = fit_errors["light"]
+    figures["light_heldout_err_pct"] = heldout["light"]
+    figures["periph_fit_err_pct"] = fit_errors["periph"]
     figures.update({"c_rbl_ff": c_rbl, "v_trip_v": v_trip, "v_kick_v": v_kick, "i_read_ua": i_read * 1e6, "di_read_dv_ua": di_dv,
                     "t_sense_ns": t_sense, "t_rwl_rise_ns": t_rise, "t_wl_ns": t_wl, "t_latch_ns": t_latch, "t_vgnd_ns": t_vgnd,
                     "t_slp_ns": t_slp, "c_rwl_row_ff": TILES_PER_ROW * c_rwl_tile,
                     "t_clk_q_model_ns": values["t_clk_q_ns"], "t_wake_deep_model_ns": values["t_wake_deep_ns"],
                     "t_wake_light_model_ns": values["t_wake_light_ns"],
+                    **{f"t_wake_{mode}_{tag}_ns": values[f"t_wake_{mode}_{tag}_ns"]
+                       for mode in ("deep", "light") for tag in WAKE_PERIODS},
+                    "wake_rises_deep": values["wake_rises_deep"], "wake_rises_light": values["wake_rises_light"],
+                    "t_clk_max_deep_ns": values["t_clk_max_deep_ns"],
+                    "t_clk_max_light_ns": values["t_clk_max_light_ns"],
                     "i_deep_bit_pa": leak_pa(deep, temp, vdd, temp, vdd),
                     "i_light_bit_pa": leak_pa(light, temp, vdd, temp, vdd),
                     "i_periph_sleep_pa": leak_pa(periph, temp, vdd, temp, vdd)})
     for prefix, k in (("deep", deep), ("light", light), ("periph", periph)):
-        figures.update({f"{prefix}_k{index}": value for index, value in enumerate(k)})
-        figures[f"{prefix}_fit_err_pct"] = fit_errors[prefix]
+        figures.update({f"{prefix}_{term.lower()}": value for term, value in zip(LEAK_TERMS, k)})
     return figures
 
 

@@ -27,7 +27,7 @@ module sweep_tb;
                 $display("%.1f,%.3f,%.6g,%.6g,%.6g,%.6g,%.6g,%.6g,%.6g,%.6g", t, v, u.i_deep_bit_pa(t, v),
                          u.i_light_bit_pa(t, v), u.i_periph_sleep_pa(t, v),
                          256.0 * u.i_deep_bit_pa(t, v) + u.i_periph_sleep_pa(t, v), u.t_access_ns(v),
-                         u.t_clk_q_ns(v), u.t_wake_ns(v, 2), u.t_wake_ns(v, 1));
+                         u.t_clk_q_ns(v), u.t_wake_deep_ns(v, u.T_CLK_NS), u.t_wake_light_ns(v, u.T_CLK_NS));
             end
         end
         $finish;

@@ -13,19 +13,20 @@
 // half of it is lost to the discharge, as for a current that grows linearly over the rise.
 // V_kick: the precharge device's turn-off at CLK rise lifts the floating bitline above VDD before the read.
 //   t_clk_q  = t_wl + t_access + t_latch                         CLK rise to Q
-// Sleep current, fitted per corner, T in C and V in volts about (T_FIT_C, V_FIT):
-//   I(T, V) = exp(k0 + k1 dT + k2 dT^2 + k3 dV + k4 dT dV),  dT = T - T_FIT_C, dV = V - V_FIT   pA
-// log-quadratic in T: subthreshold and junction leakage go as exp(-E/kT) and the threshold falls with T, near
-// linear in log I; the gate tunnelling of RD, flat in T, sets a floor at the cold end, and the quadratic term
-// takes the curvature that this gives.
-// linear-exponential in V: drain-induced barrier lowering shifts the off devices' threshold linearly with the
-// supply, and the gate-oxide tunnelling of RD grows about exponentially with it over the 1.08..1.32 V range.
-// The dT dV term: cold, the temperature-free gate tunnelling dominates and the current is steep in V; hot, the
-// subthreshold current dominates and is shallower in V (the tile's DC runs show 2.7x over the range at -40 C and
-// 1.4x at 85 C at tt), so the slope in V changes with T.
-// Wake (architecture section 3): from the release of SLEEP to the first read data
-//   t_wake = t_lead + N_edges T_CLK + t_clk_q,  N_edges = 1 light, 2 deep
-// valid while VGND is below 50 mV before the first wordline: t_slp + t_vgnd < N_edges T_CLK + t_wl.
+// Sleep current, fitted per corner and mode, T in C and V in volts about (T_FIT_C, V_FIT):
+//   I(T, V) = exp(F0 + F_T dT + F_V dV) + exp(S0 + S_T dT + S_V dV),  dT = T - T_FIT_C, dV = V - V_FIT   pA
+// a floor and an exponential. The floor: the gate tunnelling of RD and the junctions, slow in T (about 0.9 %/C)
+// and steep in V (about 4/V), as oxide tunnelling grows with the field. The exponential: the off devices'
+// subthreshold current, 4 to 7 %/C at the tile's corners, flat or falling in V, for VGND rises with the supply
+// and holds the pull-downs' gate-source voltage back. Cold the floor dominates and the current is steep in V; hot the
+// exponential does and is shallower (2.7x over the supply range at -40 C, 1.4x at 85 C at tt).
+// Wake (architecture section 3): from the release of SLEEP, just after a rise (the worst phase), to the first
+// read data, at a clock period T_CLK
+//   t_wake = t_iso + N_rises T_CLK - t_miss + t_clk_q,  N_rises = 2 light, 3 deep
+// N_rises counts the CLK rises from the release (deep: from ISO fallen, t_iso after it) to the rise of the first
+// read, which is the last; t_miss is the release's delay after the rise before it. The longest period at which a
+// wake limit t_max holds: T_CLK = (t_max - t_iso + t_miss - t_clk_q) / N_rises.
+// valid while VGND is below 50 mV before the first wordline: t_slp + t_vgnd < (N_rises - 1) T_CLK + t_wl.
 // Timing parameters hold at the fit's supply and temperature; at another VDD the delays scale as C V / I with the
 // read stack's current as the drive (I_read linear in V about V_FIT), and V_trip as a fixed fraction of VDD.
 
@@ -59,28 +60,36 @@ module vhr_sram_model #(
     parameter real T_VGND_NS = 4.192,     // ns, SLP at VDD/2 to VGND below 50 mV from the deep-sleep operating point:
                                           // benches/model/tile_sleep.sp
     parameter real T_SLP_NS = 0.3148,     // ns, CLK rise to SLP falling across the 16 gate blocks: benches/model/ctrl.sp
-    parameter real T_CLK_NS = 10.0,       // ns, clock period assumed for the wake time
-    parameter real T_LEAD_NS = 9.9,       // ns, release of SLEEP ahead of the edge that sees it (worst: one period)
+    parameter real T_CLK_NS = 10.0,       // ns, clock period of the wake figures t_wake_deep and t_wake_light
+    parameter real T_MISS_NS = 0.1,       // ns, release of SLEEP after the rise that misses it (the worst phase)
+    parameter int  LIGHT_RISES = 2,       // CLK rises from the release to the first read's, light sleep
+    parameter int  DEEP_RISES = 3,        // the same from ISO fallen, deep sleep
+    parameter real T_DEEP_ISO_NS = 0.0,   // ns, release to ISO fallen, from which the deep wake counts its rises:
+                                          // none while deep sleep keeps the periphery on
 
-    // sleep currents, pA; coefficients of ln I as above, fitted by least squares: per bit over -40, -10, 27, 55,
-    // 85 C by 1.08, 1.20, 1.32 V from benches/model/tile_sleep.sp (DC of one tile in deep and one in light sleep),
-    // the periphery's over -40, 22.5, 85 C by the same supplies from benches/model/periph.sp (decoder, write
-    // drivers, read columns, the controller held in reset, its line drivers at their sleep levels)
-    parameter real DEEP_K0 = 2.017,       // ln pA per bit, deep sleep
-    parameter real DEEP_K1 = 0.01697,     // 1/C
-    parameter real DEEP_K2 = 9.8881e-05,  // 1/C^2
-    parameter real DEEP_K3 = 3.049,       // 1/V
-    parameter real DEEP_K4 = -0.02204,    // 1/(C V)
-    parameter real LIGHT_K0 = 2.257,      // ln pA per bit, light sleep
-    parameter real LIGHT_K1 = 0.01763,
-    parameter real LIGHT_K2 = 9.9406e-05,
-    parameter real LIGHT_K3 = 2.831,
-    parameter real LIGHT_K4 = -0.02213,   // 1/(C V)
-    parameter real PERIPH_K0 = 9.387,     // ln pA, periphery while asleep (decoder, drivers, read columns, ctrl)
-    parameter real PERIPH_K1 = 0.02783,
-    parameter real PERIPH_K2 = 1.4642e-04,
-    parameter real PERIPH_K3 = 2.4,
-    parameter real PERIPH_K4 = -0.02599   // 1/(C V)
+    // sleep currents, pA; the floor's (F) and the exponential's (S) coefficients as above, fitted by least squares
+    // in ln I: per bit over -40, -10, 27, 55, 85 C by 1.08, 1.20, 1.32 V from benches/model/tile_sleep.sp (DC of
+    // one tile in deep and one in light sleep), the periphery's over -40, -8.75, 22.5, 53.75, 85 C by the same
+    // supplies from benches/model/periph.sp (decoder, write drivers, read columns, the controller held in reset,
+    // its line drivers at their sleep levels)
+    parameter real DEEP_F0 = 1.873,       // ln pA per bit, deep sleep: floor
+    parameter real DEEP_FT = 0.008738,    // 1/C
+    parameter real DEEP_FV = 4.115,       // 1/V
+    parameter real DEEP_S0 = -0.1049,     // ln pA per bit: exponential
+    parameter real DEEP_ST = 0.05119,     // 1/C
+    parameter real DEEP_SV = -0.3924,     // 1/V
+    parameter real LIGHT_F0 = 2.103,      // ln pA per bit, light sleep
+    parameter real LIGHT_FT = 0.009186,
+    parameter real LIGHT_FV = 3.916,
+    parameter real LIGHT_S0 = 0.1953,
+    parameter real LIGHT_ST = 0.05102,
+    parameter real LIGHT_SV = -0.5479,
+    parameter real PERIPH_F0 = 8.391,     // ln pA, periphery while asleep (decoder, drivers, read columns, ctrl)
+    parameter real PERIPH_FT = 0.005211,
+    parameter real PERIPH_FV = 4.741,
+    parameter real PERIPH_S0 = 8.917,
+    parameter real PERIPH_ST = 0.04344,
+    parameter real PERIPH_SV = 0.7387
 ) (
     input  logic        CLK, RST_N, SLEEP, DEEP,
     input  logic [3:0]  A,
@@ -112,34 +121,48 @@ module vhr_sram_model #(
         return scaled_ns(T_WL_NS, v) + t_access_ns(v) + scaled_ns(T_LATCH_NS, v);
     endfunction
 
-    function automatic real leak_pa(input real k0, input real k1, input real k2, input real k3, input real k4,
-                                    input real t_c, input real v);
+    // floor plus exponential
+    function automatic real leak_pa(input real f0, input real f_t, input real f_v, input real s0, input real s_t,
+                                    input real s_v, input real t_c, input real v);
         real dt, dv;
         dt = t_c - T_FIT_C;
         dv = v - V_FIT;
-        return $exp(k0 + k1 * dt + k2 * dt * dt + k3 * dv + k4 * dt * dv);
+        return $exp(f0 + f_t * dt + f_v * dv) + $exp(s0 + s_t * dt + s_v * dv);
     endfunction
 
     function automatic real i_deep_bit_pa(input real t_c, input real v);
-        return leak_pa(DEEP_K0, DEEP_K1, DEEP_K2, DEEP_K3, DEEP_K4, t_c, v);
+        return leak_pa(DEEP_F0, DEEP_FT, DEEP_FV, DEEP_S0, DEEP_ST, DEEP_SV, t_c, v);
     endfunction
 
     function automatic real i_light_bit_pa(input real t_c, input real v);
-        return leak_pa(LIGHT_K0, LIGHT_K1, LIGHT_K2, LIGHT_K3, LIGHT_K4, t_c, v);
+        return leak_pa(LIGHT_F0, LIGHT_FT, LIGHT_FV, LIGHT_S0, LIGHT_ST, LIGHT_SV, t_c, v);
     endfunction
 
     function automatic real i_periph_sleep_pa(input real t_c, input real v);
-        return leak_pa(PERIPH_K0, PERIPH_K1, PERIPH_K2, PERIPH_K3, PERIPH_K4, t_c, v);
+        return leak_pa(PERIPH_F0, PERIPH_FT, PERIPH_FV, PERIPH_S0, PERIPH_ST, PERIPH_SV, t_c, v);
     endfunction
 
-    // release of SLEEP to the first read data; N_edges = 2 deep, 1 light
-    function automatic real t_wake_ns(input real v, input int edges);
-        return T_LEAD_NS + edges * T_CLK_NS + t_clk_q_ns(v);
+    // release of SLEEP to the first read data at a clock period
+    function automatic real t_wake_ns(input real v, input real t_clk, input int rises, input real t_iso);
+        return t_iso + rises * t_clk - T_MISS_NS + t_clk_q_ns(v);
+    endfunction
+
+    function automatic real t_wake_light_ns(input real v, input real t_clk);
+        return t_wake_ns(v, t_clk, LIGHT_RISES, 0.0);
+    endfunction
+
+    function automatic real t_wake_deep_ns(input real v, input real t_clk);
+        return t_wake_ns(v, t_clk, DEEP_RISES, T_DEEP_ISO_NS);
+    endfunction
+
+    // the longest clock period at which the wake is within t_max
+    function automatic real t_clk_max_ns(input real v, input int rises, input real t_iso, input real t_max);
+        return (t_max - t_iso + T_MISS_NS - t_clk_q_ns(v)) / rises;
     endfunction
 
     // VGND's slack ahead of the first wordline after the release (negative: the first read is not safe)
-    function automatic real wake_slack_ns(input real v, input int edges);
-        return edges * T_CLK_NS + scaled_ns(T_WL_NS, v) - T_SLP_NS - scaled_ns(T_VGND_NS, v);
+    function automatic real wake_slack_ns(input real v, input real t_clk, input int rises);
+        return (rises - 1) * t_clk + scaled_ns(T_WL_NS, v) - T_SLP_NS - scaled_ns(T_VGND_NS, v);
     endfunction
 
     // figures of the model at (TEMP_C, VDD), for a testbench to read
@@ -151,8 +174,8 @@ module vhr_sram_model #(
         t_latch      = scaled_ns(T_LATCH_NS, VDD);
         t_vgnd       = scaled_ns(T_VGND_NS, VDD);
         t_clk_q      = t_clk_q_ns(VDD);
-        t_wake_deep  = t_wake_ns(VDD, 2);
-        t_wake_light = t_wake_ns(VDD, 1);
+        t_wake_deep  = t_wake_deep_ns(VDD, T_CLK_NS);
+        t_wake_light = t_wake_light_ns(VDD, T_CLK_NS);
     end
 
     // ---- controller: the RTL itself ----

@@ -80,31 +80,161 @@ def test_access_error_is_taken_against_the_column():
 
 # ---- sleep current ----
 
-def synthetic(k, t_fit=27.0, v_fit=1.2):
-    return [(t, v, model_run.leak_pa(k, t, v, t_fit, v_fit)) for t in (-40, 27, 85) for v in (1.08, 1.2, 1.32)]
+def synthetic(k, t_fit=27.0, v_fit=1.2, temps=(-40, -10, 27, 55, 85)):
+    return [(t, v, model_run.leak_pa(k, t, v, t_fit, v_fit)) for t in temps for v in (1.08, 1.2, 1.32)]
 
 
-def test_fit_recovers_known_coefficients():
-    k = [2.0, 0.02, 1e-4, 3.0, -0.02]
-    assert model_run.fit_leak(synthetic(k), 27.0, 1.2) == pytest.approx(k, rel=1e-6, abs=1e-9)
+def quadratic_miss_pct(points, t_fit, v_fit):
+    """The worst miss of the former form, ln I quadratic in T with a dT dV term, on its own points."""
+    points = np.asarray(points, float)
+    dt, dv = points[:, 0] - t_fit, points[:, 1] - v_fit
+    matrix = np.column_stack([np.ones_like(dt), dt, dt * dt, dv, dt * dv])
+    k, *_ = np.linalg.lstsq(matrix, np.log(points[:, 2]), rcond=None)
+    return float(np.max(np.abs(np.exp(matrix @ k) - points[:, 2]) / points[:, 2]) * 100)
+
+
+def fit_miss_pct(points, t_fit, v_fit):
+    k = model_run.fit_leak(points, t_fit, v_fit)
+    return model_run.worst_error_pct((model_run.leak_pa(k, t, v, t_fit, v_fit), i) for t, v, i in points)
+
+
+def test_leak_equation_is_the_floor_plus_the_exponential():
+    # 2 pA floor and 1 pA exponential at the centre, 0.03 /C, 3 /V: at 50 C, 1.2 V the exponential is e^0.69
+    k = [math.log(2.0), 0.0, 3.0, 0.0, 0.03, 0.0]
+    assert model_run.leak_pa(k, 27.0, 1.2, 27.0, 1.2) == pytest.approx(3.0)
+    assert model_run.leak_pa(k, 27.0 + math.log(2) / 0.03, 1.2, 27.0, 1.2) == pytest.approx(4.0)
+    assert model_run.leak_pa(k, 27.0, 1.3, 27.0, 1.2) == pytest.approx(2.0 * math.exp(0.3) + 1.0)
+
+
+def test_flat_floor_meeting_an_exponential_fails_the_quadratic_and_fits_the_new_form():
+    # a tunnelling floor flat in T, steep in V, under a subthreshold exponential of 8 %/C that crosses it at 40 C
+    k = [math.log(1.0), 0.0, 4.0, math.log(1.0) - 0.08 * 40, 0.08, 0.5]
+    points = synthetic(k, -40.0, 1.08)
+    assert quadratic_miss_pct(points, -40.0, 1.08) > 15.0
+    assert fit_miss_pct(points, -40.0, 1.08) < 2.0
+    assert model_run.fit_leak(points, -40.0, 1.08) == pytest.approx(k, rel=1e-4, abs=1e-6)
+
+
+def test_fit_recovers_known_coefficients_with_the_floor_first():
+    k = [1.9, 0.009, 4.1, -0.1, 0.05, -0.4]
+    assert model_run.fit_leak(synthetic(k), 27.0, 1.2) == pytest.approx(k, rel=1e-4, abs=1e-6)
+    # the same curve with its terms given the other way round comes back floor first
+    swapped = k[3:] + k[:3]
+    assert model_run.fit_leak(synthetic(swapped), 27.0, 1.2) == pytest.approx(k, rel=1e-4, abs=1e-6)
 
 
 def test_fit_about_another_corner():
-    k = [3.5, 0.03, -5e-5, 1.5, 0.01]
+    k = [3.8, 0.0096, 4.3, 5.0, 0.041, -0.13]
     points = synthetic(k, 85.0, 1.32)
-    assert model_run.fit_leak(points, 85.0, 1.32) == pytest.approx(k, rel=1e-6, abs=1e-9)
-    # about the wrong centre the same points give other coefficients
+    assert model_run.fit_leak(points, 85.0, 1.32) == pytest.approx(k, rel=1e-4, abs=1e-6)
+    # about the wrong centre the same points give other amplitudes
     assert model_run.fit_leak(points, 27.0, 1.2)[0] != pytest.approx(k[0], rel=1e-3)
 
 
-def test_fit_fails_on_too_few_or_non_positive_points():
-    points = synthetic([2.0, 0.02, 1e-4, 3.0, -0.02])
+def test_fit_of_the_periphery_grid():
+    k = [8.6, 0.008, 4.4, 8.7, 0.046, 0.5]
+    points = synthetic(k, 27.0, 1.2, model_run.PERIPH_TEMPS)
+    assert model_run.fit_leak(points, 27.0, 1.2) == pytest.approx(k, rel=1e-4, abs=1e-6)
+
+
+def test_fit_of_the_tiles_points():
+    fit, _ = model_run.tile_rows((CASES / "model_tile_sleep.log").read_text())
+    for column in (2, 3):
+        points = [(r[0], r[1], r[column]) for r in fit]
+        assert fit_miss_pct(points, 27.0, 1.2) < 4.0
+        assert quadratic_miss_pct(points, 27.0, 1.2) > 8.0
+
+
+def test_fit_fails_on_too_few_non_positive_or_unspanning_points():
+    points = synthetic([1.9, 0.009, 4.1, -0.1, 0.05, -0.4])
     with pytest.raises(WaveError):
-        model_run.fit_leak(points[:4], 27.0, 1.2)
+        model_run.fit_leak(points[:7], 27.0, 1.2)
     with pytest.raises(WaveError):
-        model_run.fit_leak(points[:8] + [(85, 1.32, 0.0)], 27.0, 1.2)
+        model_run.fit_leak(points[:14] + [(85, 1.32, 0.0)], 27.0, 1.2)
     with pytest.raises(WaveError):
-        model_run.fit_leak([(27, 1.2, 5.0)] * 9, 27.0, 1.2)
+        model_run.fit_leak(points[:14] + [(85, 1.32, float("nan"))], 27.0, 1.2)
+    # three temperatures cannot fix two exponentials in T
+    with pytest.raises(WaveError):
+        model_run.fit_leak([p for p in points if p[0] in (-40, 27, 85)] * 2, 27.0, 1.2)
+    with pytest.raises(WaveError):
+        model_run.fit_leak([p for p in points if p[1] == 1.2] * 2, 27.0, 1.2)
+    # one exponential alone leaves the two terms unfixed
+    with pytest.raises(WaveError):
+        model_run.fit_leak([(t, v, 5.0 * math.exp(0.03 * (t - 27))) for t, v, _ in points], 27.0, 1.2)
+
+
+def test_leak_error_is_the_worse_of_the_fit_and_the_held_out_points():
+    assert model_run.leak_error_pct(17.5, 11.4) == pytest.approx(17.5)
+    assert model_run.leak_error_pct(11.4, 17.5) == pytest.approx(17.5)
+    assert model_run.leak_error_pct(3.9, 0.0) == pytest.approx(3.9)
+    with pytest.raises(WaveError):
+        model_run.leak_error_pct(float("nan"), 2.0)
+    with pytest.raises(WaveError):
+        model_run.leak_error_pct(2.0, -1.0)
+
+
+def test_fit_residual_is_the_worst_point_in_either_order():
+    k = [1.9, 0.009, 4.1, -0.1, 0.05, -0.4]
+    points = synthetic(k)
+    # two points off the curve, one 20 % high and one 8 % low, given in both orders: the residual is the larger
+    # point's miss, not the last or the first
+    for first, second in ((1.2, 0.92), (0.92, 1.2)):
+        bent = list(points)
+        bent[3] = (bent[3][0], bent[3][1], bent[3][2] * first)
+        bent[11] = (bent[11][0], bent[11][1], bent[11][2] * second)
+        fitted = model_run.fit_leak(bent, 27.0, 1.2)
+        misses = [abs(model_run.leak_pa(fitted, t, v, 27.0, 1.2) - i) / i * 100 for t, v, i in bent]
+        high = 3 if first > second else 11
+        assert fit_miss_pct(bent, 27.0, 1.2) == pytest.approx(max(misses))
+        assert max(misses) == pytest.approx(misses[high])
+        assert misses[high] > 8.0
+
+
+def test_same_equation_check():
+    model_run.same_equation(4.2469768, 4.24697681)
+    with pytest.raises(WaveError):
+        model_run.same_equation(4.3, 4.24697681)
+    with pytest.raises(WaveError):
+        model_run.same_equation(4.2, 0.0)
+
+
+def test_tile_rows_split_the_grid_and_the_check_points():
+    log = (CASES / "model_tile_sleep.log").read_text()
+    fit, check = model_run.tile_rows(log)
+    assert len(fit) == 15 and sorted(check) == sorted(model_run.CHECK_POINTS)
+    assert check[(60.0, 1.26)][2] == pytest.approx(15.814)
+    assert (27.0, 1.2, 7.50078, 9.52334) in fit
+
+
+def test_tile_rows_fail_on_a_missing_garbled_repeated_or_lost_point():
+    log = (CASES / "model_tile_sleep.log").read_text()
+    line = "leak_point 55 1.2 12.1452 15.7758 32 292.538 222.017\n"
+    assert line in log
+    with pytest.raises(WaveError):
+        model_run.tile_rows(log.replace(line, ""))
+    with pytest.raises(WaveError):
+        model_run.tile_rows(log.replace(line, line.replace("12.1452", "12.14.52")))
+    with pytest.raises(WaveError):
+        model_run.tile_rows(log.replace(line, line.replace(" 32 ", " ")))
+    with pytest.raises(WaveError):
+        model_run.tile_rows(log + line)
+    with pytest.raises(WaveError):
+        model_run.tile_rows(log.replace(line, line.replace(" 32 ", " 31 ")))
+    with pytest.raises(WaveError):
+        model_run.tile_rows(log.replace(line, line.replace("leak_point 55", "leak_point 50")))
+    with pytest.raises(WaveError):
+        model_run.tile_rows("")
+
+
+def test_periph_rows_need_the_five_temperatures():
+    log = "".join(f"periph_point {t} {v} {1000 + t} 16\n" for t in model_run.PERIPH_TEMPS for v in (1.08, 1.2, 1.32))
+    assert len(model_run.periph_rows(log)) == 15
+    with pytest.raises(WaveError):
+        model_run.periph_rows(log.replace("periph_point -8.75 1.2", "periph_point -8.75 1.21"))
+    with pytest.raises(WaveError):
+        model_run.periph_rows(log.replace("22.5 1.2 1022.5 16", "22.5 1.2 1022.5 15"))
+    with pytest.raises(WaveError):
+        model_run.periph_rows("".join(line + "\n" for line in log.splitlines() if " 53.75 " not in line))
 
 
 def test_worst_error_in_both_orders():
@@ -159,10 +289,19 @@ def test_first_read_figure_and_its_checks():
 
 def test_model_output_is_read_and_checked():
     text = ("model_failures = 0\nt_access_model_ns = 0.462000\nt_clk_q_ns = 1.2\nt_wake_deep_ns = 31.2\n"
-            "t_wake_light_ns = 21.2\ni_deep_check 0.000 1.140 4.5\ni_deep_check 60.000 1.260 16.0\n")
+            "t_wake_light_ns = 21.2\nt_wake_deep_10_ns = 31.2\nt_wake_deep_12p5_ns = 38.7\nt_wake_deep_20_ns = 61.2\n"
+            "t_wake_light_10_ns = 21.2\nt_wake_light_12p5_ns = 26.2\nt_wake_light_20_ns = 41.2\n"
+            "wake_rises_deep = 3\nwake_rises_light = 2\nt_clk_max_deep_ns = 12.97\nt_clk_max_light_ns = 19.45\n"
+            "i_deep_check 0.000 1.140 4.5\ni_deep_check 60.000 1.260 16.0\n"
+            "i_light_check 0.000 1.140 5.5\ni_light_check 60.000 1.260 20.0\n")
     values, checks = model_run.model_figures(text)
     assert values["t_access_model_ns"] == pytest.approx(0.462)
-    assert checks == [[0.0, 1.14, 4.5], [60.0, 1.26, 16.0]]
+    assert values["t_wake_deep_12p5_ns"] == pytest.approx(38.7)
+    assert checks == {"deep": [[0.0, 1.14, 4.5], [60.0, 1.26, 16.0]], "light": [[0.0, 1.14, 5.5], [60.0, 1.26, 20.0]]}
+    with pytest.raises(WaveError):
+        model_run.model_figures(text.replace("t_wake_deep_12p5_ns = 38.7\n", ""))
+    with pytest.raises(WaveError):
+        model_run.model_figures(text.replace("t_clk_max_light_ns = 19.45\n", ""))
     with pytest.raises(WaveError):
         model_run.model_figures(text.replace("model_failures = 0", "model_failures = 2"))
     with pytest.raises(WaveError):
@@ -172,7 +311,7 @@ def test_model_output_is_read_and_checked():
 
 
 def test_parameter_file_round_trip_and_garble():
-    parameters = {"C_RBL_FF": 22.4974, "DEEP_K4": -0.0220888}
+    parameters = {"C_RBL_FF": 22.4974, "DEEP_SV": -0.392448}
     assert model_run.read_defparams(model_run.defparams(parameters)) == pytest.approx(parameters)
     with pytest.raises(WaveError):
         model_run.read_defparams("defparam u.C_RBL_FF = ;\n")

@@ -1,8 +1,9 @@
 `timescale 1ns/1ps
 
 // model_tb: the macro model's read access time and sleep currents at the parameters it is given, and a check of
-// its behaviour: writes, reads, an access refused while RDY = 0, Q and the array held through deep and light sleep.
-// Prints "name = value" lines; the behaviour check prints model_failures.
+// its behaviour: writes, reads, an access refused while RDY = 0, Q and the array held through deep and light sleep,
+// and the CLK rises from each release to the first read against the wake equation's. Prints "name = value" lines
+// and the wake at three clock periods; the behaviour check prints model_failures.
 
 module model_tb;
     localparam real PERIOD = 10.0;
@@ -58,6 +59,19 @@ module model_tb;
     int wl_count = 0;
     always @(posedge (|u.rwl | |u.wwl)) wl_count++;
 
+    // CLK rises since the last release of SLEEP, and at the first read after it
+    int rises = 0;
+    int mode_now = 0;
+    int rises_first[2];
+    always @(posedge CLK) rises++;
+    always @(posedge (|u.rwl)) if (rises_first[mode_now] < 0) rises_first[mode_now] = rises;
+
+    // the rises the equation counts from a release lead ns ahead of a rise: with ISO fallen t_iso after the
+    // release, the rises up to it come first
+    function automatic int rises_expected(input int n, input real t_iso, input real lead);
+        return n + ((t_iso > lead) ? $rtoi($floor((t_iso - lead) / PERIOD)) + 1 : 0);
+    endfunction
+
     int row;
     int fired;
     initial begin
@@ -110,12 +124,26 @@ module model_tb;
                 failures++;
                 $display("# no sleep current while asleep");
             end
+            // released just after a rise, a read of row 1 offered from then on
+            @(posedge CLK);
+            #(u.T_MISS_NS);
+            mode_now = mode;
+            rises_first[mode] = -1;
+            rises = 0;
+            SLEEP = 1'b0;
+            RE = 1'b1;
+            WE = 1'b0;
+            A = 4'd1;
+            wait (RDY === 1'b1);
             @(negedge CLK);
             #1;
-            SLEEP = 1'b0;
             RE = 1'b0;
-            WE = 1'b0;
-            wait (RDY === 1'b1);
+            if (mode == 0 && rises_first[0] != rises_expected(u.DEEP_RISES, u.T_DEEP_ISO_NS, PERIOD - u.T_MISS_NS)
+                || mode == 1 && rises_first[1] != rises_expected(u.LIGHT_RISES, 0.0, PERIOD - u.T_MISS_NS)) begin
+                failures++;
+                $display("# the first read after the release came at rise %0d, not as the wake equation counts (mode %0d)",
+                         rises_first[mode], mode);
+            end
             for (row = 0; row < 16; row++) begin
                 cycle(1'b1, 1'b0, row[3:0], '0);
                 @(negedge CLK);
@@ -129,9 +157,23 @@ module model_tb;
         $display("t_clk_q_ns = %.6f", u.t_clk_q);
         $display("t_wake_deep_ns = %.6f", u.t_wake_deep);
         $display("t_wake_light_ns = %.6f", u.t_wake_light);
-        // deep-sleep current per bit at the two points that the fit leaves out (benches/model_run.py, CHECK_POINTS)
+        // the wake at three clock periods (benches/model_run.py, WAKE_PERIODS), its rises, and the longest period
+        // at which the specification's 40 ns holds
+        $display("t_wake_deep_10_ns = %.6f", u.t_wake_deep_ns(u.VDD, 10.0));
+        $display("t_wake_deep_12p5_ns = %.6f", u.t_wake_deep_ns(u.VDD, 12.5));
+        $display("t_wake_deep_20_ns = %.6f", u.t_wake_deep_ns(u.VDD, 20.0));
+        $display("t_wake_light_10_ns = %.6f", u.t_wake_light_ns(u.VDD, 10.0));
+        $display("t_wake_light_12p5_ns = %.6f", u.t_wake_light_ns(u.VDD, 12.5));
+        $display("t_wake_light_20_ns = %.6f", u.t_wake_light_ns(u.VDD, 20.0));
+        $display("wake_rises_deep = %0d", u.DEEP_RISES);
+        $display("wake_rises_light = %0d", u.LIGHT_RISES);
+        $display("t_clk_max_deep_ns = %.6f", u.t_clk_max_ns(u.VDD, u.DEEP_RISES, u.T_DEEP_ISO_NS, 40.0));
+        $display("t_clk_max_light_ns = %.6f", u.t_clk_max_ns(u.VDD, u.LIGHT_RISES, 0.0, 40.0));
+        // sleep current per bit at the two points that the fit leaves out (benches/model_run.py, CHECK_POINTS)
         $display("i_deep_check %.3f %.3f %.9g", 0.0, 1.14, u.i_deep_bit_pa(0.0, 1.14));
         $display("i_deep_check %.3f %.3f %.9g", 60.0, 1.26, u.i_deep_bit_pa(60.0, 1.26));
+        $display("i_light_check %.3f %.3f %.9g", 0.0, 1.14, u.i_light_bit_pa(0.0, 1.14));
+        $display("i_light_check %.3f %.3f %.9g", 60.0, 1.26, u.i_light_bit_pa(60.0, 1.26));
         $finish;
     end
 

@@ -74,8 +74,9 @@ XBPARK PARK VP VP VSS sg13g2_buf_4
 * by continuation from the operating point at -40 C and 1.08 V: supply swept inside, temperature outside, so that
 * the output latches keep the state that the nodesets gave (an operating point at each point alone may leave them
 * half-way)
-dc VP 1.08 1.32 0.12 TEMP -40 85 62.5
-* nine points: -40, 22.5 and 85 C, each at 1.08, 1.20 and 1.32 V
+dc VP 1.08 1.32 0.12 TEMP -40 85 31.25
+* fifteen points: -40, -8.75, 22.5, 53.75 and 85 C, each at 1.08, 1.20 and 1.32 V, for the fit's floor and
+* exponential need four temperatures or more
 let i_p = -i(VP) * 1e12
 let sup = v(VP)
 let held = sup * 0
@@ -85,7 +86,7 @@ foreach d v(xrs0.ln)-v(xrs0.lb) v(xrs1.lb)-v(xrs1.ln) v(xrs2.ln)-v(xrs2.lb) v(xr
 end
 let k = 0
 while k < length(sup)
-  let p0 = -40 + 62.5 * floor(k / 3)
+  let p0 = -40 + 31.25 * floor(k / 3)
   let p1 = sup[k]
   let p2 = i_p[k]
   let p3 = held[k]
