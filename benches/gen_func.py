@@ -5,7 +5,7 @@ sequence at its awkward edges."""
 import json
 from pathlib import Path
 
-from stimulus import ACCESS_NODES, Stimulus, access_deck, checkerboard
+from stimulus import ACCESS_NODES, RESET_SYNC_EDGES, Stimulus, access_deck, checkerboard
 
 PERIOD_NS = 10.0
 HOLD_NS = 1000.0
@@ -24,11 +24,17 @@ def schedule():
             edge = stim.access(word, write=True, data=checkerboard(word, inverse), sleep=last, deep=deep if last else None)
             plan["writes"].append({"edge_ns": edge, "row": word})
         entry = stim.edge(sleep=True)
+        if deep:
+            # edge k+2 sets DS, which turns the header off: the periphery powers down for the rest of the hold
+            entry = stim.edge(sleep=True)
         stim.stop_clock(HOLD_NS - PERIOD_NS)
         release = stim.edge(sleep=False)
         plan["holds"].append({"mode": "deep" if deep else "light", "start_ns": entry, "end_ns": release})
         if deep:
-            stim.edge()
+            # SLEEP = 0 clears DS and turns the header on; ISO falls once VDDP is up, before the edge that follows the
+            # release, and the controller leaves reset two rises later: RDY rises at the fall after that
+            for _ in range(RESET_SYNC_EDGES):
+                stim.edge()
         for word in range(16):
             edge = stim.access(word, read=True)
             plan["reads"].append({"edge_ns": edge, "row": word, "word": checkerboard(word, inverse)})
@@ -39,7 +45,7 @@ def schedule():
 
 def deck(stim, plan):
     nodes = (ACCESS_NODES + [f"xdut.xcore.xarray.xt{row}_{column}.vgnd" for row in range(4) for column in range(4)]
-             + ["xdut.xcore.slp"])
+             + ["xdut.xcore.slp", "xdut.xcore.wstb", "xdut.xcore.vddp", "xdut.xcore.iso"])
     return access_deck("* func: checkerboard, 1 us deep sleep, read; inverse, 1 us light sleep, read", "gen_func.py",
                        stim, "* every cell starts at the inverse of the first pattern, so that each write flips it",
                        lambda word: checkerboard(word, inverse=True), nodes, "func.txt", "1n", plan["stop_ns"], "2n")

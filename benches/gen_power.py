@@ -4,7 +4,7 @@
 import json
 from pathlib import Path
 
-from stimulus import Stimulus, cell_states, checkerboard, heading, macro_lines, save_lines, supplies
+from stimulus import Stimulus, cell_states, checkerboard, heading, macro_lines, periphery_powered, save_lines, supplies
 
 PERIOD_NS = 10.0
 PAIRS = 8
@@ -35,9 +35,10 @@ def deck():
         "",
         "* every cell starts on the checkerboard that the writes invert",
         *cell_states("xdut.xcore", checkerboard),
+        *periphery_powered("xdut.xcore"),
         "",
         ".option method=gear klu",
-        *save_lines(["vdd", "clk"] + [f"q{bit}" for bit in range(16)]),
+        *save_lines(["vdd", "clk", "xdut.xcore.vddp"] + [f"q{bit}" for bit in range(16)]),
         ".save i(vdd)",
         "* no operating point: with every latch of the macro in it, it fell back on gmin stepping for over ten minutes,",
         "* so the run starts from the cells' initial states under reset, every other node at 0 V",
@@ -45,7 +46,7 @@ def deck():
         f"tran 0.1n {stim.now + 1:.1f}n 0 0.2n uic",
         "set wr_singlescale",
         "set wr_vecnames",
-        "wrdata power.txt v(vdd) i(vdd) v(clk) " + " ".join(f"v(q{bit})" for bit in range(16)),
+        "wrdata power.txt v(vdd) i(vdd) v(clk) v(xdut.xcore.vddp) " + " ".join(f"v(q{bit})" for bit in range(16)),
         ".endc",
         ".end",
     ]

@@ -186,11 +186,12 @@ XBRST_N rst_n rst_n_src vbench 0 sg13g2_buf_1
 .ic v(xdut.xcore.xarray.xt3_3.xc2_1_q)={vdd} v(xdut.xcore.xarray.xt3_3.xc2_1_qb)=0 v(xdut.xcore.xarray.xt3_3.xc2_2_q)=0 v(xdut.xcore.xarray.xt3_3.xc2_2_qb)={vdd} v(xdut.xcore.xarray.xt3_3.xc2_3_q)={vdd} v(xdut.xcore.xarray.xt3_3.xc2_3_qb)=0
 .ic v(xdut.xcore.xarray.xt3_3.xc3_0_q)={vdd} v(xdut.xcore.xarray.xt3_3.xc3_0_qb)=0 v(xdut.xcore.xarray.xt3_3.xc3_1_q)=0 v(xdut.xcore.xarray.xt3_3.xc3_1_qb)={vdd} v(xdut.xcore.xarray.xt3_3.xc3_2_q)={vdd} v(xdut.xcore.xarray.xt3_3.xc3_2_qb)=0
 .ic v(xdut.xcore.xarray.xt3_3.xc3_3_q)=0 v(xdut.xcore.xarray.xt3_3.xc3_3_qb)={vdd}
+.ic v(xdut.xcore.vddp)={vdd}
 
 .option method=gear klu
-.save v(vdd) v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5)
-.save v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13)
-.save v(q14) v(q15)
+.save v(vdd) v(clk) v(xdut.xcore.vddp) v(q0) v(q1) v(q2) v(q3) v(q4)
+.save v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12)
+.save v(q13) v(q14) v(q15)
 .save i(vdd)
 * no operating point: with every latch of the macro in it, it fell back on gmin stepping for over ten minutes,
 * so the run starts from the cells' initial states under reset, every other node at 0 V
@@ -198,6 +199,6 @@ XBRST_N rst_n rst_n_src vbench 0 sg13g2_buf_1
 tran 0.1n 201.0n 0 0.2n uic
 set wr_singlescale
 set wr_vecnames
-wrdata power.txt v(vdd) i(vdd) v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
+wrdata power.txt v(vdd) i(vdd) v(clk) v(xdut.xcore.vddp) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 .endc
 .end

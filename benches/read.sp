@@ -60,22 +60,22 @@ XBPARK PARK VSS VDD VSS sg13g2_buf_4
 
 * read columns, Q loaded as at the macro's pins
 * the output latches start from the operating point: an initial condition on them stops it converging at ss_cold
-XRS0 RBL0 LOPEN PARK RSTB Q0 VDD VSS vhr_rdsense
-XRS1 RBL1 LOPEN PARK RSTB Q1 VDD VSS vhr_rdsense
-XRS2 RBL2 LOPEN PARK RSTB Q2 VDD VSS vhr_rdsense
-XRS3 RBL3 LOPEN PARK RSTB Q3 VDD VSS vhr_rdsense
-XRS4 RBL4 LOPEN PARK RSTB Q4 VDD VSS vhr_rdsense
-XRS5 RBL5 LOPEN PARK RSTB Q5 VDD VSS vhr_rdsense
-XRS6 RBL6 LOPEN PARK RSTB Q6 VDD VSS vhr_rdsense
-XRS7 RBL7 LOPEN PARK RSTB Q7 VDD VSS vhr_rdsense
-XRS8 RBL8 LOPEN PARK RSTB Q8 VDD VSS vhr_rdsense
-XRS9 RBL9 LOPEN PARK RSTB Q9 VDD VSS vhr_rdsense
-XRS10 RBL10 LOPEN PARK RSTB Q10 VDD VSS vhr_rdsense
-XRS11 RBL11 LOPEN PARK RSTB Q11 VDD VSS vhr_rdsense
-XRS12 RBL12 LOPEN PARK RSTB Q12 VDD VSS vhr_rdsense
-XRS13 RBL13 LOPEN PARK RSTB Q13 VDD VSS vhr_rdsense
-XRS14 RBL14 LOPEN PARK RSTB Q14 VDD VSS vhr_rdsense
-XRS15 RBL15 LOPEN PARK RSTB Q15 VDD VSS vhr_rdsense
+XRS0 RBL0 LOPEN PARK RSTB Q0 VSS VDD VSS vhr_rdsense
+XRS1 RBL1 LOPEN PARK RSTB Q1 VSS VDD VSS vhr_rdsense
+XRS2 RBL2 LOPEN PARK RSTB Q2 VSS VDD VSS vhr_rdsense
+XRS3 RBL3 LOPEN PARK RSTB Q3 VSS VDD VSS vhr_rdsense
+XRS4 RBL4 LOPEN PARK RSTB Q4 VSS VDD VSS vhr_rdsense
+XRS5 RBL5 LOPEN PARK RSTB Q5 VSS VDD VSS vhr_rdsense
+XRS6 RBL6 LOPEN PARK RSTB Q6 VSS VDD VSS vhr_rdsense
+XRS7 RBL7 LOPEN PARK RSTB Q7 VSS VDD VSS vhr_rdsense
+XRS8 RBL8 LOPEN PARK RSTB Q8 VSS VDD VSS vhr_rdsense
+XRS9 RBL9 LOPEN PARK RSTB Q9 VSS VDD VSS vhr_rdsense
+XRS10 RBL10 LOPEN PARK RSTB Q10 VSS VDD VSS vhr_rdsense
+XRS11 RBL11 LOPEN PARK RSTB Q11 VSS VDD VSS vhr_rdsense
+XRS12 RBL12 LOPEN PARK RSTB Q12 VSS VDD VSS vhr_rdsense
+XRS13 RBL13 LOPEN PARK RSTB Q13 VSS VDD VSS vhr_rdsense
+XRS14 RBL14 LOPEN PARK RSTB Q14 VSS VDD VSS vhr_rdsense
+XRS15 RBL15 LOPEN PARK RSTB Q15 VSS VDD VSS vhr_rdsense
 XQL0 QL0 Q0 VDD VSS sg13g2_inv_1
 CQ0 Q0 VSS 10f
 XQL1 QL1 Q1 VDD VSS sg13g2_inv_1
@@ -112,7 +112,7 @@ CQ15 Q15 VSS 10f
 * row decoder and its inputs: row 5, row 6, then row 5 again with a 10 us high phase
 * without the keeper, 15 leaking cells pull RBL through the sense inverter's trip in a few us at ff_hot
 XDEC A0 A1 A2 A3 RE WE RDY CLK RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
-+ WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 WSTB RSTB LOPEN VDD VSS vhr_rowdec
++ WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 WSTB RSTB LOPEN VSS VDD VSS vhr_rowdec
 VCLK CLK_IN 0 PWL(0 0 6n 0 6.05n {vdd} 11n {vdd} 11.05n 0 16n 0 16.05n {vdd} 21n {vdd} 21.05n 0 26n 0 26.05n {vdd} 10026n {vdd} 10026.05n 0)
 VA0 A0_IN 0 PWL(0 {vdd} 13n {vdd} 13.05n 0 23n 0 23.05n {vdd})
 VA1 A1_IN 0 PWL(0 0 13n 0 13.05n {vdd} 23n {vdd} 23.05n 0)

@@ -186,12 +186,18 @@ def access_deck(title, generator, stim, start_note, word_of_row, nodes, table, s
         "",
         start_note,
         *cell_states("xdut.xcore", word_of_row),
+        *periphery_powered("xdut.xcore"),
         "",
         *MACRO_OPTIONS,
         *save_lines(nodes),
         *transient(table, nodes, step, stop_ns, tmax),
     ]
     return "\n".join(lines) + "\n"
+
+
+def periphery_powered(instance):
+    """The switched periphery supply starts at VDD, as the pins' supply does, with the header on."""
+    return [f".ic v({instance}.vddp)={{vdd}}"]
 
 
 def cell_states(instance, word_of_row, extracted=TILE_DRAWN):

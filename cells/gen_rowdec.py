@@ -32,10 +32,16 @@ S = dict(
     lip=0.45, lin=0.3, lo_p=1.5, lo_n=1.5, sp_clk=0.6, rp_stb=0.6,
 )
 
+# wordline clamp, on while ISO = 1: it only holds a line that its driver leaves low, so it is small
+CLAMP_W = 0.3
+# a write wordline's wire: 5.98 fF along each extracted tile, four tiles, and about 0.64 fF between tiles
+# (2.3 um at the extraction's 0.28 fF/um)
+REPLICA_WIRE_FF = 27
+
 L = []
 o = L.append
 ports = "A0 A1 A2 A3 RE WE RDY CLK " + " ".join(f"RWL{i}" for i in range(16)) + " " + \
-        " ".join(f"WWL{i}" for i in range(16)) + " WSTB RSTB LOPEN VDD VSS"
+        " ".join(f"WWL{i}" for i in range(16)) + " WSTB RSTB LOPEN ISO VDD VSS"
 o("* vhr_rowdec: input latches, 2-to-4 predecoders, NAND3 wordline drivers and the access strobes")
 o("* typed out by cells/gen_rowdec.py, edit the generator and not this file")
 o("")
@@ -92,6 +98,12 @@ for b, d, sn, q in (("A0", "A0N", "A0L", "A0B"), ("A1", "A1N", "A1L", "A1B"), ("
     o(dev(f"X{b}FN1", f"{b}FN", q, "VSS", "n", 0.15))
 o("")
 
+o("* ISO resets the enables to disabled, so a latch that powers up closed (CLK high) fires no strobe or wordline;")
+o("* 0.6 um against the 0.3 um pull-up of the latch's output inverter")
+o(dev("XRERST", "REL", "ISO", "VSS", "n", 0.6))
+o(dev("XWERST", "WEL", "ISO", "VSS", "n", 0.6))
+o("")
+
 o("* read only when not writing, RDEN = REL & !WEL")
 o(dev("XRDP1", "RDP", "REB", "VDD", "p", 0.3))
 o(dev("XRDP2", "RDEN", "WEL", "RDP", "p", 0.3))
@@ -120,17 +132,22 @@ def row(name, pa, pb, stb, wl, wp, wn, wlen):
     o(dev(f"X{name}N3", f"{name}S2", pa, "VSS", "n", S["rn"]))
     o(dev(f"X{name}DP", wl, f"{name}N", "VDD", "p", wp, wlen))
     o(dev(f"X{name}DN", wl, f"{name}N", "VSS", "n", wn))
+    o(dev(f"X{name}K", wl, "ISO", "VSS", "n", CLAMP_W))
 
 o("* replica write wordline: one always-selected driver with a wordline's load")
 o("* WSTB follows it, so the write bitline is released only once the wordlines are down: a cell on a high WWL")
 o("* with both write bitlines at VDD loses its data at ff_hot")
 row("RR", "VDD", "VDD", "WSI", "RWW", S["ww_p"], S["ww_n"], S["ww_l"])
-o("* replica load: four 2.4 um gates for 32 access gates (16 fF against 14 fF), estimated wire")
+o(f"* replica load: four 2.4 um gates for 32 access gates (16 fF against 14 fF), and the rest of a write wordline")
+o(f"* as extracted along four drawn tiles with the wire between them ({REPLICA_WIRE_FF:g} fF), so that WSTB falls after")
+o("* the real wordlines")
 for k in range(4):
     o(dev(f"XRRC{k}", "VSS", "RWW", "VSS", "n", 2.4))
-o("CRRW RWW VSS 12f")
+o(f"CRRW RWW VSS {REPLICA_WIRE_FF:g}f")
 o("")
 o("* strobe buffers for 16 write drivers and 16 sense blocks")
+o("* WSTB is held at VSS while ISO = 1: the write drivers' idle pull-ups on VDD then hold the bitlines")
+o(dev("XWSK", "WSTB", "ISO", "VSS", "n", 0.6))
 o(dev("XWBP1", "WBN", "RWW", "VDD", "p", 0.6))
 o(dev("XWBN1", "WBN", "RWW", "VSS", "n", 0.3))
 o(dev("XWBP2", "WSTB", "WBN", "VDD", "p", 2.0))
@@ -155,13 +172,13 @@ for grp, hi, lo in (("PA", "A1", "A0"), ("PB", "A3", "A2")):
         o(dev(f"X{n}IN", n, f"{n}N", "VSS", "n", S["pd_n"]))
 o("")
 
-o("* write wordlines, NAND3(PA, PB, WSI) and driver for 26 fF")
+o("* write wordlines, NAND3(PA, PB, WSI), driver for 26 fF and the clamp that ISO turns on")
 o("* every idle driver leaks through its pull-up, so it is 2.4 um at L = 0.18 um: a third of the off-current")
 o("* of a minimum-length device for 0.6 of its drive")
 for r in range(16):
     row(f"W{r}", f"PA{r % 4}", f"PB{r // 4}", "WSI", f"WWL{r}", S["ww_p"], S["ww_n"], S["ww_l"])
 o("")
-o("* read wordlines, driver for 17 fF")
+o("* read wordlines, driver for 17 fF and clamp")
 for r in range(16):
     row(f"R{r}", f"PA{r % 4}", f"PB{r // 4}", "RSI", f"RWL{r}", S["rw_p"], S["rw_n"], S["rw_l"])
 o("")

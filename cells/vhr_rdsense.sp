@@ -1,6 +1,6 @@
 * vhr_rdsense: read bitline precharge, park, sense inverter, keeper and output latch
 
-.subckt vhr_rdsense RBL LOPEN PARK RSTB Q VDD VSS
+.subckt vhr_rdsense RBL LOPEN PARK RSTB Q ISO VDD VSS
 
 * precharge gate PCB = NAND(LOPEN, !PARK)
 XPKP PARKB PARK VDD VDD sg13_lv_pmos w=0.15u l=0.26u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
@@ -50,5 +50,10 @@ XLFN1 LFN LB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.
 * its pull-up is longer than minimum because it is the largest device left off in sleep when Q = 0
 XQP Q LB VDD VDD sg13_lv_pmos w=0.6u l=0.2u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 XQN Q LB VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+
+* ISO = 1 resets the latch to Q = 0 and clamps Q while the column's supply is down, so Q is low from deep sleep
+* until the first read; the reset beats the latch's 0.15 um feedback stack
+XLRST LN ISO VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+XQK Q ISO VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
 .ends vhr_rdsense

@@ -1,7 +1,7 @@
 * vhr_rowdec: input latches, 2-to-4 predecoders, NAND3 wordline drivers and the access strobes
 * typed out by cells/gen_rowdec.py, edit the generator and not this file
 
-.subckt vhr_rowdec A0 A1 A2 A3 RE WE RDY CLK RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 WSTB RSTB LOPEN VDD VSS
+.subckt vhr_rowdec A0 A1 A2 A3 RE WE RDY CLK RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15 WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 WSTB RSTB LOPEN ISO VDD VSS
 
 * enables gated by RDY
 XREGP1 REGN RE VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
@@ -108,6 +108,11 @@ XWEFP2 WEB LI WEFP VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=
 XWEFN2 WEB LIB WEFN VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XWEFN1 WEFN WEL VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 
+* ISO resets the enables to disabled, so a latch that powers up closed (CLK high) fires no strobe or wordline;
+* 0.6 um against the 0.3 um pull-up of the latch's output inverter
+XRERST REL ISO VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XWERST WEL ISO VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+
 * read only when not writing, RDEN = REL & !WEL
 XRDP1 RDP REB VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XRDP2 RDEN WEL RDP VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
@@ -145,14 +150,19 @@ XRRN2 RRS1 VDD RRS2 VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 ad=0.306p as=0.306p pd=
 XRRN3 RRS2 VDD VSS VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 ad=0.306p as=0.306p pd=2.48u ps=2.48u
 XRRDP RWW RRN VDD VDD sg13_lv_pmos w=2.4u l=0.18u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u
 XRRDN RWW RRN VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-* replica load: four 2.4 um gates for 32 access gates (16 fF against 14 fF), estimated wire
+XRRK RWW ISO VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+* replica load: four 2.4 um gates for 32 access gates (16 fF against 14 fF), and the rest of a write wordline
+* as extracted along four drawn tiles with the wire between them (27 fF), so that WSTB falls after
+* the real wordlines
 XRRC0 VSS RWW VSS VSS sg13_lv_nmos w=2.4u l=0.13u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u
 XRRC1 VSS RWW VSS VSS sg13_lv_nmos w=2.4u l=0.13u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u
 XRRC2 VSS RWW VSS VSS sg13_lv_nmos w=2.4u l=0.13u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u
 XRRC3 VSS RWW VSS VSS sg13_lv_nmos w=2.4u l=0.13u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u
-CRRW RWW VSS 12f
+CRRW RWW VSS 27f
 
 * strobe buffers for 16 write drivers and 16 sense blocks
+* WSTB is held at VSS while ISO = 1: the write drivers' idle pull-ups on VDD then hold the bitlines
+XWSK WSTB ISO VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 XWBP1 WBN RWW VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 XWBN1 WBN RWW VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XWBP2 WSTB WBN VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
@@ -212,7 +222,7 @@ XPB3N2 PB3S A2L VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=
 XPB3IP PB3 PB3N VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 ad=0.306p as=0.306p pd=2.48u ps=2.48u
 XPB3IN PB3 PB3N VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
-* write wordlines, NAND3(PA, PB, WSI) and driver for 26 fF
+* write wordlines, NAND3(PA, PB, WSI), driver for 26 fF and the clamp that ISO turns on
 * every idle driver leaks through its pull-up, so it is 2.4 um at L = 0.18 um: a third of the off-current
 * of a minimum-length device for 0.6 of its drive
 XW0P1 W0N WSI VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
@@ -223,6 +233,7 @@ XW0N2 W0S1 PB0 W0S2 VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 ad=0.306p as=0.306p pd=
 XW0N3 W0S2 PA0 VSS VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 ad=0.306p as=0.306p pd=2.48u ps=2.48u
 XW0DP WWL0 W0N VDD VDD sg13_lv_pmos w=2.4u l=0.18u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u
 XW0DN WWL0 W0N VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XW0K WWL0 ISO VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XW1P1 W1N WSI VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 XW1P2 W1N PA1 VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XW1P3 W1N PB0 VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
@@ -231,6 +242,7 @@ XW1N2 W1S1 PB0 W1S2 VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 ad=0.306p as=0.306p pd=
 XW1N3 W1S2 PA1 VSS VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 ad=0.306p as=0.306p pd=2.48u ps=2.48u
 XW1DP WWL1 W1N VDD VDD sg13_lv_pmos w=2.4u l=0.18u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u
 XW1DN WWL1 W1N VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XW1K WWL1 ISO VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XW2P1 W2N WSI VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 XW2P2 W2N PA2 VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XW2P3 W2N PB0 VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
@@ -239,6 +251,7 @@ XW2N2 W2S1 PB0 W2S2 VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 ad=0.306p as=0.306p pd=
 XW2N3 W2S2 PA2 VSS VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 ad=0.306p as=0.306p pd=2.48u ps=2.48u
 XW2DP WWL2 W2N VDD VDD sg13_lv_pmos w=2.4u l=0.18u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u
 XW2DN WWL2 W2N VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XW2K WWL2 ISO VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XW3P1 W3N WSI VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 XW3P2 W3N PA3 VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XW3P3 W3N PB0 VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
@@ -247,6 +260,7 @@ XW3N2 W3S1 PB0 W3S2 VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 ad=0.306p as=0.306p pd=
 XW3N3 W3S2 PA3 VSS VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 ad=0.306p as=0.306p pd=2.48u ps=2.48u
 XW3DP WWL3 W3N VDD VDD sg13_lv_pmos w=2.4u l=0.18u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u
 XW3DN WWL3 W3N VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XW3K WWL3 ISO VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XW4P1 W4N WSI VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 XW4P2 W4N PA0 VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XW4P3 W4N PB1 VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
@@ -255,6 +269,7 @@ XW4N2 W4S1 PB1 W4S2 VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 ad=0.306p as=0.306p pd=
 XW4N3 W4S2 PA0 VSS VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 ad=0.306p as=0.306p pd=2.48u ps=2.48u
 XW4DP WWL4 W4N VDD VDD sg13_lv_pmos w=2.4u l=0.18u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u
 XW4DN WWL4 W4N VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XW4K WWL4 ISO VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XW5P1 W5N WSI VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 XW5P2 W5N PA1 VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XW5P3 W5N PB1 VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
@@ -263,6 +278,7 @@ XW5N2 W5S1 PB1 W5S2 VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 ad=0.306p as=0.306p pd=
 XW5N3 W5S2 PA1 VSS VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 ad=0.306p as=0.306p pd=2.48u ps=2.48u
 XW5DP WWL5 W5N VDD VDD sg13_lv_pmos w=2.4u l=0.18u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u
 XW5DN WWL5 W5N VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XW5K WWL5 ISO VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XW6P1 W6N WSI VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 XW6P2 W6N PA2 VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XW6P3 W6N PB1 VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
@@ -271,6 +287,7 @@ XW6N2 W6S1 PB1 W6S2 VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 ad=0.306p as=0.306p pd=
 XW6N3 W6S2 PA2 VSS VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 ad=0.306p as=0.306p pd=2.48u ps=2.48u
 XW6DP WWL6 W6N VDD VDD sg13_lv_pmos w=2.4u l=0.18u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u
 XW6DN WWL6 W6N VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XW6K WWL6 ISO VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XW7P1 W7N WSI VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 XW7P2 W7N PA3 VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XW7P3 W7N PB1 VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
@@ -279,6 +296,7 @@ XW7N2 W7S1 PB1 W7S2 VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 ad=0.306p as=0.306p pd=
 XW7N3 W7S2 PA3 VSS VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 ad=0.306p as=0.306p pd=2.48u ps=2.48u
 XW7DP WWL7 W7N VDD VDD sg13_lv_pmos w=2.4u l=0.18u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u
 XW7DN WWL7 W7N VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XW7K WWL7 ISO VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XW8P1 W8N WSI VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 XW8P2 W8N PA0 VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XW8P3 W8N PB2 VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
@@ -287,6 +305,7 @@ XW8N2 W8S1 PB2 W8S2 VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 ad=0.306p as=0.306p pd=
 XW8N3 W8S2 PA0 VSS VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 ad=0.306p as=0.306p pd=2.48u ps=2.48u
 XW8DP WWL8 W8N VDD VDD sg13_lv_pmos w=2.4u l=0.18u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u
 XW8DN WWL8 W8N VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XW8K WWL8 ISO VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XW9P1 W9N WSI VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 XW9P2 W9N PA1 VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XW9P3 W9N PB2 VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
@@ -295,6 +314,7 @@ XW9N2 W9S1 PB2 W9S2 VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 ad=0.306p as=0.306p pd=
 XW9N3 W9S2 PA1 VSS VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 ad=0.306p as=0.306p pd=2.48u ps=2.48u
 XW9DP WWL9 W9N VDD VDD sg13_lv_pmos w=2.4u l=0.18u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u
 XW9DN WWL9 W9N VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XW9K WWL9 ISO VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XW10P1 W10N WSI VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 XW10P2 W10N PA2 VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XW10P3 W10N PB2 VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
@@ -303,6 +323,7 @@ XW10N2 W10S1 PB2 W10S2 VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 ad=0.306p as=0.306p 
 XW10N3 W10S2 PA2 VSS VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 ad=0.306p as=0.306p pd=2.48u ps=2.48u
 XW10DP WWL10 W10N VDD VDD sg13_lv_pmos w=2.4u l=0.18u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u
 XW10DN WWL10 W10N VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XW10K WWL10 ISO VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XW11P1 W11N WSI VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 XW11P2 W11N PA3 VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XW11P3 W11N PB2 VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
@@ -311,6 +332,7 @@ XW11N2 W11S1 PB2 W11S2 VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 ad=0.306p as=0.306p 
 XW11N3 W11S2 PA3 VSS VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 ad=0.306p as=0.306p pd=2.48u ps=2.48u
 XW11DP WWL11 W11N VDD VDD sg13_lv_pmos w=2.4u l=0.18u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u
 XW11DN WWL11 W11N VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XW11K WWL11 ISO VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XW12P1 W12N WSI VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 XW12P2 W12N PA0 VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XW12P3 W12N PB3 VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
@@ -319,6 +341,7 @@ XW12N2 W12S1 PB3 W12S2 VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 ad=0.306p as=0.306p 
 XW12N3 W12S2 PA0 VSS VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 ad=0.306p as=0.306p pd=2.48u ps=2.48u
 XW12DP WWL12 W12N VDD VDD sg13_lv_pmos w=2.4u l=0.18u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u
 XW12DN WWL12 W12N VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XW12K WWL12 ISO VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XW13P1 W13N WSI VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 XW13P2 W13N PA1 VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XW13P3 W13N PB3 VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
@@ -327,6 +350,7 @@ XW13N2 W13S1 PB3 W13S2 VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 ad=0.306p as=0.306p 
 XW13N3 W13S2 PA1 VSS VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 ad=0.306p as=0.306p pd=2.48u ps=2.48u
 XW13DP WWL13 W13N VDD VDD sg13_lv_pmos w=2.4u l=0.18u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u
 XW13DN WWL13 W13N VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XW13K WWL13 ISO VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XW14P1 W14N WSI VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 XW14P2 W14N PA2 VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XW14P3 W14N PB3 VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
@@ -335,6 +359,7 @@ XW14N2 W14S1 PB3 W14S2 VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 ad=0.306p as=0.306p 
 XW14N3 W14S2 PA2 VSS VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 ad=0.306p as=0.306p pd=2.48u ps=2.48u
 XW14DP WWL14 W14N VDD VDD sg13_lv_pmos w=2.4u l=0.18u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u
 XW14DN WWL14 W14N VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XW14K WWL14 ISO VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XW15P1 W15N WSI VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 XW15P2 W15N PA3 VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XW15P3 W15N PB3 VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
@@ -343,8 +368,9 @@ XW15N2 W15S1 PB3 W15S2 VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 ad=0.306p as=0.306p 
 XW15N3 W15S2 PA3 VSS VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 ad=0.306p as=0.306p pd=2.48u ps=2.48u
 XW15DP WWL15 W15N VDD VDD sg13_lv_pmos w=2.4u l=0.18u ng=1 ad=0.816p as=0.816p pd=5.48u ps=5.48u
 XW15DN WWL15 W15N VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XW15K WWL15 ISO VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
-* read wordlines, driver for 17 fF
+* read wordlines, driver for 17 fF and clamp
 XR0P1 R0N RSI VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 XR0P2 R0N PA0 VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XR0P3 R0N PB0 VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
@@ -353,6 +379,7 @@ XR0N2 R0S1 PB0 R0S2 VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 ad=0.306p as=0.306p pd=
 XR0N3 R0S2 PA0 VSS VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 ad=0.306p as=0.306p pd=2.48u ps=2.48u
 XR0DP RWL0 R0N VDD VDD sg13_lv_pmos w=1.6u l=0.18u ng=1 ad=0.544p as=0.544p pd=3.88u ps=3.88u
 XR0DN RWL0 R0N VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XR0K RWL0 ISO VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XR1P1 R1N RSI VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 XR1P2 R1N PA1 VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XR1P3 R1N PB0 VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
@@ -361,6 +388,7 @@ XR1N2 R1S1 PB0 R1S2 VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 ad=0.306p as=0.306p pd=
 XR1N3 R1S2 PA1 VSS VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 ad=0.306p as=0.306p pd=2.48u ps=2.48u
 XR1DP RWL1 R1N VDD VDD sg13_lv_pmos w=1.6u l=0.18u ng=1 ad=0.544p as=0.544p pd=3.88u ps=3.88u
 XR1DN RWL1 R1N VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XR1K RWL1 ISO VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XR2P1 R2N RSI VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 XR2P2 R2N PA2 VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XR2P3 R2N PB0 VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
@@ -369,6 +397,7 @@ XR2N2 R2S1 PB0 R2S2 VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 ad=0.306p as=0.306p pd=
 XR2N3 R2S2 PA2 VSS VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 ad=0.306p as=0.306p pd=2.48u ps=2.48u
 XR2DP RWL2 R2N VDD VDD sg13_lv_pmos w=1.6u l=0.18u ng=1 ad=0.544p as=0.544p pd=3.88u ps=3.88u
 XR2DN RWL2 R2N VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XR2K RWL2 ISO VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XR3P1 R3N RSI VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 XR3P2 R3N PA3 VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XR3P3 R3N PB0 VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
@@ -377,6 +406,7 @@ XR3N2 R3S1 PB0 R3S2 VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 ad=0.306p as=0.306p pd=
 XR3N3 R3S2 PA3 VSS VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 ad=0.306p as=0.306p pd=2.48u ps=2.48u
 XR3DP RWL3 R3N VDD VDD sg13_lv_pmos w=1.6u l=0.18u ng=1 ad=0.544p as=0.544p pd=3.88u ps=3.88u
 XR3DN RWL3 R3N VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XR3K RWL3 ISO VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XR4P1 R4N RSI VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 XR4P2 R4N PA0 VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XR4P3 R4N PB1 VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
@@ -385,6 +415,7 @@ XR4N2 R4S1 PB1 R4S2 VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 ad=0.306p as=0.306p pd=
 XR4N3 R4S2 PA0 VSS VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 ad=0.306p as=0.306p pd=2.48u ps=2.48u
 XR4DP RWL4 R4N VDD VDD sg13_lv_pmos w=1.6u l=0.18u ng=1 ad=0.544p as=0.544p pd=3.88u ps=3.88u
 XR4DN RWL4 R4N VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XR4K RWL4 ISO VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XR5P1 R5N RSI VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 XR5P2 R5N PA1 VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XR5P3 R5N PB1 VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
@@ -393,6 +424,7 @@ XR5N2 R5S1 PB1 R5S2 VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 ad=0.306p as=0.306p pd=
 XR5N3 R5S2 PA1 VSS VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 ad=0.306p as=0.306p pd=2.48u ps=2.48u
 XR5DP RWL5 R5N VDD VDD sg13_lv_pmos w=1.6u l=0.18u ng=1 ad=0.544p as=0.544p pd=3.88u ps=3.88u
 XR5DN RWL5 R5N VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XR5K RWL5 ISO VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XR6P1 R6N RSI VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 XR6P2 R6N PA2 VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XR6P3 R6N PB1 VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
@@ -401,6 +433,7 @@ XR6N2 R6S1 PB1 R6S2 VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 ad=0.306p as=0.306p pd=
 XR6N3 R6S2 PA2 VSS VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 ad=0.306p as=0.306p pd=2.48u ps=2.48u
 XR6DP RWL6 R6N VDD VDD sg13_lv_pmos w=1.6u l=0.18u ng=1 ad=0.544p as=0.544p pd=3.88u ps=3.88u
 XR6DN RWL6 R6N VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XR6K RWL6 ISO VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XR7P1 R7N RSI VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 XR7P2 R7N PA3 VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XR7P3 R7N PB1 VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
@@ -409,6 +442,7 @@ XR7N2 R7S1 PB1 R7S2 VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 ad=0.306p as=0.306p pd=
 XR7N3 R7S2 PA3 VSS VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 ad=0.306p as=0.306p pd=2.48u ps=2.48u
 XR7DP RWL7 R7N VDD VDD sg13_lv_pmos w=1.6u l=0.18u ng=1 ad=0.544p as=0.544p pd=3.88u ps=3.88u
 XR7DN RWL7 R7N VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XR7K RWL7 ISO VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XR8P1 R8N RSI VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 XR8P2 R8N PA0 VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XR8P3 R8N PB2 VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
@@ -417,6 +451,7 @@ XR8N2 R8S1 PB2 R8S2 VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 ad=0.306p as=0.306p pd=
 XR8N3 R8S2 PA0 VSS VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 ad=0.306p as=0.306p pd=2.48u ps=2.48u
 XR8DP RWL8 R8N VDD VDD sg13_lv_pmos w=1.6u l=0.18u ng=1 ad=0.544p as=0.544p pd=3.88u ps=3.88u
 XR8DN RWL8 R8N VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XR8K RWL8 ISO VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XR9P1 R9N RSI VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 XR9P2 R9N PA1 VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XR9P3 R9N PB2 VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
@@ -425,6 +460,7 @@ XR9N2 R9S1 PB2 R9S2 VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 ad=0.306p as=0.306p pd=
 XR9N3 R9S2 PA1 VSS VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 ad=0.306p as=0.306p pd=2.48u ps=2.48u
 XR9DP RWL9 R9N VDD VDD sg13_lv_pmos w=1.6u l=0.18u ng=1 ad=0.544p as=0.544p pd=3.88u ps=3.88u
 XR9DN RWL9 R9N VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XR9K RWL9 ISO VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XR10P1 R10N RSI VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 XR10P2 R10N PA2 VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XR10P3 R10N PB2 VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
@@ -433,6 +469,7 @@ XR10N2 R10S1 PB2 R10S2 VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 ad=0.306p as=0.306p 
 XR10N3 R10S2 PA2 VSS VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 ad=0.306p as=0.306p pd=2.48u ps=2.48u
 XR10DP RWL10 R10N VDD VDD sg13_lv_pmos w=1.6u l=0.18u ng=1 ad=0.544p as=0.544p pd=3.88u ps=3.88u
 XR10DN RWL10 R10N VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XR10K RWL10 ISO VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XR11P1 R11N RSI VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 XR11P2 R11N PA3 VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XR11P3 R11N PB2 VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
@@ -441,6 +478,7 @@ XR11N2 R11S1 PB2 R11S2 VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 ad=0.306p as=0.306p 
 XR11N3 R11S2 PA3 VSS VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 ad=0.306p as=0.306p pd=2.48u ps=2.48u
 XR11DP RWL11 R11N VDD VDD sg13_lv_pmos w=1.6u l=0.18u ng=1 ad=0.544p as=0.544p pd=3.88u ps=3.88u
 XR11DN RWL11 R11N VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XR11K RWL11 ISO VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XR12P1 R12N RSI VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 XR12P2 R12N PA0 VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XR12P3 R12N PB3 VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
@@ -449,6 +487,7 @@ XR12N2 R12S1 PB3 R12S2 VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 ad=0.306p as=0.306p 
 XR12N3 R12S2 PA0 VSS VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 ad=0.306p as=0.306p pd=2.48u ps=2.48u
 XR12DP RWL12 R12N VDD VDD sg13_lv_pmos w=1.6u l=0.18u ng=1 ad=0.544p as=0.544p pd=3.88u ps=3.88u
 XR12DN RWL12 R12N VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XR12K RWL12 ISO VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XR13P1 R13N RSI VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 XR13P2 R13N PA1 VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XR13P3 R13N PB3 VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
@@ -457,6 +496,7 @@ XR13N2 R13S1 PB3 R13S2 VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 ad=0.306p as=0.306p 
 XR13N3 R13S2 PA1 VSS VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 ad=0.306p as=0.306p pd=2.48u ps=2.48u
 XR13DP RWL13 R13N VDD VDD sg13_lv_pmos w=1.6u l=0.18u ng=1 ad=0.544p as=0.544p pd=3.88u ps=3.88u
 XR13DN RWL13 R13N VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XR13K RWL13 ISO VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XR14P1 R14N RSI VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 XR14P2 R14N PA2 VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XR14P3 R14N PB3 VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
@@ -465,6 +505,7 @@ XR14N2 R14S1 PB3 R14S2 VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 ad=0.306p as=0.306p 
 XR14N3 R14S2 PA2 VSS VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 ad=0.306p as=0.306p pd=2.48u ps=2.48u
 XR14DP RWL14 R14N VDD VDD sg13_lv_pmos w=1.6u l=0.18u ng=1 ad=0.544p as=0.544p pd=3.88u ps=3.88u
 XR14DN RWL14 R14N VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XR14K RWL14 ISO VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XR15P1 R15N RSI VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 XR15P2 R15N PA3 VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XR15P3 R15N PB3 VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
@@ -473,5 +514,6 @@ XR15N2 R15S1 PB3 R15S2 VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 ad=0.306p as=0.306p 
 XR15N3 R15S2 PA3 VSS VSS sg13_lv_nmos w=0.9u l=0.13u ng=1 ad=0.306p as=0.306p pd=2.48u ps=2.48u
 XR15DP RWL15 R15N VDD VDD sg13_lv_pmos w=1.6u l=0.18u ng=1 ad=0.544p as=0.544p pd=3.88u ps=3.88u
 XR15DN RWL15 R15N VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XR15K RWL15 ISO VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
 .ends vhr_rowdec

@@ -30,7 +30,7 @@ XC15 VSS VDD VDD VSS RBL VSS VDD VSS vhr_cell8t
 * read bitline wire, estimated
 CRBL RBL VSS 8f
 
-XDUT RBL LOPEN PARK RSTB Q VDD VSS vhr_rdsense
+XDUT RBL LOPEN PARK RSTB Q VSS VDD VSS vhr_rdsense
 XQL QLOAD Q VDD VSS sg13g2_inv_1
 CQ Q VSS 10f
 .ic v(xdut.ln)={vdd}
@@ -47,7 +47,7 @@ XBW RWL0 RWL_IN VDD VSS sg13g2_buf_1
 
 * keeper against one cell's read current at half supply
 * the keeper's bitline is ramped down slowly, and its capacitance adds about 50 nA to the keeper's current
-XKEEP KRBL VSS VSS VSS KQ VDD VSS vhr_rdsense
+XKEEP KRBL VSS VSS VSS KQ VSS VDD VSS vhr_rdsense
 VKEEP KRBL 0 PWL(0 {vdd} 100n 0)
 * read cell held at 0 by its own write port
 XREAD VDD VSS VDD VDD RRBL VSS VDD VSS vhr_cell8t

@@ -74,7 +74,7 @@ VDD VDD VSS {vdd}
 VSS VSS 0 0
 
 XDEC A0 A1 A2 A3 RE WE RDY CLK RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
-+ WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 WSTB RSTB LOPEN VDD VSS vhr_rowdec
++ WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 WSTB RSTB LOPEN VSS VDD VSS vhr_rowdec
 
 * row 3 is a real row of 16 cells, data written from fixed bitlines
 XC0 WWL3 VSS VDD RWL3 VDD VGND VDD VSS vhr_cell8t
@@ -132,10 +132,10 @@ CRW15 RWL15 VSS 17f
 
 * strobe and LOPEN loads: one real write driver and one real sense block, the other 15 of each as their pin
 * charge over swing at tt (WSTB 3.3 fF, LOPEN 1.25 fF and 1.23 fF, RSTB 1.03 fF), plus 10 fF of estimated wire
-XWDRV VSS LOPEN WSTB WBL WBLB VDD VSS vhr_wdrv
+XWDRV VSS LOPEN WSTB WBL WBLB VDD VDD VSS vhr_wdrv
 CWBL WBL VSS 11f
 CWBLB WBLB VSS 11f
-XSENSE RBL LOPEN VSS RSTB Q VDD VSS vhr_rdsense
+XSENSE RBL LOPEN VSS RSTB Q VSS VDD VSS vhr_rdsense
 CRBL RBL VSS 20f
 CWSTB WSTB VSS 60f
 CLOPEN LOPEN VSS 47f

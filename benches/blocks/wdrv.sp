@@ -15,7 +15,7 @@ XBD D DI VDD VSS sg13g2_buf_1
 VDD VDD VSS {vdd}
 VSS VSS 0 0
 
-XWDRV D LOPEN WSTB WBL WBLB VDD VSS vhr_wdrv
+XWDRV D LOPEN WSTB WBL WBLB VDD VDD VSS vhr_wdrv
 
 * the column: the written cell and 15 more on idle wordlines
 * every cell starts at Q = 1, so in the first write the 15 idle cells leak into the low WBL

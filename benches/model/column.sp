@@ -20,7 +20,7 @@ XW VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS V
 + VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD RBL1 VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VDD VSS vhr_array_wires
 
 * the read column as during a read: precharge off (LOPEN low), not parked, output latch open (RSTB high)
-XRS RBL1 VSS VSS VDD Q VDD VSS vhr_rdsense
+XRS RBL1 VSS VSS VDD Q VSS VDD VSS vhr_rdsense
 XQL QL Q VDD VSS sg13g2_inv_1
 CQ Q VSS 10f
 

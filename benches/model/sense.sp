@@ -8,7 +8,7 @@ VDD VDD 0 {vdd}
 VSS VSS 0 0
 
 * the read column during a read: precharge off, not parked, output latch open; Q loaded as at the macro's pins
-XRS RBL VSS VSS RSTB Q VDD VSS vhr_rdsense
+XRS RBL VSS VSS RSTB Q VSS VDD VSS vhr_rdsense
 XQL QL Q VDD VSS sg13g2_inv_1
 CQ Q VSS 10f
 VRSTB RSTB 0 {vdd}
@@ -18,7 +18,7 @@ VRBL RBL 0 PWL(0 {vdd} 1n {vdd} {1n + t_ramp} 0)
 
 * a second column on a floating bitline of c_rbl, precharged, then LOPEN falls and RSTB rises 0.35 ns later as the
 * decoder orders them at CLK rise: the precharge device's turn-off kicks the bitline above VDD before the read
-XRK RBLK LOPENK VSS RSTBK QK VDD VSS vhr_rdsense
+XRK RBLK LOPENK VSS RSTBK QK VSS VDD VSS vhr_rdsense
 CRBLK RBLK VSS {c_rbl}
 VLOPENK LOPENK 0 PWL(0 {vdd} 1n {vdd} 1.05n 0)
 VRSTBK RSTBK 0 PWL(0 0 1.35n 0 1.4n {vdd})

@@ -8,7 +8,7 @@ VSS VSS 0 0
 
 * the row decoder with its inputs through kit buffers, as the read bench drives it: row 5 read at the first rise
 XDEC A0 A1 A2 A3 RE WE RDY CLK RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13 RWL14 RWL15
-+ WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 WSTB RSTB LOPEN VDD VSS vhr_rowdec
++ WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13 WWL14 WWL15 WSTB RSTB LOPEN VSS VDD VSS vhr_rowdec
 VCLK CLK_IN 0 PWL(0 0 1n 0 1.05n {vdd})
 XBCLK CLK CLK_IN VDD VSS sg13g2_buf_1
 XBA0 A0 VDD VDD VSS sg13g2_buf_1

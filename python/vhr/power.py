@@ -11,17 +11,29 @@ from vhr.func import bits_ok
 from vhr.waves import WaveError, column, main, read_table, run_dir, supply
 
 
-def mean_power(table, start_s, stop_s):
-    """The mean of v(vdd) * current delivered by the source over [start, stop], trapezoidal."""
+HEADER_OUTPUT = "xdut.xcore.vddp"
+
+
+def mean_over(table, values, start_s, stop_s):
+    """The mean of a sampled signal over [start, stop], trapezoidal."""
     if stop_s <= start_s:
         raise WaveError("the power window is empty")
     time = table["time"]
     if start_s < time[0] or stop_s > time[-1]:
         raise WaveError("the power window lies outside the table")
-    delivered = -column(table, "i(vdd)") * column(table, "vdd")
     grid = np.union1d(time[(time > start_s) & (time < stop_s)], [start_s, stop_s])
-    power = np.interp(grid, time, delivered)
-    return float(np.sum((power[1:] + power[:-1]) * np.diff(grid)) / 2 / (stop_s - start_s))
+    sampled = np.interp(grid, time, values)
+    return float(np.sum((sampled[1:] + sampled[:-1]) * np.diff(grid)) / 2 / (stop_s - start_s))
+
+
+def mean_power(table, start_s, stop_s):
+    """The mean of v(vdd) * current delivered by the source over [start, stop]."""
+    return mean_over(table, -column(table, "i(vdd)") * column(table, "vdd"), start_s, stop_s)
+
+
+def mean_header_drop(table, start_s, stop_s):
+    """The mean of VDD less the switched periphery supply over [start, stop]: the header's drop."""
+    return mean_over(table, column(table, "vdd") - column(table, HEADER_OUTPUT), start_s, stop_s)
 
 
 def measure(folder=None, plan_path="benches/power.json", vdd=None):
@@ -29,7 +41,9 @@ def measure(folder=None, plan_path="benches/power.json", vdd=None):
     plan = json.loads(Path(plan_path).read_text())
     table = read_table(folder / "power.txt")
     vdd = supply() if vdd is None else vdd
-    return {"p_active_uw": 1e6 * mean_power(table, plan["start_ns"] * 1e-9, plan["stop_ns"] * 1e-9),
+    window = plan["start_ns"] * 1e-9, plan["stop_ns"] * 1e-9
+    return {"p_active_uw": 1e6 * mean_power(table, *window),
+            "header_drop_mean_mv": 1e3 * mean_header_drop(table, *window),
             "reads_ok": bits_ok(table, plan, vdd)}
 
 
