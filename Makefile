@@ -9,7 +9,7 @@ PYTHON ?= $(VENV)/bin/python3
 VENV_PYTHON := $(filter $(VENV)/bin/python3,$(PYTHON))
 VENV_PACKAGES := $(if $(VENV_PYTHON),$(VENV)/packages.stamp)
 
-CTRL_PORTS := clk,rst_n,sleep,deep,rdy,slp,light_n,park
+CTRL_PORTS := clk,rst_n,sleep,deep,rdy,slp,light_n,park,ds
 
 .PHONY: all ctrl netlists layout test rules split crossings compare check-hold-core datasheet clean
 

@@ -1,10 +1,13 @@
 #!/usr/bin/env python3
 """The controller's bench (no corner): the self-checking bench around the controller and the macro's model in
 Icarus and in Verilator, the reset test in Icarus, and the gate-level cases on the synthesised netlist in Icarus
-(tb/). Prints "failures = N" (failed checks of all runs together) and "reset_unknowns = N" (Icarus reset test).
+(tb/), each in the always-on block's model. Prints "failures = N" (failed checks of all runs together, and one for
+each instance of a dont_use cell of the platform in the synthesised netlist) and "reset_unknowns = N" (Icarus reset
+test).
 Logs go to $SIGNOFF_DIR, or build/ctrl_tb when run by hand; builds go to build/ctrl_tb. Exits 1 when a tool is
 missing, a compile or a run fails or times out, or a log lacks its final count."""
 
+import importlib.util
 import os
 import re
 import shutil
@@ -22,13 +25,16 @@ CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.ref"
 FLOPS_INCLUDE = "vhr_ctrl_gate_flops.svh"
 TIMEOUT_S = 600  # a guard against a hung simulator, far above a normal run
 
-# the checks and shared timing, and the clock of every bench
-PACKAGE = [TB / "vhr_tb_pkg.sv", TB / "vhr_tb_clock.sv"]
+# the checks and shared timing, the clock of every bench, and the always-on block and header around the controller
+PACKAGE = [TB / "vhr_tb_pkg.sv", TB / "vhr_tb_clock.sv", TB / "vhr_aon_model.sv", TB / "vhr_psw_model.sv"]
+POWER_INCLUDE = TB / "vhr_ctrl_power.svh"
 CTRL_TB = PACKAGE + [TB / "vhr_ctrl_ref.sv", TB / "vhr_ctrl_seq.sv", TB / "vhr_macro_seq.sv", TB / "vhr_ctrl_tb.sv",
                      MODEL, RTL]
 RESET_TB = PACKAGE + [TB / "vhr_reset_tb.sv", MODEL, RTL]
-GATE_TB = PACKAGE + [TB / "vhr_ctrl_ref.sv", TB / "vhr_ctrl_gate_tb.sv", NETLIST, CELLS / "sg13g2_stdcell.v",
-                     CELLS / "sg13g2_udp.v"]
+GATE_TB = PACKAGE + [TB / "vhr_ctrl_ref.sv", TB / "vhr_ctrl_seq.sv", TB / "vhr_ctrl_gate_tb.sv", NETLIST,
+                     CELLS / "sg13g2_stdcell.v", CELLS / "sg13g2_udp.v"]
+# the platform's configuration, whose DONT_USE_CELLS no netlist of the controller may hold
+PLATFORM_CONFIG = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow")) / "platforms" / "ihp-sg13g2" / "config.mk"
 
 FLOP_CELL = re.compile(r"^sg13g2_s?df\w*$")
 INSTANCE = re.compile(r"^\s*(sg13g2_\w+)\s+(\\\S+|[A-Za-z_][\w$]*)\s*\((.*?)\)\s*;", re.MULTILINE | re.DOTALL)
@@ -80,6 +86,12 @@ def verilog_name(name):
     return (name if name.startswith("\\") else "\\" + name) + " "
 
 
+def netlist_flops(netlist):
+    """Every flip-flop of the netlist, by cell type: (instance, cell, pins) in the netlist's order."""
+    return [(name, cell, {pin: value for pin, value in PIN.findall(body)})
+            for cell, name, body in INSTANCE.findall(netlist) if FLOP_CELL.match(cell)]
+
+
 def state_flops(netlist, reset="rst_n"):
     """The flip-flops of the netlist, by cell type, that are not the reset synchroniser's: (instance, cell, pins)
     in the netlist's order. The synchroniser is the chain of flops cleared by the reset port itself whose last Q
@@ -123,12 +135,15 @@ def cell_resets(cells):
     return found
 
 
-def flops_include(flops, resettable):
+def flops_include(flops, resettable, powered=()):
     """The gate-level bench's view of the state flops: their count, names, and tasks that hold one in reset,
     free it, wait for the net on its reset pin to release, and wait for the next rise at its clock pin (the cells
     are rising-edge flops; a falling-edge one has its clock inverted ahead of the pin). Icarus merges a cell's
     input port with the net that drives it, so a force on the RESET_B pin would hold every flop on that net (and
-    RST_N itself); the hold forces the cell's own reset net after the pin's inverter instead."""
+    RST_N itself); the hold forces the cell's own reset net after the pin's inverter instead. Then VDDP's power
+    model over every flop in powered (the synchroniser's too): vddp_down makes each unknown (its output and reset
+    nets forced to X, and a change of its timing-check notifier, which clears the cell's state to X), vddp_up
+    lets them go, so a flop whose reset pin is low as VDDP returns is cleared and any other stays unknown."""
     held = [(name, cell, pins) for name, cell, pins in flops
             if "RESET_B" in pins and "CLK" in pins and cell in resettable]
     lines = [
@@ -152,7 +167,37 @@ def flops_include(flops, resettable):
             text = statement.format(name=verilog_name(name), net=verilog_name(pins["RESET_B"]))
             lines.append(f"        {i}: {text}")
         lines += ["        default: ;", "    endcase", "endtask", ""]
+    lines += ["task automatic vddp_down();"]
+    for name, _, _ in powered:
+        ref = "dut." + verilog_name(name)
+        lines += [f"    force {ref}.int_fwire_r = 1'bx;", f"    force {ref}.int_fwire_IQ = 1'bx;",
+                  f"    {ref}.notifier = {ref}.notifier !== 1'b1;"]
+    lines += ["endtask", "", "task automatic vddp_up();"]
+    for name, _, _ in powered:
+        ref = "dut." + verilog_name(name)
+        lines += [f"    release {ref}.int_fwire_r;", f"    release {ref}.int_fwire_IQ;"]
+    lines += ["endtask", ""]
     return "\n".join(lines)
+
+
+def flow_module():
+    """flow/run.py, whose readers of the platform's dont_use list this bench shares."""
+    spec = importlib.util.spec_from_file_location("flow_run", ROOT / "flow" / "run.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def dont_use_failures(netlist, config_text):
+    """One failure for each instance of a dont_use cell of the platform in the netlist; an unreadable list fails."""
+    flow = flow_module()
+    try:
+        found = flow.dont_use_found(netlist, flow.dont_use_cells(config_text))
+    except flow.FlowError as error:
+        raise BenchError(f"dont_use: {error}") from None
+    for name, cell in found:
+        print(f"FAIL dont_use: {name} is a {cell}, which the platform does not use", file=sys.stderr)
+    return len(found)
 
 
 def run(command, log, cwd=ROOT):
@@ -175,7 +220,8 @@ def run(command, log, cwd=ROOT):
 
 def icarus(name, top, sources, logs, defines=()):
     vvp = BUILD / f"{name}.vvp"
-    run(["iverilog", "-g2012", "-I", BUILD, "-s", top, "-o", vvp, *defines, *sources], logs / f"{name}_compile.log")
+    run(["iverilog", "-g2012", "-I", BUILD, "-I", TB, "-s", top, "-o", vvp, *defines, *sources],
+        logs / f"{name}_compile.log")
     return run(["vvp", "-n", vvp], logs / f"{name}.log")
 
 
@@ -184,7 +230,7 @@ def verilator(name, top, sources, logs, parameters=()):
     # -O1 for the C++: half the build time of Verilator's -Os, and the bench runs about as fast
     run(["verilator", "--binary", "--timing", "-j", "2", "-Wno-fatal", "--timescale", "1ns/1ps", "-Mdir", mdir,
          "--top-module", top, "-o", top, "-MAKEFLAGS", "OPT_FAST=-O1", "-MAKEFLAGS", "OPT_GLOBAL=-O1",
-         "-MAKEFLAGS", "OPT_SLOW=-O0", *parameters, *sources], logs / f"{name}_compile.log")
+         "-MAKEFLAGS", "OPT_SLOW=-O0", f"-I{TB}", *parameters, *sources], logs / f"{name}_compile.log")
     return run([mdir / top], logs / f"{name}.log")
 
 
@@ -202,7 +248,7 @@ def main():
     logs = Path(os.environ["SIGNOFF_DIR"]) if os.environ.get("SIGNOFF_DIR") else BUILD
     logs.mkdir(parents=True, exist_ok=True)
     BUILD.mkdir(parents=True, exist_ok=True)
-    for source in (RTL, MODEL, *CTRL_TB, *RESET_TB, *GATE_TB):
+    for source in (RTL, MODEL, POWER_INCLUDE, *CTRL_TB, *RESET_TB, *GATE_TB):
         if source != NETLIST and not source.exists():
             raise BenchError(f"{source} is missing")
     if not NETLIST.exists() or NETLIST.stat().st_mtime < RTL.stat().st_mtime:
@@ -212,19 +258,24 @@ def main():
             # Yosys's own log lives in the tree's build folder, which a planted fault's copy loses: keep a copy
             if (BUILD.parent / "ctrl" / "yosys.log").exists() and logs != BUILD:
                 shutil.copy(BUILD.parent / "ctrl" / "yosys.log", logs / "yosys.log")
-    flops = state_flops(NETLIST.read_text())
+    netlist = NETLIST.read_text()
+    flops = state_flops(netlist)
     resettable = cell_resets((CELLS / "sg13g2_stdcell.v").read_text())
-    (BUILD / FLOPS_INCLUDE).write_text(flops_include(flops, resettable) + "\n")
+    (BUILD / FLOPS_INCLUDE).write_text(flops_include(flops, resettable, netlist_flops(netlist)) + "\n")
     print(f"state flops: {', '.join(name for name, _, _ in flops) or 'none'}", file=sys.stderr)
+    if not PLATFORM_CONFIG.is_file():
+        raise BenchError(f"dont_use: {PLATFORM_CONFIG} is missing")
+    failures = dont_use_failures(netlist, PLATFORM_CONFIG.read_text())
 
-    failures = judged("icarus_ctrl", icarus("icarus_ctrl", "vhr_ctrl_tb", CTRL_TB, logs), logs)
+    failures += judged("icarus_ctrl", icarus("icarus_ctrl", "vhr_ctrl_tb", CTRL_TB, logs), logs)
     text = icarus("icarus_reset", "vhr_reset_tb", RESET_TB, logs)
     failures += judged("icarus_reset", text, logs)
     try:
         unknowns = parse_count(text, "reset_unknowns")
     except BenchError as error:
         raise BenchError(f"icarus_reset: {error}") from None
-    failures += judged("icarus_gate", icarus("icarus_gate", "vhr_ctrl_gate_tb", GATE_TB, logs), logs)
+    failures += judged("icarus_gate", icarus("icarus_gate", "vhr_ctrl_gate_tb", GATE_TB, logs, ["-DVHR_GATE"]),
+                       logs)
     # Verilator runs the bench fast enough to place the orders in a window of three cycles, not two
     failures += judged("verilator_ctrl", verilator("verilator_ctrl", "vhr_ctrl_tb", CTRL_TB, logs, ["-GWINDOW=3"]),
                        logs)

@@ -2,9 +2,11 @@
 """Stock OpenROAD flow on vhr_ctrl to 6_final, and its routed figures.
 
 Slacks come from flow/report.tcl, which times 6_final.odb with the flow's extracted SPEF at each corner on its
-own; the violation count is the detailed router's, in its metrics and its report, which must agree.
+own; the violation count is the detailed router's, in its metrics and its report, which must agree. The final
+netlist may hold no cell of the platform's DONT_USE_CELLS.
 """
 
+import fnmatch
 import json
 import os
 import re
@@ -129,6 +131,44 @@ def route_violations(metrics_text, drc_text):
     return count
 
 
+def dont_use_cells(config_text):
+    """The cell names and patterns of DONT_USE_CELLS in a platform's config.mk, over every assignment to it (=, :=,
+    ?=, +=, with line continuations). No assignment, or an empty list, fails."""
+    text = re.sub(r"\\\n", " ", config_text)
+    cells = []
+    assigned = False
+    for line in text.splitlines():
+        match = re.match(r"\s*(?:export\s+)?DONT_USE_CELLS\s*(\+=|:=|\?=|=)(.*)$", line)
+        if not match:
+            continue
+        assigned = True
+        words = match.group(2).split("#", 1)[0].split()
+        if match.group(1) in ("=", ":="):
+            cells = words
+        elif match.group(1) == "+=" or not cells:
+            cells += words
+    if not assigned:
+        raise FlowError("the platform's config sets no DONT_USE_CELLS")
+    if not cells:
+        raise FlowError("the platform's DONT_USE_CELLS is empty")
+    return cells
+
+
+def dont_use_found(netlist, cells):
+    """(instance, cell) of every instance in a Verilog netlist whose cell matches a dont_use name or pattern; a
+    netlist with no cell instance at all fails."""
+    found = []
+    instances = re.findall(r"^\s*([A-Za-z_][\w$]*)\s+(\\\S+|[A-Za-z_][\w$]*)\s*\(", netlist, re.MULTILINE)
+    instances = [(cell, name) for cell, name in instances
+                 if cell not in ("module", "input", "output", "inout", "wire", "assign", "reg", "logic")]
+    if not instances:
+        raise FlowError("the netlist has no cell instance")
+    for cell, name in instances:
+        if any(fnmatch.fnmatchcase(cell, pattern) for pattern in cells):
+            found.append((name, cell))
+    return found
+
+
 def read(file):
     if not file.is_file():
         raise FlowError(f"{file} is missing")
@@ -180,6 +220,12 @@ def run():
 
     figures = timing(read(sources[0]))
     violations = route_violations(read(sources[1]), read(sources[2]))
+    config = Path(flow_home) / "platforms" / PLATFORM / "config.mk"
+    banned = dont_use_found(read(results / "6_final.v"), dont_use_cells(read(config)))
+    print(f"dont_use cells in 6_final.v: {len(banned)}", file=sys.stderr)
+    if banned:
+        raise FlowError("the final netlist holds dont_use cells: "
+                        + ", ".join(f"{name} ({cell})" for name, cell in banned[:10]))
     for (check, corner), slack in sorted(figures["rdy"].items()):
         print(f"rdy {check} at {corner}: launched at CLK fall, slack {slack:.4f} ns", file=sys.stderr)
     return figures["setup"], figures["hold"], violations

@@ -66,6 +66,10 @@ module vhr_sram_model #(
     parameter int  DEEP_RISES = 3,        // the same from ISO fallen, deep sleep
     parameter real T_DEEP_ISO_NS = 0.0,   // ns, release to ISO fallen, from which the deep wake counts its rises:
                                           // none while deep sleep keeps the periphery on
+    // deep sleep with the periphery off (architecture section 8)
+    parameter real T_VDDP_OK_NS = 4.0,    // ns, header on to VDDP above its trip (2 to 6; 6 at most at ss_cold)
+    parameter real T_VDDP_OFF_NS = 100.0, // ns, header off to VDDP below its trip (VDDP falls slowly)
+    parameter real T_AON_NS = 0.3,        // ns, the always-on block's gate: VDDP back to ISO falling
 
     // sleep currents, pA; the floor's (F) and the exponential's (S) coefficients as above, fitted by least squares
     // in ln I: per bit over -40, -10, 27, 55, 85 C by 1.08, 1.20, 1.32 V from benches/model/tile_sleep.sp (DC of
@@ -178,11 +182,69 @@ module vhr_sram_model #(
         t_wake_light = t_wake_light_ns(VDD, T_CLK_NS);
     end
 
-    // ---- controller: the RTL itself ----
+    // ---- controller: the RTL itself, on VDDP ----
 
+    logic c_rdy, c_slp, c_light_n, c_park, c_ds, c_rst_n;
+    vhr_ctrl u_ctrl (.clk(CLK), .rst_n(c_rst_n), .sleep(SLEEP), .deep(DEEP), .rdy(c_rdy), .slp(c_slp),
+                     .light_n(c_light_n), .park(c_park), .ds(c_ds));
+
+    // ---- always-on block, on VDD ----
+    // DS: cleared at once while SLEEP = 0 or RST_N = 0, set by the controller's ds only while ISO = 0; the header
+    // is off while DS = 1. ISO = DS | !VDDP_OK, falling T_AON_NS after VDDP is back (iso_in), so the controller
+    // powers up under its reset, rst_n = RST_N & !ISO. ISO holds the wordlines low and the enable latches
+    // disabled, and Q low from deep sleep until the first read after it.
+    logic ds, iso, iso_in, vddp_ok, clear;
     logic slp, light_n, park;
-    vhr_ctrl u_ctrl (.clk(CLK), .rst_n(RST_N), .sleep(SLEEP), .deep(DEEP), .rdy(RDY), .slp(slp), .light_n(light_n),
-                     .park(park));
+    realtime t_header, t_iso_in;
+
+    assign clear = !SLEEP || !RST_N;
+    initial ds = 1'bx;
+    always @(posedge clear or negedge clear or posedge c_ds or negedge c_ds or posedge iso or negedge iso) begin
+        if (clear === 1'b1) ds = 1'b0;
+        else if (clear === 1'b0) ds = ds | (c_ds & !iso);
+        else if ((ds | (c_ds & !iso)) !== 1'b0) ds = 1'bx;
+    end
+
+    // VDDP above its trip: T_VDDP_OK_NS after the header turns on, T_VDDP_OFF_NS after it turns off
+    initial begin
+        vddp_ok = 1'b0;
+        #0;
+        t_header = $realtime;
+        vddp_settle(ds !== 1'b1, t_header);
+    end
+    always @(posedge ds or negedge ds) begin
+        t_header = $realtime;
+        fork
+            vddp_settle(ds !== 1'b1, t_header);
+        join_none
+    end
+    task automatic vddp_settle(input bit on, input realtime t0);
+        #(on ? T_VDDP_OK_NS : T_VDDP_OFF_NS);
+        if (t_header == t0) vddp_ok = on;
+    endtask
+
+    assign iso_in = ds | !vddp_ok;
+    initial iso = 1'b1;
+    always @(posedge iso_in or negedge iso_in) begin
+        if (iso_in !== 1'b0) begin
+            iso = iso_in;
+        end else begin
+            t_iso_in = $realtime;
+            fork
+                iso_fall(t_iso_in);
+            join_none
+        end
+    end
+    task automatic iso_fall(input realtime t0);
+        #(T_AON_NS);
+        if (iso_in === 1'b0 && t_iso_in == t0) iso = 1'b0;
+    endtask
+
+    assign c_rst_n = RST_N & !iso;
+    assign slp     = ds | (c_slp & !iso);
+    assign park    = ds | (c_park & !iso);
+    assign light_n = iso | c_light_n;
+    assign RDY     = c_rdy & !iso;
 
     always @* begin
         if (slp) begin
@@ -205,11 +267,16 @@ module vhr_sram_model #(
     logic [3:0]  a_l;
     logic        re_l, we_l;
     logic [15:0] d_l;
-    always_ff @(posedge CLK) begin
-        a_l  <= A;
-        we_l <= WE & RDY;
-        re_l <= RE & ~WE & RDY;
-        d_l  <= D;
+    always_ff @(posedge CLK or posedge iso) begin
+        if (iso) begin
+            we_l <= 1'b0;
+            re_l <= 1'b0;
+        end else begin
+            a_l  <= A;
+            we_l <= WE & RDY;
+            re_l <= RE & ~WE & RDY;
+            d_l  <= D;
+        end
     end
 
     // VGND discharged: SLP has been low for t_slp + t_vgnd (an access before that is not reliable)
@@ -226,6 +293,14 @@ module vhr_sram_model #(
     end
 
     initial begin
+        rwl = '0;
+        wwl = '0;
+        so  = '0;
+        Q   = '0;
+    end
+
+    // ISO: wordlines held low, Q clamped low until the first read after it
+    always @(posedge iso) begin
         rwl = '0;
         wwl = '0;
         so  = '0;
@@ -250,7 +325,7 @@ module vhr_sram_model #(
         data = d_l;
         rd   = re_l;
         wr   = we_l;
-        if (CLK === 1'b1 && (wr !== 1'b0 || rd !== 1'b0)) begin
+        if (CLK === 1'b1 && iso === 1'b0 && (wr !== 1'b0 || rd !== 1'b0)) begin
             if (wr === 1'b1) begin
                 wwl = 16'b1 << row;
                 if ($isunknown(row) || $isunknown(vgnd_low) || !vgnd_low) begin

@@ -4,6 +4,8 @@
 // at the same edge. Every register is given its value in every state, from the next state alone, so that any
 // combination of them (a flop that left reset an edge late, say) is a defined state again after one edge. SLP
 // and PARK only rise while RDY is 0, and RDY only rises while SLP is 0: RDY = 1 with SLP = 1 cannot be reached.
+// DS rises at the second rise of a deep sleep, to set the always-on block's deep-sleep latch, which turns this
+// block's supply off and holds it in reset until the supply is back.
 
 module vhr_ctrl (
     input  logic clk,
@@ -13,7 +15,8 @@ module vhr_ctrl (
     output logic rdy,
     output logic slp,
     output logic light_n,
-    output logic park
+    output logic park,
+    output logic ds
 );
 
     typedef enum logic [1:0] {
@@ -23,7 +26,8 @@ module vhr_ctrl (
         WAKING   = 2'd3
     } state_t;
 
-    state_t     state, next;
+    state_t     next;
+    logic [1:0] state;      // the register as a plain vector, which a bench can make unknown
     logic       accept;
     logic [1:0] rst_pipe;
     logic       rst_sync_n;
@@ -61,6 +65,7 @@ module vhr_ctrl (
             slp     <= 1'b0;
             park    <= 1'b0;
             light_n <= 1'b1;
+            ds      <= 1'b0;
         end else begin
             state   <= next;
             accept  <= next == ACTIVE;
@@ -69,6 +74,8 @@ module vhr_ctrl (
             park    <= next == ASLEEP && !rdy;
             // the mode is taken from DEEP at entry and held while asleep; light clamp off otherwise
             light_n <= next != ASLEEP ? 1'b1 : (state == ENTERING ? deep : light_n);
+            // deep sleep one edge after SLP: the periphery goes off once the array is parked
+            ds      <= next == ASLEEP && state == ASLEEP && light_n && slp;
         end
     end
 

@@ -6,6 +6,8 @@
 //     on its RESET_B pin releases (the force is on the cell's reset net just after the pin, see ctrl_run.py).
 //     SLEEP low, high from reset, or rising for the first or second edge after the release; DEEP low and high.
 //     RDY = 1 never while SLP = 1; SLEEP = 1 then puts it to sleep, SLEEP = 0 wakes it.
+//   the controller's bench (vhr_ctrl_seq, orders in a window of one cycle) on the netlist in its always-on block,
+//     every flop of the netlist unknown while VDDP is down.
 // The flops come from vhr_ctrl_gate_flops.svh, which benches/ctrl_run.py writes from the netlist by cell type.
 `timescale 1ps/1ps
 
@@ -14,11 +16,14 @@ module vhr_ctrl_gate_tb;
 
     logic clk, before_rise, before_fall;
     logic rst_n, sleep, deep;
-    wire  rdy, slp, light_n, park;
+    wire  rdy, slp, light_n, park, ds;
     logic e_rdy, e_slp, e_park, e_light_n;
+    bit   seq_done;
 
+    // alone, without its always-on block: ds drives nothing
     vhr_ctrl dut (.clk(clk), .rst_n(rst_n), .sleep(sleep), .deep(deep), .rdy(rdy), .slp(slp), .light_n(light_n),
-                  .park(park));
+                  .park(park), .ds(ds));
+    vhr_ctrl_seq #(.WINDOW(1)) u_seq (.done(seq_done));
     vhr_ctrl_ref u_ref (.clk(clk), .rst_n(rst_n), .sleep(sleep), .deep(deep), .rdy(e_rdy), .slp(e_slp),
                         .park(e_park), .light_n(e_light_n));
 
@@ -130,6 +135,7 @@ module vhr_ctrl_gate_tb;
                 for (int deep0 = 0; deep0 < 2; deep0++)
                     late_case(i, when, deep0[0]);
         done = 1'b1;
+        wait (seq_done);
         report();
         $finish;
     end

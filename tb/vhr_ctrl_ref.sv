@@ -6,6 +6,8 @@
 //   SLEEP seen at rise k: RDY falls at the fall after k; at k+1 SLP = 1, PARK = 1, LIGHT_N = DEEP.
 //   SLEEP low seen at rise m while asleep: SLP = 0, PARK = 0, LIGHT_N = 1; RDY rises at the fall after m (light)
 //   or after m+1 (deep).
+//   Deep (LIGHT_N = 1) and SLEEP still high at k+2: DS = 1 from k+2, which sets the always-on block's latch; the
+//   block then holds rst_n low (ISO), so the sequence restarts from reset.
 `timescale 1ps/1ps
 
 module vhr_ctrl_ref (
@@ -16,7 +18,8 @@ module vhr_ctrl_ref (
     output logic rdy,
     output logic slp,
     output logic park,
-    output logic light_n
+    output logic light_n,
+    output logic ds
 );
 
     import vhr_tb_pkg::IN_RESET;
@@ -31,9 +34,15 @@ module vhr_ctrl_ref (
         mode  = ACTIVE;
         rises = 0;
         {rdy, slp, park, light_n} = outputs;
+        ds    = (^outputs) === 1'bx ? 1'bx : 1'b0;
     endtask
 
-    initial restart('x);
+    // unknown until the first reset, which may stand from time 0 (ISO while VDDP comes up)
+    initial begin
+        restart('x);
+        wait (rst_n === 1'b0);
+        restart(IN_RESET);
+    end
 
     always @(negedge rst_n) restart(IN_RESET);
 
@@ -43,6 +52,8 @@ module vhr_ctrl_ref (
         end else if (rises < 2) begin
             rises++;
         end else begin
+            // edge k+2 in deep sleep: asleep since the edge before
+            ds = mode == ASLEEP && sleep === 1'b1 && light_n === 1'b1;
             case (mode)
                 ACTIVE: if (sleep) mode = ENTERING;
                 ENTERING: begin

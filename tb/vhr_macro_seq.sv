@@ -6,7 +6,8 @@
 // Sleep and wake, light and deep: all 16 words written, the last at the edge that sees SLEEP; accesses through the
 // entry and the sleep (CLK also stopped low for 1 us, DEEP turned over); a read at every edge from the one that
 // sees SLEEP low: the first read must be at edge m+1 (light) or m+2 (deep) and give the stored word, the access
-// one edge earlier (a read, or a write of other data) fires nothing; then all 16 words read back.
+// one edge earlier (a read, or a write of other data) fires nothing; then all 16 words read back. Through a deep
+// sleep Q is low (the always-on block's clamp), and the controller's flops are unknown while VDDP is down.
 `timescale 1ps/1ps
 
 module vhr_macro_seq (
@@ -18,15 +19,41 @@ module vhr_macro_seq (
     logic        rst_n, sleep, deep, re, we, rdy;
     logic [3:0]  a;
     logic [15:0] d, q;
-    logic        e_rdy, e_slp, e_park, e_light_n;
     bit          clk_run = 1'b1;
+
+    // the model's always-on block: VDDP up 4 ns after the header turns on, down 100 ns after it turns off
+    localparam real T_VDDP_OK_NS = 4.0, T_VDDP_OFF_NS = 100.0, T_AON_NS = 0.3;
 
     vhr_tb_clock u_clock (.run(clk_run), .done(done), .clk(clk), .before_rise(before_rise),
                           .before_fall(before_fall));
-    vhr_sram_model u_mem (.CLK(clk), .RST_N(rst_n), .SLEEP(sleep), .DEEP(deep), .A(a), .RE(re), .WE(we), .D(d),
-                          .Q(q), .RDY(rdy));
-    vhr_ctrl_ref u_ref (.clk(clk), .rst_n(rst_n), .sleep(sleep), .deep(deep), .rdy(e_rdy), .slp(e_slp),
-                        .park(e_park), .light_n(e_light_n));
+    vhr_sram_model #(.T_VDDP_OK_NS(T_VDDP_OK_NS), .T_VDDP_OFF_NS(T_VDDP_OFF_NS), .T_AON_NS(T_AON_NS))
+        u_mem (.CLK(clk), .RST_N(rst_n), .SLEEP(sleep), .DEEP(deep), .A(a), .RE(re), .WE(we), .D(d), .Q(q),
+               .RDY(rdy));
+
+    // the sequence in an always-on block of its own
+    logic e_rdy, e_slp, e_park, e_light_n, e_ds, e_rst_n;
+    logic e_DS, e_ISO, e_iso_in, e_header_on, e_vddp_ok, e_RDY, e_SLP, e_PARK, e_LIGHT_N;
+    vhr_ctrl_ref u_ref (.clk(clk), .rst_n(e_rst_n), .sleep(sleep), .deep(deep), .rdy(e_rdy), .slp(e_slp),
+                        .park(e_park), .light_n(e_light_n), .ds(e_ds));
+    vhr_aon_model #(.T_GATE(longint'(T_AON_NS * 1000.0))) u_aon_ref (.SLEEP(sleep), .RST_N(rst_n), .DS_SET(e_ds),
+        .VDDP_OK(e_vddp_ok), .rdy(e_rdy), .slp(e_slp), .park(e_park), .light_n(e_light_n), .DS(e_DS), .ISO(e_ISO),
+        .iso_in(e_iso_in), .header_on(e_header_on), .rst_n(e_rst_n), .SLP(e_SLP), .PARK(e_PARK),
+        .LIGHT_N(e_LIGHT_N), .RDY(e_RDY));
+    vhr_psw_model u_psw_ref (.header_on(e_header_on), .vddp_ok(e_vddp_ok));
+    initial begin
+        u_psw_ref.t_on = longint'(T_VDDP_OK_NS * 1000.0);
+        u_psw_ref.t_off = longint'(T_VDDP_OFF_NS * 1000.0);
+    end
+
+    // VDDP down: the model's controller unknown
+`define VHR_CTRL u_mem.u_ctrl
+`include "vhr_ctrl_power.svh"
+`undef VHR_CTRL
+    initial vddp_down();
+    always @(posedge u_mem.iso_in or negedge u_mem.iso_in) begin
+        if (u_mem.iso_in !== 1'b0) vddp_down();
+        else vddp_up();
+    end
 
     bit    compare_on = 1'b0;
     string case_what = "";
@@ -55,6 +82,10 @@ module vhr_macro_seq (
         wwl_seen = wwl_seen | u_mem.wwl;
     end
 
+    // ISO high during the access: Q may be clamped low
+    bit iso_seen;
+    always @(posedge u_mem.iso or negedge u_mem.iso) if (u_mem.iso !== 1'b0) iso_seen = 1'b1;
+
     always @(posedge clk) rose = 1'b1;
 
     function automatic string access_text();
@@ -64,7 +95,7 @@ module vhr_macro_seq (
 
     // the access latched at the last rise, judged just before the next
     function automatic void judge();
-        bit          mem_still, others_still;
+        bit          mem_still, others_still, q_still;
         logic [15:0] one;
         int          slot;
         string       moved;
@@ -83,13 +114,14 @@ module vhr_macro_seq (
         r_rwl[slot]   = rwl_seen;
         r_wwl[slot]   = wwl_seen;
         r_q[slot]     = q_fall;
-        r_still[slot] = mem_still && q === l_q;
+        q_still = q === l_q || (iso_seen && q === 16'h0);
+        r_still[slot] = mem_still && q_still;
         moved = $sformatf("RWL %h WWL %h, memory %s, Q %h before the fall, %h after", rwl_seen, wwl_seen,
                           pick(mem_still, "unchanged", pick(others_still, "changed at A", "changed elsewhere")),
                           q_fall, q);
         if (l_rdy !== 1'b1) begin
             if (l_re !== 1'b0 || l_we !== 1'b0)
-                check(DEAD_ACCESS, rwl_seen === 16'h0 && wwl_seen === 16'h0 && mem_still && q === l_q,
+                check(DEAD_ACCESS, rwl_seen === 16'h0 && wwl_seen === 16'h0 && mem_still && q_still,
                       $sformatf("%s: %s (Q was %h)", access_text(), moved, l_q));
         end else if (l_we === 1'b1) begin
             check(LIVE_ACCESS, wwl_seen === one && rwl_seen === 16'h0 && u_mem.mem[l_a] === l_d && others_still
@@ -110,9 +142,13 @@ module vhr_macro_seq (
     // each fall, Q. RDY-SLP between the samples as well.
     always @(posedge before_rise or posedge before_fall) begin
         if (compare_on) begin
-            compare(MACRO_SEQUENCE, {rdy, u_mem.slp, u_mem.park, u_mem.light_n}, {e_rdy, e_slp, e_park, e_light_n},
+            compare(MACRO_SEQUENCE, {rdy, u_mem.slp, u_mem.park, u_mem.light_n}, {e_RDY, e_SLP, e_PARK, e_LIGHT_N},
                     {"macro, ", case_what});
+            check(MACRO_SEQUENCE, {u_mem.ds, u_mem.iso} === {e_DS, e_ISO}, $sformatf(
+                  "macro, %s: at %0d ps DS %b ISO %b (sequence: %b %b)", case_what, $time, u_mem.ds, u_mem.iso, e_DS,
+                  e_ISO));
             rdy_slp_sample(RDY_SLP, rdy, u_mem.slp, {"macro, ", case_what});
+            iso_sample(ISO_HOLD, u_mem.ds, u_mem.iso, rdy, u_mem.slp, u_mem.park, {"macro, ", case_what});
         end
         if (before_rise) begin
             if (latched && rose) begin
@@ -132,6 +168,7 @@ module vhr_macro_seq (
                 for (int i = 0; i < 16; i++) l_mem[i] = u_mem.mem[i];
                 rwl_seen = 16'h0;
                 wwl_seen = 16'h0;
+                iso_seen = u_mem.iso !== 1'b0;
             end
         end else begin
             q_fall = q;
@@ -226,8 +263,9 @@ module vhr_macro_seq (
         idle();
         idle();
         at(r - PERIOD);
-        check(ROUND_TRIP, q_held === p[x], $sformatf("%s: Q %h through the sleep, word %0d is %h", case_what, q_held,
-                                                     x, p[x]));
+        // Q low through a deep sleep, held through a light one
+        check(ROUND_TRIP, q_held === (deep0 ? 16'h0 : p[x]), $sformatf("%s: Q %h through the sleep, word %0d is %h",
+                                                                      case_what, q_held, x, p[x]));
         // expected edges of the first read and the one before
         s = rec(first);
         check(FIRST_READ, s >= 0 && r_rdy[s] === 1'b1

@@ -2,7 +2,8 @@
 // In reset and at every CLK edge of the five cycles after each release, an X or Z on RDY, SLP, LIGHT_N or PARK
 // counts as one unknown; so does an X or Z on Q after the first read that follows each release. The releases:
 // from power-up, then at offsets across the CLK period (within 1 to 3 ps of each edge among them), from active,
-// light and deep sleep, with SLEEP low and high. The log ends with "reset_unknowns = N" and "failures = N".
+// light and deep sleep, with SLEEP low and high. The controller's flops are unknown while VDDP is down, which it
+// is 1 ns after deep sleep turns the header off. The log ends with "reset_unknowns = N" and "failures = N".
 `timescale 1ps/1ps
 
 module vhr_reset_tb;
@@ -13,8 +14,18 @@ module vhr_reset_tb;
     logic [3:0]  a;
     logic [15:0] d, q;
 
-    vhr_sram_model u_mem (.CLK(clk), .RST_N(rst_n), .SLEEP(sleep), .DEEP(deep), .A(a), .RE(re), .WE(we), .D(d),
-                          .Q(q), .RDY(rdy));
+    vhr_sram_model #(.T_VDDP_OFF_NS(1.0)) u_mem (.CLK(clk), .RST_N(rst_n), .SLEEP(sleep), .DEEP(deep), .A(a),
+                                                 .RE(re), .WE(we), .D(d), .Q(q), .RDY(rdy));
+
+    // VDDP down: the model's controller unknown
+`define VHR_CTRL u_mem.u_ctrl
+`include "vhr_ctrl_power.svh"
+`undef VHR_CTRL
+    initial vddp_down();
+    always @(posedge u_mem.iso_in or negedge u_mem.iso_in) begin
+        if (u_mem.iso_in !== 1'b0) vddp_down();
+        else vddp_up();
+    end
 
     int    unknowns = 0;
     bit    watch = 1'b0;   // count the outputs' unknowns at every sample

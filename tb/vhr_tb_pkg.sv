@@ -2,7 +2,8 @@
 // is counted; a failed one prints "FAIL <check>: <what>" (the first few of each check, the rest counted only), and
 // report() ends the log with "failures = N". A check that a bench requires but never evaluated counts as one
 // failure. Shared: the clock's timing (the clock itself is vhr_tb_clock), waiting until a time, the reset release
-// offsets, the comparison of the controller's outputs with its sequence and the RDY-SLP interlock check.
+// offsets, the comparison of the controller's outputs with its sequence, the RDY-SLP interlock check and the
+// deep-sleep isolation check.
 `timescale 1ps/1ps
 
 package vhr_tb_pkg;
@@ -11,7 +12,7 @@ package vhr_tb_pkg;
         ORDERS_SEQUENCE,    // every order of SLEEP, DEEP and RST_N edges: outputs follow the sequence
         ORDERS_DEFINED,     // ... and end in a defined state of the sequence
         ORDERS_WAKE,        // ... from which RST_N = 1, SLEEP = 0 gives RDY = 1
-        SR1_STOPPED,        // CLK stopped right after the edge that follows RDY's fall: SLP = 1
+        SR1_STOPPED,        // CLK stopped after edge k+1 (light) or k+2 (deep), high or low: asleep, DS = DEEP
         RDY_SLP,            // RDY = 1 never while SLP = 1
         RESET_RELEASE,      // RDY = 1 at the first fall after the synchronised release, for each release phase
         RESET_SEQUENCE,     // outputs follow the sequence around each release phase
@@ -28,6 +29,12 @@ package vhr_tb_pkg;
         GATE_RDY_SLP,       // gate level, one flop's reset release an edge late: RDY = 1 never while SLP = 1
         GATE_LATE_SLEEP,    // ... SLEEP = 1 still puts it to sleep (SLP = 1)
         GATE_LATE_WAKE,     // ... SLEEP = 0 still wakes it (RDY = 1)
+        DS_SEQUENCE,        // DS and ISO follow the sequence; so do the controller's outputs, ds among them, while ISO = 0
+        ISO_HOLD,           // RDY = 0 while ISO = 1; SLP = 1 and PARK = 1 while DS = 1
+        DS_ENTRY,           // DS rises only at edge k+2 of a deep entry: SLP rose at k+1, LIGHT_N = 1, SLEEP = 1
+        DEEP_DEFINED,       // after each deep-sleep sequence no unknown on the pins, DS, ISO, nor (ISO = 0) the controller
+        DEEP_WAKE,          // RDY rises at the fall after the second rise after ISO falls; the first access at the third
+        DEEP_AGAIN,         // RST_N pulsed with SLEEP high, or SLEEP raised before ISO falls: deep again at k+2
         N_CHECKS
     } check_t;
 
@@ -67,6 +74,12 @@ package vhr_tb_pkg;
             GATE_RDY_SLP:    return "gate_rdy_slp";
             GATE_LATE_SLEEP: return "gate_late_sleep";
             GATE_LATE_WAKE:  return "gate_late_wake";
+            DS_SEQUENCE:     return "ds_sequence";
+            ISO_HOLD:        return "iso_hold";
+            DS_ENTRY:        return "ds_entry";
+            DEEP_DEFINED:    return "deep_defined";
+            DEEP_WAKE:       return "deep_wake";
+            DEEP_AGAIN:      return "deep_again";
             default:         return "unknown_check";
         endcase
     endfunction
@@ -155,6 +168,27 @@ package vhr_tb_pkg;
     // ... and on any change of RDY or SLP between the samples (only a failure is counted)
     function automatic void rdy_slp_change(input check_t c, input logic rdy, input logic slp, input string what);
         if (rdy === 1'b1 && slp === 1'b1) check(c, 1'b0, $sformatf("%s: RDY and SLP both 1 at %0d ps", what, $time));
+    endfunction
+
+    // RDY = 0 while ISO = 1, SLP = PARK = 1 while DS = 1: sampled (every call evaluates the check) ...
+    function automatic bit isolated(input logic ds, input logic iso, input logic rdy, input logic slp,
+                                    input logic park);
+        return !(iso !== 1'b0 && rdy !== 1'b0) && !(ds !== 1'b0 && (slp !== 1'b1 || park !== 1'b1));
+    endfunction
+
+    function automatic void iso_sample(input check_t c, input logic ds, input logic iso, input logic rdy,
+                                       input logic slp, input logic park, input string what);
+        if (isolated(ds, iso, rdy, slp, park)) check(c, 1'b1, "");
+        else check(c, 1'b0, $sformatf("%s: at %0d ps DS %b ISO %b RDY %b SLP %b PARK %b", what, $time, ds, iso, rdy,
+                                      slp, park));
+    endfunction
+
+    // ... and on any change between the samples (only a failure is counted)
+    function automatic void iso_change(input check_t c, input logic ds, input logic iso, input logic rdy,
+                                       input logic slp, input logic park, input string what);
+        if (!isolated(ds, iso, rdy, slp, park))
+            check(c, 1'b0, $sformatf("%s: on a change at %0d ps DS %b ISO %b RDY %b SLP %b PARK %b", what, $time, ds,
+                                     iso, rdy, slp, park));
     endfunction
 
     // one line per check, then the total

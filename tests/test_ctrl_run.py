@@ -135,3 +135,53 @@ module sg13g2_dfxbp_1 (Q, CLK, D);
 endmodule
 """
     assert ctrl_run.cell_resets(cells) == {"sg13g2_dfrbpq_1"}
+
+
+def test_flops_include_powers_every_flop_down():
+    netlist = NETLIST
+    text = ctrl_run.flops_include(ctrl_run.state_flops(netlist), {"sg13g2_dfrbpq_1", "sg13g2_dfrbp_1"},
+                                  ctrl_run.netlist_flops(netlist))
+    down = text[text.index("task automatic vddp_down();"):text.index("task automatic vddp_up();")]
+    up = text[text.index("task automatic vddp_up();"):]
+    # the synchroniser's two flops too: four in all
+    assert down.count("= 1'bx;") == 8
+    assert "force dut._37_.int_fwire_IQ = 1'bx;" in down
+    assert "force dut.\\u_state.q_reg[0] .int_fwire_r = 1'bx;" in down
+    assert "dut._36_.notifier = dut._36_.notifier !== 1'b1;" in down
+    assert up.count("release ") == 8
+
+
+PLATFORM_CONFIG = """# Dont use cells to ease congestion
+export DONT_USE_CELLS += \\
+sg13g2_lgcp_1 \\
+sg13g2_sighold \\
+sg13g2_slgcp_1 \\
+sg13g2_dfrbp_2
+
+
+export FILL_CELLS ?= sg13g2_fill_1 sg13g2_fill_2
+"""
+
+
+def test_dont_use_cell_counted():
+    assert ctrl_run.dont_use_failures(NETLIST, PLATFORM_CONFIG) == 0
+    # the kit's two-drive flop is the platform's dont_use: each instance is one failure
+    one = NETLIST.replace("sg13g2_dfrbp_1 \\u_state", "sg13g2_dfrbp_2 \\u_state")
+    assert one != NETLIST
+    assert ctrl_run.dont_use_failures(one, PLATFORM_CONFIG) == 1
+    two = one.replace("sg13g2_dfrbpq_1 _36_", "sg13g2_dfrbp_2 _36_")
+    assert ctrl_run.dont_use_failures(two, PLATFORM_CONFIG) == 2
+    # a pattern in the list matches too
+    assert ctrl_run.dont_use_failures(NETLIST, PLATFORM_CONFIG.replace("sg13g2_sighold", "sg13g2_inv*")) == 1
+
+
+@pytest.mark.parametrize("config", ["", "export FILL_CELLS = sg13g2_fill_1\n", "export DONT_USE_CELLS =\n",
+                                    "export DONT_USE_CELL += sg13g2_dfrbp_2\n"])
+def test_unreadable_dont_use_list_fails(config):
+    with pytest.raises(ctrl_run.BenchError):
+        ctrl_run.dont_use_failures(NETLIST, config)
+
+
+def test_netlist_without_cells_fails():
+    with pytest.raises(ctrl_run.BenchError):
+        ctrl_run.dont_use_failures("module vhr_ctrl(clk);\nendmodule\n", PLATFORM_CONFIG)

@@ -27,4 +27,4 @@ def test_ctrl_synthesis_from_a_long_path_without_term(tmp_path):
                           capture_output=True, text=True, timeout=60)
     assert done.returncode == 0, done.stdout + done.stderr
     netlist = (copy / "build" / "ctrl" / "vhr_ctrl.v").read_text()
-    assert netlist.count("sg13g2_dfrbpq_1 ") == 8  # the controller's eight flops, as synthesised
+    assert netlist.count("sg13g2_dfrbpq_1 ") == 9  # the controller's nine flops, as synthesised

@@ -1,5 +1,6 @@
 import importlib.util
 import json
+import os
 from pathlib import Path
 
 import pytest
@@ -118,3 +119,57 @@ def test_route_violations_unread_fail(metrics, drc):
 def test_missing_report_fails(tmp_path):
     with pytest.raises(flow.FlowError, match="missing"):
         flow.read(tmp_path / "6_corners.rpt")
+
+
+PLATFORM_CONFIG = """export DONT_USE_CELLS += \\
+sg13g2_lgcp_1 \\
+sg13g2_sighold \\
+sg13g2_slgcp_1 \\
+sg13g2_dfrbp_2
+
+export FILL_CELLS ?= sg13g2_fill_1 sg13g2_fill_2
+"""
+
+FINAL = """module vhr_ctrl (clk, rdy);
+ input clk;
+ output rdy;
+ wire _04_;
+ sg13g2_inv_1 _17_ (.A(clk),
+    .Y(_04_));
+ sg13g2_dfrbpq_1 _31_ (.CLK(_04_),
+    .D(_04_),
+    .Q(rdy),
+    .RESET_B(clk));
+ sg13g2_fill_2 FILLER_0_0 ();
+endmodule
+"""
+
+
+def test_dont_use_list_read_from_the_platform():
+    assert flow.dont_use_cells(PLATFORM_CONFIG) == ["sg13g2_lgcp_1", "sg13g2_sighold", "sg13g2_slgcp_1",
+                                                    "sg13g2_dfrbp_2"]
+    # a later plain assignment replaces the list, += adds to it
+    assert flow.dont_use_cells(PLATFORM_CONFIG + "DONT_USE_CELLS = a b\nDONT_USE_CELLS += c\n") == ["a", "b", "c"]
+
+
+def test_the_platforms_own_list_reads():
+    config = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow")) / "platforms" / "ihp-sg13g2" / "config.mk"
+    assert "sg13g2_dfrbp_2" in flow.dont_use_cells(config.read_text())
+
+
+def test_dont_use_cell_in_the_final_netlist_found():
+    cells = flow.dont_use_cells(PLATFORM_CONFIG)
+    assert flow.dont_use_found(FINAL, cells) == []
+    bad = FINAL.replace("sg13g2_dfrbpq_1 _31_", "sg13g2_dfrbp_2 _31_")
+    assert flow.dont_use_found(bad, cells) == [("_31_", "sg13g2_dfrbp_2")]
+
+
+@pytest.mark.parametrize("config", ["", "export FILL_CELLS ?= sg13g2_fill_1\n", "export DONT_USE_CELLS = \\\n\n"])
+def test_missing_dont_use_list_fails(config):
+    with pytest.raises(flow.FlowError):
+        flow.dont_use_cells(config)
+
+
+def test_netlist_without_cells_fails_the_dont_use_check():
+    with pytest.raises(flow.FlowError):
+        flow.dont_use_found("module vhr_ctrl (clk);\n input clk;\nendmodule\n", ["sg13g2_dfrbp_2"])
