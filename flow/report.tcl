@@ -32,5 +32,13 @@ foreach corner $::env(CORNERS) {
   report_checks -to [get_ports rdy] -path_delay min -scenes $corner -format full_clock_expanded -digits 4
 }
 
+# PARK launches at CLK rise and must arrive before the fall; SLP within 4.2 ns of the rise
+foreach corner $::env(CORNERS) {
+  foreach port {park slp} {
+    sta::report_line "== $port setup $corner"
+    report_checks -to [get_ports $port] -path_delay max -scenes $corner -format full_clock_expanded -digits 4
+  }
+}
+
 sta::report_line "== end"
 sta::redirect_file_end

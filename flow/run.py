@@ -85,7 +85,8 @@ def path(lines, name):
 
 
 def timing(text, corners=CORNERS):
-    """Worst setup and hold slack over the corners, and RDY's half-cycle paths."""
+    """Worst setup and hold slack over the corners, RDY's half-cycle paths, PARK's (launched at the rise, required
+    before the fall) and SLP's."""
     found = sections(text)
     period_lines = [name for name in found if name.startswith("period ")]
     if len(period_lines) != 1:
@@ -99,6 +100,7 @@ def timing(text, corners=CORNERS):
     setup = []
     hold = []
     rdy = {}
+    ports = {}
     for corner in corners:
         setup.extend(group_slacks(section(found, f"setup {corner}"), f"setup {corner}").values())
         hold.extend(group_slacks(section(found, f"hold {corner}"), f"hold {corner}").values())
@@ -113,7 +115,18 @@ def timing(text, corners=CORNERS):
             if abs(found_path["capture"] - capture) > EDGE_TOLERANCE_NS:
                 raise FlowError(f"'{name}' is captured at {found_path['capture']} ns, not at {capture} ns")
             rdy[(check, corner)] = found_path["slack"]
-    return {"setup": min(setup), "hold": min(hold), "rdy": rdy}
+        # launched at CLK rise; PARK captured at the fall, SLP at the next rise
+        for port, capture in (("park", period / 2), ("slp", period)):
+            name = f"{port} setup {corner}"
+            found_path = path(section(found, name), name)
+            if found_path["endpoint"] != port:
+                raise FlowError(f"'{name}' ends at {found_path['endpoint']}, not {port}")
+            if abs(found_path["launch"]) > EDGE_TOLERANCE_NS:
+                raise FlowError(f"'{name}' launches at {found_path['launch']} ns, not at CLK rise (0 ns)")
+            if abs(found_path["capture"] - capture) > EDGE_TOLERANCE_NS:
+                raise FlowError(f"'{name}' is captured at {found_path['capture']} ns, not at {capture} ns")
+            ports[(port, corner)] = found_path["slack"]
+    return {"setup": min(setup), "hold": min(hold), "rdy": rdy, "ports": ports}
 
 
 def route_violations(metrics_text, drc_text):
@@ -228,6 +241,8 @@ def run():
                         + ", ".join(f"{name} ({cell})" for name, cell in banned[:10]))
     for (check, corner), slack in sorted(figures["rdy"].items()):
         print(f"rdy {check} at {corner}: launched at CLK fall, slack {slack:.4f} ns", file=sys.stderr)
+    for (port, corner), slack in sorted(figures["ports"].items()):
+        print(f"{port} setup at {corner}: launched at CLK rise, slack {slack:.4f} ns", file=sys.stderr)
     return figures["setup"], figures["hold"], violations
 
 

@@ -12,8 +12,9 @@ spec = importlib.util.spec_from_file_location("flow_run", ROOT / "flow" / "run.p
 flow = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(flow)
 
-# a report of an earlier routed run of the controller: worst setup at slow (RDY, 2.2767), worst hold at fast (park, 0.1104)
-REPORT = (CASES / "flow_corners.rpt").read_text()
+# a report of a routed run of the controller with PARK a half-cycle path: worst setup at slow (RDY, 2.2703), worst hold
+# at fast (0.1067)
+REPORT = (CASES / "flow_corners_n5.rpt").read_text()
 DRC = (CASES / "flow_route_drc.rpt").read_text()
 
 
@@ -34,17 +35,20 @@ def drop(text, header):
 
 def test_worst_slacks_of_the_routed_report():
     figures = flow.timing(REPORT)
-    assert figures["setup"] == pytest.approx(2.2767)
-    assert figures["hold"] == pytest.approx(0.1104)
-    assert figures["rdy"][("setup", "slow")] == pytest.approx(2.2767)
-    assert figures["rdy"][("setup", "fast")] == pytest.approx(2.5888)
-    assert figures["rdy"][("hold", "fast")] == pytest.approx(5.1306)
+    assert figures["setup"] == pytest.approx(2.2703)
+    assert figures["hold"] == pytest.approx(0.1067)
+    assert figures["rdy"][("setup", "slow")] == pytest.approx(2.2703)
+    assert figures["rdy"][("setup", "fast")] == pytest.approx(2.5867)
+    assert figures["rdy"][("hold", "fast")] == pytest.approx(5.1319)
+    assert figures["ports"][("park", "slow")] == pytest.approx(3.9727)
+    assert figures["ports"][("slp", "slow")] == pytest.approx(3.4771)
+    assert figures["ports"][("park", "fast")] == pytest.approx(4.2902)
 
 
 def test_negative_slack_at_the_other_corner_wins():
-    text = edit(REPORT, "setup fast", "clk                                     2.5888",
+    text = edit(REPORT, "setup fast", "clk                                     2.5867",
                 "clk                                    -0.4321")
-    text = edit(text, "hold slow", "asynchronous                            0.3211",
+    text = edit(text, "hold slow", "asynchronous                            0.3153",
                 "asynchronous                           -0.0500")
     figures = flow.timing(text)
     assert figures["setup"] == pytest.approx(-0.4321)
@@ -52,7 +56,7 @@ def test_negative_slack_at_the_other_corner_wins():
 
 
 def test_violated_rdy_path_keeps_its_sign():
-    text = edit(REPORT, "rdy setup slow", "2.2767   slack (MET)", "-1.2500   slack (VIOLATED)")
+    text = edit(REPORT, "rdy setup slow", "2.2703   slack (MET)", "-1.2500   slack (VIOLATED)")
     assert flow.timing(text)["rdy"][("setup", "slow")] == pytest.approx(-1.25)
 
 
@@ -75,7 +79,8 @@ def test_period_read_twice_as_long_fails():
         flow.timing(REPORT.replace("== period 10.000000", "== period 20.000000"))
 
 
-@pytest.mark.parametrize("header", ["hold fast", "setup slow", "rdy hold slow", "check_setup"])
+@pytest.mark.parametrize("header", ["hold fast", "setup slow", "rdy hold slow", "check_setup", "park setup fast",
+                                    "slp setup slow"])
 def test_missing_section_fails(header):
     with pytest.raises(flow.FlowError, match="no section"):
         flow.timing(drop(REPORT, header))
@@ -173,3 +178,29 @@ def test_missing_dont_use_list_fails(config):
 def test_netlist_without_cells_fails_the_dont_use_check():
     with pytest.raises(flow.FlowError):
         flow.dont_use_found("module vhr_ctrl (clk);\n input clk;\nendmodule\n", ["sg13g2_dfrbp_2"])
+
+
+def test_park_given_a_full_cycle_fails():
+    text = edit(REPORT, "park setup slow", "   5.0000    5.0000   clock clk (fall edge)",
+                "  10.0000   10.0000   clock clk (rise edge)")
+    with pytest.raises(flow.FlowError, match="captured"):
+        flow.timing(text)
+
+
+def test_slp_given_half_a_cycle_fails():
+    text = edit(REPORT, "slp setup fast", "  10.0000   10.0000   clock clk (rise edge)",
+                "   5.0000    5.0000   clock clk (fall edge)")
+    with pytest.raises(flow.FlowError, match="captured"):
+        flow.timing(text)
+
+
+def test_park_launched_at_the_fall_fails():
+    text = edit(REPORT, "park setup fast", "   0.0000    0.0000   clock clk (rise edge)",
+                "   5.0000    5.0000   clock clk' (rise edge)")
+    with pytest.raises(flow.FlowError, match="CLK rise"):
+        flow.timing(text)
+
+
+def test_violated_park_keeps_its_sign():
+    text = edit(REPORT, "park setup slow", "3.9727   slack (MET)", "-0.4100   slack (VIOLATED)")
+    assert flow.timing(text)["ports"][("park", "slow")] == pytest.approx(-0.41)
