@@ -11,7 +11,7 @@ VENV_PACKAGES := $(if $(VENV_PYTHON),$(VENV)/packages.stamp)
 
 CTRL_PORTS := clk,rst_n,sleep,deep,rdy,slp,light_n,park,ds
 
-.PHONY: all ctrl netlists layout test rules split crossings compare check-hold-core datasheet clean
+.PHONY: all ctrl netlists layout test rules split crossings compare check-hold-core datasheet wake-clock wake-phase clean
 
 all: ctrl netlists layout
 
@@ -35,7 +35,7 @@ build/ctrl/vhr_ctrl.sp: build/ctrl/vhr_ctrl.json scripts/netlist_to_spice.py
 
 netlists:
 	$(PYTHON) macro/gen_top.py
-	for bench in func leak wake power setup; do $(PYTHON) benches/gen_$$bench.py || exit 1; done
+	for bench in func leak wake power setup powerup; do $(PYTHON) benches/gen_$$bench.py || exit 1; done
 	$(PYTHON) macro/gen_netlists.py
 	$(PYTHON) cells/gen_rowdec.py
 	$(PYTHON) benches/blocks/gen_rowdec.py
@@ -82,6 +82,16 @@ crossings: all
 	signoff sim signoff/sram.toml $(CROSSING_BENCHES) -j 2 --samples 0 --corner ff_hot --at vdd=1.32 --at temp=-40 \
 	  --out build/crossings/ff_m40_1v32
 	signoff sim signoff/sram.toml power -j 2 --corner ss_cold,ff_hot --out build/crossings/power
+
+# the deep and light wake at ss_cold at slower clocks: 12.5 ns is about the longest period at which the deep wake
+# meets 40 ns, 20 ns misses it (recorded in docs/datasheet.md); and the deep release at later phases of a 10 ns clock
+wake-clock: all
+	-VHR_WAKE_PERIOD_NS=12.5 signoff sim signoff/sram.toml wake --corner ss_cold -j 1 --out build/wake_clock/12p5
+	-VHR_WAKE_PERIOD_NS=20 signoff sim signoff/sram.toml wake --corner ss_cold -j 1 --out build/wake_clock/20
+
+wake-phase: all
+	for shift in 2.5 5 7.5; do \
+	  VHR_WAKE_PHASE_NS=$$shift signoff sim signoff/sram.toml wake --corner ss_cold -j 1 --out build/wake_phase/$$shift; done
 
 # the datasheet's comparisons, on the schematic at the five corners, outside CI; docs/datasheet.md records them
 COMPARE_CORNERS := tt,ss_cold,ff_hot,sf_cold,fs_hot

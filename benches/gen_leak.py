@@ -70,6 +70,28 @@ def split_lines():
     return lines
 
 
+def aon_split_lines(name="zeros"):
+    """Per-device drain current of the always-on block and of the header, pA, in deep sleep; the block's own draw from
+    VDD is the sum over the devices with a terminal on VDD."""
+    lines = [f"* per-device split of the always-on block and the header of macro {name}, pA"]
+    supply = []
+    for cell, instance in (("vhr_aon", "xaon"), ("vhr_psw", "xpsw")):
+        for line in (HERE.parent / "cells" / f"{cell}.sp").read_text().splitlines():
+            fields = line.split()
+            if not fields or not fields[0].startswith("X") or "sg13_" not in line:
+                continue
+            device, drain, _, source = fields[0].lower(), fields[1], fields[2], fields[3]
+            model = fields[5]
+            figure = f"i_{instance[1:]}_{device[1:]}_pa"
+            lines.append(f"let {figure} = 1e12 * abs(@n.x{name}.{instance}.{device}.n{model}[ide])")
+            lines.append(f'echo "{figure} = $&{figure}"')
+            if cell == "vhr_aon" and "VDD" in (drain, source):
+                supply.append(figure)
+    lines.append("let i_aon_pa = " + " + ".join(supply))
+    lines.append('echo "i_aon_pa = $&i_aon_pa"')
+    return lines
+
+
 def deck(split=False):
     lines = [
         *heading("* leak: deep-sleep current of the whole macro, its array and its header, and light sleep's, settled"
@@ -130,7 +152,7 @@ def deck(split=False):
                 f"let periphery = periphery + (all_{name} - cells_{name}) / {len(DEEP)}",
             ]
     if split:
-        lines += split_lines()
+        lines += split_lines() + aon_split_lines()
     lines += [
         "* deep sleep: the array per bit and the whole macro, the worse of the two patterns; the rest is the periphery's",
         "let i_bit_pa = 1e12 * worst / 256",

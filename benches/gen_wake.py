@@ -6,7 +6,7 @@ asleep state; benches/wake.sp, both macros released, the deep one at the phase w
 the schedule benches/wake.json. wake_run.py types wake.sp and wake.json again at the corner's own ISO time."""
 
 import json
-import sys
+import re
 from pathlib import Path
 
 from stimulus import (MACRO_OPTIONS, RESET_SYNC_EDGES, Stimulus, cell_states, checkerboard, heading, macro_lines,
@@ -15,11 +15,11 @@ from stimulus import (MACRO_OPTIONS, RESET_SYNC_EDGES, Stimulus, cell_states, ch
 PERIOD_NS = 10.0
 QUIET_NS = 10.0
 MODES = {"deep": 1, "light": 0}
-FIRST_RISE_NS = 10.0
 ISO_AFTER_RISE_NS = 0.1
 # the time from release to ISO falling that the committed wake.sp assumes; wake_run.py measures the corner's own
 ISO_NOMINAL_NS = 3.0
 PROBE_RELEASE_NS = 1.0
+DEEP_LOW_V = 0.3
 PROBE_STOP_NS = 16.0
 ROWS = range(16)
 HERE = Path(__file__).resolve().parent
@@ -37,29 +37,28 @@ def entry():
     return stim
 
 
-def asleep(deep):
+def asleep(deep, period_ns=PERIOD_NS):
     """The pins of a macro asleep with the clock stopped low."""
-    stim = Stimulus(PERIOD_NS)
+    stim = Stimulus(period_ns)
     stim.set(0.0, RST_N=1, SLEEP=1, DEEP=deep)
     return stim
 
 
-def schedule(deep, iso_ns=ISO_NOMINAL_NS):
+def schedule(deep, iso_ns=ISO_NOMINAL_NS, period_ns=PERIOD_NS):
     """Asleep from the start with the clock stopped low, then released. Light sleep is released just after a rise, so
     that SLEEP is seen a whole period later. Deep sleep is released so that ISO falls just after the first rise, the
     phase that costs a deep wake most: the controller then leaves reset two rises later. RE stays high from the
     release on. Q holds word 1, the complement of word 0, in light sleep, and is low in deep sleep."""
-    stim = asleep(deep)
-    stim.stop_clock(FIRST_RISE_NS - PERIOD_NS)
+    stim = asleep(deep, period_ns)
     stim.edge(sleep=True)
     if deep:
-        release = max(FIRST_RISE_NS + ISO_AFTER_RISE_NS - iso_ns, 0.5)
+        release = max(stim.now + ISO_AFTER_RISE_NS - iso_ns, 0.5)
     else:
         release = stim.now + 0.1
     stim.set(release, SLEEP=0, RE=1)
     first = []
     for _ in range(RESET_SYNC_EDGES + 2):
-        first.append(stim.now + PERIOD_NS)
+        first.append(stim.now + period_ns)
         stim._rise()
     reads = []
     for word in range(16):
@@ -70,18 +69,30 @@ def schedule(deep, iso_ns=ISO_NOMINAL_NS):
     return stim, plan
 
 
-def deep_deck():
+def deep_deck(temp_c=27.0):
+    """The settled deep sleep at DC. A direct operating point fails at the cold corners, where the off devices' fA
+    leave most of the powered-down periphery nearly floating, so the state is found at 27 C and carried to the
+    corner's temperature by a DC sweep of temperature, each point starting from the last."""
+    steps = 8
+    step = (temp_c - 27.0) / steps if temp_c != 27.0 else 1.0
     lines = [*heading("* wake_deep: the macro settled in deep sleep, its periphery powered down, at DC", "gen_wake.py"),
              *supplies(), *asleep(1).sources("_deep"), *macro_lines("Xdeep", "_deep")]
-    lines += [line.replace(".ic", ".nodeset", 1) for line in cell_states("xdeep.xcore", checkerboard)]
+    lines += ["* each cell's low node near where the deep clamp holds VGND"]
+    lines += [re.sub(r"=0(?=\s|$)", f"={DEEP_LOW_V}", line.replace(".ic", ".nodeset", 1))
+              for line in cell_states("xdeep.xcore", checkerboard)]
     lines += [
         "* DS set and VDDP down; every node of the periphery then settles at VDDP's own low level",
-        ".nodeset v(xdeep.xcore.ds)={vdd} v(xdeep.xcore.xaon.dsb)=0 v(xdeep.xcore.iso)={vdd} v(xdeep.xcore.vddp)=0",
+        ".nodeset v(xdeep.xcore.ds)={vdd} v(xdeep.xcore.xaon.dsb)=0 v(xdeep.xcore.hdrg)={vdd} v(xdeep.xcore.xaon.isob)=0",
+        ".nodeset v(xdeep.xcore.iso)={vdd} v(xdeep.xcore.xaon.vokn)={vdd} v(xdeep.xcore.slp)={vdd} v(xdeep.xcore.park)={vdd}",
+        ".nodeset v(xdeep.xcore.light_n)={vdd} v(xdeep.xcore.vddp)=0",
+        ".nodeset " + " ".join(f"v(xdeep.xcore.xarray.xt{row}_{column}.vgnd)={DEEP_LOW_V}" for row in range(4) for column in range(4)),
         ".option klu",
         ".control",
         "save all",
-        "op",
-        "print all",
+        f"dc temp 27 {temp_c:g} {step:g}",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "wrdata wake_deep.txt all",
         ".endc",
         ".end",
     ]
@@ -98,7 +109,7 @@ def probe_deck():
              "* the deep macro's operating point; wake_run.py writes it",
              ".include wake_deep_state.sp",
              *MACRO_OPTIONS,
-             ".save v(xdeep.xcore.iso) v(xdeep.xcore.vddp) v(sleep_deep)",
+             ".save v(vdd) v(xdeep.xcore.iso) v(xdeep.xcore.vddp) v(sleep_deep)",
              ".control",
              f"tran 0.1n {PROBE_STOP_NS}n 0 0.2n",
              "let half = v(vdd)[0] / 2",
@@ -134,16 +145,16 @@ def entry_deck():
     return "\n".join(lines) + "\n"
 
 
-def deck(iso_ns=ISO_NOMINAL_NS):
+def deck(iso_ns=ISO_NOMINAL_NS, period_ns=PERIOD_NS):
     lines = [
         *heading("* wake: release from settled deep and light sleep, first valid read, then every word", "gen_wake.py"),
         *supplies(),
     ]
-    plan = {"period_ns": PERIOD_NS, "iso_ns": iso_ns, "modes": {}}
+    plan = {"period_ns": period_ns, "iso_ns": iso_ns, "modes": {}}
     nodes = []
     stop = 0.0
     for mode, deep in MODES.items():
-        stim, plan["modes"][mode] = schedule(deep, iso_ns)
+        stim, plan["modes"][mode] = schedule(deep, iso_ns, period_ns)
         stop = max(stop, stim.now + 1.0)
         lines += ["", f"* {mode} sleep", *stim.sources(f"_{mode}"), *macro_lines(f"X{mode}", f"_{mode}")]
         nodes += [f"clk_{mode}", f"rdy_{mode}"] + [f"q{bit}_{mode}" for bit in range(16)]
@@ -160,7 +171,7 @@ def deck(iso_ns=ISO_NOMINAL_NS):
         ".include wake_state.sp",
         "",
         *MACRO_OPTIONS,
-        *save_lines(nodes),
+        *save_lines(["vdd"] + nodes),
         *save_lines([f"xdeep.xcore.{kind}{row}" for kind in ("wwl", "rwl") for row in ROWS]),
         ".control",
         f"tran 0.1n {stop:.1f}n 0 1n",

@@ -97,98 +97,104 @@ XLq15_deep q15_load_deep q15_deep vbench 0 sg13g2_inv_1
 Cq15_deep q15_deep 0 10f
 XLrdy_deep rdy_load_deep rdy_deep vbench 0 sg13g2_inv_1
 Crdy_deep rdy_deep 0 10f
-.nodeset v(xdeep.xcore.xarray.xt0_0.xc0_0_q)=0 v(xdeep.xcore.xarray.xt0_0.xc0_0_qb)={vdd} v(xdeep.xcore.xarray.xt0_0.xc0_1_q)={vdd} v(xdeep.xcore.xarray.xt0_0.xc0_1_qb)=0 v(xdeep.xcore.xarray.xt0_0.xc0_2_q)=0 v(xdeep.xcore.xarray.xt0_0.xc0_2_qb)={vdd}
-.nodeset v(xdeep.xcore.xarray.xt0_0.xc0_3_q)={vdd} v(xdeep.xcore.xarray.xt0_0.xc0_3_qb)=0 v(xdeep.xcore.xarray.xt0_0.xc1_0_q)={vdd} v(xdeep.xcore.xarray.xt0_0.xc1_0_qb)=0 v(xdeep.xcore.xarray.xt0_0.xc1_1_q)=0 v(xdeep.xcore.xarray.xt0_0.xc1_1_qb)={vdd}
-.nodeset v(xdeep.xcore.xarray.xt0_0.xc1_2_q)={vdd} v(xdeep.xcore.xarray.xt0_0.xc1_2_qb)=0 v(xdeep.xcore.xarray.xt0_0.xc1_3_q)=0 v(xdeep.xcore.xarray.xt0_0.xc1_3_qb)={vdd} v(xdeep.xcore.xarray.xt0_0.xc2_0_q)=0 v(xdeep.xcore.xarray.xt0_0.xc2_0_qb)={vdd}
-.nodeset v(xdeep.xcore.xarray.xt0_0.xc2_1_q)={vdd} v(xdeep.xcore.xarray.xt0_0.xc2_1_qb)=0 v(xdeep.xcore.xarray.xt0_0.xc2_2_q)=0 v(xdeep.xcore.xarray.xt0_0.xc2_2_qb)={vdd} v(xdeep.xcore.xarray.xt0_0.xc2_3_q)={vdd} v(xdeep.xcore.xarray.xt0_0.xc2_3_qb)=0
-.nodeset v(xdeep.xcore.xarray.xt0_0.xc3_0_q)={vdd} v(xdeep.xcore.xarray.xt0_0.xc3_0_qb)=0 v(xdeep.xcore.xarray.xt0_0.xc3_1_q)=0 v(xdeep.xcore.xarray.xt0_0.xc3_1_qb)={vdd} v(xdeep.xcore.xarray.xt0_0.xc3_2_q)={vdd} v(xdeep.xcore.xarray.xt0_0.xc3_2_qb)=0
-.nodeset v(xdeep.xcore.xarray.xt0_0.xc3_3_q)=0 v(xdeep.xcore.xarray.xt0_0.xc3_3_qb)={vdd} v(xdeep.xcore.xarray.xt0_1.xc0_0_q)=0 v(xdeep.xcore.xarray.xt0_1.xc0_0_qb)={vdd} v(xdeep.xcore.xarray.xt0_1.xc0_1_q)={vdd} v(xdeep.xcore.xarray.xt0_1.xc0_1_qb)=0
-.nodeset v(xdeep.xcore.xarray.xt0_1.xc0_2_q)=0 v(xdeep.xcore.xarray.xt0_1.xc0_2_qb)={vdd} v(xdeep.xcore.xarray.xt0_1.xc0_3_q)={vdd} v(xdeep.xcore.xarray.xt0_1.xc0_3_qb)=0 v(xdeep.xcore.xarray.xt0_1.xc1_0_q)={vdd} v(xdeep.xcore.xarray.xt0_1.xc1_0_qb)=0
-.nodeset v(xdeep.xcore.xarray.xt0_1.xc1_1_q)=0 v(xdeep.xcore.xarray.xt0_1.xc1_1_qb)={vdd} v(xdeep.xcore.xarray.xt0_1.xc1_2_q)={vdd} v(xdeep.xcore.xarray.xt0_1.xc1_2_qb)=0 v(xdeep.xcore.xarray.xt0_1.xc1_3_q)=0 v(xdeep.xcore.xarray.xt0_1.xc1_3_qb)={vdd}
-.nodeset v(xdeep.xcore.xarray.xt0_1.xc2_0_q)=0 v(xdeep.xcore.xarray.xt0_1.xc2_0_qb)={vdd} v(xdeep.xcore.xarray.xt0_1.xc2_1_q)={vdd} v(xdeep.xcore.xarray.xt0_1.xc2_1_qb)=0 v(xdeep.xcore.xarray.xt0_1.xc2_2_q)=0 v(xdeep.xcore.xarray.xt0_1.xc2_2_qb)={vdd}
-.nodeset v(xdeep.xcore.xarray.xt0_1.xc2_3_q)={vdd} v(xdeep.xcore.xarray.xt0_1.xc2_3_qb)=0 v(xdeep.xcore.xarray.xt0_1.xc3_0_q)={vdd} v(xdeep.xcore.xarray.xt0_1.xc3_0_qb)=0 v(xdeep.xcore.xarray.xt0_1.xc3_1_q)=0 v(xdeep.xcore.xarray.xt0_1.xc3_1_qb)={vdd}
-.nodeset v(xdeep.xcore.xarray.xt0_1.xc3_2_q)={vdd} v(xdeep.xcore.xarray.xt0_1.xc3_2_qb)=0 v(xdeep.xcore.xarray.xt0_1.xc3_3_q)=0 v(xdeep.xcore.xarray.xt0_1.xc3_3_qb)={vdd} v(xdeep.xcore.xarray.xt0_2.xc0_0_q)=0 v(xdeep.xcore.xarray.xt0_2.xc0_0_qb)={vdd}
-.nodeset v(xdeep.xcore.xarray.xt0_2.xc0_1_q)={vdd} v(xdeep.xcore.xarray.xt0_2.xc0_1_qb)=0 v(xdeep.xcore.xarray.xt0_2.xc0_2_q)=0 v(xdeep.xcore.xarray.xt0_2.xc0_2_qb)={vdd} v(xdeep.xcore.xarray.xt0_2.xc0_3_q)={vdd} v(xdeep.xcore.xarray.xt0_2.xc0_3_qb)=0
-.nodeset v(xdeep.xcore.xarray.xt0_2.xc1_0_q)={vdd} v(xdeep.xcore.xarray.xt0_2.xc1_0_qb)=0 v(xdeep.xcore.xarray.xt0_2.xc1_1_q)=0 v(xdeep.xcore.xarray.xt0_2.xc1_1_qb)={vdd} v(xdeep.xcore.xarray.xt0_2.xc1_2_q)={vdd} v(xdeep.xcore.xarray.xt0_2.xc1_2_qb)=0
-.nodeset v(xdeep.xcore.xarray.xt0_2.xc1_3_q)=0 v(xdeep.xcore.xarray.xt0_2.xc1_3_qb)={vdd} v(xdeep.xcore.xarray.xt0_2.xc2_0_q)=0 v(xdeep.xcore.xarray.xt0_2.xc2_0_qb)={vdd} v(xdeep.xcore.xarray.xt0_2.xc2_1_q)={vdd} v(xdeep.xcore.xarray.xt0_2.xc2_1_qb)=0
-.nodeset v(xdeep.xcore.xarray.xt0_2.xc2_2_q)=0 v(xdeep.xcore.xarray.xt0_2.xc2_2_qb)={vdd} v(xdeep.xcore.xarray.xt0_2.xc2_3_q)={vdd} v(xdeep.xcore.xarray.xt0_2.xc2_3_qb)=0 v(xdeep.xcore.xarray.xt0_2.xc3_0_q)={vdd} v(xdeep.xcore.xarray.xt0_2.xc3_0_qb)=0
-.nodeset v(xdeep.xcore.xarray.xt0_2.xc3_1_q)=0 v(xdeep.xcore.xarray.xt0_2.xc3_1_qb)={vdd} v(xdeep.xcore.xarray.xt0_2.xc3_2_q)={vdd} v(xdeep.xcore.xarray.xt0_2.xc3_2_qb)=0 v(xdeep.xcore.xarray.xt0_2.xc3_3_q)=0 v(xdeep.xcore.xarray.xt0_2.xc3_3_qb)={vdd}
-.nodeset v(xdeep.xcore.xarray.xt0_3.xc0_0_q)=0 v(xdeep.xcore.xarray.xt0_3.xc0_0_qb)={vdd} v(xdeep.xcore.xarray.xt0_3.xc0_1_q)={vdd} v(xdeep.xcore.xarray.xt0_3.xc0_1_qb)=0 v(xdeep.xcore.xarray.xt0_3.xc0_2_q)=0 v(xdeep.xcore.xarray.xt0_3.xc0_2_qb)={vdd}
-.nodeset v(xdeep.xcore.xarray.xt0_3.xc0_3_q)={vdd} v(xdeep.xcore.xarray.xt0_3.xc0_3_qb)=0 v(xdeep.xcore.xarray.xt0_3.xc1_0_q)={vdd} v(xdeep.xcore.xarray.xt0_3.xc1_0_qb)=0 v(xdeep.xcore.xarray.xt0_3.xc1_1_q)=0 v(xdeep.xcore.xarray.xt0_3.xc1_1_qb)={vdd}
-.nodeset v(xdeep.xcore.xarray.xt0_3.xc1_2_q)={vdd} v(xdeep.xcore.xarray.xt0_3.xc1_2_qb)=0 v(xdeep.xcore.xarray.xt0_3.xc1_3_q)=0 v(xdeep.xcore.xarray.xt0_3.xc1_3_qb)={vdd} v(xdeep.xcore.xarray.xt0_3.xc2_0_q)=0 v(xdeep.xcore.xarray.xt0_3.xc2_0_qb)={vdd}
-.nodeset v(xdeep.xcore.xarray.xt0_3.xc2_1_q)={vdd} v(xdeep.xcore.xarray.xt0_3.xc2_1_qb)=0 v(xdeep.xcore.xarray.xt0_3.xc2_2_q)=0 v(xdeep.xcore.xarray.xt0_3.xc2_2_qb)={vdd} v(xdeep.xcore.xarray.xt0_3.xc2_3_q)={vdd} v(xdeep.xcore.xarray.xt0_3.xc2_3_qb)=0
-.nodeset v(xdeep.xcore.xarray.xt0_3.xc3_0_q)={vdd} v(xdeep.xcore.xarray.xt0_3.xc3_0_qb)=0 v(xdeep.xcore.xarray.xt0_3.xc3_1_q)=0 v(xdeep.xcore.xarray.xt0_3.xc3_1_qb)={vdd} v(xdeep.xcore.xarray.xt0_3.xc3_2_q)={vdd} v(xdeep.xcore.xarray.xt0_3.xc3_2_qb)=0
-.nodeset v(xdeep.xcore.xarray.xt0_3.xc3_3_q)=0 v(xdeep.xcore.xarray.xt0_3.xc3_3_qb)={vdd} v(xdeep.xcore.xarray.xt1_0.xc0_0_q)=0 v(xdeep.xcore.xarray.xt1_0.xc0_0_qb)={vdd} v(xdeep.xcore.xarray.xt1_0.xc0_1_q)={vdd} v(xdeep.xcore.xarray.xt1_0.xc0_1_qb)=0
-.nodeset v(xdeep.xcore.xarray.xt1_0.xc0_2_q)=0 v(xdeep.xcore.xarray.xt1_0.xc0_2_qb)={vdd} v(xdeep.xcore.xarray.xt1_0.xc0_3_q)={vdd} v(xdeep.xcore.xarray.xt1_0.xc0_3_qb)=0 v(xdeep.xcore.xarray.xt1_0.xc1_0_q)={vdd} v(xdeep.xcore.xarray.xt1_0.xc1_0_qb)=0
-.nodeset v(xdeep.xcore.xarray.xt1_0.xc1_1_q)=0 v(xdeep.xcore.xarray.xt1_0.xc1_1_qb)={vdd} v(xdeep.xcore.xarray.xt1_0.xc1_2_q)={vdd} v(xdeep.xcore.xarray.xt1_0.xc1_2_qb)=0 v(xdeep.xcore.xarray.xt1_0.xc1_3_q)=0 v(xdeep.xcore.xarray.xt1_0.xc1_3_qb)={vdd}
-.nodeset v(xdeep.xcore.xarray.xt1_0.xc2_0_q)=0 v(xdeep.xcore.xarray.xt1_0.xc2_0_qb)={vdd} v(xdeep.xcore.xarray.xt1_0.xc2_1_q)={vdd} v(xdeep.xcore.xarray.xt1_0.xc2_1_qb)=0 v(xdeep.xcore.xarray.xt1_0.xc2_2_q)=0 v(xdeep.xcore.xarray.xt1_0.xc2_2_qb)={vdd}
-.nodeset v(xdeep.xcore.xarray.xt1_0.xc2_3_q)={vdd} v(xdeep.xcore.xarray.xt1_0.xc2_3_qb)=0 v(xdeep.xcore.xarray.xt1_0.xc3_0_q)={vdd} v(xdeep.xcore.xarray.xt1_0.xc3_0_qb)=0 v(xdeep.xcore.xarray.xt1_0.xc3_1_q)=0 v(xdeep.xcore.xarray.xt1_0.xc3_1_qb)={vdd}
-.nodeset v(xdeep.xcore.xarray.xt1_0.xc3_2_q)={vdd} v(xdeep.xcore.xarray.xt1_0.xc3_2_qb)=0 v(xdeep.xcore.xarray.xt1_0.xc3_3_q)=0 v(xdeep.xcore.xarray.xt1_0.xc3_3_qb)={vdd} v(xdeep.xcore.xarray.xt1_1.xc0_0_q)=0 v(xdeep.xcore.xarray.xt1_1.xc0_0_qb)={vdd}
-.nodeset v(xdeep.xcore.xarray.xt1_1.xc0_1_q)={vdd} v(xdeep.xcore.xarray.xt1_1.xc0_1_qb)=0 v(xdeep.xcore.xarray.xt1_1.xc0_2_q)=0 v(xdeep.xcore.xarray.xt1_1.xc0_2_qb)={vdd} v(xdeep.xcore.xarray.xt1_1.xc0_3_q)={vdd} v(xdeep.xcore.xarray.xt1_1.xc0_3_qb)=0
-.nodeset v(xdeep.xcore.xarray.xt1_1.xc1_0_q)={vdd} v(xdeep.xcore.xarray.xt1_1.xc1_0_qb)=0 v(xdeep.xcore.xarray.xt1_1.xc1_1_q)=0 v(xdeep.xcore.xarray.xt1_1.xc1_1_qb)={vdd} v(xdeep.xcore.xarray.xt1_1.xc1_2_q)={vdd} v(xdeep.xcore.xarray.xt1_1.xc1_2_qb)=0
-.nodeset v(xdeep.xcore.xarray.xt1_1.xc1_3_q)=0 v(xdeep.xcore.xarray.xt1_1.xc1_3_qb)={vdd} v(xdeep.xcore.xarray.xt1_1.xc2_0_q)=0 v(xdeep.xcore.xarray.xt1_1.xc2_0_qb)={vdd} v(xdeep.xcore.xarray.xt1_1.xc2_1_q)={vdd} v(xdeep.xcore.xarray.xt1_1.xc2_1_qb)=0
-.nodeset v(xdeep.xcore.xarray.xt1_1.xc2_2_q)=0 v(xdeep.xcore.xarray.xt1_1.xc2_2_qb)={vdd} v(xdeep.xcore.xarray.xt1_1.xc2_3_q)={vdd} v(xdeep.xcore.xarray.xt1_1.xc2_3_qb)=0 v(xdeep.xcore.xarray.xt1_1.xc3_0_q)={vdd} v(xdeep.xcore.xarray.xt1_1.xc3_0_qb)=0
-.nodeset v(xdeep.xcore.xarray.xt1_1.xc3_1_q)=0 v(xdeep.xcore.xarray.xt1_1.xc3_1_qb)={vdd} v(xdeep.xcore.xarray.xt1_1.xc3_2_q)={vdd} v(xdeep.xcore.xarray.xt1_1.xc3_2_qb)=0 v(xdeep.xcore.xarray.xt1_1.xc3_3_q)=0 v(xdeep.xcore.xarray.xt1_1.xc3_3_qb)={vdd}
-.nodeset v(xdeep.xcore.xarray.xt1_2.xc0_0_q)=0 v(xdeep.xcore.xarray.xt1_2.xc0_0_qb)={vdd} v(xdeep.xcore.xarray.xt1_2.xc0_1_q)={vdd} v(xdeep.xcore.xarray.xt1_2.xc0_1_qb)=0 v(xdeep.xcore.xarray.xt1_2.xc0_2_q)=0 v(xdeep.xcore.xarray.xt1_2.xc0_2_qb)={vdd}
-.nodeset v(xdeep.xcore.xarray.xt1_2.xc0_3_q)={vdd} v(xdeep.xcore.xarray.xt1_2.xc0_3_qb)=0 v(xdeep.xcore.xarray.xt1_2.xc1_0_q)={vdd} v(xdeep.xcore.xarray.xt1_2.xc1_0_qb)=0 v(xdeep.xcore.xarray.xt1_2.xc1_1_q)=0 v(xdeep.xcore.xarray.xt1_2.xc1_1_qb)={vdd}
-.nodeset v(xdeep.xcore.xarray.xt1_2.xc1_2_q)={vdd} v(xdeep.xcore.xarray.xt1_2.xc1_2_qb)=0 v(xdeep.xcore.xarray.xt1_2.xc1_3_q)=0 v(xdeep.xcore.xarray.xt1_2.xc1_3_qb)={vdd} v(xdeep.xcore.xarray.xt1_2.xc2_0_q)=0 v(xdeep.xcore.xarray.xt1_2.xc2_0_qb)={vdd}
-.nodeset v(xdeep.xcore.xarray.xt1_2.xc2_1_q)={vdd} v(xdeep.xcore.xarray.xt1_2.xc2_1_qb)=0 v(xdeep.xcore.xarray.xt1_2.xc2_2_q)=0 v(xdeep.xcore.xarray.xt1_2.xc2_2_qb)={vdd} v(xdeep.xcore.xarray.xt1_2.xc2_3_q)={vdd} v(xdeep.xcore.xarray.xt1_2.xc2_3_qb)=0
-.nodeset v(xdeep.xcore.xarray.xt1_2.xc3_0_q)={vdd} v(xdeep.xcore.xarray.xt1_2.xc3_0_qb)=0 v(xdeep.xcore.xarray.xt1_2.xc3_1_q)=0 v(xdeep.xcore.xarray.xt1_2.xc3_1_qb)={vdd} v(xdeep.xcore.xarray.xt1_2.xc3_2_q)={vdd} v(xdeep.xcore.xarray.xt1_2.xc3_2_qb)=0
-.nodeset v(xdeep.xcore.xarray.xt1_2.xc3_3_q)=0 v(xdeep.xcore.xarray.xt1_2.xc3_3_qb)={vdd} v(xdeep.xcore.xarray.xt1_3.xc0_0_q)=0 v(xdeep.xcore.xarray.xt1_3.xc0_0_qb)={vdd} v(xdeep.xcore.xarray.xt1_3.xc0_1_q)={vdd} v(xdeep.xcore.xarray.xt1_3.xc0_1_qb)=0
-.nodeset v(xdeep.xcore.xarray.xt1_3.xc0_2_q)=0 v(xdeep.xcore.xarray.xt1_3.xc0_2_qb)={vdd} v(xdeep.xcore.xarray.xt1_3.xc0_3_q)={vdd} v(xdeep.xcore.xarray.xt1_3.xc0_3_qb)=0 v(xdeep.xcore.xarray.xt1_3.xc1_0_q)={vdd} v(xdeep.xcore.xarray.xt1_3.xc1_0_qb)=0
-.nodeset v(xdeep.xcore.xarray.xt1_3.xc1_1_q)=0 v(xdeep.xcore.xarray.xt1_3.xc1_1_qb)={vdd} v(xdeep.xcore.xarray.xt1_3.xc1_2_q)={vdd} v(xdeep.xcore.xarray.xt1_3.xc1_2_qb)=0 v(xdeep.xcore.xarray.xt1_3.xc1_3_q)=0 v(xdeep.xcore.xarray.xt1_3.xc1_3_qb)={vdd}
-.nodeset v(xdeep.xcore.xarray.xt1_3.xc2_0_q)=0 v(xdeep.xcore.xarray.xt1_3.xc2_0_qb)={vdd} v(xdeep.xcore.xarray.xt1_3.xc2_1_q)={vdd} v(xdeep.xcore.xarray.xt1_3.xc2_1_qb)=0 v(xdeep.xcore.xarray.xt1_3.xc2_2_q)=0 v(xdeep.xcore.xarray.xt1_3.xc2_2_qb)={vdd}
-.nodeset v(xdeep.xcore.xarray.xt1_3.xc2_3_q)={vdd} v(xdeep.xcore.xarray.xt1_3.xc2_3_qb)=0 v(xdeep.xcore.xarray.xt1_3.xc3_0_q)={vdd} v(xdeep.xcore.xarray.xt1_3.xc3_0_qb)=0 v(xdeep.xcore.xarray.xt1_3.xc3_1_q)=0 v(xdeep.xcore.xarray.xt1_3.xc3_1_qb)={vdd}
-.nodeset v(xdeep.xcore.xarray.xt1_3.xc3_2_q)={vdd} v(xdeep.xcore.xarray.xt1_3.xc3_2_qb)=0 v(xdeep.xcore.xarray.xt1_3.xc3_3_q)=0 v(xdeep.xcore.xarray.xt1_3.xc3_3_qb)={vdd} v(xdeep.xcore.xarray.xt2_0.xc0_0_q)=0 v(xdeep.xcore.xarray.xt2_0.xc0_0_qb)={vdd}
-.nodeset v(xdeep.xcore.xarray.xt2_0.xc0_1_q)={vdd} v(xdeep.xcore.xarray.xt2_0.xc0_1_qb)=0 v(xdeep.xcore.xarray.xt2_0.xc0_2_q)=0 v(xdeep.xcore.xarray.xt2_0.xc0_2_qb)={vdd} v(xdeep.xcore.xarray.xt2_0.xc0_3_q)={vdd} v(xdeep.xcore.xarray.xt2_0.xc0_3_qb)=0
-.nodeset v(xdeep.xcore.xarray.xt2_0.xc1_0_q)={vdd} v(xdeep.xcore.xarray.xt2_0.xc1_0_qb)=0 v(xdeep.xcore.xarray.xt2_0.xc1_1_q)=0 v(xdeep.xcore.xarray.xt2_0.xc1_1_qb)={vdd} v(xdeep.xcore.xarray.xt2_0.xc1_2_q)={vdd} v(xdeep.xcore.xarray.xt2_0.xc1_2_qb)=0
-.nodeset v(xdeep.xcore.xarray.xt2_0.xc1_3_q)=0 v(xdeep.xcore.xarray.xt2_0.xc1_3_qb)={vdd} v(xdeep.xcore.xarray.xt2_0.xc2_0_q)=0 v(xdeep.xcore.xarray.xt2_0.xc2_0_qb)={vdd} v(xdeep.xcore.xarray.xt2_0.xc2_1_q)={vdd} v(xdeep.xcore.xarray.xt2_0.xc2_1_qb)=0
-.nodeset v(xdeep.xcore.xarray.xt2_0.xc2_2_q)=0 v(xdeep.xcore.xarray.xt2_0.xc2_2_qb)={vdd} v(xdeep.xcore.xarray.xt2_0.xc2_3_q)={vdd} v(xdeep.xcore.xarray.xt2_0.xc2_3_qb)=0 v(xdeep.xcore.xarray.xt2_0.xc3_0_q)={vdd} v(xdeep.xcore.xarray.xt2_0.xc3_0_qb)=0
-.nodeset v(xdeep.xcore.xarray.xt2_0.xc3_1_q)=0 v(xdeep.xcore.xarray.xt2_0.xc3_1_qb)={vdd} v(xdeep.xcore.xarray.xt2_0.xc3_2_q)={vdd} v(xdeep.xcore.xarray.xt2_0.xc3_2_qb)=0 v(xdeep.xcore.xarray.xt2_0.xc3_3_q)=0 v(xdeep.xcore.xarray.xt2_0.xc3_3_qb)={vdd}
-.nodeset v(xdeep.xcore.xarray.xt2_1.xc0_0_q)=0 v(xdeep.xcore.xarray.xt2_1.xc0_0_qb)={vdd} v(xdeep.xcore.xarray.xt2_1.xc0_1_q)={vdd} v(xdeep.xcore.xarray.xt2_1.xc0_1_qb)=0 v(xdeep.xcore.xarray.xt2_1.xc0_2_q)=0 v(xdeep.xcore.xarray.xt2_1.xc0_2_qb)={vdd}
-.nodeset v(xdeep.xcore.xarray.xt2_1.xc0_3_q)={vdd} v(xdeep.xcore.xarray.xt2_1.xc0_3_qb)=0 v(xdeep.xcore.xarray.xt2_1.xc1_0_q)={vdd} v(xdeep.xcore.xarray.xt2_1.xc1_0_qb)=0 v(xdeep.xcore.xarray.xt2_1.xc1_1_q)=0 v(xdeep.xcore.xarray.xt2_1.xc1_1_qb)={vdd}
-.nodeset v(xdeep.xcore.xarray.xt2_1.xc1_2_q)={vdd} v(xdeep.xcore.xarray.xt2_1.xc1_2_qb)=0 v(xdeep.xcore.xarray.xt2_1.xc1_3_q)=0 v(xdeep.xcore.xarray.xt2_1.xc1_3_qb)={vdd} v(xdeep.xcore.xarray.xt2_1.xc2_0_q)=0 v(xdeep.xcore.xarray.xt2_1.xc2_0_qb)={vdd}
-.nodeset v(xdeep.xcore.xarray.xt2_1.xc2_1_q)={vdd} v(xdeep.xcore.xarray.xt2_1.xc2_1_qb)=0 v(xdeep.xcore.xarray.xt2_1.xc2_2_q)=0 v(xdeep.xcore.xarray.xt2_1.xc2_2_qb)={vdd} v(xdeep.xcore.xarray.xt2_1.xc2_3_q)={vdd} v(xdeep.xcore.xarray.xt2_1.xc2_3_qb)=0
-.nodeset v(xdeep.xcore.xarray.xt2_1.xc3_0_q)={vdd} v(xdeep.xcore.xarray.xt2_1.xc3_0_qb)=0 v(xdeep.xcore.xarray.xt2_1.xc3_1_q)=0 v(xdeep.xcore.xarray.xt2_1.xc3_1_qb)={vdd} v(xdeep.xcore.xarray.xt2_1.xc3_2_q)={vdd} v(xdeep.xcore.xarray.xt2_1.xc3_2_qb)=0
-.nodeset v(xdeep.xcore.xarray.xt2_1.xc3_3_q)=0 v(xdeep.xcore.xarray.xt2_1.xc3_3_qb)={vdd} v(xdeep.xcore.xarray.xt2_2.xc0_0_q)=0 v(xdeep.xcore.xarray.xt2_2.xc0_0_qb)={vdd} v(xdeep.xcore.xarray.xt2_2.xc0_1_q)={vdd} v(xdeep.xcore.xarray.xt2_2.xc0_1_qb)=0
-.nodeset v(xdeep.xcore.xarray.xt2_2.xc0_2_q)=0 v(xdeep.xcore.xarray.xt2_2.xc0_2_qb)={vdd} v(xdeep.xcore.xarray.xt2_2.xc0_3_q)={vdd} v(xdeep.xcore.xarray.xt2_2.xc0_3_qb)=0 v(xdeep.xcore.xarray.xt2_2.xc1_0_q)={vdd} v(xdeep.xcore.xarray.xt2_2.xc1_0_qb)=0
-.nodeset v(xdeep.xcore.xarray.xt2_2.xc1_1_q)=0 v(xdeep.xcore.xarray.xt2_2.xc1_1_qb)={vdd} v(xdeep.xcore.xarray.xt2_2.xc1_2_q)={vdd} v(xdeep.xcore.xarray.xt2_2.xc1_2_qb)=0 v(xdeep.xcore.xarray.xt2_2.xc1_3_q)=0 v(xdeep.xcore.xarray.xt2_2.xc1_3_qb)={vdd}
-.nodeset v(xdeep.xcore.xarray.xt2_2.xc2_0_q)=0 v(xdeep.xcore.xarray.xt2_2.xc2_0_qb)={vdd} v(xdeep.xcore.xarray.xt2_2.xc2_1_q)={vdd} v(xdeep.xcore.xarray.xt2_2.xc2_1_qb)=0 v(xdeep.xcore.xarray.xt2_2.xc2_2_q)=0 v(xdeep.xcore.xarray.xt2_2.xc2_2_qb)={vdd}
-.nodeset v(xdeep.xcore.xarray.xt2_2.xc2_3_q)={vdd} v(xdeep.xcore.xarray.xt2_2.xc2_3_qb)=0 v(xdeep.xcore.xarray.xt2_2.xc3_0_q)={vdd} v(xdeep.xcore.xarray.xt2_2.xc3_0_qb)=0 v(xdeep.xcore.xarray.xt2_2.xc3_1_q)=0 v(xdeep.xcore.xarray.xt2_2.xc3_1_qb)={vdd}
-.nodeset v(xdeep.xcore.xarray.xt2_2.xc3_2_q)={vdd} v(xdeep.xcore.xarray.xt2_2.xc3_2_qb)=0 v(xdeep.xcore.xarray.xt2_2.xc3_3_q)=0 v(xdeep.xcore.xarray.xt2_2.xc3_3_qb)={vdd} v(xdeep.xcore.xarray.xt2_3.xc0_0_q)=0 v(xdeep.xcore.xarray.xt2_3.xc0_0_qb)={vdd}
-.nodeset v(xdeep.xcore.xarray.xt2_3.xc0_1_q)={vdd} v(xdeep.xcore.xarray.xt2_3.xc0_1_qb)=0 v(xdeep.xcore.xarray.xt2_3.xc0_2_q)=0 v(xdeep.xcore.xarray.xt2_3.xc0_2_qb)={vdd} v(xdeep.xcore.xarray.xt2_3.xc0_3_q)={vdd} v(xdeep.xcore.xarray.xt2_3.xc0_3_qb)=0
-.nodeset v(xdeep.xcore.xarray.xt2_3.xc1_0_q)={vdd} v(xdeep.xcore.xarray.xt2_3.xc1_0_qb)=0 v(xdeep.xcore.xarray.xt2_3.xc1_1_q)=0 v(xdeep.xcore.xarray.xt2_3.xc1_1_qb)={vdd} v(xdeep.xcore.xarray.xt2_3.xc1_2_q)={vdd} v(xdeep.xcore.xarray.xt2_3.xc1_2_qb)=0
-.nodeset v(xdeep.xcore.xarray.xt2_3.xc1_3_q)=0 v(xdeep.xcore.xarray.xt2_3.xc1_3_qb)={vdd} v(xdeep.xcore.xarray.xt2_3.xc2_0_q)=0 v(xdeep.xcore.xarray.xt2_3.xc2_0_qb)={vdd} v(xdeep.xcore.xarray.xt2_3.xc2_1_q)={vdd} v(xdeep.xcore.xarray.xt2_3.xc2_1_qb)=0
-.nodeset v(xdeep.xcore.xarray.xt2_3.xc2_2_q)=0 v(xdeep.xcore.xarray.xt2_3.xc2_2_qb)={vdd} v(xdeep.xcore.xarray.xt2_3.xc2_3_q)={vdd} v(xdeep.xcore.xarray.xt2_3.xc2_3_qb)=0 v(xdeep.xcore.xarray.xt2_3.xc3_0_q)={vdd} v(xdeep.xcore.xarray.xt2_3.xc3_0_qb)=0
-.nodeset v(xdeep.xcore.xarray.xt2_3.xc3_1_q)=0 v(xdeep.xcore.xarray.xt2_3.xc3_1_qb)={vdd} v(xdeep.xcore.xarray.xt2_3.xc3_2_q)={vdd} v(xdeep.xcore.xarray.xt2_3.xc3_2_qb)=0 v(xdeep.xcore.xarray.xt2_3.xc3_3_q)=0 v(xdeep.xcore.xarray.xt2_3.xc3_3_qb)={vdd}
-.nodeset v(xdeep.xcore.xarray.xt3_0.xc0_0_q)=0 v(xdeep.xcore.xarray.xt3_0.xc0_0_qb)={vdd} v(xdeep.xcore.xarray.xt3_0.xc0_1_q)={vdd} v(xdeep.xcore.xarray.xt3_0.xc0_1_qb)=0 v(xdeep.xcore.xarray.xt3_0.xc0_2_q)=0 v(xdeep.xcore.xarray.xt3_0.xc0_2_qb)={vdd}
-.nodeset v(xdeep.xcore.xarray.xt3_0.xc0_3_q)={vdd} v(xdeep.xcore.xarray.xt3_0.xc0_3_qb)=0 v(xdeep.xcore.xarray.xt3_0.xc1_0_q)={vdd} v(xdeep.xcore.xarray.xt3_0.xc1_0_qb)=0 v(xdeep.xcore.xarray.xt3_0.xc1_1_q)=0 v(xdeep.xcore.xarray.xt3_0.xc1_1_qb)={vdd}
-.nodeset v(xdeep.xcore.xarray.xt3_0.xc1_2_q)={vdd} v(xdeep.xcore.xarray.xt3_0.xc1_2_qb)=0 v(xdeep.xcore.xarray.xt3_0.xc1_3_q)=0 v(xdeep.xcore.xarray.xt3_0.xc1_3_qb)={vdd} v(xdeep.xcore.xarray.xt3_0.xc2_0_q)=0 v(xdeep.xcore.xarray.xt3_0.xc2_0_qb)={vdd}
-.nodeset v(xdeep.xcore.xarray.xt3_0.xc2_1_q)={vdd} v(xdeep.xcore.xarray.xt3_0.xc2_1_qb)=0 v(xdeep.xcore.xarray.xt3_0.xc2_2_q)=0 v(xdeep.xcore.xarray.xt3_0.xc2_2_qb)={vdd} v(xdeep.xcore.xarray.xt3_0.xc2_3_q)={vdd} v(xdeep.xcore.xarray.xt3_0.xc2_3_qb)=0
-.nodeset v(xdeep.xcore.xarray.xt3_0.xc3_0_q)={vdd} v(xdeep.xcore.xarray.xt3_0.xc3_0_qb)=0 v(xdeep.xcore.xarray.xt3_0.xc3_1_q)=0 v(xdeep.xcore.xarray.xt3_0.xc3_1_qb)={vdd} v(xdeep.xcore.xarray.xt3_0.xc3_2_q)={vdd} v(xdeep.xcore.xarray.xt3_0.xc3_2_qb)=0
-.nodeset v(xdeep.xcore.xarray.xt3_0.xc3_3_q)=0 v(xdeep.xcore.xarray.xt3_0.xc3_3_qb)={vdd} v(xdeep.xcore.xarray.xt3_1.xc0_0_q)=0 v(xdeep.xcore.xarray.xt3_1.xc0_0_qb)={vdd} v(xdeep.xcore.xarray.xt3_1.xc0_1_q)={vdd} v(xdeep.xcore.xarray.xt3_1.xc0_1_qb)=0
-.nodeset v(xdeep.xcore.xarray.xt3_1.xc0_2_q)=0 v(xdeep.xcore.xarray.xt3_1.xc0_2_qb)={vdd} v(xdeep.xcore.xarray.xt3_1.xc0_3_q)={vdd} v(xdeep.xcore.xarray.xt3_1.xc0_3_qb)=0 v(xdeep.xcore.xarray.xt3_1.xc1_0_q)={vdd} v(xdeep.xcore.xarray.xt3_1.xc1_0_qb)=0
-.nodeset v(xdeep.xcore.xarray.xt3_1.xc1_1_q)=0 v(xdeep.xcore.xarray.xt3_1.xc1_1_qb)={vdd} v(xdeep.xcore.xarray.xt3_1.xc1_2_q)={vdd} v(xdeep.xcore.xarray.xt3_1.xc1_2_qb)=0 v(xdeep.xcore.xarray.xt3_1.xc1_3_q)=0 v(xdeep.xcore.xarray.xt3_1.xc1_3_qb)={vdd}
-.nodeset v(xdeep.xcore.xarray.xt3_1.xc2_0_q)=0 v(xdeep.xcore.xarray.xt3_1.xc2_0_qb)={vdd} v(xdeep.xcore.xarray.xt3_1.xc2_1_q)={vdd} v(xdeep.xcore.xarray.xt3_1.xc2_1_qb)=0 v(xdeep.xcore.xarray.xt3_1.xc2_2_q)=0 v(xdeep.xcore.xarray.xt3_1.xc2_2_qb)={vdd}
-.nodeset v(xdeep.xcore.xarray.xt3_1.xc2_3_q)={vdd} v(xdeep.xcore.xarray.xt3_1.xc2_3_qb)=0 v(xdeep.xcore.xarray.xt3_1.xc3_0_q)={vdd} v(xdeep.xcore.xarray.xt3_1.xc3_0_qb)=0 v(xdeep.xcore.xarray.xt3_1.xc3_1_q)=0 v(xdeep.xcore.xarray.xt3_1.xc3_1_qb)={vdd}
-.nodeset v(xdeep.xcore.xarray.xt3_1.xc3_2_q)={vdd} v(xdeep.xcore.xarray.xt3_1.xc3_2_qb)=0 v(xdeep.xcore.xarray.xt3_1.xc3_3_q)=0 v(xdeep.xcore.xarray.xt3_1.xc3_3_qb)={vdd} v(xdeep.xcore.xarray.xt3_2.xc0_0_q)=0 v(xdeep.xcore.xarray.xt3_2.xc0_0_qb)={vdd}
-.nodeset v(xdeep.xcore.xarray.xt3_2.xc0_1_q)={vdd} v(xdeep.xcore.xarray.xt3_2.xc0_1_qb)=0 v(xdeep.xcore.xarray.xt3_2.xc0_2_q)=0 v(xdeep.xcore.xarray.xt3_2.xc0_2_qb)={vdd} v(xdeep.xcore.xarray.xt3_2.xc0_3_q)={vdd} v(xdeep.xcore.xarray.xt3_2.xc0_3_qb)=0
-.nodeset v(xdeep.xcore.xarray.xt3_2.xc1_0_q)={vdd} v(xdeep.xcore.xarray.xt3_2.xc1_0_qb)=0 v(xdeep.xcore.xarray.xt3_2.xc1_1_q)=0 v(xdeep.xcore.xarray.xt3_2.xc1_1_qb)={vdd} v(xdeep.xcore.xarray.xt3_2.xc1_2_q)={vdd} v(xdeep.xcore.xarray.xt3_2.xc1_2_qb)=0
-.nodeset v(xdeep.xcore.xarray.xt3_2.xc1_3_q)=0 v(xdeep.xcore.xarray.xt3_2.xc1_3_qb)={vdd} v(xdeep.xcore.xarray.xt3_2.xc2_0_q)=0 v(xdeep.xcore.xarray.xt3_2.xc2_0_qb)={vdd} v(xdeep.xcore.xarray.xt3_2.xc2_1_q)={vdd} v(xdeep.xcore.xarray.xt3_2.xc2_1_qb)=0
-.nodeset v(xdeep.xcore.xarray.xt3_2.xc2_2_q)=0 v(xdeep.xcore.xarray.xt3_2.xc2_2_qb)={vdd} v(xdeep.xcore.xarray.xt3_2.xc2_3_q)={vdd} v(xdeep.xcore.xarray.xt3_2.xc2_3_qb)=0 v(xdeep.xcore.xarray.xt3_2.xc3_0_q)={vdd} v(xdeep.xcore.xarray.xt3_2.xc3_0_qb)=0
-.nodeset v(xdeep.xcore.xarray.xt3_2.xc3_1_q)=0 v(xdeep.xcore.xarray.xt3_2.xc3_1_qb)={vdd} v(xdeep.xcore.xarray.xt3_2.xc3_2_q)={vdd} v(xdeep.xcore.xarray.xt3_2.xc3_2_qb)=0 v(xdeep.xcore.xarray.xt3_2.xc3_3_q)=0 v(xdeep.xcore.xarray.xt3_2.xc3_3_qb)={vdd}
-.nodeset v(xdeep.xcore.xarray.xt3_3.xc0_0_q)=0 v(xdeep.xcore.xarray.xt3_3.xc0_0_qb)={vdd} v(xdeep.xcore.xarray.xt3_3.xc0_1_q)={vdd} v(xdeep.xcore.xarray.xt3_3.xc0_1_qb)=0 v(xdeep.xcore.xarray.xt3_3.xc0_2_q)=0 v(xdeep.xcore.xarray.xt3_3.xc0_2_qb)={vdd}
-.nodeset v(xdeep.xcore.xarray.xt3_3.xc0_3_q)={vdd} v(xdeep.xcore.xarray.xt3_3.xc0_3_qb)=0 v(xdeep.xcore.xarray.xt3_3.xc1_0_q)={vdd} v(xdeep.xcore.xarray.xt3_3.xc1_0_qb)=0 v(xdeep.xcore.xarray.xt3_3.xc1_1_q)=0 v(xdeep.xcore.xarray.xt3_3.xc1_1_qb)={vdd}
-.nodeset v(xdeep.xcore.xarray.xt3_3.xc1_2_q)={vdd} v(xdeep.xcore.xarray.xt3_3.xc1_2_qb)=0 v(xdeep.xcore.xarray.xt3_3.xc1_3_q)=0 v(xdeep.xcore.xarray.xt3_3.xc1_3_qb)={vdd} v(xdeep.xcore.xarray.xt3_3.xc2_0_q)=0 v(xdeep.xcore.xarray.xt3_3.xc2_0_qb)={vdd}
-.nodeset v(xdeep.xcore.xarray.xt3_3.xc2_1_q)={vdd} v(xdeep.xcore.xarray.xt3_3.xc2_1_qb)=0 v(xdeep.xcore.xarray.xt3_3.xc2_2_q)=0 v(xdeep.xcore.xarray.xt3_3.xc2_2_qb)={vdd} v(xdeep.xcore.xarray.xt3_3.xc2_3_q)={vdd} v(xdeep.xcore.xarray.xt3_3.xc2_3_qb)=0
-.nodeset v(xdeep.xcore.xarray.xt3_3.xc3_0_q)={vdd} v(xdeep.xcore.xarray.xt3_3.xc3_0_qb)=0 v(xdeep.xcore.xarray.xt3_3.xc3_1_q)=0 v(xdeep.xcore.xarray.xt3_3.xc3_1_qb)={vdd} v(xdeep.xcore.xarray.xt3_3.xc3_2_q)={vdd} v(xdeep.xcore.xarray.xt3_3.xc3_2_qb)=0
-.nodeset v(xdeep.xcore.xarray.xt3_3.xc3_3_q)=0 v(xdeep.xcore.xarray.xt3_3.xc3_3_qb)={vdd}
+* each cell's low node near where the deep clamp holds VGND
+.nodeset v(xdeep.xcore.xarray.xt0_0.xc0_0_q)=0.3 v(xdeep.xcore.xarray.xt0_0.xc0_0_qb)={vdd} v(xdeep.xcore.xarray.xt0_0.xc0_1_q)={vdd} v(xdeep.xcore.xarray.xt0_0.xc0_1_qb)=0.3 v(xdeep.xcore.xarray.xt0_0.xc0_2_q)=0.3 v(xdeep.xcore.xarray.xt0_0.xc0_2_qb)={vdd}
+.nodeset v(xdeep.xcore.xarray.xt0_0.xc0_3_q)={vdd} v(xdeep.xcore.xarray.xt0_0.xc0_3_qb)=0.3 v(xdeep.xcore.xarray.xt0_0.xc1_0_q)={vdd} v(xdeep.xcore.xarray.xt0_0.xc1_0_qb)=0.3 v(xdeep.xcore.xarray.xt0_0.xc1_1_q)=0.3 v(xdeep.xcore.xarray.xt0_0.xc1_1_qb)={vdd}
+.nodeset v(xdeep.xcore.xarray.xt0_0.xc1_2_q)={vdd} v(xdeep.xcore.xarray.xt0_0.xc1_2_qb)=0.3 v(xdeep.xcore.xarray.xt0_0.xc1_3_q)=0.3 v(xdeep.xcore.xarray.xt0_0.xc1_3_qb)={vdd} v(xdeep.xcore.xarray.xt0_0.xc2_0_q)=0.3 v(xdeep.xcore.xarray.xt0_0.xc2_0_qb)={vdd}
+.nodeset v(xdeep.xcore.xarray.xt0_0.xc2_1_q)={vdd} v(xdeep.xcore.xarray.xt0_0.xc2_1_qb)=0.3 v(xdeep.xcore.xarray.xt0_0.xc2_2_q)=0.3 v(xdeep.xcore.xarray.xt0_0.xc2_2_qb)={vdd} v(xdeep.xcore.xarray.xt0_0.xc2_3_q)={vdd} v(xdeep.xcore.xarray.xt0_0.xc2_3_qb)=0.3
+.nodeset v(xdeep.xcore.xarray.xt0_0.xc3_0_q)={vdd} v(xdeep.xcore.xarray.xt0_0.xc3_0_qb)=0.3 v(xdeep.xcore.xarray.xt0_0.xc3_1_q)=0.3 v(xdeep.xcore.xarray.xt0_0.xc3_1_qb)={vdd} v(xdeep.xcore.xarray.xt0_0.xc3_2_q)={vdd} v(xdeep.xcore.xarray.xt0_0.xc3_2_qb)=0.3
+.nodeset v(xdeep.xcore.xarray.xt0_0.xc3_3_q)=0.3 v(xdeep.xcore.xarray.xt0_0.xc3_3_qb)={vdd} v(xdeep.xcore.xarray.xt0_1.xc0_0_q)=0.3 v(xdeep.xcore.xarray.xt0_1.xc0_0_qb)={vdd} v(xdeep.xcore.xarray.xt0_1.xc0_1_q)={vdd} v(xdeep.xcore.xarray.xt0_1.xc0_1_qb)=0.3
+.nodeset v(xdeep.xcore.xarray.xt0_1.xc0_2_q)=0.3 v(xdeep.xcore.xarray.xt0_1.xc0_2_qb)={vdd} v(xdeep.xcore.xarray.xt0_1.xc0_3_q)={vdd} v(xdeep.xcore.xarray.xt0_1.xc0_3_qb)=0.3 v(xdeep.xcore.xarray.xt0_1.xc1_0_q)={vdd} v(xdeep.xcore.xarray.xt0_1.xc1_0_qb)=0.3
+.nodeset v(xdeep.xcore.xarray.xt0_1.xc1_1_q)=0.3 v(xdeep.xcore.xarray.xt0_1.xc1_1_qb)={vdd} v(xdeep.xcore.xarray.xt0_1.xc1_2_q)={vdd} v(xdeep.xcore.xarray.xt0_1.xc1_2_qb)=0.3 v(xdeep.xcore.xarray.xt0_1.xc1_3_q)=0.3 v(xdeep.xcore.xarray.xt0_1.xc1_3_qb)={vdd}
+.nodeset v(xdeep.xcore.xarray.xt0_1.xc2_0_q)=0.3 v(xdeep.xcore.xarray.xt0_1.xc2_0_qb)={vdd} v(xdeep.xcore.xarray.xt0_1.xc2_1_q)={vdd} v(xdeep.xcore.xarray.xt0_1.xc2_1_qb)=0.3 v(xdeep.xcore.xarray.xt0_1.xc2_2_q)=0.3 v(xdeep.xcore.xarray.xt0_1.xc2_2_qb)={vdd}
+.nodeset v(xdeep.xcore.xarray.xt0_1.xc2_3_q)={vdd} v(xdeep.xcore.xarray.xt0_1.xc2_3_qb)=0.3 v(xdeep.xcore.xarray.xt0_1.xc3_0_q)={vdd} v(xdeep.xcore.xarray.xt0_1.xc3_0_qb)=0.3 v(xdeep.xcore.xarray.xt0_1.xc3_1_q)=0.3 v(xdeep.xcore.xarray.xt0_1.xc3_1_qb)={vdd}
+.nodeset v(xdeep.xcore.xarray.xt0_1.xc3_2_q)={vdd} v(xdeep.xcore.xarray.xt0_1.xc3_2_qb)=0.3 v(xdeep.xcore.xarray.xt0_1.xc3_3_q)=0.3 v(xdeep.xcore.xarray.xt0_1.xc3_3_qb)={vdd} v(xdeep.xcore.xarray.xt0_2.xc0_0_q)=0.3 v(xdeep.xcore.xarray.xt0_2.xc0_0_qb)={vdd}
+.nodeset v(xdeep.xcore.xarray.xt0_2.xc0_1_q)={vdd} v(xdeep.xcore.xarray.xt0_2.xc0_1_qb)=0.3 v(xdeep.xcore.xarray.xt0_2.xc0_2_q)=0.3 v(xdeep.xcore.xarray.xt0_2.xc0_2_qb)={vdd} v(xdeep.xcore.xarray.xt0_2.xc0_3_q)={vdd} v(xdeep.xcore.xarray.xt0_2.xc0_3_qb)=0.3
+.nodeset v(xdeep.xcore.xarray.xt0_2.xc1_0_q)={vdd} v(xdeep.xcore.xarray.xt0_2.xc1_0_qb)=0.3 v(xdeep.xcore.xarray.xt0_2.xc1_1_q)=0.3 v(xdeep.xcore.xarray.xt0_2.xc1_1_qb)={vdd} v(xdeep.xcore.xarray.xt0_2.xc1_2_q)={vdd} v(xdeep.xcore.xarray.xt0_2.xc1_2_qb)=0.3
+.nodeset v(xdeep.xcore.xarray.xt0_2.xc1_3_q)=0.3 v(xdeep.xcore.xarray.xt0_2.xc1_3_qb)={vdd} v(xdeep.xcore.xarray.xt0_2.xc2_0_q)=0.3 v(xdeep.xcore.xarray.xt0_2.xc2_0_qb)={vdd} v(xdeep.xcore.xarray.xt0_2.xc2_1_q)={vdd} v(xdeep.xcore.xarray.xt0_2.xc2_1_qb)=0.3
+.nodeset v(xdeep.xcore.xarray.xt0_2.xc2_2_q)=0.3 v(xdeep.xcore.xarray.xt0_2.xc2_2_qb)={vdd} v(xdeep.xcore.xarray.xt0_2.xc2_3_q)={vdd} v(xdeep.xcore.xarray.xt0_2.xc2_3_qb)=0.3 v(xdeep.xcore.xarray.xt0_2.xc3_0_q)={vdd} v(xdeep.xcore.xarray.xt0_2.xc3_0_qb)=0.3
+.nodeset v(xdeep.xcore.xarray.xt0_2.xc3_1_q)=0.3 v(xdeep.xcore.xarray.xt0_2.xc3_1_qb)={vdd} v(xdeep.xcore.xarray.xt0_2.xc3_2_q)={vdd} v(xdeep.xcore.xarray.xt0_2.xc3_2_qb)=0.3 v(xdeep.xcore.xarray.xt0_2.xc3_3_q)=0.3 v(xdeep.xcore.xarray.xt0_2.xc3_3_qb)={vdd}
+.nodeset v(xdeep.xcore.xarray.xt0_3.xc0_0_q)=0.3 v(xdeep.xcore.xarray.xt0_3.xc0_0_qb)={vdd} v(xdeep.xcore.xarray.xt0_3.xc0_1_q)={vdd} v(xdeep.xcore.xarray.xt0_3.xc0_1_qb)=0.3 v(xdeep.xcore.xarray.xt0_3.xc0_2_q)=0.3 v(xdeep.xcore.xarray.xt0_3.xc0_2_qb)={vdd}
+.nodeset v(xdeep.xcore.xarray.xt0_3.xc0_3_q)={vdd} v(xdeep.xcore.xarray.xt0_3.xc0_3_qb)=0.3 v(xdeep.xcore.xarray.xt0_3.xc1_0_q)={vdd} v(xdeep.xcore.xarray.xt0_3.xc1_0_qb)=0.3 v(xdeep.xcore.xarray.xt0_3.xc1_1_q)=0.3 v(xdeep.xcore.xarray.xt0_3.xc1_1_qb)={vdd}
+.nodeset v(xdeep.xcore.xarray.xt0_3.xc1_2_q)={vdd} v(xdeep.xcore.xarray.xt0_3.xc1_2_qb)=0.3 v(xdeep.xcore.xarray.xt0_3.xc1_3_q)=0.3 v(xdeep.xcore.xarray.xt0_3.xc1_3_qb)={vdd} v(xdeep.xcore.xarray.xt0_3.xc2_0_q)=0.3 v(xdeep.xcore.xarray.xt0_3.xc2_0_qb)={vdd}
+.nodeset v(xdeep.xcore.xarray.xt0_3.xc2_1_q)={vdd} v(xdeep.xcore.xarray.xt0_3.xc2_1_qb)=0.3 v(xdeep.xcore.xarray.xt0_3.xc2_2_q)=0.3 v(xdeep.xcore.xarray.xt0_3.xc2_2_qb)={vdd} v(xdeep.xcore.xarray.xt0_3.xc2_3_q)={vdd} v(xdeep.xcore.xarray.xt0_3.xc2_3_qb)=0.3
+.nodeset v(xdeep.xcore.xarray.xt0_3.xc3_0_q)={vdd} v(xdeep.xcore.xarray.xt0_3.xc3_0_qb)=0.3 v(xdeep.xcore.xarray.xt0_3.xc3_1_q)=0.3 v(xdeep.xcore.xarray.xt0_3.xc3_1_qb)={vdd} v(xdeep.xcore.xarray.xt0_3.xc3_2_q)={vdd} v(xdeep.xcore.xarray.xt0_3.xc3_2_qb)=0.3
+.nodeset v(xdeep.xcore.xarray.xt0_3.xc3_3_q)=0.3 v(xdeep.xcore.xarray.xt0_3.xc3_3_qb)={vdd} v(xdeep.xcore.xarray.xt1_0.xc0_0_q)=0.3 v(xdeep.xcore.xarray.xt1_0.xc0_0_qb)={vdd} v(xdeep.xcore.xarray.xt1_0.xc0_1_q)={vdd} v(xdeep.xcore.xarray.xt1_0.xc0_1_qb)=0.3
+.nodeset v(xdeep.xcore.xarray.xt1_0.xc0_2_q)=0.3 v(xdeep.xcore.xarray.xt1_0.xc0_2_qb)={vdd} v(xdeep.xcore.xarray.xt1_0.xc0_3_q)={vdd} v(xdeep.xcore.xarray.xt1_0.xc0_3_qb)=0.3 v(xdeep.xcore.xarray.xt1_0.xc1_0_q)={vdd} v(xdeep.xcore.xarray.xt1_0.xc1_0_qb)=0.3
+.nodeset v(xdeep.xcore.xarray.xt1_0.xc1_1_q)=0.3 v(xdeep.xcore.xarray.xt1_0.xc1_1_qb)={vdd} v(xdeep.xcore.xarray.xt1_0.xc1_2_q)={vdd} v(xdeep.xcore.xarray.xt1_0.xc1_2_qb)=0.3 v(xdeep.xcore.xarray.xt1_0.xc1_3_q)=0.3 v(xdeep.xcore.xarray.xt1_0.xc1_3_qb)={vdd}
+.nodeset v(xdeep.xcore.xarray.xt1_0.xc2_0_q)=0.3 v(xdeep.xcore.xarray.xt1_0.xc2_0_qb)={vdd} v(xdeep.xcore.xarray.xt1_0.xc2_1_q)={vdd} v(xdeep.xcore.xarray.xt1_0.xc2_1_qb)=0.3 v(xdeep.xcore.xarray.xt1_0.xc2_2_q)=0.3 v(xdeep.xcore.xarray.xt1_0.xc2_2_qb)={vdd}
+.nodeset v(xdeep.xcore.xarray.xt1_0.xc2_3_q)={vdd} v(xdeep.xcore.xarray.xt1_0.xc2_3_qb)=0.3 v(xdeep.xcore.xarray.xt1_0.xc3_0_q)={vdd} v(xdeep.xcore.xarray.xt1_0.xc3_0_qb)=0.3 v(xdeep.xcore.xarray.xt1_0.xc3_1_q)=0.3 v(xdeep.xcore.xarray.xt1_0.xc3_1_qb)={vdd}
+.nodeset v(xdeep.xcore.xarray.xt1_0.xc3_2_q)={vdd} v(xdeep.xcore.xarray.xt1_0.xc3_2_qb)=0.3 v(xdeep.xcore.xarray.xt1_0.xc3_3_q)=0.3 v(xdeep.xcore.xarray.xt1_0.xc3_3_qb)={vdd} v(xdeep.xcore.xarray.xt1_1.xc0_0_q)=0.3 v(xdeep.xcore.xarray.xt1_1.xc0_0_qb)={vdd}
+.nodeset v(xdeep.xcore.xarray.xt1_1.xc0_1_q)={vdd} v(xdeep.xcore.xarray.xt1_1.xc0_1_qb)=0.3 v(xdeep.xcore.xarray.xt1_1.xc0_2_q)=0.3 v(xdeep.xcore.xarray.xt1_1.xc0_2_qb)={vdd} v(xdeep.xcore.xarray.xt1_1.xc0_3_q)={vdd} v(xdeep.xcore.xarray.xt1_1.xc0_3_qb)=0.3
+.nodeset v(xdeep.xcore.xarray.xt1_1.xc1_0_q)={vdd} v(xdeep.xcore.xarray.xt1_1.xc1_0_qb)=0.3 v(xdeep.xcore.xarray.xt1_1.xc1_1_q)=0.3 v(xdeep.xcore.xarray.xt1_1.xc1_1_qb)={vdd} v(xdeep.xcore.xarray.xt1_1.xc1_2_q)={vdd} v(xdeep.xcore.xarray.xt1_1.xc1_2_qb)=0.3
+.nodeset v(xdeep.xcore.xarray.xt1_1.xc1_3_q)=0.3 v(xdeep.xcore.xarray.xt1_1.xc1_3_qb)={vdd} v(xdeep.xcore.xarray.xt1_1.xc2_0_q)=0.3 v(xdeep.xcore.xarray.xt1_1.xc2_0_qb)={vdd} v(xdeep.xcore.xarray.xt1_1.xc2_1_q)={vdd} v(xdeep.xcore.xarray.xt1_1.xc2_1_qb)=0.3
+.nodeset v(xdeep.xcore.xarray.xt1_1.xc2_2_q)=0.3 v(xdeep.xcore.xarray.xt1_1.xc2_2_qb)={vdd} v(xdeep.xcore.xarray.xt1_1.xc2_3_q)={vdd} v(xdeep.xcore.xarray.xt1_1.xc2_3_qb)=0.3 v(xdeep.xcore.xarray.xt1_1.xc3_0_q)={vdd} v(xdeep.xcore.xarray.xt1_1.xc3_0_qb)=0.3
+.nodeset v(xdeep.xcore.xarray.xt1_1.xc3_1_q)=0.3 v(xdeep.xcore.xarray.xt1_1.xc3_1_qb)={vdd} v(xdeep.xcore.xarray.xt1_1.xc3_2_q)={vdd} v(xdeep.xcore.xarray.xt1_1.xc3_2_qb)=0.3 v(xdeep.xcore.xarray.xt1_1.xc3_3_q)=0.3 v(xdeep.xcore.xarray.xt1_1.xc3_3_qb)={vdd}
+.nodeset v(xdeep.xcore.xarray.xt1_2.xc0_0_q)=0.3 v(xdeep.xcore.xarray.xt1_2.xc0_0_qb)={vdd} v(xdeep.xcore.xarray.xt1_2.xc0_1_q)={vdd} v(xdeep.xcore.xarray.xt1_2.xc0_1_qb)=0.3 v(xdeep.xcore.xarray.xt1_2.xc0_2_q)=0.3 v(xdeep.xcore.xarray.xt1_2.xc0_2_qb)={vdd}
+.nodeset v(xdeep.xcore.xarray.xt1_2.xc0_3_q)={vdd} v(xdeep.xcore.xarray.xt1_2.xc0_3_qb)=0.3 v(xdeep.xcore.xarray.xt1_2.xc1_0_q)={vdd} v(xdeep.xcore.xarray.xt1_2.xc1_0_qb)=0.3 v(xdeep.xcore.xarray.xt1_2.xc1_1_q)=0.3 v(xdeep.xcore.xarray.xt1_2.xc1_1_qb)={vdd}
+.nodeset v(xdeep.xcore.xarray.xt1_2.xc1_2_q)={vdd} v(xdeep.xcore.xarray.xt1_2.xc1_2_qb)=0.3 v(xdeep.xcore.xarray.xt1_2.xc1_3_q)=0.3 v(xdeep.xcore.xarray.xt1_2.xc1_3_qb)={vdd} v(xdeep.xcore.xarray.xt1_2.xc2_0_q)=0.3 v(xdeep.xcore.xarray.xt1_2.xc2_0_qb)={vdd}
+.nodeset v(xdeep.xcore.xarray.xt1_2.xc2_1_q)={vdd} v(xdeep.xcore.xarray.xt1_2.xc2_1_qb)=0.3 v(xdeep.xcore.xarray.xt1_2.xc2_2_q)=0.3 v(xdeep.xcore.xarray.xt1_2.xc2_2_qb)={vdd} v(xdeep.xcore.xarray.xt1_2.xc2_3_q)={vdd} v(xdeep.xcore.xarray.xt1_2.xc2_3_qb)=0.3
+.nodeset v(xdeep.xcore.xarray.xt1_2.xc3_0_q)={vdd} v(xdeep.xcore.xarray.xt1_2.xc3_0_qb)=0.3 v(xdeep.xcore.xarray.xt1_2.xc3_1_q)=0.3 v(xdeep.xcore.xarray.xt1_2.xc3_1_qb)={vdd} v(xdeep.xcore.xarray.xt1_2.xc3_2_q)={vdd} v(xdeep.xcore.xarray.xt1_2.xc3_2_qb)=0.3
+.nodeset v(xdeep.xcore.xarray.xt1_2.xc3_3_q)=0.3 v(xdeep.xcore.xarray.xt1_2.xc3_3_qb)={vdd} v(xdeep.xcore.xarray.xt1_3.xc0_0_q)=0.3 v(xdeep.xcore.xarray.xt1_3.xc0_0_qb)={vdd} v(xdeep.xcore.xarray.xt1_3.xc0_1_q)={vdd} v(xdeep.xcore.xarray.xt1_3.xc0_1_qb)=0.3
+.nodeset v(xdeep.xcore.xarray.xt1_3.xc0_2_q)=0.3 v(xdeep.xcore.xarray.xt1_3.xc0_2_qb)={vdd} v(xdeep.xcore.xarray.xt1_3.xc0_3_q)={vdd} v(xdeep.xcore.xarray.xt1_3.xc0_3_qb)=0.3 v(xdeep.xcore.xarray.xt1_3.xc1_0_q)={vdd} v(xdeep.xcore.xarray.xt1_3.xc1_0_qb)=0.3
+.nodeset v(xdeep.xcore.xarray.xt1_3.xc1_1_q)=0.3 v(xdeep.xcore.xarray.xt1_3.xc1_1_qb)={vdd} v(xdeep.xcore.xarray.xt1_3.xc1_2_q)={vdd} v(xdeep.xcore.xarray.xt1_3.xc1_2_qb)=0.3 v(xdeep.xcore.xarray.xt1_3.xc1_3_q)=0.3 v(xdeep.xcore.xarray.xt1_3.xc1_3_qb)={vdd}
+.nodeset v(xdeep.xcore.xarray.xt1_3.xc2_0_q)=0.3 v(xdeep.xcore.xarray.xt1_3.xc2_0_qb)={vdd} v(xdeep.xcore.xarray.xt1_3.xc2_1_q)={vdd} v(xdeep.xcore.xarray.xt1_3.xc2_1_qb)=0.3 v(xdeep.xcore.xarray.xt1_3.xc2_2_q)=0.3 v(xdeep.xcore.xarray.xt1_3.xc2_2_qb)={vdd}
+.nodeset v(xdeep.xcore.xarray.xt1_3.xc2_3_q)={vdd} v(xdeep.xcore.xarray.xt1_3.xc2_3_qb)=0.3 v(xdeep.xcore.xarray.xt1_3.xc3_0_q)={vdd} v(xdeep.xcore.xarray.xt1_3.xc3_0_qb)=0.3 v(xdeep.xcore.xarray.xt1_3.xc3_1_q)=0.3 v(xdeep.xcore.xarray.xt1_3.xc3_1_qb)={vdd}
+.nodeset v(xdeep.xcore.xarray.xt1_3.xc3_2_q)={vdd} v(xdeep.xcore.xarray.xt1_3.xc3_2_qb)=0.3 v(xdeep.xcore.xarray.xt1_3.xc3_3_q)=0.3 v(xdeep.xcore.xarray.xt1_3.xc3_3_qb)={vdd} v(xdeep.xcore.xarray.xt2_0.xc0_0_q)=0.3 v(xdeep.xcore.xarray.xt2_0.xc0_0_qb)={vdd}
+.nodeset v(xdeep.xcore.xarray.xt2_0.xc0_1_q)={vdd} v(xdeep.xcore.xarray.xt2_0.xc0_1_qb)=0.3 v(xdeep.xcore.xarray.xt2_0.xc0_2_q)=0.3 v(xdeep.xcore.xarray.xt2_0.xc0_2_qb)={vdd} v(xdeep.xcore.xarray.xt2_0.xc0_3_q)={vdd} v(xdeep.xcore.xarray.xt2_0.xc0_3_qb)=0.3
+.nodeset v(xdeep.xcore.xarray.xt2_0.xc1_0_q)={vdd} v(xdeep.xcore.xarray.xt2_0.xc1_0_qb)=0.3 v(xdeep.xcore.xarray.xt2_0.xc1_1_q)=0.3 v(xdeep.xcore.xarray.xt2_0.xc1_1_qb)={vdd} v(xdeep.xcore.xarray.xt2_0.xc1_2_q)={vdd} v(xdeep.xcore.xarray.xt2_0.xc1_2_qb)=0.3
+.nodeset v(xdeep.xcore.xarray.xt2_0.xc1_3_q)=0.3 v(xdeep.xcore.xarray.xt2_0.xc1_3_qb)={vdd} v(xdeep.xcore.xarray.xt2_0.xc2_0_q)=0.3 v(xdeep.xcore.xarray.xt2_0.xc2_0_qb)={vdd} v(xdeep.xcore.xarray.xt2_0.xc2_1_q)={vdd} v(xdeep.xcore.xarray.xt2_0.xc2_1_qb)=0.3
+.nodeset v(xdeep.xcore.xarray.xt2_0.xc2_2_q)=0.3 v(xdeep.xcore.xarray.xt2_0.xc2_2_qb)={vdd} v(xdeep.xcore.xarray.xt2_0.xc2_3_q)={vdd} v(xdeep.xcore.xarray.xt2_0.xc2_3_qb)=0.3 v(xdeep.xcore.xarray.xt2_0.xc3_0_q)={vdd} v(xdeep.xcore.xarray.xt2_0.xc3_0_qb)=0.3
+.nodeset v(xdeep.xcore.xarray.xt2_0.xc3_1_q)=0.3 v(xdeep.xcore.xarray.xt2_0.xc3_1_qb)={vdd} v(xdeep.xcore.xarray.xt2_0.xc3_2_q)={vdd} v(xdeep.xcore.xarray.xt2_0.xc3_2_qb)=0.3 v(xdeep.xcore.xarray.xt2_0.xc3_3_q)=0.3 v(xdeep.xcore.xarray.xt2_0.xc3_3_qb)={vdd}
+.nodeset v(xdeep.xcore.xarray.xt2_1.xc0_0_q)=0.3 v(xdeep.xcore.xarray.xt2_1.xc0_0_qb)={vdd} v(xdeep.xcore.xarray.xt2_1.xc0_1_q)={vdd} v(xdeep.xcore.xarray.xt2_1.xc0_1_qb)=0.3 v(xdeep.xcore.xarray.xt2_1.xc0_2_q)=0.3 v(xdeep.xcore.xarray.xt2_1.xc0_2_qb)={vdd}
+.nodeset v(xdeep.xcore.xarray.xt2_1.xc0_3_q)={vdd} v(xdeep.xcore.xarray.xt2_1.xc0_3_qb)=0.3 v(xdeep.xcore.xarray.xt2_1.xc1_0_q)={vdd} v(xdeep.xcore.xarray.xt2_1.xc1_0_qb)=0.3 v(xdeep.xcore.xarray.xt2_1.xc1_1_q)=0.3 v(xdeep.xcore.xarray.xt2_1.xc1_1_qb)={vdd}
+.nodeset v(xdeep.xcore.xarray.xt2_1.xc1_2_q)={vdd} v(xdeep.xcore.xarray.xt2_1.xc1_2_qb)=0.3 v(xdeep.xcore.xarray.xt2_1.xc1_3_q)=0.3 v(xdeep.xcore.xarray.xt2_1.xc1_3_qb)={vdd} v(xdeep.xcore.xarray.xt2_1.xc2_0_q)=0.3 v(xdeep.xcore.xarray.xt2_1.xc2_0_qb)={vdd}
+.nodeset v(xdeep.xcore.xarray.xt2_1.xc2_1_q)={vdd} v(xdeep.xcore.xarray.xt2_1.xc2_1_qb)=0.3 v(xdeep.xcore.xarray.xt2_1.xc2_2_q)=0.3 v(xdeep.xcore.xarray.xt2_1.xc2_2_qb)={vdd} v(xdeep.xcore.xarray.xt2_1.xc2_3_q)={vdd} v(xdeep.xcore.xarray.xt2_1.xc2_3_qb)=0.3
+.nodeset v(xdeep.xcore.xarray.xt2_1.xc3_0_q)={vdd} v(xdeep.xcore.xarray.xt2_1.xc3_0_qb)=0.3 v(xdeep.xcore.xarray.xt2_1.xc3_1_q)=0.3 v(xdeep.xcore.xarray.xt2_1.xc3_1_qb)={vdd} v(xdeep.xcore.xarray.xt2_1.xc3_2_q)={vdd} v(xdeep.xcore.xarray.xt2_1.xc3_2_qb)=0.3
+.nodeset v(xdeep.xcore.xarray.xt2_1.xc3_3_q)=0.3 v(xdeep.xcore.xarray.xt2_1.xc3_3_qb)={vdd} v(xdeep.xcore.xarray.xt2_2.xc0_0_q)=0.3 v(xdeep.xcore.xarray.xt2_2.xc0_0_qb)={vdd} v(xdeep.xcore.xarray.xt2_2.xc0_1_q)={vdd} v(xdeep.xcore.xarray.xt2_2.xc0_1_qb)=0.3
+.nodeset v(xdeep.xcore.xarray.xt2_2.xc0_2_q)=0.3 v(xdeep.xcore.xarray.xt2_2.xc0_2_qb)={vdd} v(xdeep.xcore.xarray.xt2_2.xc0_3_q)={vdd} v(xdeep.xcore.xarray.xt2_2.xc0_3_qb)=0.3 v(xdeep.xcore.xarray.xt2_2.xc1_0_q)={vdd} v(xdeep.xcore.xarray.xt2_2.xc1_0_qb)=0.3
+.nodeset v(xdeep.xcore.xarray.xt2_2.xc1_1_q)=0.3 v(xdeep.xcore.xarray.xt2_2.xc1_1_qb)={vdd} v(xdeep.xcore.xarray.xt2_2.xc1_2_q)={vdd} v(xdeep.xcore.xarray.xt2_2.xc1_2_qb)=0.3 v(xdeep.xcore.xarray.xt2_2.xc1_3_q)=0.3 v(xdeep.xcore.xarray.xt2_2.xc1_3_qb)={vdd}
+.nodeset v(xdeep.xcore.xarray.xt2_2.xc2_0_q)=0.3 v(xdeep.xcore.xarray.xt2_2.xc2_0_qb)={vdd} v(xdeep.xcore.xarray.xt2_2.xc2_1_q)={vdd} v(xdeep.xcore.xarray.xt2_2.xc2_1_qb)=0.3 v(xdeep.xcore.xarray.xt2_2.xc2_2_q)=0.3 v(xdeep.xcore.xarray.xt2_2.xc2_2_qb)={vdd}
+.nodeset v(xdeep.xcore.xarray.xt2_2.xc2_3_q)={vdd} v(xdeep.xcore.xarray.xt2_2.xc2_3_qb)=0.3 v(xdeep.xcore.xarray.xt2_2.xc3_0_q)={vdd} v(xdeep.xcore.xarray.xt2_2.xc3_0_qb)=0.3 v(xdeep.xcore.xarray.xt2_2.xc3_1_q)=0.3 v(xdeep.xcore.xarray.xt2_2.xc3_1_qb)={vdd}
+.nodeset v(xdeep.xcore.xarray.xt2_2.xc3_2_q)={vdd} v(xdeep.xcore.xarray.xt2_2.xc3_2_qb)=0.3 v(xdeep.xcore.xarray.xt2_2.xc3_3_q)=0.3 v(xdeep.xcore.xarray.xt2_2.xc3_3_qb)={vdd} v(xdeep.xcore.xarray.xt2_3.xc0_0_q)=0.3 v(xdeep.xcore.xarray.xt2_3.xc0_0_qb)={vdd}
+.nodeset v(xdeep.xcore.xarray.xt2_3.xc0_1_q)={vdd} v(xdeep.xcore.xarray.xt2_3.xc0_1_qb)=0.3 v(xdeep.xcore.xarray.xt2_3.xc0_2_q)=0.3 v(xdeep.xcore.xarray.xt2_3.xc0_2_qb)={vdd} v(xdeep.xcore.xarray.xt2_3.xc0_3_q)={vdd} v(xdeep.xcore.xarray.xt2_3.xc0_3_qb)=0.3
+.nodeset v(xdeep.xcore.xarray.xt2_3.xc1_0_q)={vdd} v(xdeep.xcore.xarray.xt2_3.xc1_0_qb)=0.3 v(xdeep.xcore.xarray.xt2_3.xc1_1_q)=0.3 v(xdeep.xcore.xarray.xt2_3.xc1_1_qb)={vdd} v(xdeep.xcore.xarray.xt2_3.xc1_2_q)={vdd} v(xdeep.xcore.xarray.xt2_3.xc1_2_qb)=0.3
+.nodeset v(xdeep.xcore.xarray.xt2_3.xc1_3_q)=0.3 v(xdeep.xcore.xarray.xt2_3.xc1_3_qb)={vdd} v(xdeep.xcore.xarray.xt2_3.xc2_0_q)=0.3 v(xdeep.xcore.xarray.xt2_3.xc2_0_qb)={vdd} v(xdeep.xcore.xarray.xt2_3.xc2_1_q)={vdd} v(xdeep.xcore.xarray.xt2_3.xc2_1_qb)=0.3
+.nodeset v(xdeep.xcore.xarray.xt2_3.xc2_2_q)=0.3 v(xdeep.xcore.xarray.xt2_3.xc2_2_qb)={vdd} v(xdeep.xcore.xarray.xt2_3.xc2_3_q)={vdd} v(xdeep.xcore.xarray.xt2_3.xc2_3_qb)=0.3 v(xdeep.xcore.xarray.xt2_3.xc3_0_q)={vdd} v(xdeep.xcore.xarray.xt2_3.xc3_0_qb)=0.3
+.nodeset v(xdeep.xcore.xarray.xt2_3.xc3_1_q)=0.3 v(xdeep.xcore.xarray.xt2_3.xc3_1_qb)={vdd} v(xdeep.xcore.xarray.xt2_3.xc3_2_q)={vdd} v(xdeep.xcore.xarray.xt2_3.xc3_2_qb)=0.3 v(xdeep.xcore.xarray.xt2_3.xc3_3_q)=0.3 v(xdeep.xcore.xarray.xt2_3.xc3_3_qb)={vdd}
+.nodeset v(xdeep.xcore.xarray.xt3_0.xc0_0_q)=0.3 v(xdeep.xcore.xarray.xt3_0.xc0_0_qb)={vdd} v(xdeep.xcore.xarray.xt3_0.xc0_1_q)={vdd} v(xdeep.xcore.xarray.xt3_0.xc0_1_qb)=0.3 v(xdeep.xcore.xarray.xt3_0.xc0_2_q)=0.3 v(xdeep.xcore.xarray.xt3_0.xc0_2_qb)={vdd}
+.nodeset v(xdeep.xcore.xarray.xt3_0.xc0_3_q)={vdd} v(xdeep.xcore.xarray.xt3_0.xc0_3_qb)=0.3 v(xdeep.xcore.xarray.xt3_0.xc1_0_q)={vdd} v(xdeep.xcore.xarray.xt3_0.xc1_0_qb)=0.3 v(xdeep.xcore.xarray.xt3_0.xc1_1_q)=0.3 v(xdeep.xcore.xarray.xt3_0.xc1_1_qb)={vdd}
+.nodeset v(xdeep.xcore.xarray.xt3_0.xc1_2_q)={vdd} v(xdeep.xcore.xarray.xt3_0.xc1_2_qb)=0.3 v(xdeep.xcore.xarray.xt3_0.xc1_3_q)=0.3 v(xdeep.xcore.xarray.xt3_0.xc1_3_qb)={vdd} v(xdeep.xcore.xarray.xt3_0.xc2_0_q)=0.3 v(xdeep.xcore.xarray.xt3_0.xc2_0_qb)={vdd}
+.nodeset v(xdeep.xcore.xarray.xt3_0.xc2_1_q)={vdd} v(xdeep.xcore.xarray.xt3_0.xc2_1_qb)=0.3 v(xdeep.xcore.xarray.xt3_0.xc2_2_q)=0.3 v(xdeep.xcore.xarray.xt3_0.xc2_2_qb)={vdd} v(xdeep.xcore.xarray.xt3_0.xc2_3_q)={vdd} v(xdeep.xcore.xarray.xt3_0.xc2_3_qb)=0.3
+.nodeset v(xdeep.xcore.xarray.xt3_0.xc3_0_q)={vdd} v(xdeep.xcore.xarray.xt3_0.xc3_0_qb)=0.3 v(xdeep.xcore.xarray.xt3_0.xc3_1_q)=0.3 v(xdeep.xcore.xarray.xt3_0.xc3_1_qb)={vdd} v(xdeep.xcore.xarray.xt3_0.xc3_2_q)={vdd} v(xdeep.xcore.xarray.xt3_0.xc3_2_qb)=0.3
+.nodeset v(xdeep.xcore.xarray.xt3_0.xc3_3_q)=0.3 v(xdeep.xcore.xarray.xt3_0.xc3_3_qb)={vdd} v(xdeep.xcore.xarray.xt3_1.xc0_0_q)=0.3 v(xdeep.xcore.xarray.xt3_1.xc0_0_qb)={vdd} v(xdeep.xcore.xarray.xt3_1.xc0_1_q)={vdd} v(xdeep.xcore.xarray.xt3_1.xc0_1_qb)=0.3
+.nodeset v(xdeep.xcore.xarray.xt3_1.xc0_2_q)=0.3 v(xdeep.xcore.xarray.xt3_1.xc0_2_qb)={vdd} v(xdeep.xcore.xarray.xt3_1.xc0_3_q)={vdd} v(xdeep.xcore.xarray.xt3_1.xc0_3_qb)=0.3 v(xdeep.xcore.xarray.xt3_1.xc1_0_q)={vdd} v(xdeep.xcore.xarray.xt3_1.xc1_0_qb)=0.3
+.nodeset v(xdeep.xcore.xarray.xt3_1.xc1_1_q)=0.3 v(xdeep.xcore.xarray.xt3_1.xc1_1_qb)={vdd} v(xdeep.xcore.xarray.xt3_1.xc1_2_q)={vdd} v(xdeep.xcore.xarray.xt3_1.xc1_2_qb)=0.3 v(xdeep.xcore.xarray.xt3_1.xc1_3_q)=0.3 v(xdeep.xcore.xarray.xt3_1.xc1_3_qb)={vdd}
+.nodeset v(xdeep.xcore.xarray.xt3_1.xc2_0_q)=0.3 v(xdeep.xcore.xarray.xt3_1.xc2_0_qb)={vdd} v(xdeep.xcore.xarray.xt3_1.xc2_1_q)={vdd} v(xdeep.xcore.xarray.xt3_1.xc2_1_qb)=0.3 v(xdeep.xcore.xarray.xt3_1.xc2_2_q)=0.3 v(xdeep.xcore.xarray.xt3_1.xc2_2_qb)={vdd}
+.nodeset v(xdeep.xcore.xarray.xt3_1.xc2_3_q)={vdd} v(xdeep.xcore.xarray.xt3_1.xc2_3_qb)=0.3 v(xdeep.xcore.xarray.xt3_1.xc3_0_q)={vdd} v(xdeep.xcore.xarray.xt3_1.xc3_0_qb)=0.3 v(xdeep.xcore.xarray.xt3_1.xc3_1_q)=0.3 v(xdeep.xcore.xarray.xt3_1.xc3_1_qb)={vdd}
+.nodeset v(xdeep.xcore.xarray.xt3_1.xc3_2_q)={vdd} v(xdeep.xcore.xarray.xt3_1.xc3_2_qb)=0.3 v(xdeep.xcore.xarray.xt3_1.xc3_3_q)=0.3 v(xdeep.xcore.xarray.xt3_1.xc3_3_qb)={vdd} v(xdeep.xcore.xarray.xt3_2.xc0_0_q)=0.3 v(xdeep.xcore.xarray.xt3_2.xc0_0_qb)={vdd}
+.nodeset v(xdeep.xcore.xarray.xt3_2.xc0_1_q)={vdd} v(xdeep.xcore.xarray.xt3_2.xc0_1_qb)=0.3 v(xdeep.xcore.xarray.xt3_2.xc0_2_q)=0.3 v(xdeep.xcore.xarray.xt3_2.xc0_2_qb)={vdd} v(xdeep.xcore.xarray.xt3_2.xc0_3_q)={vdd} v(xdeep.xcore.xarray.xt3_2.xc0_3_qb)=0.3
+.nodeset v(xdeep.xcore.xarray.xt3_2.xc1_0_q)={vdd} v(xdeep.xcore.xarray.xt3_2.xc1_0_qb)=0.3 v(xdeep.xcore.xarray.xt3_2.xc1_1_q)=0.3 v(xdeep.xcore.xarray.xt3_2.xc1_1_qb)={vdd} v(xdeep.xcore.xarray.xt3_2.xc1_2_q)={vdd} v(xdeep.xcore.xarray.xt3_2.xc1_2_qb)=0.3
+.nodeset v(xdeep.xcore.xarray.xt3_2.xc1_3_q)=0.3 v(xdeep.xcore.xarray.xt3_2.xc1_3_qb)={vdd} v(xdeep.xcore.xarray.xt3_2.xc2_0_q)=0.3 v(xdeep.xcore.xarray.xt3_2.xc2_0_qb)={vdd} v(xdeep.xcore.xarray.xt3_2.xc2_1_q)={vdd} v(xdeep.xcore.xarray.xt3_2.xc2_1_qb)=0.3
+.nodeset v(xdeep.xcore.xarray.xt3_2.xc2_2_q)=0.3 v(xdeep.xcore.xarray.xt3_2.xc2_2_qb)={vdd} v(xdeep.xcore.xarray.xt3_2.xc2_3_q)={vdd} v(xdeep.xcore.xarray.xt3_2.xc2_3_qb)=0.3 v(xdeep.xcore.xarray.xt3_2.xc3_0_q)={vdd} v(xdeep.xcore.xarray.xt3_2.xc3_0_qb)=0.3
+.nodeset v(xdeep.xcore.xarray.xt3_2.xc3_1_q)=0.3 v(xdeep.xcore.xarray.xt3_2.xc3_1_qb)={vdd} v(xdeep.xcore.xarray.xt3_2.xc3_2_q)={vdd} v(xdeep.xcore.xarray.xt3_2.xc3_2_qb)=0.3 v(xdeep.xcore.xarray.xt3_2.xc3_3_q)=0.3 v(xdeep.xcore.xarray.xt3_2.xc3_3_qb)={vdd}
+.nodeset v(xdeep.xcore.xarray.xt3_3.xc0_0_q)=0.3 v(xdeep.xcore.xarray.xt3_3.xc0_0_qb)={vdd} v(xdeep.xcore.xarray.xt3_3.xc0_1_q)={vdd} v(xdeep.xcore.xarray.xt3_3.xc0_1_qb)=0.3 v(xdeep.xcore.xarray.xt3_3.xc0_2_q)=0.3 v(xdeep.xcore.xarray.xt3_3.xc0_2_qb)={vdd}
+.nodeset v(xdeep.xcore.xarray.xt3_3.xc0_3_q)={vdd} v(xdeep.xcore.xarray.xt3_3.xc0_3_qb)=0.3 v(xdeep.xcore.xarray.xt3_3.xc1_0_q)={vdd} v(xdeep.xcore.xarray.xt3_3.xc1_0_qb)=0.3 v(xdeep.xcore.xarray.xt3_3.xc1_1_q)=0.3 v(xdeep.xcore.xarray.xt3_3.xc1_1_qb)={vdd}
+.nodeset v(xdeep.xcore.xarray.xt3_3.xc1_2_q)={vdd} v(xdeep.xcore.xarray.xt3_3.xc1_2_qb)=0.3 v(xdeep.xcore.xarray.xt3_3.xc1_3_q)=0.3 v(xdeep.xcore.xarray.xt3_3.xc1_3_qb)={vdd} v(xdeep.xcore.xarray.xt3_3.xc2_0_q)=0.3 v(xdeep.xcore.xarray.xt3_3.xc2_0_qb)={vdd}
+.nodeset v(xdeep.xcore.xarray.xt3_3.xc2_1_q)={vdd} v(xdeep.xcore.xarray.xt3_3.xc2_1_qb)=0.3 v(xdeep.xcore.xarray.xt3_3.xc2_2_q)=0.3 v(xdeep.xcore.xarray.xt3_3.xc2_2_qb)={vdd} v(xdeep.xcore.xarray.xt3_3.xc2_3_q)={vdd} v(xdeep.xcore.xarray.xt3_3.xc2_3_qb)=0.3
+.nodeset v(xdeep.xcore.xarray.xt3_3.xc3_0_q)={vdd} v(xdeep.xcore.xarray.xt3_3.xc3_0_qb)=0.3 v(xdeep.xcore.xarray.xt3_3.xc3_1_q)=0.3 v(xdeep.xcore.xarray.xt3_3.xc3_1_qb)={vdd} v(xdeep.xcore.xarray.xt3_3.xc3_2_q)={vdd} v(xdeep.xcore.xarray.xt3_3.xc3_2_qb)=0.3
+.nodeset v(xdeep.xcore.xarray.xt3_3.xc3_3_q)=0.3 v(xdeep.xcore.xarray.xt3_3.xc3_3_qb)={vdd}
 * DS set and VDDP down; every node of the periphery then settles at VDDP's own low level
-.nodeset v(xdeep.xcore.ds)={vdd} v(xdeep.xcore.xaon.dsb)=0 v(xdeep.xcore.iso)={vdd} v(xdeep.xcore.vddp)=0
+.nodeset v(xdeep.xcore.ds)={vdd} v(xdeep.xcore.xaon.dsb)=0 v(xdeep.xcore.hdrg)={vdd} v(xdeep.xcore.xaon.isob)=0
+.nodeset v(xdeep.xcore.iso)={vdd} v(xdeep.xcore.xaon.vokn)={vdd} v(xdeep.xcore.slp)={vdd} v(xdeep.xcore.park)={vdd}
+.nodeset v(xdeep.xcore.light_n)={vdd} v(xdeep.xcore.vddp)=0
+.nodeset v(xdeep.xcore.xarray.xt0_0.vgnd)=0.3 v(xdeep.xcore.xarray.xt0_1.vgnd)=0.3 v(xdeep.xcore.xarray.xt0_2.vgnd)=0.3 v(xdeep.xcore.xarray.xt0_3.vgnd)=0.3 v(xdeep.xcore.xarray.xt1_0.vgnd)=0.3 v(xdeep.xcore.xarray.xt1_1.vgnd)=0.3 v(xdeep.xcore.xarray.xt1_2.vgnd)=0.3 v(xdeep.xcore.xarray.xt1_3.vgnd)=0.3 v(xdeep.xcore.xarray.xt2_0.vgnd)=0.3 v(xdeep.xcore.xarray.xt2_1.vgnd)=0.3 v(xdeep.xcore.xarray.xt2_2.vgnd)=0.3 v(xdeep.xcore.xarray.xt2_3.vgnd)=0.3 v(xdeep.xcore.xarray.xt3_0.vgnd)=0.3 v(xdeep.xcore.xarray.xt3_1.vgnd)=0.3 v(xdeep.xcore.xarray.xt3_2.vgnd)=0.3 v(xdeep.xcore.xarray.xt3_3.vgnd)=0.3
 .option klu
 .control
 save all
-op
-print all
+dc temp 27 27 1
+set wr_singlescale
+set wr_vecnames
+wrdata wake_deep.txt all
 .endc
 .end

@@ -138,10 +138,11 @@ def run_wake():
     netlist = Path(os.environ["SIGNOFF_NETLIST"])
     vdd = float(os.environ["SIGNOFF_VDD"])
 
-    log = simulate(compose("benches/wake_deep.sp", run, header, netlist), run)
+    temp = float(os.environ["SIGNOFF_TEMP"])
+    log = simulate(compose("benches/wake_deep.sp", run, header, netlist, gen_wake.deep_deck(temp)), run)
     if re.search(r"(gmin|source) stepping failed|transient op|falls back", log, re.IGNORECASE):
         raise WaveError("the deep-sleep operating point did not converge, see wake_deep.log")
-    deep = deep_state(state.printed_values(log), vdd)
+    deep = deep_state(state.last_values(run / "wake_deep.txt", sweep="temp-sweep"), vdd)
     figures = {"vddp_op_deep_mv": 1e3 * deep["xdeep.xcore.vddp"]}
     (run / "wake_deep_state.sp").write_text("\n".join(state.ic_lines(deep)) + "\n")
 
@@ -161,7 +162,11 @@ def run_wake():
     initial.update(deep)
     (run / "wake_state.sp").write_text("\n".join(state.ic_lines(initial)) + "\n")
 
-    text, plan = gen_wake.deck(iso_ns)
+    # another clock period (make wake-clock) or a later release phase (make wake-phase): ISO then falls that much
+    # later after a rise; the sign-off runs at 10 ns with ISO falling just after the rise
+    period = float(os.environ.get("VHR_WAKE_PERIOD_NS", gen_wake.PERIOD_NS))
+    shift = float(os.environ.get("VHR_WAKE_PHASE_NS", 0.0))
+    text, plan = gen_wake.deck(iso_ns - shift, period)
     (run / "wake.json").write_text(json.dumps(plan, indent=1) + "\n")
     log = simulate(compose("benches/wake.sp", run, header, netlist, text), run)
     echoed(log, figures)

@@ -8,8 +8,8 @@
 
 * DSB = !(((DS_SET & ISOB) | DS) & SLEEP & RST_N): DS is cleared at once by SLEEP = 0 or RST_N = 0, over its
 * set, and set from the controller only while ISO = 0, so a powered-down VDDP cannot set it
-* the SLEEP pull-up starts the wake, so it is the widest
-XDSP1 DSB SLEEP VDD VDD sg13_lv_pmos w=0.6u l=0.2u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+* the SLEEP pull-up starts the wake, so it is the widest, and long: it is off in deep sleep
+XDSP1 DSB SLEEP VDD VDD sg13_lv_pmos w=0.6u l=0.4u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 XDSP2 DSB RST_N VDD VDD sg13_lv_pmos w=0.3u l=0.3u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XDSP3 DSPA DS_SET VDD VDD sg13_lv_pmos w=0.3u l=0.3u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 XDSP4 DSPA ISOB VDD VDD sg13_lv_pmos w=0.3u l=0.3u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u

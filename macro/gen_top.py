@@ -10,6 +10,7 @@ BITS = 16
 # column pitch (21.45 um over four columns)
 COLUMN_PITCH_UM = 5.36
 TILE_HEIGHT_UM = 22.24
+CTRL_WIRE_UM = 30
 WIRE_FF_PER_UM = 0.2
 
 HERE = Path(__file__).resolve().parent
@@ -65,6 +66,8 @@ def top():
     ]
     lines += [f"C{net} {net} VSS {line_ff:.2f}f" for net in ("LOPEN", "WSTB", "RSTB", "PARK", "SLP", "LIGHT_N")]
     lines += [f"CISO ISO VSS {line_ff + iso_rows_ff:.2f}f"]
+    lines += [f"* the controller's outputs to the always-on block and the decoder, about {CTRL_WIRE_UM:g} um each"]
+    lines += [f"C{net} {net} VSS {CTRL_WIRE_UM * WIRE_FF_PER_UM:.2f}f" for net in ("RDY_I", "SLP_I", "PARK_I", "LIGHT_N_I", "DS_SET")]
     lines += ["", ".ends vhr_sram16x16_core"]
     return "\n".join(lines) + "\n"
 

@@ -67,5 +67,11 @@ CPARK PARK VSS 17.15f
 CSLP SLP VSS 17.15f
 CLIGHT_N LIGHT_N VSS 17.15f
 CISO ISO VSS 34.94f
+* the controller's outputs to the always-on block and the decoder, about 30 um each
+CRDY_I RDY_I VSS 6.00f
+CSLP_I SLP_I VSS 6.00f
+CPARK_I PARK_I VSS 6.00f
+CLIGHT_N_I LIGHT_N_I VSS 6.00f
+CDS_SET DS_SET VSS 6.00f
 
 .ends vhr_sram16x16_core

@@ -44,31 +44,62 @@ def test_compose_keeps_the_schematic_tile(tmp_path):
 
 
 def asleep(word=0x5555):
-    values = {"xdeep.xcore.slp": VDD, "xdeep.xcore.park": VDD, "rdy_deep": 0.0, "xdeep.xcore.light_n": VDD,
-              "xlight.xcore.slp": VDD, "xlight.xcore.park": VDD, "rdy_light": 0.0, "xlight.xcore.light_n": 0.0,
-              "xdeep.xcore.xarray.xt0_0.vgnd": 0.0, "xdeep.xcore.xdec.w0n": VDD}
-    for mode in ("deep", "light"):
-        values.update({f"q{bit}_{mode}": VDD * ((word >> bit) & 1) for bit in range(16)})
+    values = {"xlight.xcore.slp": VDD, "xlight.xcore.park": VDD, "rdy_light": 0.0, "xlight.xcore.light_n": 0.0,
+              "xlight.xcore.xarray.xt0_0.vgnd": 0.0, "xlight.xcore.xdec.w0n": VDD, "clk_src_light": 0.0,
+              "xdeep.xcore.slp": VDD, "vdd": VDD}
+    values.update({f"q{bit}_light": VDD * ((word >> bit) & 1) for bit in range(16)})
     return values
 
 
-def test_entry_state_leaves_out_the_tiles():
+def test_entry_state_keeps_the_light_macro_only_and_leaves_out_its_tiles():
     found = wake_run.entry_state(asleep(), VDD)
-    assert "xdeep.xcore.xarray.xt0_0.vgnd" not in found
-    assert found["xdeep.xcore.xdec.w0n"] == VDD
+    assert "xlight.xcore.xarray.xt0_0.vgnd" not in found
+    assert found["xlight.xcore.xdec.w0n"] == VDD
+    assert found["clk_src_light"] == 0.0
+    assert "xdeep.xcore.slp" not in found and "vdd" not in found
 
 
 def test_entry_state_refuses_a_macro_awake_or_a_wrong_word():
     awake = asleep()
-    awake["xdeep.xcore.slp"] = 0.0
+    awake["xlight.xcore.slp"] = 0.0
     with pytest.raises(WaveError):
         wake_run.entry_state(awake, VDD)
     with pytest.raises(WaveError):
         wake_run.entry_state(asleep(word=0x5557), VDD)
-    swapped = asleep()
-    swapped["xdeep.xcore.light_n"], swapped["xlight.xcore.light_n"] = 0.0, VDD
+    deep = asleep()
+    deep["xlight.xcore.light_n"] = VDD
     with pytest.raises(WaveError):
-        wake_run.entry_state(swapped, VDD)
+        wake_run.entry_state(deep, VDD)
+
+
+def settled_deep(lost=(), iso=VDD):
+    """The deep macro's operating point: every cell on the checkerboard, the always-on block in deep sleep."""
+    values = {"xdeep.xcore.ds": VDD, "xdeep.xcore.iso": iso, "xdeep.xcore.slp": VDD, "xdeep.xcore.park": VDD,
+              "xdeep.xcore.vddp": 0.004, "@n.xdeep.xcore.x1[id]": 1e-9}
+    for tile_row in range(4):
+        for tile_column in range(4):
+            for row in range(4):
+                for column in range(4):
+                    word_row = 4 * tile_row + row
+                    bit = (word_row + 4 * tile_column + column) % 2 ^ ((tile_row, tile_column, row, column) in lost)
+                    cell = f"xdeep.xcore.xarray.xt{tile_row}_{tile_column}.xc{row}_{column}"
+                    values[f"{cell}_q"] = VDD if bit else 0.3
+                    values[f"{cell}_qb"] = 0.3 if bit else VDD
+    return values
+
+
+def test_deep_state_keeps_every_node():
+    found = wake_run.deep_state(settled_deep(), VDD)
+    assert found["xdeep.xcore.vddp"] == 0.004
+    assert found["xdeep.xcore.xarray.xt3_3.xc3_3_q"] in (VDD, 0.3)
+    assert not any(name.startswith("@") for name in found)
+
+
+def test_deep_state_refuses_a_lost_cell_or_an_awake_block():
+    with pytest.raises(WaveError):
+        wake_run.deep_state(settled_deep(lost=[(2, 1, 0, 3)]), VDD)
+    with pytest.raises(WaveError):
+        wake_run.deep_state(settled_deep(iso=0.0), VDD)
 
 
 def sleeping_tile(lost=()):
@@ -82,12 +113,12 @@ def sleeping_tile(lost=()):
     return values
 
 
-def test_tile_state_fills_every_tile_of_both_macros():
+def test_tile_state_fills_every_tile_of_the_light_macro():
     found = wake_run.tile_state(sleeping_tile(), VDD)
-    assert found["xdeep.xcore.xarray.xt3_2.vgnd"] == 0.3
     assert found["xlight.xcore.xarray.xt0_1.vgnd"] == 0.24
     assert found["xlight.xcore.xarray.xt2_2.xc0_1_q"] == VDD
-    assert len(found) == 2 * 16 * 33
+    assert not any(name.startswith("xdeep") for name in found)
+    assert len(found) == 16 * 33
 
 
 def test_tile_state_refuses_a_lost_cell():

@@ -25,15 +25,15 @@ def printed_values(text):
     return values
 
 
-def last_values(path):
-    """Node voltages at the last point of a transient's wrdata table (wr_singlescale, wr_vecnames)."""
+def last_values(path, sweep="time"):
+    """Node voltages at the last point of a transient's or a DC sweep's wrdata table (wr_singlescale, wr_vecnames)."""
     names, data = read_columns(path, least_rows=2)
-    if names[0] != "time":
-        raise WaveError(f"{path}: the first column is not time")
+    if names[0] != sweep:
+        raise WaveError(f"{path}: the first column is not {sweep}")
     values = {}
     for index, name in enumerate(names[1:], start=1):
         name = name.lower()
-        if "#" in name or name == "time":
+        if "#" in name or name == sweep:
             continue
         if name.startswith("v(") and name.endswith(")"):
             name = name[2:-1]

@@ -1,8 +1,9 @@
 """Wake-up time and settled retention from the wake bench's table and schedule.
 
 The first read counts from the sleep pin's release to the moment the last of the 16 bits of Q reaches the first
-word's value, confirmed at the CLK fall of the first read cycle whose Q is right in every bit. Q holds the complement
-of that word before the release, so that every bit must move."""
+word's value, confirmed at the CLK fall of the first read cycle whose Q is right in every bit. After a light sleep Q
+holds the complement of that word before the release, so that every bit must move; after a deep sleep Q is low until
+the first read, so that the word's ones must move."""
 
 import json
 import sys
