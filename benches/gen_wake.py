@@ -74,7 +74,8 @@ def deep_deck(temp_c=27.0):
     leave most of the powered-down periphery nearly floating, so the state is found at 27 C and carried to the
     corner's temperature by a DC sweep of temperature, each point starting from the last."""
     steps = 8
-    step = (temp_c - 27.0) / steps if temp_c != 27.0 else 1.0
+    start = 27.0 if temp_c != 27.0 else 26.0
+    step = (temp_c - start) / steps
     lines = [*heading("* wake_deep: the macro settled in deep sleep, its periphery powered down, at DC", "gen_wake.py"),
              *supplies(), *asleep(1).sources("_deep"), *macro_lines("Xdeep", "_deep")]
     lines += ["* each cell's low node near where the deep clamp holds VGND"]
@@ -89,7 +90,7 @@ def deep_deck(temp_c=27.0):
         ".option klu",
         ".control",
         "save all",
-        f"dc temp 27 {temp_c:g} {step:g}",
+        f"dc temp {start:g} {temp_c:g} {step:g}",
         "set wr_singlescale",
         "set wr_vecnames",
         "wrdata wake_deep.txt all",

@@ -192,7 +192,7 @@ Crdy_deep rdy_deep 0 10f
 .option klu
 .control
 save all
-dc temp 27 27 1
+dc temp 26 27 0.125
 set wr_singlescale
 set wr_vecnames
 wrdata wake_deep.txt all
