@@ -2,8 +2,10 @@
 """The model bench at signoff's corner: block simulations (benches/model/*.sp) give the real-number model's
 parameters, the model runs in Icarus (benches/model/model_tb.sv), and the transistors' read column (benches/read.sp,
 its first read) gives the access time that the model's is compared with, both from RWL rise to sense output. The
-deep-sleep current per bit is fitted over temperature and supply and checked at two points the fit did not use.
-Prints the figures; exits 1 where a run fails. Logs and decks stay in $SIGNOFF_DIR."""
+deep-sleep current per bit is fitted over temperature and supply and checked at two points the fit did not use; the
+periphery's, powered (light sleep) and powered down (deep sleep), is fitted the same way, and the powered-down
+periphery's release to ISO falling is the deep wake's power-up. Prints the figures; exits 1 where a run fails. Logs
+and decks stay in $SIGNOFF_DIR."""
 
 import math
 import os
@@ -18,6 +20,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
 sys.path.insert(0, str(ROOT / "benches"))
 
+from vhr import state  # noqa: E402
 from vhr.waves import WaveError, read_columns  # noqa: E402
 from wake_run import compose, simulate  # noqa: E402
 
@@ -29,8 +32,19 @@ TB = ROOT / "benches" / "model" / "model_tb.sv"
 FIT_TEMPS = (-40.0, -10.0, 27.0, 55.0, 85.0)
 FIT_SUPPLIES = (1.08, 1.2, 1.32)
 CHECK_POINTS = ((0.0, 1.14), (60.0, 1.26))
-# the periphery's grid (benches/model/periph.sp)
+# the periphery's grid (benches/model/periph.sp, powered; benches/model/periph_deep.sp, powered down)
 PERIPH_TEMPS = (-40.0, -8.75, 22.5, 53.75, 85.0)
+# periph_deep.sp's checks of the deep state at each point: DS, ISO, HDRG, SLP, PARK, LIGHT_N, RDY, VDDP, RSTI_N,
+# 32 write bitlines, 16 Q, 16 read bitlines, 32 wordlines
+DEEP_HIGH = ("ds", "iso", "hdrg", "slp", "park", "light_n", *(f"wbl{b}" for b in range(16)),
+             *(f"wblb{b}" for b in range(16)))
+DEEP_LOW = ("rdy", "vddp", "rsti_n", *(f"q{b}" for b in range(16)), *(f"rbl{b}" for b in range(16)),
+            *(f"rwl{r}" for r in range(16)), *(f"wwl{r}" for r in range(16)))
+DEEP_CHECKS = len(DEEP_HIGH) + len(DEEP_LOW)
+# the corner's state sweep in periph_deep.sp, which model_run.py ends at the corner's temperature
+STATE_SWEEP = re.compile(r"^dc temp 22\.5 \S+ \S+$", re.MULTILINE)
+STATE_START_C = 22.5
+STATE_STEPS = 8
 # the clock periods at which model_tb.sv prints the model's wake
 WAKE_PERIODS = {"10": 10.0, "12p5": 12.5, "20": 20.0}
 # the tile's columns are 4 wide: a row's read wordline crosses four tiles
@@ -240,6 +254,67 @@ def periph_rows(log):
     return fit
 
 
+def periph_deep_rows(log):
+    """The powered-down periphery's points "pdeep_point T V I held vddp_mv" as (T, V, I); fails as periph_rows does,
+    or where a point is not in deep sleep (one of DEEP_CHECKS nodes off its level)."""
+    rows = echoed(log, "pdeep_point", 5)
+    for t, v, _, held, _ in rows:
+        if held != DEEP_CHECKS:
+            raise WaveError(f"at {t:g} C, {v:g} V {DEEP_CHECKS - held:g} of the periphery's {DEEP_CHECKS} nodes are off "
+                            "their deep-sleep levels")
+    fit, _ = grid_rows([r[:3] for r in rows], PERIPH_TEMPS, FIT_SUPPLIES)
+    return fit
+
+
+def state_deck(text, temp):
+    """periph_deep.sp with its state sweep ended at the corner's temperature, from 22.5 C in STATE_STEPS steps (one
+    step of 1 C where the corner is at 22.5 C). Fails where the deck has no such sweep or more than one."""
+    if len(STATE_SWEEP.findall(text)) != 1:
+        raise WaveError("periph_deep.sp has no single state sweep 'dc temp 22.5 ...'")
+    step = (temp - STATE_START_C) / STATE_STEPS if temp != STATE_START_C else 1.0
+    return STATE_SWEEP.sub(f"dc temp {STATE_START_C:g} {temp:g} {step:.6g}", text)
+
+
+def deep_state(values, vdd):
+    """The powered-down periphery's settled state at the corner, once every node of DEEP_HIGH is above VDD/2 and
+    every node of DEEP_LOW below; the nodes' voltages without the devices' own entries."""
+    off = [name for name in DEEP_HIGH if name not in values or not values[name] > vdd / 2]
+    off += [name for name in DEEP_LOW if name not in values or not values[name] < vdd / 2]
+    if off:
+        raise WaveError(f"the periphery's corner state is not in deep sleep: {' '.join(off[:6])}")
+    return {name: value for name, value in values.items() if not name.startswith("@")}
+
+
+def release_iso(log, vdd):
+    """SLEEP's release to ISO falling, ns, from periph_wake.sp, which stands only where the run started in deep sleep:
+    DS high and VDDP below VDD/2 just before the release."""
+    t_ns = one(log, "t_release_iso_ns")
+    ds, vddp_mv = echoed(log, "wake_start", 2)[0]
+    if not (ds > vdd / 2 and vddp_mv < 500 * vdd):
+        raise WaveError(f"the wake did not start in deep sleep: DS {ds:g} V, VDDP {vddp_mv:g} mV")
+    if not t_ns > 0:
+        raise WaveError(f"ISO fell {t_ns:g} ns from the release, not after it")
+    return t_ns
+
+
+def macro_deep_pa(tile_fit, i_periph_pa, temp, vdd):
+    """The block simulations' whole macro in deep sleep at the corner, pA: 256 bits of the tile's deep-sleep point
+    there (rows (T, V, I_deep, ...)) and the powered-down periphery's. Fails where the tile has no point at the
+    corner or the periphery's current is not positive."""
+    at = [r[2] for r in tile_fit if (r[0], r[1]) == (round(temp, 2), round(vdd, 3))]
+    if len(at) != 1:
+        raise WaveError(f"the tile's points have no single point at the corner, {temp:g} C and {vdd:g} V")
+    if not (math.isfinite(i_periph_pa) and i_periph_pa > 0):
+        raise WaveError(f"the periphery's deep-sleep current is {i_periph_pa} pA")
+    return 256 * at[0] + i_periph_pa
+
+
+def same_delay(model_ns, block_ns):
+    """The model's parameter against the block simulation it was set from."""
+    if not (block_ns > 0 and abs(model_ns - block_ns) <= 1e-5 * block_ns):
+        raise WaveError(f"the model gives {model_ns} ns where its block simulation gives {block_ns} ns")
+
+
 def leak_error_pct(fit_pct, heldout_pct):
     """model_leak: the worse of the fit's miss on its own points and the model's on the points the fit left out."""
     for value in (fit_pct, heldout_pct):
@@ -350,7 +425,8 @@ def model_figures(text):
               for mode in ("deep", "light")}
     wake = [f"t_wake_{mode}_{tag}_ns" for mode in ("deep", "light") for tag in WAKE_PERIODS]
     for name in ("model_failures", "t_access_model_ns", "t_clk_q_ns", "t_wake_deep_ns", "t_wake_light_ns",
-                 "wake_rises_deep", "wake_rises_light", "t_clk_max_deep_ns", "t_clk_max_light_ns", *wake):
+                 "wake_rises_deep", "wake_rises_light", "t_clk_max_deep_ns", "t_clk_max_light_ns", *wake,
+                 "t_release_iso_model_ns", "t_release_iso_seq_ns", "i_macro_deep_model_na", "i_sleep_deep_tb_na"):
         if name not in values:
             raise WaveError(f"the model's testbench printed no {name}")
     if values["model_failures"] != 0:
@@ -415,10 +491,21 @@ def run_model_bench():
     periph_points = periph_rows(deck("periph"))
     periph = fit_leak(periph_points, temp, vdd)
 
+    # the periphery powered down: its points, and its settled state at the corner, from which SLEEP is released
+    text = state_deck((ROOT / "benches" / "model" / "periph_deep.sp").read_text(), temp)
+    pdeep_log = simulate(compose("benches/model/periph_deep.sp", run, header, netlist, text), run)
+    pdeep_points = periph_deep_rows(pdeep_log)
+    pdeep = fit_leak(pdeep_points, temp, vdd)
+    corner_state = deep_state(state.last_values(run / "periph_deep_state.txt", sweep="temp-sweep"), vdd)
+    i_pdeep_corner = one(pdeep_log, "pdeep_corner_pa")
+    (run / "periph_deep_state.sp").write_text("\n".join(state.ic_lines(corner_state)) + "\n")
+    t_release_iso = release_iso(deck("periph_wake"), vdd)
+
     fit_errors = {
         "deep": worst_error_pct((leak_pa(deep, r[0], r[1], temp, vdd), r[2]) for r in fit_rows),
         "light": worst_error_pct((leak_pa(light, r[0], r[1], temp, vdd), r[3]) for r in fit_rows),
         "periph": worst_error_pct((leak_pa(periph, r[0], r[1], temp, vdd), r[2]) for r in periph_points),
+        "pdeep": worst_error_pct((leak_pa(pdeep, r[0], r[1], temp, vdd), r[2]) for r in pdeep_points),
     }
 
     # the transistors' column, its first read
@@ -431,8 +518,8 @@ def run_model_bench():
     parameters = {"VDD": vdd, "TEMP_C": temp, "V_FIT": vdd, "T_FIT_C": temp, "C_RBL_FF": c_rbl,
                   "V_TRIP_FRAC": v_trip / vdd, "V_KICK_V": v_kick, "I_READ_UA": i_read * 1e6, "DI_READ_DV": di_dv,
                   "T_SENSE_NS": t_sense, "T_RISE_NS": t_rise, "T_WL_NS": t_wl, "T_LATCH_NS": t_latch, "T_VGND_NS": t_vgnd,
-                  "T_SLP_NS": t_slp}
-    for prefix, k in (("DEEP", deep), ("LIGHT", light), ("PERIPH", periph)):
+                  "T_SLP_NS": t_slp, "T_DEEP_ISO_NS": t_release_iso}
+    for prefix, k in (("DEEP", deep), ("LIGHT", light), ("PERIPH", periph), ("PDEEP", pdeep)):
         parameters.update({f"{prefix}_{term}": value for term, value in zip(LEAK_TERMS, k)})
     values, checks = model_figures(run_model(run, parameters))
     heldout = {}
@@ -444,6 +531,22 @@ def run_model_bench():
             same_equation(i, leak_pa(k, t, v, temp, vdd))
         heldout[mode] = worst_error_pct((i, check_rows[(t, v)][column]) for t, v, i in points)
 
+    # the whole macro in deep sleep: the model (Icarus) against its fits (Python) and against the block simulations'
+    # own figure at the corner, 256 bits of the tile's and the powered-down periphery's
+    i_macro_deep_fit = 256 * leak_pa(deep, temp, vdd, temp, vdd) + leak_pa(pdeep, temp, vdd, temp, vdd)
+    same_equation(values["i_macro_deep_model_na"] * 1e3, i_macro_deep_fit)
+    same_equation(values["i_sleep_deep_tb_na"] * 1e3, i_macro_deep_fit)
+    same_delay(values["t_release_iso_model_ns"], t_release_iso)
+    i_macro_deep_sim = macro_deep_pa(fit_rows, i_pdeep_corner, temp, vdd)
+    figures["i_macro_deep_model_na"] = values["i_macro_deep_model_na"]
+    figures["i_macro_deep_sim_na"] = i_macro_deep_sim / 1e3
+    figures["i_macro_deep_err_pct"] = worst_error_pct([(values["i_macro_deep_model_na"] * 1e3, i_macro_deep_sim)])
+    figures["i_array_deep_sim_na"] = (i_macro_deep_sim - i_pdeep_corner) / 1e3
+    figures["i_periph_deep_sim_na"] = i_pdeep_corner / 1e3
+    figures["i_periph_deep_model_na"] = leak_pa(pdeep, temp, vdd, temp, vdd) / 1e3
+    figures["pdeep_fit_err_pct"] = fit_errors["pdeep"]
+    figures["t_release_iso_model_ns"] = values["t_release_iso_model_ns"]
+    figures["t_release_iso_seq_ns"] = values["t_release_iso_seq_ns"]
     figures["access_err_pct"] = access_error_pct(values["t_access_model_ns"], t_access_column)
     figures["t_access_model_ns"] = values["t_access_model_ns"]
     figures["t_access_column_ns"] = t_access_column
@@ -466,7 +569,7 @@ def run_model_bench():
                     "i_deep_bit_pa": leak_pa(deep, temp, vdd, temp, vdd),
                     "i_light_bit_pa": leak_pa(light, temp, vdd, temp, vdd),
                     "i_periph_sleep_pa": leak_pa(periph, temp, vdd, temp, vdd)})
-    for prefix, k in (("deep", deep), ("light", light), ("periph", periph)):
+    for prefix, k in (("deep", deep), ("light", light), ("periph", periph), ("pdeep", pdeep)):
         figures.update({f"{prefix}_{term.lower()}": value for term, value in zip(LEAK_TERMS, k)})
     return figures
 

@@ -20,6 +20,10 @@
 // subthreshold current, 4 to 7 %/C at the tile's corners, flat or falling in V, for VGND rises with the supply
 // and holds the pull-downs' gate-source voltage back. Cold the floor dominates and the current is steep in V; hot the
 // exponential does and is shallower (2.7x over the supply range at -40 C, 1.4x at 85 C at tt).
+// The whole macro in deep sleep, once DS is set: 256 bits of the array and the periphery powered down (the
+// always-on block, the header off and the leakage of VDDP's blocks through it), each fitted as above:
+//   I_macro_deep = 256 I_deep_bit + I_periph_deep
+// in light sleep, and in deep sleep before DS is set, the periphery is powered (the PERIPH fit).
 // Wake (architecture section 3): from the release of SLEEP, just after a rise (the worst phase), to the first
 // read data, at a clock period T_CLK
 //   t_wake = t_iso + N_rises T_CLK - t_miss + t_clk_q,  N_rises = 2 light, 3 deep
@@ -64,8 +68,9 @@ module vhr_sram_model #(
     parameter real T_MISS_NS = 0.1,       // ns, release of SLEEP after the rise that misses it (the worst phase)
     parameter int  LIGHT_RISES = 2,       // CLK rises from the release to the first read's, light sleep
     parameter int  DEEP_RISES = 3,        // the same from ISO fallen, deep sleep
-    parameter real T_DEEP_ISO_NS = 0.0,   // ns, release to ISO fallen, from which the deep wake counts its rises:
-                                          // none while deep sleep keeps the periphery on
+    parameter real T_DEEP_ISO_NS = 1.89,  // ns, release to ISO fallen, from which the deep wake counts its rises:
+                                          // SLEEP at VDD/2 to ISO at VDD/2 through DS, the header and VDDP's
+                                          // charge, benches/model/periph_wake.sp from periph_deep.sp's state
     // deep sleep with the periphery off (architecture section 8)
     parameter real T_VDDP_OK_NS = 4.0,    // ns, header on to VDDP above its trip (2 to 6; 6 at most at ss_cold)
     parameter real T_VDDP_OFF_NS = 100.0, // ns, header off to VDDP below its trip (VDDP falls slowly)
@@ -74,8 +79,10 @@ module vhr_sram_model #(
     // sleep currents, pA; the floor's (F) and the exponential's (S) coefficients as above, fitted by least squares
     // in ln I: per bit over -40, -10, 27, 55, 85 C by 1.08, 1.20, 1.32 V from benches/model/tile_sleep.sp (DC of
     // one tile in deep and one in light sleep), the periphery's over -40, -8.75, 22.5, 53.75, 85 C by the same
-    // supplies from benches/model/periph.sp (decoder, write drivers, read columns, the controller held in reset,
-    // its line drivers at their sleep levels)
+    // supplies from benches/model/periph.sp (light sleep, powered: decoder, write drivers, read columns, the
+    // controller held in reset, its line drivers at their sleep levels) and benches/model/periph_deep.sp (deep
+    // sleep, powered down: the always-on block, header and decoupling, controller, decoder, write drivers and read
+    // columns, DS set)
     parameter real DEEP_F0 = 1.873,       // ln pA per bit, deep sleep: floor
     parameter real DEEP_FT = 0.008738,    // 1/C
     parameter real DEEP_FV = 4.115,       // 1/V
@@ -88,12 +95,19 @@ module vhr_sram_model #(
     parameter real LIGHT_S0 = 0.1953,
     parameter real LIGHT_ST = 0.05102,
     parameter real LIGHT_SV = -0.5479,
-    parameter real PERIPH_F0 = 8.391,     // ln pA, periphery while asleep (decoder, drivers, read columns, ctrl)
+    parameter real PERIPH_F0 = 8.391,     // ln pA, periphery in light sleep, powered (decoder, drivers, read
+                                          // columns, ctrl)
     parameter real PERIPH_FT = 0.005211,
     parameter real PERIPH_FV = 4.741,
     parameter real PERIPH_S0 = 8.917,
     parameter real PERIPH_ST = 0.04344,
-    parameter real PERIPH_SV = 0.7387
+    parameter real PERIPH_SV = 0.7387,
+    parameter real PDEEP_F0 = 6.614,      // ln pA, periphery in deep sleep, powered down, with the always-on block
+    parameter real PDEEP_FT = 0.007145,
+    parameter real PDEEP_FV = 4.783,
+    parameter real PDEEP_S0 = 5.681,
+    parameter real PDEEP_ST = 0.04712,
+    parameter real PDEEP_SV = 0.09733
 ) (
     input  logic        CLK, RST_N, SLEEP, DEEP,
     input  logic [3:0]  A,
@@ -144,6 +158,14 @@ module vhr_sram_model #(
 
     function automatic real i_periph_sleep_pa(input real t_c, input real v);
         return leak_pa(PERIPH_F0, PERIPH_FT, PERIPH_FV, PERIPH_S0, PERIPH_ST, PERIPH_SV, t_c, v);
+    endfunction
+
+    function automatic real i_periph_deep_pa(input real t_c, input real v);
+        return leak_pa(PDEEP_F0, PDEEP_FT, PDEEP_FV, PDEEP_S0, PDEEP_ST, PDEEP_SV, t_c, v);
+    endfunction
+
+    function automatic real i_macro_deep_pa(input real t_c, input real v);
+        return 256.0 * i_deep_bit_pa(t_c, v) + i_periph_deep_pa(t_c, v);
     endfunction
 
     // release of SLEEP to the first read data at a clock period
@@ -249,7 +271,7 @@ module vhr_sram_model #(
     always @* begin
         if (slp) begin
             i_bit_pa    = light_n ? i_deep_bit_pa(TEMP_C, VDD) : i_light_bit_pa(TEMP_C, VDD);
-            i_periph_pa = i_periph_sleep_pa(TEMP_C, VDD);
+            i_periph_pa = (ds === 1'b1) ? i_periph_deep_pa(TEMP_C, VDD) : i_periph_sleep_pa(TEMP_C, VDD);
         end else begin
             i_bit_pa    = 0.0;
             i_periph_pa = 0.0;

@@ -293,8 +293,15 @@ def test_model_output_is_read_and_checked():
             "t_wake_light_10_ns = 21.2\nt_wake_light_12p5_ns = 26.2\nt_wake_light_20_ns = 41.2\n"
             "wake_rises_deep = 3\nwake_rises_light = 2\nt_clk_max_deep_ns = 12.97\nt_clk_max_light_ns = 19.45\n"
             "i_deep_check 0.000 1.140 4.5\ni_deep_check 60.000 1.260 16.0\n"
-            "i_light_check 0.000 1.140 5.5\ni_light_check 60.000 1.260 20.0\n")
+            "i_light_check 0.000 1.140 5.5\ni_light_check 60.000 1.260 20.0\n"
+            "t_release_iso_model_ns = 1.890260\nt_release_iso_seq_ns = 4.300000\n"
+            "i_macro_deep_model_na = 2.93629\ni_sleep_deep_tb_na = 2.93629\n")
     values, checks = model_run.model_figures(text)
+    assert values["i_macro_deep_model_na"] == pytest.approx(2.93629)
+    assert values["t_release_iso_model_ns"] == pytest.approx(1.89026)
+    for name in ("t_release_iso_model_ns", "t_release_iso_seq_ns", "i_macro_deep_model_na", "i_sleep_deep_tb_na"):
+        with pytest.raises(WaveError):
+            model_run.model_figures("\n".join(line for line in text.splitlines() if not line.startswith(name)))
     assert values["t_access_model_ns"] == pytest.approx(0.462)
     assert values["t_wake_deep_12p5_ns"] == pytest.approx(38.7)
     assert checks == {"deep": [[0.0, 1.14, 4.5], [60.0, 1.26, 16.0]], "light": [[0.0, 1.14, 5.5], [60.0, 1.26, 20.0]]}
@@ -317,3 +324,124 @@ def test_parameter_file_round_trip_and_garble():
         model_run.read_defparams("defparam u.C_RBL_FF = ;\n")
     with pytest.raises(WaveError):
         model_run.read_defparams("")
+
+
+# ---- the periphery powered down ----
+
+def deep_values(vdd=VDD):
+    values = {name: vdd for name in model_run.DEEP_HIGH}
+    values.update({name: 0.004 for name in model_run.DEEP_LOW})
+    values["xaon.dsb"] = 0.0
+    return values
+
+
+def test_periph_deep_rows_read_the_grid():
+    rows = model_run.periph_deep_rows((CASES / "model_periph_deep.log").read_text())
+    assert len(rows) == 15
+    assert (85.0, 1.32, 6524.31) in rows and (-40.0, 1.08, 274.292) in rows
+    # the corner's own point, left out of the grid at tt
+    assert model_run.one((CASES / "model_periph_deep.log").read_text(), "pdeep_corner_pa") == pytest.approx(1036.2)
+    assert model_run.DEEP_CHECKS == 105
+
+
+def test_periph_deep_rows_fail_on_a_missing_garbled_repeated_or_awake_point():
+    log = (CASES / "model_periph_deep.log").read_text()
+    line = "pdeep_point 53.75 1.2 1963.54 105 3.5795\n"
+    assert line in log
+    with pytest.raises(WaveError):
+        model_run.periph_deep_rows(log.replace(line, ""))
+    with pytest.raises(WaveError):
+        model_run.periph_deep_rows(log.replace(line, line.replace("1963.54", "19.63.54")))
+    with pytest.raises(WaveError):
+        model_run.periph_deep_rows(log.replace(line, line.replace(" 3.5795", "")))
+    with pytest.raises(WaveError):
+        model_run.periph_deep_rows(log + line)
+    # DS lost and VDDP powered up: 23 nodes off their levels, as a supply step once left it
+    with pytest.raises(WaveError):
+        model_run.periph_deep_rows(log.replace(line, line.replace(" 105 3.5795", " 82 1200")))
+    with pytest.raises(WaveError):
+        model_run.periph_deep_rows(log.replace(line, line.replace(" 105 ", " 104 ")))
+    with pytest.raises(WaveError):
+        model_run.periph_deep_rows("")
+
+
+def test_fit_of_the_powered_down_periphery():
+    rows = model_run.periph_deep_rows((CASES / "model_periph_deep.log").read_text())
+    k = model_run.fit_leak(rows, 27.0, 1.2)
+    assert fit_miss_pct(rows, 27.0, 1.2) < 3.0
+    # the fit at tt's own point against the corner's simulated 1036.2 pA, which the grid does not hold
+    assert model_run.leak_pa(k, 27.0, 1.2, 27.0, 1.2) == pytest.approx(1036.2, rel=0.01)
+    # the exponential rises 4 to 5 %/C, the floor under 1 %/C
+    assert 0.04 < k[4] < 0.055 and k[1] < 0.01
+
+
+def test_state_deck_ends_the_sweep_at_the_corner():
+    text = (BENCHES / "model" / "periph_deep.sp").read_text()
+    assert "dc temp 22.5 27 0.5625\n" in model_run.state_deck(text, 27.0)
+    cold = model_run.state_deck(text, -40.0)
+    assert "dc temp 22.5 -40 -7.8125\n" in cold and "dc temp 22.5 27 " not in cold
+    assert "dc temp 22.5 85 7.8125\n" in model_run.state_deck(text, 85.0)
+    assert "dc temp 22.5 22.5 1\n" in model_run.state_deck(text, 22.5)
+    # the grid's sweeps are left alone
+    assert cold.count("dc VP 1.08 1.32 0.12 TEMP 22.5 $tstop $tstep") == 1
+    with pytest.raises(WaveError):
+        model_run.state_deck(text.replace("dc temp 22.5 27 0.5625", "dc temp 27 27 1"), 27.0)
+    with pytest.raises(WaveError):
+        model_run.state_deck(text + "dc temp 22.5 27 0.5625\n", 27.0)
+
+
+def test_deep_state_is_checked_node_by_node():
+    values = deep_values()
+    values["@n.xaon.xdsp1.nsg13_lv_pmos[ids]"] = 1e-12
+    kept = model_run.deep_state(values, VDD)
+    assert "xaon.dsb" in kept and not any(name.startswith("@") for name in kept)
+    for name, level in (("vddp", 0.7), ("ds", 0.5), ("wblb15", 0.1), ("rwl7", 0.9), ("q3", 1.1)):
+        with pytest.raises(WaveError):
+            model_run.deep_state({**deep_values(), name: level}, VDD)
+    missing = deep_values()
+    del missing["iso"]
+    with pytest.raises(WaveError):
+        model_run.deep_state(missing, VDD)
+
+
+def test_release_to_iso_and_its_checks():
+    log = (CASES / "model_periph_wake.log").read_text()
+    assert model_run.release_iso(log, VDD) == pytest.approx(1.89026)
+    # from the measures: ISO at 2.997 ns, SLEEP at 1.107 ns, not the other way round
+    assert model_run.release_iso(log, VDD) == pytest.approx(2.997041 - 1.106784, rel=1e-5)
+    with pytest.raises(WaveError):
+        model_run.release_iso(log.replace("t_release_iso_ns 1.89026", "t_release_iso_ns"), VDD)
+    with pytest.raises(WaveError):
+        model_run.release_iso(log.replace("t_release_iso_ns 1.89026", "t_release_iso_ns -1.89026"), VDD)
+    with pytest.raises(WaveError):
+        model_run.release_iso(log.replace("wake_start 1.2 4.46593", "wake_start 0.01 4.46593"), VDD)
+    with pytest.raises(WaveError):
+        model_run.release_iso(log.replace("wake_start 1.2 4.46593", "wake_start 1.2 1180"), VDD)
+    with pytest.raises(WaveError):
+        model_run.release_iso(log.replace("wake_start 1.2 4.46593\n", ""), VDD)
+    with pytest.raises(WaveError):
+        model_run.release_iso("", VDD)
+
+
+def test_macro_deep_current_is_the_array_and_the_periphery():
+    fit, _ = model_run.tile_rows((CASES / "model_tile_sleep.log").read_text())
+    # 256 x 7.50078 pA and 1036.2 pA
+    assert model_run.macro_deep_pa(fit, 1036.2, 27.0, 1.2) == pytest.approx(256 * 7.50078 + 1036.2)
+    at_ff = [r[2] for r in fit if (r[0], r[1]) == (85.0, 1.32)][0]
+    assert model_run.macro_deep_pa(fit, 9000.0, 85.0, 1.32) == pytest.approx(256 * at_ff + 9000.0)
+    with pytest.raises(WaveError):
+        model_run.macro_deep_pa(fit, 1036.2, 0.0, 1.14)
+    with pytest.raises(WaveError):
+        model_run.macro_deep_pa(fit, 0.0, 27.0, 1.2)
+    with pytest.raises(WaveError):
+        model_run.macro_deep_pa(fit, float("nan"), 27.0, 1.2)
+
+
+def test_same_delay_check():
+    model_run.same_delay(1.89026, 1.890260)
+    with pytest.raises(WaveError):
+        model_run.same_delay(0.0, 1.89026)
+    with pytest.raises(WaveError):
+        model_run.same_delay(4.3, 1.89026)
+    with pytest.raises(WaveError):
+        model_run.same_delay(1.0, -1.0)

@@ -17,7 +17,8 @@ XBRST RST_N RST_IN VB VSS sg13g2_buf_1
 XBSLEEP SLEEP SLEEP_IN VB VSS sg13g2_buf_1
 XBDEEP DEEP VB VB VSS sg13g2_buf_1
 
-XCTRL CLK RST_N SLEEP DEEP RDY_I SLP_I LIGHT_N_I PARK_I VC VSS vhr_ctrl
+* DS_SET unloaded: the always-on block's latch is not in this deck
+XCTRL CLK RST_N SLEEP DEEP RDY_I SLP_I LIGHT_N_I PARK_I DS_SET VC VSS vhr_ctrl
 
 * SLP's driver and line as in the macro top, loaded by the 16 tiles' gate blocks (their VGND held at ground)
 XBSLP SLP SLP_I VG VSS sg13g2_buf_4

@@ -1,7 +1,8 @@
 `timescale 1ns/1ps
 
 // model_tb: the macro model's read access time and sleep currents at the parameters it is given, and a check of
-// its behaviour: writes, reads, an access refused while RDY = 0, Q and the array held through deep and light sleep,
+// its behaviour: writes, reads, an access refused while RDY = 0, the array held through deep and light sleep, Q
+// through light sleep and low in deep,
 // and the CLK rises from each release to the first read against the wake equation's. Prints "name = value" lines
 // and the wake at three clock periods; the behaviour check prints model_failures.
 
@@ -72,6 +73,12 @@ module model_tb;
         return n + ((t_iso > lead) ? $rtoi($floor((t_iso - lead) / PERIOD)) + 1 : 0);
     endfunction
 
+    // the whole macro's current in deep sleep once DS is set, and the sequence's release to ISO falling
+    real     i_sleep_deep_pa = -1.0;
+    real     t_release_iso_seq = -1.0;
+    realtime t_release, t_iso_fall;
+    always @(negedge u.iso) t_iso_fall = $realtime;
+
     int row;
     int fired;
     initial begin
@@ -119,10 +126,20 @@ module model_tb;
                 failures++;
                 $display("# a wordline fired while RDY = 0 (mode %0d)", mode);
             end
-            expect_q(pattern(2), "Q held through sleep");
+            // light sleep holds Q; deep sleep clamps it low while ISO = 1 (VDDP's latches are down)
+            expect_q(mode == 0 ? 16'h0000 : pattern(2), "Q through sleep");
             if (u.i_sleep_pa <= 0.0) begin
                 failures++;
                 $display("# no sleep current while asleep");
+            end
+            if (mode == 0) begin
+                if (u.ds !== 1'b1) begin
+                    failures++;
+                    $display("# deep sleep did not set DS");
+                end
+                i_sleep_deep_pa = u.i_sleep_pa;
+                // long enough for VDDP to fall below its trip, so that the wake powers it up again
+                #(u.T_VDDP_OFF_NS + PERIOD);
             end
             // released just after a rise, a read of row 1 offered from then on
             @(posedge CLK);
@@ -131,10 +148,12 @@ module model_tb;
             rises_first[mode] = -1;
             rises = 0;
             SLEEP = 1'b0;
+            t_release = $realtime;
             RE = 1'b1;
             WE = 1'b0;
             A = 4'd1;
             wait (RDY === 1'b1);
+            if (mode == 0) t_release_iso_seq = t_iso_fall - t_release;
             @(negedge CLK);
             #1;
             RE = 1'b0;
@@ -169,6 +188,12 @@ module model_tb;
         $display("wake_rises_light = %0d", u.LIGHT_RISES);
         $display("t_clk_max_deep_ns = %.6f", u.t_clk_max_ns(u.VDD, u.DEEP_RISES, u.T_DEEP_ISO_NS, 40.0));
         $display("t_clk_max_light_ns = %.6f", u.t_clk_max_ns(u.VDD, u.LIGHT_RISES, 0.0, 40.0));
+        // the deep wake's power-up in the equation, and in the always-on block's sequence
+        $display("t_release_iso_model_ns = %.6f", u.T_DEEP_ISO_NS);
+        $display("t_release_iso_seq_ns = %.6f", t_release_iso_seq);
+        // the whole macro in deep sleep at (TEMP_C, VDD): the equation, and the model's current while DS was set
+        $display("i_macro_deep_model_na = %.9g", u.i_macro_deep_pa(u.TEMP_C, u.VDD) / 1000.0);
+        $display("i_sleep_deep_tb_na = %.9g", i_sleep_deep_pa / 1000.0);
         // sleep current per bit at the two points that the fit leaves out (benches/model_run.py, CHECK_POINTS)
         $display("i_deep_check %.3f %.3f %.9g", 0.0, 1.14, u.i_deep_bit_pa(0.0, 1.14));
         $display("i_deep_check %.3f %.3f %.9g", 60.0, 1.26, u.i_deep_bit_pa(60.0, 1.26));

@@ -1,4 +1,5 @@
-model periph: deep-sleep current of the periphery over temperature and supply, at DC
+model periph: sleep current of the periphery powered, as in light sleep, over temperature and supply, at DC;
+* periph_deep.sp gives the deep sleep's, powered down
 
 * every block on one source; CLK stopped low, address, enables and data low, SLEEP and DEEP high; the decoder's RDY
 * held low, as the controller holds it asleep
@@ -62,7 +63,7 @@ XRS15 RBL15 LOPEN PARK RSTB Q15 VSS VP VSS vhr_rdsense
 
 * the controller, CLK stopped low, held in reset: every flop is then defined at DC (asleep, SLP, PARK and the state
 * flops hold the other value, and its current differs by that)
-XCTRL VSS VSS VP VP RDYI SLPI LIGHTI PARKI VP VSS vhr_ctrl
+XCTRL VSS VSS VP VP RDYI SLPI LIGHTI PARKI DSI VP VSS vhr_ctrl
 
 * the controller's line drivers across the array, at their deep-sleep levels
 XBRDY RDY VSS VP VSS sg13g2_buf_1
