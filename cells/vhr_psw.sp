@@ -1,4 +1,4 @@
-* vhr_psw: header of the switched periphery supply VDDP, and its decoupling
+* vhr_psw: header of the switched periphery supply VDDP
 
 .subckt vhr_psw VDDP HDRG VDD VSS
 
@@ -9,8 +9,9 @@
 * at tt in the 100 MHz read-write bench; eight fingers of 2.5 um
 XHDR VDDP HDRG VDD VDD sg13_lv_pmos w=20u l=0.3u ng=8 ad=3.6p as=4.2p pd=25.2u ps=28.8u
 
-* decoupling on VDDP, thick-oxide nmos gates: an lv gate leaks about 4 nA a square micron at ff_hot, which a
-* light sleep would draw from the powered VDDP
-XDEC1 VSS VDDP VSS VSS sg13_hv_nmos w=10u l=10u ng=1 ad=3.4p as=3.4p pd=20.68u ps=20.68u
+* no decoupling device: the periphery's own gate and junction capacitance holds VDDP through an access (the header's
+* drop averages 18 mV at tt and 100 MHz), and a thick-oxide nmos capacitor of 100 um2 here, 0.4 pF beside that,
+* stopped the function bench at ss_cold and ff_hot on a timestep too small; an lv gate leaks about 4 nA a square
+* micron at ff_hot, which a light sleep would draw from the powered VDDP
 
 .ends vhr_psw
