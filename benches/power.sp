@@ -186,7 +186,7 @@ XBRST_N rst_n rst_n_src vbench 0 sg13g2_buf_1
 .ic v(xdut.xcore.xarray.xt3_3.xc2_1_q)={vdd} v(xdut.xcore.xarray.xt3_3.xc2_1_qb)=0 v(xdut.xcore.xarray.xt3_3.xc2_2_q)=0 v(xdut.xcore.xarray.xt3_3.xc2_2_qb)={vdd} v(xdut.xcore.xarray.xt3_3.xc2_3_q)={vdd} v(xdut.xcore.xarray.xt3_3.xc2_3_qb)=0
 .ic v(xdut.xcore.xarray.xt3_3.xc3_0_q)={vdd} v(xdut.xcore.xarray.xt3_3.xc3_0_qb)=0 v(xdut.xcore.xarray.xt3_3.xc3_1_q)=0 v(xdut.xcore.xarray.xt3_3.xc3_1_qb)={vdd} v(xdut.xcore.xarray.xt3_3.xc3_2_q)={vdd} v(xdut.xcore.xarray.xt3_3.xc3_2_qb)=0
 .ic v(xdut.xcore.xarray.xt3_3.xc3_3_q)=0 v(xdut.xcore.xarray.xt3_3.xc3_3_qb)={vdd}
-.ic v(xdut.xcore.vddp)={vdd}
+.ic v(xdut.xcore.vddp)={vdd} v(xdut.xcore.light_n_i)={vdd} v(xdut.xcore.light_n)={vdd} v(xdut.xcore.xaon.dsb)={vdd} v(xdut.xcore.xaon.isob)={vdd} v(xdut.xcore.xaon.rdn)={vdd} v(xdut.xcore.xaon.slpn)={vdd} v(xdut.xcore.xaon.parkn)={vdd}
 
 .option method=gear klu
 .save v(vdd) v(clk) v(xdut.xcore.vddp) v(q0) v(q1) v(q2) v(q3) v(q4)

@@ -163,11 +163,12 @@ def transient(table, nodes, step, stop_ns, tmax):
 
 
 # the whole macro's transient: Newton held to reltol 1e-4, for at the default 1e-3 the function bench stopped at ss_cold
-# on a timestep too small at the controller's outputs; trtol 70 puts the step's truncation bound back where reltol 1e-3
-# and the default trtol 7 put it (the bound scales with their product), which halves the time points
+# on a timestep too small at the controller's outputs; trtol 20 puts the step's truncation bound, reltol times trtol,
+# at 2e-3: with the periphery on its header the bound of ngspice's defaults (7e-3) stopped the sleep entry at ss_cold
+# on a timestep too small at a pin buffer, and 3.5e-3 only just passed there
 MACRO_OPTIONS = [
-    "* Newton to reltol 1e-4; the step's truncation bound, reltol times trtol, as at ngspice's defaults",
-    ".option method=gear reltol=1e-4 trtol=70 klu",
+    "* Newton to reltol 1e-4; the step's truncation bound, reltol times trtol, at 2e-3",
+    ".option method=gear reltol=1e-4 trtol=20 klu",
 ]
 
 
@@ -196,8 +197,11 @@ def access_deck(title, generator, stim, start_note, word_of_row, nodes, table, s
 
 
 def periphery_powered(instance):
-    """The switched periphery supply starts at VDD, as the pins' supply does, with the header on."""
-    return [f".ic v({instance}.vddp)={{vdd}}"]
+    """The switched periphery supply starts at VDD, as the pins' supply does, with the header on, and the always-on
+    block and the controller's outputs start where reset puts them: DS clear, ISO low, LIGHT_N high."""
+    nodes = {"vddp": "{vdd}", "light_n_i": "{vdd}", "light_n": "{vdd}", "xaon.dsb": "{vdd}", "xaon.isob": "{vdd}",
+             "xaon.rdn": "{vdd}", "xaon.slpn": "{vdd}", "xaon.parkn": "{vdd}"}
+    return [".ic " + " ".join(f"v({instance}.{node})={level}" for node, level in nodes.items())]
 
 
 def cell_states(instance, word_of_row, extracted=TILE_DRAWN):

@@ -185,10 +185,10 @@ Crdy_light rdy_light 0 10f
 .ic v(xlight.xcore.xarray.xt3_3.xc2_1_q)={vdd} v(xlight.xcore.xarray.xt3_3.xc2_1_qb)=0 v(xlight.xcore.xarray.xt3_3.xc2_2_q)=0 v(xlight.xcore.xarray.xt3_3.xc2_2_qb)={vdd} v(xlight.xcore.xarray.xt3_3.xc2_3_q)={vdd} v(xlight.xcore.xarray.xt3_3.xc2_3_qb)=0
 .ic v(xlight.xcore.xarray.xt3_3.xc3_0_q)={vdd} v(xlight.xcore.xarray.xt3_3.xc3_0_qb)=0 v(xlight.xcore.xarray.xt3_3.xc3_1_q)=0 v(xlight.xcore.xarray.xt3_3.xc3_1_qb)={vdd} v(xlight.xcore.xarray.xt3_3.xc3_2_q)={vdd} v(xlight.xcore.xarray.xt3_3.xc3_2_qb)=0
 .ic v(xlight.xcore.xarray.xt3_3.xc3_3_q)=0 v(xlight.xcore.xarray.xt3_3.xc3_3_qb)={vdd}
-.ic v(xlight.xcore.vddp)={vdd}
+.ic v(xlight.xcore.vddp)={vdd} v(xlight.xcore.light_n_i)={vdd} v(xlight.xcore.light_n)={vdd} v(xlight.xcore.xaon.dsb)={vdd} v(xlight.xcore.xaon.isob)={vdd} v(xlight.xcore.xaon.rdn)={vdd} v(xlight.xcore.xaon.slpn)={vdd} v(xlight.xcore.xaon.parkn)={vdd}
 
-* Newton to reltol 1e-4; the step's truncation bound, reltol times trtol, as at ngspice's defaults
-.option method=gear reltol=1e-4 trtol=70 klu
+* Newton to reltol 1e-4; the step's truncation bound, reltol times trtol, at 2e-3
+.option method=gear reltol=1e-4 trtol=20 klu
 * no operating point: with every latch of the macro in it, it fell back on gmin stepping for over ten minutes,
 * so the run starts from the cells' initial states under reset, every other node at 0 V
 .control

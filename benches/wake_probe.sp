@@ -100,8 +100,8 @@ Crdy_deep rdy_deep 0 10f
 
 * the deep macro's operating point; wake_run.py writes it
 .include wake_deep_state.sp
-* Newton to reltol 1e-4; the step's truncation bound, reltol times trtol, as at ngspice's defaults
-.option method=gear reltol=1e-4 trtol=70 klu
+* Newton to reltol 1e-4; the step's truncation bound, reltol times trtol, at 2e-3
+.option method=gear reltol=1e-4 trtol=20 klu
 .save v(vdd) v(xdeep.xcore.iso) v(xdeep.xcore.vddp) v(sleep_deep)
 .control
 tran 0.1n 16.0n 0 0.2n

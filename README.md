@@ -11,6 +11,15 @@ The pull-ups' leakage, which VGND barely touches, is cut by their 2 um length. T
 long-channel device stacked on a 0.3/0.13 um foot, because a single long sg13_lv device leaks more than the 16 cells
 it gates.
 
+In deep sleep the periphery is switched off as well. The row decoder, the write drivers' latches and pull-downs, the
+read columns and the controller's kit cells sit on VDDP, a supply that a 20 um sg13_lv PMOS header feeds from VDD and
+turns off two edges after sleep entry. A small always-on block of the macro's own devices keeps the deep-sleep state
+(DS), raises ISO while VDDP is down or coming up, and drives the array's SLP, PARK and LIGHT_N and the RDY pin through
+isolation gates. ISO clamps every wordline and Q low, holds the write strobe low so that the write drivers' bitline
+pull-ups (on VDD with their well) hold the write bitlines, resets the row decoder's enable latches and holds the
+controller in reset. The whole macro then draws under 80 nA at ff_hot, of which the array is 49 nA. Light sleep keeps
+the periphery powered and wakes a cycle sooner.
+
 Every block is a hand-written or script-typed SPICE subcircuit on the kit's sg13_lv devices, except the sleep
 controller, which is SystemVerilog synthesised onto sg13g2 standard cells. The 4 x 4 tile is drawn by a klayout.db
 script, is DRC clean and LVS matched, and its extraction takes the schematic's place in every bench of the macro. The
@@ -21,11 +30,14 @@ periphery is simulated as schematic with estimated wire loads.
 ```
  A[3:0] RE WE ──► vhr_rowdec ─── RWL[15:0], WWL[15:0] ──► vhr_array: 4 x 4 vhr_tile4x4
  CLK ──┬────────► latches, predecoders,                    each tile: 16 vhr_cell8t + vhr_gate
-       │          NAND3 wordline drivers                   (own VGND, footer, two clamps)
+       │          NAND3 wordline drivers, clamps           (own VGND, footer, two clamps), on VDD
        │              │ LOPEN WSTB RSTB                          │ RBL[15:0]
        │  D[15:0] ─► vhr_wdrv x16 ─── WBL/WBLB[15:0] ─────►      ▼
        │              └───────────────────────────────────► vhr_rdsense x16 ──► Q[15:0]
- SLEEP DEEP RST_N ─► vhr_ctrl (sg13g2 cells) ─► RDY, SLP, LIGHT_N, PARK
+       └──► vhr_ctrl (sg13g2 cells) ── rdy slp light_n park ds ──┐
+ SLEEP DEEP RST_N ───────────────────────────────────────────► vhr_aon (VDD) ──► RDY, SLP, PARK, LIGHT_N, ISO
+                                                                 │ HDRG
+             VDD ──► vhr_psw (header) ──► VDDP: decoder, write drivers' latches, read columns, controller
 ```
 
 ## Results
@@ -176,17 +188,25 @@ run pass 10 um, TopMetal2 5 um). It finds no violation on the tile. The extracte
 | pin | direction | function |
 |---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V; VSS is true ground for the read ports, substrate and periphery |
-| CLK | input | up to 100 MHz; high phase accesses, low phase precharges; may stop low or high while asleep, must run to wake |
+| CLK | input | up to 100 MHz; high phase accesses, low phase precharges; may stop low or high after edge k+2 of a deep sleep entry or k+1 of a light one; must run to wake |
 | A[3:0], RE, WE, D[15:0] | input | sampled at CLK rise; setup 0.5 ns, hold 0.1 ns, exact at the benches' sources ahead of their buffers, not at the pins; RE and WE together write only |
-| Q[15:0] | output | read data, valid before CLK fall and held until the next read, also through sleep; Q moves during a read cycle |
-| SLEEP | input | sampled at CLK rise: 1 asks for sleep, 0 for wake |
+| Q[15:0] | output | read data, valid before CLK fall and held until the next read, also through light sleep; low from deep sleep's edge k+2 until the first read after it; Q moves during a read cycle |
+| SLEEP | input | sampled at CLK rise: 1 asks for sleep, 0 for wake; in deep sleep its fall starts the wake at once, without CLK |
 | DEEP | input | static: 1 deep sleep, 0 light sleep, taken when sleep is entered |
-| RST_N | input | reset of the controller, active low: asserted at once, released through a two-flop synchroniser on CLK rise |
-| RDY | output | 1 while accesses are accepted; an access latched while RDY = 0 fires no wordline |
+| RST_N | input | reset of the controller, active low: asserted at once, released through a two-flop synchroniser on CLK rise; in deep sleep it also ends the sleep |
+| RDY | output | 1 while accesses are accepted; an access latched while RDY = 0 fires no wordline; 0 while ISO = 1 |
 
 The setup time has margin over the shortest one measured in the row decoder's bench (0.10 ns at ss_cold, 0.05 ns at
 ff_hot), which checks every wordline. After RDY falls, CLK must rise at least once more before it stops: that edge
-turns the footers off and parks the read bitlines. A CLK stopped earlier leaves the array at its active leakage.
+(k+1) turns the footers off and parks the read bitlines, and in deep sleep one more (k+2) switches the periphery
+off. A CLK stopped earlier leaves the array, or the periphery, at its active leakage.
+
+A synchronous macro's wake is counted in clock edges. From light sleep the first read is at the second CLK rise after
+the release (SLEEP seen at the first, RDY at the fall after it). From deep sleep the release starts the power-up at
+once; ISO falls 2.7 ns later at ss_cold, the controller leaves reset at the second rise after ISO falls and the first
+read is at the third. At the worst release phase (ISO falling just after a rise) the deep wake is release to ISO plus
+three periods plus CLK to Q, so 40 ns holds up to a period of about 11.5 ns (87 MHz) deep and 18.5 ns light at
+ss_cold; the datasheet gives the runs.
 
 ## Operation
 
@@ -199,6 +219,18 @@ edge m+1 or m+2. Reset turns the footers on, sets PARK = 0, LIGHT_N = 1 and RDY 
 so every register leaves reset on the same edge, the second rise after RST_N rises, and RDY rises at the fall after
 it. Every register takes its value from the next state, so any mix of register values is a defined state after one
 rise; SLP and PARK only rise while RDY = 0, and RDY only rises while SLP = 0.
+
+Deep sleep goes one edge further. At edge k+2, with SLEEP still high and DEEP = 1, the controller raises ds, which
+sets DS in the always-on block (cells/vhr_aon.sp). DS turns the header off (cells/vhr_psw.sp), raises ISO and drives
+SLP and PARK high from VDD, so nothing that VDDP loses matters: the controller's outputs reach the array only through
+the isolation gates, and DS's set input is ignored while ISO = 1. VDDP then settles where the header's off-current
+meets the periphery's own leakage (3 mV at ff_hot, 142 mV at ss_cold). SLEEP = 0 clears DS at once, by level and over
+its set, without CLK; RST_N = 0 clears it too. The header turns on, SLP and PARK fall (VGND discharges while VDDP
+charges), and ISO falls once VDDP is above about 0.6 VDD (a three-nmos level detector). While ISO = 1 the controller's
+reset input is held low (RST_N AND NOT ISO, formed on VDD) and the row decoder's RE and WE latches are reset, so a
+latch that powers up closed with CLK high fires no wordline. The controller then leaves reset as after RST_N. SLEEP
+raised again before ISO falls is seen by the controller once it leaves reset, and deep sleep is entered again through
+k+2.
 
 Inside a cycle the order is set by construction. At CLK rise the input latches close, then the strobes rise from the
 latched enables, then one wordline. At CLK fall the wordline and strobes fall, the output latch closes as RSTB falls,

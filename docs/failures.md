@@ -315,3 +315,50 @@ xt.vgnd"). The other 299 samples gave 145.7 mV at worst (fs_hot, 85 C) against 6
    (fs_hot, 85 C) and the 1.08 V row 194.8 mV as before (`signoff sim signoff/sram.toml hold -j 8`, 6.5 min, 50
    core-minutes). Kept. Why the smaller step converges was not studied apart; a nearer last solution at the jump is
    the likely reason.
+
+## Deep sleep's operating point of the whole macro at -40 C
+
+The wake bench starts its deep macro from the settled deep sleep at DC: cells on their clamped VGND, DS set, the
+header off and every node of the powered-down periphery at VDDP's own low level. A plain operating point of the whole
+macro converged at ff_hot in 17 s (VDDP 3 mV). At tt, with the cells' low nodes nodeset to 0 V, it landed on a
+balance with DS at 0.55 V, VDDP at VDD and every cell at 0.58 V on both nodes. At ss_cold gmin stepping, true gmin
+stepping and source stepping all failed: at -40 C the off devices' currents are femtoamperes, and most of the
+powered-down periphery is close to floating. Fix: the low nodes are nodeset at the clamped VGND (0.3 V), every output
+of the always-on block is nodeset, and the state is found at 27 C and carried to the corner's temperature by a DC sweep
+of temperature in eight steps, each point starting from the last (benches/gen_wake.py). It converges at ss_cold in
+about 20 s (VDDP 142 mV, VGND 369 mV).
+
+## Header above its budget
+
+The first header was 24 um of sg13_lv pmos at L = 0.3 um. In the leak bench at ff_hot the header drew 10.5 nA with
+VDDP settled at 3 mV, over its 10 nA in the plan's section on deep sleep; the macro drew 79.7 nA. Release to ISO was
+1.87 ns at tt, far inside the 6 ns budget. The header is now 20 um: 8.95 nA (leak, ff_hot), release to ISO 2.68 ns at
+ss_cold, the header's mean drop 21.6 mV at tt and 100 MHz (power). The always-on block's SLEEP pull-up went from
+L = 0.2 to 0.4 um for the same reason (0.71 nA in the split at 0.2 um).
+
+## A thick-oxide decoupling capacitor stopped the whole-macro transients
+
+The header first had a 10 x 10 um sg13_hv_nmos gate on VDDP as decoupling (about 0.4 pF). The function bench then
+stopped at ss_cold and ff_hot with a timestep too small (at 157 ns and 201 ns, and at 37 ns after a wire estimate was
+added on the controller's outputs), and the wake bench at ss_cold at 168 ns, while tt ran through. The same ss_cold
+deck ran past the failing point with the capacitor left out, with tmax 0.5 ns or with trtol 7. The periphery's own
+gate and junction capacitance is several times 0.4 pF, so the capacitor bought little: it was removed, and the
+header's mean drop is 21.6 mV at tt. An lv gate is not a substitute: it leaks about 4 nA a square micron at ff_hot,
+which light sleep would draw.
+
+## Power-up bench: latches started at VDDP's low level do not keep their state
+
+The power-up bench starts the row decoder's latches on a write of row 5 at VDDP's low level (100 mV) with .ic. With
+ISO's reset of the RE and WE latches removed (the planted fault rowdec_no_enable_reset) the address latches powered
+up on row 2 instead, and the write strobe never followed: every bit still read back, while a wordline rose to 1.09 V
+at ss_cold and 1.32 V at ff_hot. The latches' contents at power-up are the simulator's choice, not the start's. The
+fault is caught by powerup_wordlines (at most 100 mV), not by powerup_bits.
+
+## Wordline clamps that no bench can miss
+
+With the 32 wordline clamps removed, the highest wordline while the periphery powers up from deep sleep is 65 mV at
+ss_cold and ff_hot in the power-up bench and 60 mV at tt in the wake bench, against 9 to 17 mV with them. The rows
+allow 100 mV, the bound on an unselected wordline during an access, so the planted fault rowdec_no_wl_clamp is not
+caught. With the enable latches reset by ISO nothing drives a wordline while VDDP comes up; the clamps hold only the
+ramp's coupling through the drivers, and a cell in deep sleep has its low node at VGND, 0.3 V above the wordline. The
+fault stays entered as a listed miss in signoff/pending.
