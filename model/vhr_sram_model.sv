@@ -68,7 +68,7 @@ module vhr_sram_model #(
     parameter real T_MISS_NS = 0.1,       // ns, release of SLEEP after the rise that misses it (the worst phase)
     parameter int  LIGHT_RISES = 2,       // CLK rises from the release to the first read's, light sleep
     parameter int  DEEP_RISES = 3,        // the same from ISO fallen, deep sleep
-    parameter real T_DEEP_ISO_NS = 1.89,  // ns, release to ISO fallen, from which the deep wake counts its rises:
+    parameter real T_DEEP_ISO_NS = 1.765, // ns, release to ISO fallen, from which the deep wake counts its rises:
                                           // SLEEP at VDD/2 to ISO at VDD/2 through DS, the header and VDDP's
                                           // charge, benches/model/periph_wake.sp from periph_deep.sp's state
     // deep sleep with the periphery off (architecture section 8)
@@ -81,8 +81,8 @@ module vhr_sram_model #(
     // one tile in deep and one in light sleep), the periphery's over -40, -8.75, 22.5, 53.75, 85 C by the same
     // supplies from benches/model/periph.sp (light sleep, powered: decoder, write drivers, read columns, the
     // controller held in reset, its line drivers at their sleep levels) and benches/model/periph_deep.sp (deep
-    // sleep, powered down: the always-on block, header and decoupling, controller, decoder, write drivers and read
-    // columns, DS set)
+    // sleep, powered down: the always-on block, header, controller, decoder, write drivers and read columns,
+    // DS set)
     parameter real DEEP_F0 = 1.873,       // ln pA per bit, deep sleep: floor
     parameter real DEEP_FT = 0.008738,    // 1/C
     parameter real DEEP_FV = 4.115,       // 1/V

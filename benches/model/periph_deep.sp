@@ -52,14 +52,15 @@ let i_corner = -i(VP) * 1e12
 let p0 = i_corner[length(i_corner) - 1]
 echo "pdeep_corner_pa $&p0"
 * the fit's grid: 1.08, 1.20 and 1.32 V swept inside, temperature outside from 22.5 C up to 85 C, then down to
-* -40 C, by 31.25 C
+* -40 C, by 7.8125 C, every fourth temperature printed (-40, -8.75, 22.5, 53.75 and 85 C): at ss_cold steps of
+* 31.25 C landed on -555 nA at -40 C and 1.08 V
 foreach tstop 85 -40
   if $tstop > 0
-    set tstep = 31.25
+    set tstep = 7.8125
     set kfirst = 0
   else
-    set tstep = -31.25
-    set kfirst = 3
+    set tstep = -7.8125
+    set kfirst = 12
   end
   dc VP 1.08 1.32 0.12 TEMP 22.5 $tstop $tstep
   let sup = v(VP)
@@ -87,11 +88,13 @@ foreach tstop 85 -40
   let k = $kfirst
   while k < length(sup)
     let p0 = 22.5 + $tstep * floor(k / 3)
-    let p1 = sup[k]
-    let p2 = i_p[k]
-    let p3 = held[k]
-    let p4 = vddp_mv[k]
-    echo "pdeep_point $&p0 $&p1 $&p2 $&p3 $&p4"
+    if floor(k / 12) * 12 eq floor(k / 3) * 3
+      let p1 = sup[k]
+      let p2 = i_p[k]
+      let p3 = held[k]
+      let p4 = vddp_mv[k]
+      echo "pdeep_point $&p0 $&p1 $&p2 $&p3 $&p4"
+    end
     let k = k + 1
   end
 end

@@ -1,4 +1,4 @@
-* the periphery of the macro top without its array: always-on block, header and decoupling, controller, row
+* the periphery of the macro top without its array: always-on block, header, controller, row
 * decoder, write drivers and read columns, wired as in the macro top; included by periph_deep.sp and periph_wake.sp
 * VP feeds VDD and the header; the array-side lines are held as the array would leave them: wordlines by the
 * decoder alone, write bitlines by the write drivers' idle pull-ups on VDD, read bitlines by PARK
