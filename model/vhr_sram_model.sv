@@ -71,10 +71,11 @@ module vhr_sram_model #(
     parameter real T_DEEP_ISO_NS = 1.765, // ns, release to ISO fallen, from which the deep wake counts its rises:
                                           // SLEEP at VDD/2 to ISO at VDD/2 through DS, the header and VDDP's
                                           // charge, benches/model/periph_wake.sp from periph_deep.sp's state
-    // deep sleep with the periphery off (architecture section 8)
-    parameter real T_VDDP_OK_NS = 4.0,    // ns, header on to VDDP above its trip (2 to 6; 6 at most at ss_cold)
-    parameter real T_VDDP_OFF_NS = 100.0, // ns, header off to VDDP below its trip (VDDP falls slowly)
+    // deep sleep with the periphery off
     parameter real T_AON_NS = 0.3,        // ns, the always-on block's gate: VDDP back to ISO falling
+    parameter real T_VDDP_OK_NS = T_DEEP_ISO_NS - T_AON_NS, // ns, header on to VDDP above its trip, so that the
+                                          // sequence's release to ISO is the block simulation's
+    parameter real T_VDDP_OFF_NS = 100.0, // ns, header off to VDDP below its trip (VDDP falls slowly)
 
     // sleep currents, pA; the floor's (F) and the exponential's (S) coefficients as above, fitted by least squares
     // in ln I: per bit over -40, -10, 27, 55, 85 C by 1.08, 1.20, 1.32 V from benches/model/tile_sleep.sp (DC of

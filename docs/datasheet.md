@@ -14,20 +14,28 @@ model bench's column and sleeping tile are the extracted tile, its other blocks 
 -40 to 85 C), synchronous to CLK up to 100 MHz. Asym8T cells: the cross-coupled inverters sit on a virtual ground
 VGND gated per 4 x 4 tile by a long-channel sg13_lv footer (1 um over a 0.13 um foot) and held in sleep by sg13_lv
 PMOS clamps; the read port stays on true ground. Three modes: ACTIVE; LIGHT sleep (wide clamp on, VGND lower, ready a
-cycle sooner); DEEP sleep (narrow clamp only, least leakage). The drawn tile is 21.45 x 22.24 um, 29.8 um² a bit.
+cycle sooner); DEEP sleep (narrow clamp only, and the periphery switched off: least leakage). The drawn tile is
+21.45 x 22.24 um, 29.8 um² a bit.
+
+In deep sleep the row decoder, the write drivers' latches and pull-downs, the read columns and the controller lose
+their supply: they sit on VDDP, which a 20 um sg13_lv PMOS header (cells/vhr_psw.sp) feeds from VDD. An always-on
+block on VDD (cells/vhr_aon.sp) holds the deep-sleep state DS, raises ISO while VDDP is down or coming up, turns the
+header off, and drives SLP, PARK, LIGHT_N, RDY and the controller's reset through isolation gates. ISO holds every
+wordline and Q low, holds the write strobe low so that the write drivers' bitline pull-ups, on VDD, hold the write
+bitlines, and resets the row decoder's RE and WE latches.
 
 ## Pins
 
 | pin | dir | meaning |
 |---|---|---|
 | VDD, VSS | supply | one supply; VSS is true ground for the read ports, substrate and periphery |
-| CLK | in | up to 100 MHz, may stop low or high; high phase access, low phase precharge |
+| CLK | in | up to 100 MHz; high phase access, low phase precharge; may stop low or high after rise k+2 of a deep-sleep entry or k+1 of a light one, and must run to wake |
 | A[3:0], RE, WE, D[15:0] | in | set up before CLK rise, held until the input latches close; RE and WE together write only |
-| Q[15:0] | out | read data, valid before CLK fall, held until the next read, also through sleep |
-| SLEEP | in | sampled at CLK rise: 1 asks for sleep, 0 for wake |
+| Q[15:0] | out | read data, valid before CLK fall, held until the next read, also through light sleep; low from rise k+2 of a deep sleep until the first read after it |
+| SLEEP | in | sampled at CLK rise: 1 asks for sleep, 0 for wake; in deep sleep its fall starts the power-up at once, without CLK |
 | DEEP | in | 1 deep, 0 light; taken when sleep is entered |
-| RST_N | in | asynchronous reset, active low; released through a two-flop synchroniser on CLK rise |
-| RDY | out | 1 while accesses are accepted; an access latched while RDY = 0 fires no wordline |
+| RST_N | in | asynchronous reset, active low; released through a two-flop synchroniser on CLK rise; in deep sleep it ends the sleep too |
+| RDY | out | 1 while accesses are accepted; an access latched while RDY = 0 fires no wordline; 0 while ISO = 1 |
 
 ## Timing
 
@@ -61,10 +69,19 @@ not studied.
 ## Mode sequence
 
 - Sleep entry: SLEEP seen at rise k; the access latched at k completes; RDY falls at the fall after k; at rise k+1
-  SLP = 1 (footers off), PARK = 1 (read bitlines to VSS), LIGHT_N = DEEP. CLK must give that rise k+1; it may stop
-  after it.
-- Wake: SLEEP low seen at rise m: SLP = 0, PARK = 0; RDY rises at the fall after m (light) or m+1 (deep); the first
-  access is at rise m+1 (light) or m+2 (deep).
+  SLP = 1 (footers off), PARK = 1 (read bitlines to VSS), LIGHT_N = DEEP. Light sleep is then entered, and CLK may
+  stop after rise k+1.
+- Deep sleep, rise k+2: with SLEEP still high the controller sets DS. The header turns off, ISO rises, Q goes low and
+  VDDP decays to where the header's off-current meets the periphery's own leakage (3 mV at ff_hot, 142 mV at
+  ss_cold). CLK may stop after rise k+2.
+- Wake from light sleep: SLEEP low seen at rise m: SLP = 0, PARK = 0; RDY rises at the fall after m; the first access
+  is at rise m+1, two rises after the release at the worst phase.
+- Wake from deep sleep: SLEEP = 0 clears DS at once. The header turns on and SLP and PARK fall; ISO falls once VDDP is
+  up (2.7 ns after the release at ss_cold). The controller, held in reset while ISO = 1, leaves reset at the second
+  rise after ISO falls; RDY rises at the fall after it and the first access is at the third rise. Q is low until that
+  read. SLEEP dropped before rise k+2 wakes as before, the first access at rise m+2.
+- RST_N = 0 in deep sleep clears DS, and the macro powers up into reset. SLEEP raised again before ISO falls: the
+  controller leaves reset, sees SLEEP, and deep sleep is entered again through k+2.
 - Reset: footers on, PARK = 0, LIGHT_N = 1, RDY = 0. SLP and PARK only rise while RDY = 0, and RDY only rises while
   SLP = 0. Every register takes its value from the next state, so any mix of them is a defined state after one rise.
 
