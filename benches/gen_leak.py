@@ -5,7 +5,7 @@ tile and of the always-on block, on the schematic."""
 
 from pathlib import Path
 
-from stimulus import TILE_DRAWN, Stimulus, cell_states, heading, macro_lines, periphery_powered, supplies
+from stimulus import MACRO_OPTIONS, TILE_DRAWN, Stimulus, cell_states, heading, macro_lines, periphery_powered, supplies
 
 PERIOD_NS = 10.0
 SETTLE_S = 0.05
@@ -106,7 +106,7 @@ def deck(split=False):
     nodes = ([f"x{name}.xarray.xt{tile}_{tile}.vgnd" for name in MACROS for tile in range(4)]
              + [f"x{name}.vddp" for name in MACROS])
     lines += [
-        ".option method=gear klu",
+        *MACRO_OPTIONS,
         ".save " + " ".join(f"v({node})" for node in nodes),
         ".save " + " ".join(f"i(vdd_{name}) i(vdda_{name}) i(vssa_{name}) i(vddh_{name})" for name in MACROS),
         "* no operating point: with every latch of the macro in it, it fell back on gmin stepping for over ten minutes,",
