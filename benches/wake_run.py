@@ -17,7 +17,7 @@ sys.path.insert(0, str(ROOT / "python"))
 import gen_wake  # noqa: E402
 from stimulus import checkerboard  # noqa: E402
 from vhr import state, wake  # noqa: E402
-from vhr.waves import WaveError  # noqa: E402
+from vhr.waves import WaveError, read_columns  # noqa: E402
 
 MODES = {"deep": "xt", "light": "xl"}
 INCLUDE = re.compile(r"^\.include\s+macro/(\w+)\.sp\s*$", re.IGNORECASE)
@@ -125,6 +125,15 @@ def entry_state(values, vdd):
             if name.endswith("_light") or name.startswith("xlight.") and not name.startswith("xlight.xcore.xarray.xt")}
 
 
+def supply_current_na(path, supply="vdd"):
+    """The current a supply source delivers at the last point of a DC sweep's table, nA; its branch must be there."""
+    names, data = read_columns(path, least_rows=2)
+    branch = f"{supply}#branch"
+    if branch not in names:
+        raise WaveError(f"{path}: no column {branch}")
+    return -1e9 * float(data[-1, names.index(branch)])
+
+
 def echoed(log, figures):
     for line in log.splitlines():
         match = ECHOED.match(line.strip())
@@ -143,7 +152,8 @@ def run_wake():
     if re.search(r"(gmin|source) stepping failed|transient op|falls back", log, re.IGNORECASE):
         raise WaveError("the deep-sleep operating point did not converge, see wake_deep.log")
     deep = deep_state(state.last_values(run / "wake_deep.txt", sweep="temp-sweep"), vdd)
-    figures = {"vddp_op_deep_mv": 1e3 * deep["xdeep.xcore.vddp"]}
+    figures = {"vddp_op_deep_mv": 1e3 * deep["xdeep.xcore.vddp"],
+               "i_macro_deep_dc_na": supply_current_na(run / "wake_deep.txt")}
     (run / "wake_deep_state.sp").write_text("\n".join(state.ic_lines(deep)) + "\n")
 
     probe = {}

@@ -124,3 +124,18 @@ def test_tile_state_fills_every_tile_of_the_light_macro():
 def test_tile_state_refuses_a_lost_cell():
     with pytest.raises(WaveError):
         wake_run.tile_state(sleeping_tile(lost=[("xl", 2, 3)]), VDD)
+
+
+def test_supply_current_is_the_last_sweep_point(tmp_path):
+    table = tmp_path / "wake_deep.txt"
+    table.write_text("temp-sweep vdd#branch v(x)\n27 -3e-9 1.2\n-40 -2.5e-10 1.1\n")
+    assert wake_run.supply_current_na(table) == pytest.approx(0.25)
+    table.write_text("temp-sweep vdd#branch v(x)\n27 -2.5e-10 1.2\n-40 -3e-9 1.1\n")
+    assert wake_run.supply_current_na(table) == pytest.approx(3.0)
+
+
+def test_supply_current_without_its_branch_fails(tmp_path):
+    table = tmp_path / "wake_deep.txt"
+    table.write_text("temp-sweep vbench#branch v(x)\n27 -3e-9 1.2\n-40 -2.5e-10 1.1\n")
+    with pytest.raises(WaveError):
+        wake_run.supply_current_na(table)
