@@ -17,7 +17,7 @@ turns off two edges after sleep entry. A small always-on block of the macro's ow
 (DS), raises ISO while VDDP is down or coming up, and drives the array's SLP, PARK and LIGHT_N and the RDY pin through
 isolation gates. ISO clamps every wordline and Q low, holds the write strobe low so that the write drivers' bitline
 pull-ups (on VDD with their well) hold the write bitlines, resets the row decoder's enable latches and holds the
-controller in reset. The whole macro then draws under 80 nA at ff_hot, of which the array is 49 nA. Light sleep keeps
+controller in reset. The whole macro then draws 77.7 nA at ff_hot, of which the array is 49.3 nA. Light sleep keeps
 the periphery powered and wakes a cycle sooner.
 
 Every block is a hand-written or script-typed SPICE subcircuit on the kit's sg13_lv devices, except the sleep
@@ -42,40 +42,47 @@ periphery is simulated as schematic with estimated wire loads.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 7a69b6d with an empty HOME, which ran
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 6d71164 with an empty HOME, which ran
 `signoff run signoff/sram.toml` and `signoff run signoff/tile.toml` (figures as the benches printed them, in the run
-folders under build/signoff/); the clean-clone run of 9a9b155 before it printed the same figure for every row. The tile is simulated as its extraction (Magic, capacitance only) in every bench, the
-periphery as schematic; the hold bench's measured cell is the cell's schematic core on the extracted tile's VGND, and
-the model bench's column and sleeping tile are the extracted tile, its other blocks schematics.
-Mismatch rows give mean minus three sigma of 30 fixed-seed samples. Every
-row of the specification is met, and so is the stretch figure at 0.9 V; the stretch figure of the deep-sleep current
-is not, and signoff prints it without gating. The run ended SIGNOFF PASS for sram and for tile, with every planted
-fault caught: see the run time below. docs/datasheet_rows.md lists every row at every corner,
-made from the same run.
+folders under build/signoff/). The tile is simulated as its extraction (Magic, capacitance only) in every bench, the
+periphery, the always-on block and the header as schematic; the hold bench's measured cell is the cell's schematic
+core on the extracted tile's VGND, and the model bench's column and sleeping tile are the extracted tile, its other
+blocks schematics. Mismatch rows give mean minus three sigma of 30 fixed-seed samples. Every row of the specification
+and of the project is met, and so is the stretch figure at 0.9 V; the stretch figure of the deep-sleep current per
+bit is not, and signoff prints it without gating. Of the planted faults, the wordline clamps' is not caught and is
+listed in signoff/pending (see the run time below). docs/datasheet_rows.md lists every row at every corner, made
+from the same run.
 
 | row | limit | figure | corner | bench [figure] |
 |---|---|---|---|---|
 | function_tt: bits read back | 512 | 512 | tt | func [bits_ok] |
-| function: bits read back | 512 | 512 at tt, ss_cold, ff_hot, sf_cold and fs_hot | every corner | func [bits_ok] |
+| function: bits read back, the deep hold with the periphery off | 512 | 512 at tt, ss_cold, ff_hot, sf_cold and fs_hot | every corner | func [bits_ok] |
 | func_setup (project's row): every other word written and read at the setup time | 128 | 128 at every corner | every corner | setup [bits_ok] |
-| read_access: RWL rise to sense output, 16-row column of extracted tiles | 4.0 ns | 0.857 ns (0.488 tt, 0.347 ff_hot, 0.685 sf_cold, 0.601 fs_hot) | ss_cold | read [t_access_ns] |
+| read_access: RWL rise to sense output, 16-row column of extracted tiles with the wire between them | 4.0 ns | 0.948 ns (0.536 tt, 0.379 ff_hot, 0.754 sf_cold, 0.659 fs_hot) | ss_cold | read [t_access_ns] |
 | hold_snm_deep, 1.08 V, -40 C and 85 C | 60 mV | 194.8 mV, worst at fs_hot 85 C; no sample lost of 300 | every corner | hold [snm_deep_mv] |
 | write_margin | 150 mV | 423.4 mV | ss_cold | write [write_margin_mv] |
 | sleep_current: array, footers and clamps per bit, extracted | 300 pA | 192.8 pA (all cells 0; 183.7 with all 1) | ff_hot | leak [i_bit_pa] |
 | tile_sleep_current: one extracted tile per bit | 300 pA | 183.1 pA | ff_hot | tile_leak [i_tile_bit_pa], signoff/tile.toml |
-| wake_time: release to first valid read, slower of deep and light | 40 ns | 32.07 ns deep, 22.09 ns light | ss_cold | wake [t_first_read_ns] |
+| macro_deep_current (project's row): the whole macro in deep sleep, periphery off, settled | 100 nA | 77.7 nA: array 49.3, header 8.95 with VDDP at 2.7 mV, the always-on block and the rest 19.4 | ff_hot | leak [i_macro_deep_na] |
+| light_sleep_current (reported) | none | 770.8 nA, the header carrying 676.8 of it | ff_hot | leak [i_macro_light_na] |
+| wake_time: release to first valid read, slower of deep and light | 40 ns | 34.98 ns deep (ISO falling just after a rise), 22.39 ns light | ss_cold | wake [t_first_read_ns] |
+| deep_release_iso (project's row): release to ISO falling from settled deep sleep | 6 ns | 2.50 ns (1.85 tt, 1.55 ff_hot, 2.22 sf_cold, 2.33 fs_hot) | ss_cold | wake [t_release_iso_deep_ns] |
 | retention_settled (project's row): every word after release from settled sleep | 512 | 512 at every corner | every corner | wake [bits_ok_settled] |
-| active_power at 100 MHz | 400 uW | 145.4 uW | tt | power [p_active_uw] |
+| wake_wordlines (project's row): highest wordline from a deep release to the first read | 100 mV | 19.9 mV at sf_cold, 13.6 to 18.9 at the others | every corner | wake [wl_powerup_deep_mv] |
+| powerup_bits (project's row): a column read back after a power-up with CLK high and the decoder's latches on a write | 64 | 64 at ss_cold and ff_hot | ss_cold, ff_hot | powerup [bits_ok] |
+| powerup_wordlines (project's row): highest wordline in that power-up | 100 mV | 12.0 mV ss_cold, 17.6 mV ff_hot | ss_cold, ff_hot | powerup [wl_powerup_max_mv] |
+| active_power at 100 MHz | 400 uW | 153.4 uW | tt | power [p_active_uw] |
+| header_drop (project's row): mean drop across the header at 100 MHz | 30 mV | 21.6 mV | tt | power [header_drop_mean_mv] |
 | sleep_current_stretch (stretch) | 150 pA | 192.8 pA, missed; out of reach after three attempts with a longer deep clamp, where the hold bench loses samples (design failures) | ff_hot | leak [i_bit_pa] |
 | retention_0v9 (stretch), 0.9 V | 60 mV | 146.0 mV, worst at fs_hot 85 C; no sample lost of 300 | every corner | hold [snm_deep_mv] |
-| periphery_leakage (reported) | none | 694.7 nA for the whole periphery | ff_hot | leak [i_periph_pa] |
+| periphery_leakage (reported): the whole macro less its array in deep sleep | none | 28.4 nA | ff_hot | leak [i_periph_pa] |
 | ctrl_bench: failed checks of the controller's bench, Icarus and Verilator | 0 | 0 | none | ctrl [failures] |
 | ctrl_reset: outputs unknown after reset, Icarus | 0 | 0 | none | ctrl [reset_unknowns] |
-| ctrl_setup_slack, routed, slow and fast, 5% derate | 0 ns | 2.279 ns, RDY's half-cycle path at slow | slow, fast Liberty | flow [setup_slack_ns] |
-| ctrl_hold_slack | 0 ns | 0.111 ns | slow, fast Liberty | flow [hold_slack_ns] |
+| ctrl_setup_slack, routed, slow and fast, 5% derate | 0 ns | 2.270 ns, RDY's half-cycle path at slow | slow, fast Liberty | flow [setup_slack_ns] |
+| ctrl_hold_slack | 0 ns | 0.107 ns | slow, fast Liberty | flow [hold_slack_ns] |
 | ctrl_route: violations after detailed routing | 0 | 0 | | flow [route_violations] |
-| model_access: the model's read access against the column's, RWL rise to sense output | 15 % | 8.79 % (model 0.782 ns, column 0.857 ns); 4.16 tt, 0.25 ff_hot, 7.90 sf_cold, 5.25 fs_hot | ss_cold | model [access_err_pct] |
-| model_leak (project's row): the model's deep-sleep current of a tile against the transistors' at 0 C, 1.14 V and 60 C, 1.26 V, points its fit left out | 15 % | 11.38 %; 6.58 tt, 1.88 ff_hot, 5.27 sf_cold, 2.97 fs_hot | ss_cold | model [leak_err_pct] |
+| model_access: the model's read access against the column's, RWL rise to sense output | 15 % | 6.22 %; 0.96 tt, 3.83 ff_hot, 5.30 sf_cold, 1.49 fs_hot | ss_cold | model [access_err_pct] |
+| model_leak (project's row): the worse of the model fit's own miss and its error at two held-out points, deep sleep of a tile | 15 % | 3.85 %; 2.73 tt, 1.93 ff_hot, 3.47 sf_cold, 2.20 fs_hot | ss_cold | model [leak_err_pct] |
 
 Hold margin at 1.08 V per corner and temperature, mean minus three sigma (same run):
 
@@ -87,74 +94,73 @@ Hold margin at 1.08 V per corner and temperature, mean minus three sigma (same r
 | sf_cold | 248.6 mV | 241.0 mV |
 | fs_hot | 232.8 mV | 194.8 mV |
 
-The settled VGND that the wake bench starts from, from an operating point of one sleeping extracted tile, is 370 mV
-(deep) and 305 mV (light) at ss_cold and 296 and 237 mV at ff_hot; it drifts by less than 3 uV before the release.
-Light sleep wakes one cycle sooner at every corner (31.27 and 21.26 ns at tt). At the end of func's 1 us holds VGND
-has only reached -50 to -63 mV at the cold corners and tt, where the footer's turn-off couples it below ground, 34 to
-35 mV at fs_hot and 95 mV at ff_hot, so func tests retention near full supply and settled retention is the wake
-bench's. While a row is written, the VGND of the tiles on that row rises to 278 mV at tt and 329 mV at ff_hot (func
-[vgnd_write_peak_mv]): the four cells that flip in each tile draw their crossover current through the narrow stacked
-footer. The highest unselected wordline during any access is 58 mV at ff_hot (func [wl_unselected_max_mv]; 55 mV in
-setup), coupled from the selected one along the extracted tile.
+The deep macro in the wake bench starts from its settled deep sleep at DC: VGND 370 mV and VDDP 142 mV at ss_cold,
+296 mV and 2.7 mV at ff_hot; the light one from the operating point of one sleeping tile (VGND 305 mV at ss_cold,
+237 mV at ff_hot). Deep sleep wakes in 33.40 ns at tt and light sleep in 21.47. At the end of func's 1 us deep hold
+VDDP has fallen only to about 0.78 V at tt (a short power cycle; ISO is up the whole time) and VGND has reached -57
+to 58 mV; at the end of the light hold -63 to 95 mV, so func tests retention near full supply and settled retention
+is the wake bench's. While a row is written, the VGND of the tiles on that row rises to 287 mV at tt and 345 mV at
+ff_hot (func [vgnd_write_peak_mv]). The highest unselected wordline during any access is 49.8 mV at ff_hot (func
+[wl_unselected_max_mv]; 50.1 mV in setup). WSTB falls at least 0.197 ns after the written wordline at ff_hot
+(func [wl_wstb_gap_min_ns]; 0.266 ns tt, 0.415 ns ss_cold), now that the replica wordline carries the extracted
+wordline's load.
 
-The deep-sleep split per bit at ff_hot (`make split`, tile_split on the schematic, all cells in a checkerboard;
-that run's output is not committed and the commit it ran on is not recorded) is
-27 pA in the off pull-ups, 118 pA in the off pull-downs, 4 pA in the access devices, 5 pA of read-port gate current,
-11 pA in the footer and 3 pA in its driver; the clamps return 171 pA. The periphery's leakage (row decoder, write
-drivers, read columns, controller and buffers) is more than ten times the array's and has no limit in the
-specification. The corners' crossings are recorded in docs/crossings.md.
+In deep sleep at ff_hot the always-on block draws 9.8 nA and the header 9.1 nA (`make split`, leak_split on the
+schematic, on the tree of df61709 with the SLEEP pull-up at its present length; the run's output is not committed);
+the datasheet gives the device-by-device split. The tile's own split per bit at ff_hot (tile_split on the schematic,
+an earlier run whose commit is not recorded) is 27 pA in the off pull-ups, 118 pA in the off pull-downs, 4 pA in the
+access devices, 5 pA of read-port gate current, 11 pA in the footer and 3 pA in its driver; the clamps return 171 pA.
+The corners' crossings are recorded in docs/crossings.md; they were not rerun for the periphery's new supply.
 
 The function bench at tt (same run, extracted tile): the checkerboard is written, held 1 us in deep sleep with the
-clock stopped, read back, then the inverse is written, held 1 us in light sleep and read back.
+clock stopped and the periphery switched off (VDDP decays, ISO up), read back, then the inverse is written, held 1 us
+in light sleep and read back.
 
 ![func at tt](docs/plots/func_tt.png)
 
 ## Run time
 
-The clean-clone `.ci/run` above took 44.0 min of wall time on this machine's 8 cores and 291 core-minutes of user
-time (`/usr/bin/time`): build, tests and the rule script 33 s, `signoff run signoff/sram.toml` 43.3 min (its benches
-38.8 min, the planted faults 4.5 min), `signoff run signoff/tile.toml` 11 s. signoff runs one ngspice thread a run and
-fills the cores; the five func runs set the floor. Core-minutes below are each bench's runs summed, from their run
-folders' file times, so they include the slowing of a full machine.
+The clean-clone `.ci/run` above took 59.4 min of wall time on this machine's 8 cores and 374 core-minutes of user
+time (`/usr/bin/time`), while other runs of this change shared the machine (the five-corner leak and latch bank runs
+of the datasheet and a split): build, tests and the rule script about 1 min, `signoff run signoff/sram.toml` 58.6 min
+(its benches 50.5 min, the planted faults 8.1 min), `signoff run signoff/tile.toml` 14 s. That is over the 300
+core-minutes and at the 60 min that CI is planned for on 8 cores. signoff runs one ngspice thread a run and fills
+the cores; the five func runs set the floor. Core-minutes below are each bench's runs summed, from their run folders'
+file times, so they include the slowing of a full machine.
 
 | bench | runs | core-minutes | longest run |
 |---|---|---|---|
-| func | 5 corners | 99.9 | 21.2 min |
-| wake (tile operating point, both macros' sleep entry, release) | 5 corners | 72.7 | 16.1 min |
-| hold | 600 samples (two rows, 5 corners, 2 temperatures) | 53.8 | 0.2 min |
-| setup | 5 corners | 24.6 | 5.2 min |
-| model (block decks, the column's first read, the model in Icarus) | 5 corners | 7.8 | 2.1 min |
-| read | 5 corners | 7.1 | 1.5 min |
-| power | tt | 6.0 | 6.0 min |
-| leak | ff_hot | 2.1 | 2.1 min |
-| write | 30 samples | 1.4 | 0.1 min |
-| flow (stock OpenROAD flow on the controller) | one | 1.0 | 1.0 min |
-| ctrl (controller bench, Icarus and Verilator, gate-level) | one | 0.6 | 0.6 min |
-| planted faults: read under rdsense_no_keeper and under rdsense_strong_keeper, ctrl under ctrl_sync_one_flop | 5, 5, 1 | 15.0 | 1.7 min |
+| func | 5 corners | 149.1 | 31.1 min |
+| wake (deep macro's DC sweep, a release probe, tile operating point, light macro's sleep entry, release) | 5 corners | 90.8 | 19.5 min |
+| hold | 600 samples (two rows, 5 corners, 2 temperatures) | 51.9 | 0.2 min |
+| setup | 5 corners | 34.2 | 7.2 min |
+| read | 5 corners | 11.6 | 2.5 min |
+| model (block decks with the powered-down periphery, the column's first read, the model in Icarus) | 5 corners | 11.3 | 3.7 min |
+| powerup | ss_cold, ff_hot | 5.9 | 3.0 min |
+| leak (three macros) | ff_hot | 5.6 | 5.6 min |
+| power | tt | 5.2 | 5.2 min |
+| write | 30 samples | 1.3 | 0.1 min |
+| flow (stock OpenROAD flow on the controller) | one | 0.9 | 0.9 min |
+| ctrl (controller bench, Icarus and Verilator, gate-level) | one | 0.9 | 0.9 min |
+| planted faults: read under rdsense_no_keeper and rdsense_strong_keeper, ctrl under ctrl_sync_one_flop, powerup under rowdec_no_enable_reset and rowdec_no_wl_clamp | 5, 5, 1, 2, 2 | 48.1 | 6.3 min |
 | tile: DRC, LVS, extraction, tile_leak, planted layout fault | | under 0.5 | |
 
-The earlier clean-clone run of 4e3e459 took 97.8 min and 647 core-minutes, and the landing after it ran past CI's 120
-min. Three things changed since. The whole-macro benches (func, setup, wake) now run Newton at reltol 1e-4 with trtol
-70 (was the default 7), which puts the step's truncation bound, reltol times trtol, back at ngspice's default and
-halves their time points; their figures moved by at most 4.1 mV and 0.06 ns (design failures: timestep too small in
-the function bench at ss_cold). The controller's synthesis no longer hangs in a planted fault's copy, which had cost
-that run's faults 10 min (design failures: planted faults that signoff did not count as caught). And the machine's
-speed varies from day to day: on 2026-12-24 the same hold deck, from 4e33231 and from the tree of that day, took about
-14 s a sample on one core, against 3.5 s in an earlier run and 5.4 s in the run above, and func with the present
-solver settings took 26, 24 and 25 min at ss_cold, ff_hot and sf_cold against 21.2, 18.9 and 20.0 here. Scaled by those
-ratios, this run would take about 60 min on 8 cores on a slow day (an estimate, not a run).
+Against the run of 7a69b6d (44.0 min, 291 core-minutes) the growth is the periphery's own supply. func went from 99.9
+to 149.1 core-minutes and wake from 72.7 to 90.8: the whole-macro transients now run at trtol 20 (a truncation bound
+of 2e-3, against 7e-3 before), because at the old bound the sleep entry stopped on a timestep too small at ss_cold
+with the periphery on its header (design failures); the deep hold also powers the periphery down. The new benches
+(powerup, the two planted faults on it) add 24 core-minutes. A bound of 3.5e-3 passed the failing ss_cold entry but
+was not tried at every corner; it is the first saving to try.
 
-Outside CI, `make compare` runs footer_hv (about 1 core-minute a corner), latch_bank (0.9 to 1.5) and leak (2.4 to
-2.8) at the five corners, and periph_area.py in under a second; `make datasheet` takes under a minute.
+Of the planted faults, rdsense_no_keeper and rdsense_strong_keeper are caught by read_access, ctrl_sync_one_flop by
+ctrl_bench, rowdec_no_enable_reset by powerup_wordlines (a wordline at 1.08 V at ss_cold and 1.32 V at ff_hot) and
+the tile's planted layout fault by signoff/tile.toml. rowdec_no_wl_clamp is not caught (66.6 and 67.0 mV against the
+100 mV that powerup_wordlines allows) and stands in signoff/pending as a listed miss; signoff therefore ends
+SIGNOFF OPEN for sram, with that item open, and SIGNOFF PASS for tile.
 
-Of the planted faults, rdsense_no_keeper is caught by read_access at ff_hot and fs_hot (1000 ns, the figure of a
-wrong read), rdsense_strong_keeper by read_access at sf_cold (1000 ns), ctrl_sync_one_flop by ctrl_bench (486080
-failed checks), and the tile's planted layout fault by signoff/tile.toml. Two of them went uncaught in the run of
-4e3e459: rdsense_strong_keeper was then entered against model_access, where the model, fitted to the same blocks,
-follows a slower keeper, and ctrl_sync_one_flop stalled in Yosys. The stall's cause: the synthesis recipe put ABC's
-temporary folder in the tree's build folder, and in signoff's copy of the tree under /var/tmp that path is long
-enough (36 characters or more) that, with TERM unset, ABC hangs for good. The recipe now uses a fresh short folder
-under /tmp.
+Outside CI, `make compare` runs footer_hv (about 1 core-minute a corner), latch_bank (0.9 to 1.5) and leak at the
+five corners, and periph_area.py in under a second; `make datasheet` takes under a minute; `make wake-clock` runs two
+wake benches at ss_cold (about 15 core-minutes each).
 
 ## Layout
 
@@ -205,8 +211,9 @@ A synchronous macro's wake is counted in clock edges. From light sleep the first
 the release (SLEEP seen at the first, RDY at the fall after it). From deep sleep the release starts the power-up at
 once; ISO falls 2.7 ns later at ss_cold, the controller leaves reset at the second rise after ISO falls and the first
 read is at the third. At the worst release phase (ISO falling just after a rise) the deep wake is release to ISO plus
-three periods plus CLK to Q, so 40 ns holds up to a period of about 11.5 ns (87 MHz) deep and 18.5 ns light at
-ss_cold; the datasheet gives the runs.
+three periods plus CLK to Q, so at ss_cold 40 ns holds up to a period of 11.67 ns (85.7 MHz) deep and 18.81 ns
+(53.2 MHz) light: the wake bench gives 34.98 / 22.39 ns at 10 ns, 42.49 / 27.39 ns at 12.5 ns and 64.98 / 42.39 ns
+at 20 ns (`make wake-clock`, on the tree of 0136221); the last two deep figures and the 20 ns light one miss 40 ns.
 
 ## Operation
 
@@ -262,11 +269,16 @@ current on the schematic, `make crossings` runs each block's shortest bench at t
 `make check-hold-core` checks that a change to the cell's netlist reaches the hold figure, `make compare` runs the
 datasheet's two comparisons (benches/compare/) and the periphery's area estimate, and `make datasheet BUILD=build/signoff`
 draws the datasheet's curves and per-corner rows from a whole sign-off run (scripts/plot_datasheet.py).
+`make wake-clock` runs the wake bench at ss_cold with 12.5 and 20 ns clock periods, and `make wake-phase` with the
+deep release 2.5, 5 and 7.5 ns later in a 10 ns period than the worst phase.
 
 The whole-macro benches start from the cells' initial states under reset with no operating point, because an
-operating point of the whole macro fell back on gmin stepping for over ten minutes. The wake bench is a command
-(benches/wake_run.py): it takes the settled sleep state from an operating point of one sleeping tile, runs both
-macros' sleep entry, and starts the release from the entry's state with every tile at the settled one. signoff renames
+operating point of the whole macro with its periphery powered fell back on gmin stepping for over ten minutes. The
+wake bench is a command (benches/wake_run.py). The deep macro starts from its settled deep sleep at DC: an operating
+point at 27 C carried to the corner's temperature by a DC sweep of temperature (a direct operating point fails at
+-40 C). A short release from that state gives the time from release to ISO falling, and the deep macro's release in
+the wake run is then placed so that ISO falls 0.1 ns after a CLK rise. The light macro starts from its own sleep
+entry with every tile at the operating point of one sleeping tile. signoff renames
 a drawn tile's inner nets only one level below the deck's own instance of the tile, so the typed-out decks name the
 cells' nets deep in the macro as the extraction does (xc0_0_q).
 
@@ -274,14 +286,14 @@ cells' nets deep in the macro as the extraction does (xc0_0_q).
 
 | path | content |
 |---|---|
-| cells/ | leaf blocks: bit cell and its open-gate core, gate block, row decoder (typed out by gen_rowdec.py), write driver, read column |
+| cells/ | leaf blocks: bit cell and its open-gate core, gate block, row decoder (typed out by gen_rowdec.py), write driver, read column, header (vhr_psw.sp), always-on block (vhr_aon.sp) |
 | macro/ | tile, array and macro top, typed out by gen_netlists.py and gen_top.py |
 | layout/ | the tile's klayout.db script and the script of its picture |
 | rtl/vhr_ctrl.sv | sleep controller |
 | tb/ | the controller's self-checking bench, reset test and gate-level late-flop cases (Icarus and Verilator), run by benches/ctrl_run.py |
 | model/ | real-number SystemVerilog model of the macro (vhr_sram_model.sv) and its sweep over temperature and supply (sweep.py) |
 | flow/ | the stock OpenROAD flow on the controller (config, constraints, run.py) |
-| benches/ | signoff benches; func, setup, leak, wake and power are typed out by their gen_*.py from stimulus.py; wake_run.py runs the wake bench |
+| benches/ | signoff benches; func, setup, leak, wake, power and powerup are typed out by their gen_*.py, most from stimulus.py; wake_run.py runs the wake bench |
 | benches/blocks/ | each block's own bench |
 | benches/model/ | the model bench's block decks and testbench, run by benches/model_run.py |
 | benches/compare/ | the datasheet's comparisons: hv footer, latch bank, periphery area |

@@ -2,11 +2,12 @@
 
 This datasheet is kept in docs/, the project's one documentation folder. Each figure names the run that made it and
 whether it comes from the model, the schematic or the extracted tile. The sign-off figures come from the clean-clone
-`.ci/run` of commit 7a69b6d (`signoff run signoff/sram.toml` and `signoff/tile.toml`); its curves and the per-corner
+`.ci/run` of commit 6d71164 (`signoff run signoff/sram.toml` and `signoff/tile.toml`); its curves and the per-corner
 table docs/datasheet_rows.md were drawn from that run by `make datasheet BUILD=...` (scripts/plot_datasheet.py). In
 the run's values the netlist reads "schematic" wherever any block of a bench is a schematic: the read, hold, leak,
-func, setup, wake and power benches simulate the drawn tile as its extraction and the periphery as schematic; the
-model bench's column and sleeping tile are the extracted tile, its other blocks schematics.
+func, setup, wake, power and powerup benches simulate the drawn tile as its extraction and the periphery, the
+always-on block and the header as schematic; the model bench's column and sleeping tile are the extracted tile, its
+other blocks schematics.
 
 ## What it is
 
@@ -41,30 +42,31 @@ bitlines, and resets the row decoder's RE and WE latches.
 
 | quantity | value | source |
 |---|---|---|
-| setup of A, RE, WE, D before CLK rise | 0.5 ns: every other word written and read back with every input arriving exactly 0.5 ns before the rise at the bench's sources, ahead of its sg13g2_buf_1 input and sg13g2_buf_4 clock drivers, so not exactly at the pins, 128 of 128 bits at every corner | setup bench, schematic periphery on the extracted tile (`signoff run signoff/sram.toml`, run of 7a69b6d) |
+| setup of A, RE, WE, D before CLK rise | 0.5 ns: every other word written and read back with every input arriving exactly 0.5 ns before the rise at the bench's sources, ahead of its sg13g2_buf_1 input and sg13g2_buf_4 clock drivers, so not exactly at the pins, 128 of 128 bits at every corner | setup bench, schematic periphery on the extracted tile (`signoff run signoff/sram.toml`, run of 6d71164) |
 | hold after CLK rise | inputs may move 0.1 ns after each edge at the bench's sources, ahead of its drivers, so not exactly at the pins (func bench's awkward edges, 512 of 512 bits at every corner) | func bench, same run |
-| RWL rise to sense output | 0.857 ns ss_cold, 0.488 tt, 0.347 ff_hot, 0.685 sf_cold, 0.601 fs_hot (limit 4 ns) | read bench, column of extracted tiles, run of 7a69b6d |
-| CLK rise to Q | 1.23 ns tt, 1.91 ss_cold, 0.93 ff_hot, 1.57 sf_cold, 1.54 fs_hot, from the model (at tt: wordline 0.43 ns + access 0.47 ns + latch and driver 0.34 ns) | model, parameters from the model bench's block runs (periphery as schematic, column on the extracted tile) at each corner, run of 7a69b6d |
-| wake, SLEEP released to first valid read | deep / light: 32.07 / 22.09 ns ss_cold (limit 40 ns), 31.27 / 21.26 tt, 30.92 / 20.92 ff_hot, 31.70 / 21.69 sf_cold, 31.62 / 21.64 fs_hot; the model gives 31.8 / 21.8 at ss_cold | wake bench, extracted tile, run of 7a69b6d; model bench |
+| RWL rise to sense output | 0.948 ns ss_cold, 0.536 tt, 0.379 ff_hot, 0.754 sf_cold, 0.659 fs_hot (limit 4 ns), with the wire between abutted tiles | read bench, column of extracted tiles, run of 6d71164 |
+| CLK rise to Q | 1.34 ns tt, 2.08 ss_cold, 1.01 ff_hot, 1.70 sf_cold, 1.68 fs_hot at each corner's supply, from the model | model, parameters from the model bench's block runs at each corner, run of 6d71164 (`make datasheet`'s sweeps) |
+| wake, SLEEP released to first valid read, CLK at 10 ns | deep / light: 34.98 / 22.39 ns at ss_cold (limit 40 ns), with the deep release placed so that ISO falls just after a CLK rise, the worst phase; the deep wake is 3 CLK rises after ISO falls, ISO falling 2.50 ns after the release; the light wake is 2 rises after the release | wake bench, extracted tile, `signoff sim signoff/sram.toml wake --corner ss_cold` on the tree of 0136221 |
+| wake over the clock period, ss_cold | deep / light: 34.98 / 22.39 ns at 10 ns, 42.49 / 27.39 ns at 12.5 ns (deep misses 40 ns), 64.98 / 42.39 ns at 20 ns (both miss); 40 ns holds up to a period of 11.67 ns (85.7 MHz) deep and 18.81 ns (53.2 MHz) light. The model gives 34.35 / 21.98, 41.85 / 26.98 and 64.35 / 41.98 ns and 11.88 / 19.01 ns | `make wake-clock` (the wake bench at ss_cold at 12.5 and 20 ns) on the tree of 0136221; model bench at ss_cold |
 | reset release to RDY = 1 | the second CLK rise after RST_N rises releases the controller; RDY rises at the fall after it | controller RTL, ctrl bench |
 
 Over the supply range the transistor benches run at one supply a corner, and CI has no time for more; the table below
 is the model's alone (model/sweep.py on the parameters that the model bench fitted at each corner in the run of
-7a69b6d, as `make datasheet` runs it). The model's delays scale as C V / I with the read stack's current; they carry
-no temperature term of their own, so each corner's row holds at that corner's temperature. Wake is deep / light, at
-100 MHz.
+6d71164, as `make datasheet` runs it; tt interpolated to 27 C between the sweep's 25 and 30 C). The model's delays
+scale as C V / I with the read stack's current; they carry no temperature term of their own, so each corner's row
+holds at that corner's temperature. Wake is deep / light, at 100 MHz, with the deep wake's release to ISO from the
+model bench's power-up block run at that corner.
 
 | corner (its temperature) | wake at 1.08 V | wake at 1.20 V | wake at 1.32 V | CLK to Q at 1.08 / 1.20 / 1.32 V |
 |---|---|---|---|---|
-| tt (27 C) | 31.46 / 21.46 ns | 31.13 / 21.13 ns | 30.95 / 20.95 ns | 1.56 / 1.23 / 1.05 ns |
-| ss_cold (-40 C) | 31.81 / 21.81 ns | 31.35 / 21.35 ns | 31.11 / 21.11 ns | 1.91 / 1.45 / 1.21 ns |
-| ff_hot (85 C) | 31.19 / 21.19 ns | 30.96 / 20.96 ns | 30.83 / 20.83 ns | 1.29 / 1.06 / 0.93 ns |
-| sf_cold (-40 C) | 31.47 / 21.47 ns | 31.12 / 21.12 ns | 30.93 / 20.93 ns | 1.57 / 1.22 / 1.03 ns |
-| fs_hot (85 C) | 31.44 / 21.44 ns | 31.20 / 21.20 ns | 31.05 / 21.05 ns | 1.54 / 1.30 / 1.15 ns |
+| tt (27 C) | 33.36 / 21.60 ns | 33.00 / 21.24 ns | 32.81 / 21.04 ns | 1.70 / 1.34 / 1.14 ns |
+| ss_cold (-40 C) | 34.35 / 21.98 ns | 33.85 / 21.47 ns | 33.59 / 21.22 ns | 2.08 / 1.57 / 1.31 ns |
+| ff_hot (85 C) | 32.77 / 21.30 ns | 32.53 / 21.05 ns | 32.38 / 20.91 ns | 1.40 / 1.15 / 1.01 ns |
+| sf_cold (-40 C) | 33.72 / 21.60 ns | 33.33 / 21.22 ns | 33.13 / 21.02 ns | 1.70 / 1.32 / 1.12 ns |
+| fs_hot (85 C) | 33.80 / 21.58 ns | 33.53 / 21.31 ns | 33.37 / 21.15 ns | 1.68 / 1.41 / 1.25 ns |
 
-At each corner's own supply (1.2 V tt, 1.32 V ff_hot, 1.08 V the others) the model's deep wake lies 0.09 to 0.26 ns
-below the wake bench's on the extracted tile (31.81 against 32.07 ns at ss_cold); where that difference comes from was
-not studied.
+At ss_cold and 1.08 V the model's deep wake (34.35 ns) lies 0.63 ns below the wake bench's on the extracted tile
+(34.98 ns), and its light wake 0.41 ns below (21.98 against 22.39 ns); the difference was not studied.
 
 ## Mode sequence
 
@@ -90,23 +92,25 @@ not studied.
 Every row of the specification and of the project at every corner, with its limit, worst figure and verdict, is in
 docs/datasheet_rows.md (generated from the run above). All rows are met; of the stretch figures, the deep-sleep current
 of 150 pA a bit is missed (192.8 pA at ff_hot); the hold margin at 0.9 V is met, 146.0 mV at worst (fs_hot, 85 C)
-against 60 mV, on all 300 samples.
+against 60 mV, on all 300 samples. The whole macro in deep sleep draws 77.7 nA at ff_hot (row macro_deep_current,
+at most 100 nA) and 770.8 nA in light sleep.
 
 ## Curves
 
 Read access from RWL rise to the sense output against supply: the model's curve at each corner's temperature
 (model/sweep.py on the parameters the model bench fitted at that corner) and the transistors' figures at the corner's
-own supply (the read bench's column and the model bench's own copy of it; they coincide). The model lies 4.2 to 8.8 %
-below the transistors at tt, ss_cold, sf_cold and fs_hot and 0.25 % above them at ff_hot (row model_access);
+own supply (the read bench's column and the model bench's own copy of it; they coincide). The model misses the
+transistors by 0.96 to 6.22 % over the five corners (row model_access; the plot shows on which side);
 away from the corner's supply the curve is the model's
 alone.
 
 ![read access](plots/read_access.png)
 
 Deep- and light-sleep current per bit against temperature at 1.08, 1.2 and 1.32 V, for the tt and ff processes: the
-model's curves, the tile points it was fitted on (filled) and the two points its fit left out (open, row model_leak,
-worst 11.4 % at ss_cold), with the leak bench's whole-array figure at ff_hot (star). The curves between the points are
-the model's.
+model's curves (a floor plus an exponential, fitted per corner and mode), the tile points it was fitted on (filled)
+and the two points its fit left out (open); row model_leak takes the worse of the fit's own miss and the held-out
+error, 3.85 % at worst (ss_cold). The leak bench's whole-array figure at ff_hot is the star. The curves between the
+points are the model's.
 
 ![sleep current](plots/sleep_current.png)
 
@@ -149,31 +153,58 @@ that sets the wake row, both on the schematic; the extracted tile's lv footer ta
 and it costs a thick-oxide island in each tile. The lv stack gives the same retention current
 with one oxide and no island.
 
+## Deep sleep at ff_hot, device by device
+
+`make split` (leak_split on the schematic at ff_hot, on the tree of df61709; the run's output is not committed) gives
+every device of the always-on block and the header in deep sleep, cells all at 0, VDDP settled at 3 mV. The block
+draws 9.8 nA from VDD and the header 9.1 nA, against 10 nA each in the plan's budget. The largest currents, as the
+drain current of the device named:
+
+| device | role | state in deep sleep | current |
+|---|---|---|---|
+| XHDR (vhr_psw) | header, 20 um at L = 0.3 um | off, VDD - VDDP across it | 9.07 nA |
+| XISP | ISO driver's pull-up | on: it carries the gate current of the 67 clamp and reset nmos that ISO holds on, and its own stack's leakage | 4.25 nA |
+| XDSN1 to XDSN3 | DS latch's clear stack (SLEEP, RST_N, DS in series) | on: they carry DSB's off pull-ups | 0.95 to 1.05 nA |
+| XPDP, XLDP, XSDP | PARK, LIGHT_N and SLP drivers' pull-ups | on: they carry their lines' stacked off pull-downs and gates | 0.41 to 0.58 nA |
+| XRNP2, XRNN1, XRNN2 | the controller's reset gate (RST_N AND NOT ISO) | stack off / on | 0.49 to 0.54 nA |
+| XHGP | header gate driver's pull-up | on: it carries the 1 um stack below it | 0.52 nA |
+| XRYN | RDY pin driver's pull-down | on: it carries the RDY driver's off pull-up | 0.50 nA |
+| every other device | | | 0.40 nA or less each |
+
 ## Against the latches it replaces
 
 Bench latch_bank (`make compare`: `signoff sim signoff/sram.toml latch_bank --schematic` at the five corners): 256 of
 the kit's sg13g2_dlhq_1 holding a checkerboard with their gates closed, the state the sequencer's latch bank idles
 in; its current is the bank's own supply, read at 1 ns and at 10 ns of a transient from the held state (they agree
-within 0.001 %). The macro's side is the leak bench at the same corners (`signoff sim signoff/sram.toml leak
---corner ...`, extracted tile, periphery as schematic): the array (cells, footers, clamps; the worse of all cells at
-0 and all at 1) and the periphery (row decoder, write drivers, read columns, controller, buffers) in deep sleep. Both
-run on this version.
+within 0.001 %). The macro's side is the whole macro, every supply current of it, in deep sleep with its periphery
+powered down and in light sleep with it powered: the leak bench at the same corners (`signoff sim signoff/sram.toml
+leak --corner ...`, extracted tile, periphery as schematic, a 50 ms transient from sleep entry, the worse of all cells
+at 0 and all at 1 for deep sleep, all at 0 for light sleep), run on the tree of 6d71164 with the latch bank.
 
-| corner | latch bank, per bit | latch bank, 256 bits | macro array, per bit | macro array, 256 bits | periphery | array + periphery (per bit) | bank / (array + periphery) |
+| corner | latch bank, 256 bits | macro, deep sleep | of which array | of which header | macro, light sleep | bank / deep | bank / light |
 |---|---|---|---|---|---|---|---|
-| tt | 298 pA | 76.2 nA | 7.59 pA | 1.94 nA | 12.9 nA | 14.8 nA (57.8 pA) | 5.1 |
-| ss_cold | 12.7 pA | 3.25 nA | 0.704 pA | 0.180 nA | 0.644 nA | 0.824 nA (3.22 pA) | 3.9 |
-| ff_hot | 17.3 nA | 4.43 uA | 193 pA | 49.3 nA | 695 nA | 744 nA (2.91 nA) | 6.0 |
-| sf_cold | 64.8 pA | 16.6 nA | 3.18 pA | 0.815 nA | 3.06 nA | 3.88 nA (15.1 pA) | 4.3 |
-| fs_hot | 2.11 nA | 539 nA | 39.4 pA | 10.1 nA | 93.1 nA | 103 nA (403 pA) | 5.2 |
+| tt | 76.2 nA | 3.08 nA | 1.94 nA | 0.12 nA | 15.8 nA | 25 | 4.8 |
+| ss_cold | 3.25 nA | 0.265 nA (VDDP not settled, see below) | 0.180 nA | 0.0001 nA | 0.948 nA | 12 | 3.4 |
+| ff_hot | 4.43 uA | 77.7 nA | 49.3 nA | 8.95 nA | 771 nA | 57 | 5.7 |
+| sf_cold | 16.6 nA | not measured by the leak bench (see below) | | | not measured | | |
+| fs_hot | 539 nA | 16.5 nA | 10.1 nA | 1.20 nA | 103 nA | 33 | 5.3 |
+
+In deep sleep VDDP settles where the header's off-current meets the powered-down periphery's leakage: 4.5 mV at tt,
+2.8 mV at fs_hot and 2.7 mV at ff_hot within the 50 ms. At the cold corners those currents are femtoamperes and VDDP
+takes seconds: at ss_cold it is still 156 mV and falling 51 mV over the last 25 ms of the run, and at sf_cold the
+transient stopped at 1.3 ms on a timestep too small (a bench clock buffer's inner node). The wake bench takes the deep
+state at DC instead (an operating point carried by a DC sweep of temperature), and its whole-macro current there is
+2.96 nA at tt, 0.256 nA at ss_cold (VDDP 142 mV), 76.5 nA at ff_hot, 1.12 nA at sf_cold (VDDP 52 mV) and 16.4 nA
+at fs_hot, with the cells on the checkerboard (the wake bench's wake_deep.txt, supply current at the sweep's last
+point, in the clean-clone `.ci/run` of 6d71164). Against it the latch bank draws 12.7 times more at ss_cold and
+14.9 times more at sf_cold.
 
 The latches' outputs Q are not loaded: the gate leakage of the logic a real bank would drive is not in its figure.
-The latch bank took 0.9 to 1.5 core-minutes a corner, leak 2.4 to 2.8 (`make compare`, and the latch bank again at
-ss_cold with its supply current written out: it settles within 0.5 ns of the release to 3.25 nA and stays there to
-10 ns, with the stored levels flat).
+The latch bank took 0.9 to 1.5 core-minutes a corner, and leak 3.4 core-minutes at ff_hot run alone.
 
-The array alone draws 18 to 90 times less than the latch bank; with its periphery the macro draws 4 to 6 times
-less. The periphery, not the array, sets the macro's shutdown current (design review L7).
+With its periphery switched off the macro draws 12 to 57 times less than the latch bank in deep sleep, and 3.4 to 5.7
+times less in light sleep, where the powered periphery sets its current as it set the whole deep-sleep current before
+(design review L7).
 
 Area per bit (`make compare`, benches/compare/periph_area.py):
 
@@ -188,4 +219,4 @@ buffers, 51 um²) and the controller at the flow's placed cell area (653 um²). 
 the active area the kit's PCell draws for it, and that sum is divided by the packing the drawn tile reaches (its 134
 devices' active is 12.0 % of its area): row decoder 2,184 um², write drivers 865 um², read columns 1,308 um². The
 kit's own standard cells pack their active at 28 to 51 %, so a periphery drawn as tightly as those would take about
-half this area; 49.6 um² a bit is the pessimistic figure.
+half this area; 49.6 um² a bit is the pessimistic figure. The estimate predates the always-on block (64 devices) and the header (one 20 um device), which it leaves out.

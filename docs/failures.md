@@ -350,14 +350,15 @@ which light sleep would draw.
 
 The power-up bench starts the row decoder's latches on a write of row 5 at VDDP's low level (100 mV) with .ic. With
 ISO's reset of the RE and WE latches removed (the planted fault rowdec_no_enable_reset) the address latches powered
-up on row 2 instead, and the write strobe never followed: every bit still read back, while a wordline rose to 1.09 V
+up on row 2 instead, and the write strobe never followed: every bit still read back, while a wordline rose to 1.08 V
 at ss_cold and 1.32 V at ff_hot. The latches' contents at power-up are the simulator's choice, not the start's. The
 fault is caught by powerup_wordlines (at most 100 mV), not by powerup_bits.
 
 ## Wordline clamps that no bench can miss
 
-With the 32 wordline clamps removed, the highest wordline while the periphery powers up from deep sleep is 65 mV at
-ss_cold and ff_hot in the power-up bench and 60 mV at tt in the wake bench, against 9 to 17 mV with them. The rows
+With the 32 wordline clamps removed, the highest wordline while the periphery powers up from deep sleep is 66.6 mV
+at ss_cold and 67.0 mV at ff_hot in the power-up bench (the planted fault's run in the clean-clone `.ci/run` of
+6d71164) and 60 mV at tt in the wake bench, against 12.0 and 17.6 mV with them. The rows
 allow 100 mV, the bound on an unselected wordline during an access, so the planted fault rowdec_no_wl_clamp is not
 caught. With the enable latches reset by ISO nothing drives a wordline while VDDP comes up; the clamps hold only the
 ramp's coupling through the drivers, and a cell in deep sleep has its low node at VGND, 0.3 V above the wordline. The

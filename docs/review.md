@@ -2,7 +2,8 @@
 
 The plan was reviewed before the first circuit by reviewers who had only the specification and the plan (DR1 to
 DR12), a second time by reading (SR1 to SR3), and the first landing of the whole macro was reviewed by reading and by
-short runs of its benches (L1 to L9). Each finding was worked through as a concrete failing case. The table gives the
+short runs of its benches (L1 to L9). The complete macro was reviewed again (N1 to N5), and so was the plan for deep
+sleep with the periphery off (P1 to P5). Each finding was worked through as a concrete failing case. The table gives the
 case, its severity, the fix and the test or run that covers it. "Not run yet" names the part that is still missing;
 such a part stands in signoff/pending.
 
@@ -36,12 +37,12 @@ run is named, with the drawn tile simulated as its extraction and the periphery 
 | L8 | The written tiles' VGND rises on every write, printed nowhere | medium | func prints the peak VGND of the written tiles; the alternating read-write bench runs at ss_cold and ff_hot as a crossing | func `vgnd_write_peak_mv`; power bench `reads_ok`, docs/crossings.md | run (clean-clone `.ci/run` of 7a69b6d): 278 mV at tt, 329 mV at ff_hot; power reads 128 of 128 at ss_cold and ff_hot |
 | L9 | Two documentation folders and two review tables | low | One folder (docs/), one table (this one) | this file | done |
 | N2 | Read at ss_cold on a column of four extracted tiles: the drawn tile's bitlines (Metal3) and wordlines (Metal2) stop short of its edges, so the wire between abutted tiles was in no bench and the array's wire subcircuit was empty | medium | The crossing segments' estimate in the array's wire until the array is drawn: 4.0 um a tile on each bitline through the gate strip and 2.33 um on each wordline past the strap column, at each line's own fF per um of the extracted tile (Magic, capacitance only: 3.48 fF over 18.24 um of RBL, 0.19 fF/um), which adds 3.05 fF to each RBL, 2.48 and 2.93 fF to WBL and WBLB, 2.91 fF to each WWL and 2.80 fF to each RWL | read bench and every whole-macro bench through vhr_array | run: read_access at ss_cold 0.857 ns without the segments and 0.948 ns with them, +0.091 ns (`signoff sim signoff/sram.toml read --corner ss_cold -j 1`, on the trees of f0b3279 and 84a3ee6); the model bench was not rerun; the tile's own lines are not drawn to its edges yet |
-| N4 | A write at ff_hot on the extracted array: a cell on a high write wordline with both write bitlines at VDD loses its data, and WSTB may release the bitlines before the wordline is down | high | func prints `wl_wstb_gap_min_ns`, the smallest time over all writes from the written row's write wordline falling through VDD/2 to WSTB falling through VDD/2 (negative when WSTB falls first), and fails when either has no falling crossing in the write's cycle or the table lacks the column | func `wl_wstb_gap_min_ns`; tests/test_func.py | test: two writes with gaps of 0.30 and 0.12 ns in both orders give 0.12 ns, a WSTB falling 0.2 ns before the wordline gives -0.2 ns, a missing column, a missing crossing and a garbled column fail; not run on the func bench yet, whose deck does not save WSTB |
-| N1 | Deep wake at ss_cold with CLK at 50 MHz, SLEEP released just after a rise: about 62 ns (light about 42 ns); the datasheet gave the wake with no clock condition | high | The wake is stated in CLK rises, and the longest period at which 40 ns holds, deep and light, in the pin table, the datasheet and the README; the model gives the wake at 10, 12.5 and 20 ns periods; `make wake-clock` runs the wake bench at ss_cold at 12.5 and 20 ns | model bench figures `t_wake_*_12p5_ns`, `t_wake_*_20_ns`, `t_clk_max_*_ns`; `make wake-clock` | see the datasheet's wake table for the runs (the 20 ns run is a recorded miss) |
+| N4 | A write at ff_hot on the extracted array: a cell on a high write wordline with both write bitlines at VDD loses its data, and WSTB may release the bitlines before the wordline is down | high | func prints `wl_wstb_gap_min_ns`, the smallest time over all writes from the written row's write wordline falling through VDD/2 to WSTB falling through VDD/2 (negative when WSTB falls first), and fails when either has no falling crossing in the write's cycle or the table lacks the column | func `wl_wstb_gap_min_ns`; tests/test_func.py | test: two writes with gaps of 0.30 and 0.12 ns in both orders give 0.12 ns, a WSTB falling 0.2 ns before the wordline gives -0.2 ns, a missing column, a missing crossing and a garbled column fail; run (clean-clone `.ci/run` of 6d71164): the replica wordline now carries an extracted wordline's 27 fF of wire beside its gates; WSTB falls 0.197 ns after the written wordline at ff_hot at the least, 0.266 ns tt, 0.415 ns ss_cold, 0.346 ns sf_cold, 0.329 ns fs_hot, and every write reads back |
+| N1 | Deep wake at ss_cold with CLK at 50 MHz, SLEEP released just after a rise: about 62 ns (light about 42 ns); the datasheet gave the wake with no clock condition | high | The wake is stated in CLK rises, and the longest period at which 40 ns holds, deep and light, in the pin table, the datasheet and the README; the model gives the wake at 10, 12.5 and 20 ns periods; `make wake-clock` runs the wake bench at ss_cold at 12.5 and 20 ns | model bench figures `t_wake_*_12p5_ns`, `t_wake_*_20_ns`, `t_clk_max_*_ns`; `make wake-clock` | run: the wake bench at ss_cold gives 34.98 / 22.39 ns deep / light at 10 ns (clean-clone `.ci/run` of 6d71164), 42.49 / 27.39 ns at 12.5 ns and 64.98 / 42.39 ns at 20 ns (`make wake-clock` on the tree of 0136221): 40 ns holds to 11.67 ns deep and 18.81 ns light; the 12.5 ns deep and both 20 ns figures are recorded misses |
 | N3 | model_leak at ss_cold passed on its two held-out points (11.4 %) while the fit missed its own points by 17.5 % | medium | The row takes the larger of the fit's own worst miss and the held-out error; the fit is a floor plus an exponential, each with its own temperature and supply slopes | tests/test_model_run.py: a flat floor meeting an exponential (the old quadratic misses by over 15 %, the new form by under 2 %), the worse of two misses in both orders, missing and garbled points | run: model_leak at most 3.85 % (ss_cold) at the five corners, `signoff sim signoff/sram.toml model` on the tree of 2fdbe22 with the new fit |
 | N5 | The flow let SLP, PARK and LIGHT_N arrive 8 ns after the rise: PARK must be low before the fall, and SLP plus VGND's discharge must end before a light wake's first wordline | medium | PARK timed as a half-cycle path (required at the fall less the always-on block's 0.3 ns); SLP given an output delay of 5.8 ns (10 + 0.8 - 6.3 - 0.3 = 4.2 ns after the rise at most); ds 1 ns | flow report's paths for park and slp, checked by flow/run.py | run: slow corner, park 3.97 ns slack against the fall, slp 3.48 ns; fast corner 4.29 and 3.79 ns (`signoff sim signoff/sram.toml flow`) |
-| P1 | Deep sleep at ff_hot: write bitlines held at VDD while the write driver's pmos sit on VDDP forward-bias their drains and power VDDP up (about 650 nA) | high | The write drivers' four bitline pmos and their well on VDD; their gates are WSTB, held at VSS by an isolation clamp while ISO = 1, so the idle pull-ups hold the bitlines; Q clamped low | leak prints VDDP's settled level and the header's current; macro_deep_current | run: VDDP 2.7 mV and the header 8.95 nA at ff_hot, the whole macro 77.7 nA (leak, ff_hot) |
-| P2 | Deep wake at ss_cold with the release at the phase where the power-up just misses a rise: about 42 ns | high | Release to ISO fallen budgeted at 6 ns at ss_cold (row deep_release_iso); the wake bench releases so that ISO falls just after a rise, the worst phase; `make wake-phase` releases later in the period | wake bench `t_release_iso_deep_ns`, `t_first_read_deep_ns`; row deep_release_iso | run: release to ISO 2.68 ns at ss_cold (wake); `make wake-phase` not run |
-| P3 | CLK high across the power-up: the input latches power up closed with random contents, and a random WE fires a wordline and the write strobe | high | ISO resets the RE and WE latches to disabled and clamps every wordline | powerup bench (rows powerup_bits and powerup_wordlines at ss_cold and ff_hot); planted faults rowdec_no_enable_reset and rowdec_no_wl_clamp | run: 64 of 64 bits, highest wordline 8.9 and 13.9 mV; with the reset removed a wordline reaches 1.09 and 1.32 V (caught by powerup_wordlines); with the clamps removed 65 mV, below the row's 100 mV (a listed miss, see the failure note) |
+| P1 | Deep sleep at ff_hot: write bitlines held at VDD while the write driver's pmos sit on VDDP forward-bias their drains and power VDDP up (about 650 nA) | high | The write drivers' four bitline pmos and their well on VDD; their gates are WSTB, held at VSS by an isolation clamp while ISO = 1, so the idle pull-ups hold the bitlines; Q clamped low | leak prints VDDP's settled level and the header's current; macro_deep_current | run: VDDP 2.7 mV and the header 8.95 nA at ff_hot, the whole macro 77.7 nA (leak, clean-clone `.ci/run` of 6d71164) |
+| P2 | Deep wake at ss_cold with the release at the phase where the power-up just misses a rise: about 42 ns | high | Release to ISO fallen budgeted at 6 ns at ss_cold (row deep_release_iso); the wake bench releases so that ISO falls just after a rise, the worst phase; `make wake-phase` releases later in the period | wake bench `t_release_iso_deep_ns`, `t_first_read_deep_ns`; row deep_release_iso | run: release to ISO 2.50 ns at ss_cold and the deep wake 34.98 ns at the worst phase (clean-clone `.ci/run` of 6d71164, wake); `make wake-phase` not run |
+| P3 | CLK high across the power-up: the input latches power up closed with random contents, and a random WE fires a wordline and the write strobe | high | ISO resets the RE and WE latches to disabled and clamps every wordline | powerup bench (rows powerup_bits and powerup_wordlines at ss_cold and ff_hot); planted faults rowdec_no_enable_reset and rowdec_no_wl_clamp | run (clean-clone `.ci/run` of 6d71164): 64 of 64 bits, highest wordline 12.0 mV at ss_cold and 17.6 mV at ff_hot; with the reset removed a wordline reaches 1.08 and 1.32 V (caught by powerup_wordlines); with the clamps removed 66.6 and 67.0 mV, below the row's 100 mV (a listed miss in signoff/pending, see the failure note) |
 | P4 | Controller on wake from deep sleep: flops of two reset states need a dont_use cell; a short RST_N pulse in deep sleep is lost; SLEEP raised before ISO falls leaves the periphery on | high | ISO holds the controller in reset through its synchroniser (reset input RST_N AND NOT ISO, formed on VDD); the always-on block drives SLP, PARK and LIGHT_N from DS | controller bench with VDDP's flops unknown while ISO = 1, a 1 ns RST_N pulse with SLEEP high and low, SLEEP raised before ISO falls, CLK stopped after k+2; the flow's netlist checked for dont_use cells | run: 0 failures in Icarus, Verilator and at gate level; the planted synchroniser fault gives 1,103,931; no dont_use cell (`signoff sim signoff/sram.toml ctrl`, `flow`) |
-| P5 | Always-on block at ff_hot: 30 to 60 nA against its 10 nA with long-channel nmos | medium | Long-channel pmos, minimum-length nmos stacked where they are off in deep sleep, budgeted device by device | `make split`: leak_split prints every device of the always-on block and the header at ff_hot on the schematic | run: see the split in the datasheet's deep-sleep section |
+| P5 | Always-on block at ff_hot: 30 to 60 nA against its 10 nA with long-channel nmos | medium | Long-channel pmos, minimum-length nmos stacked where they are off in deep sleep, budgeted device by device | `make split`: leak_split prints every device of the always-on block and the header at ff_hot on the schematic | run: the always-on block 9.8 nA and the header 9.1 nA at ff_hot (`make split` on the tree of df61709); the whole macro 77.7 nA (leak, clean-clone `.ci/run` of 6d71164) |
