@@ -16,7 +16,9 @@ RDY_NS = 24.0               # the controller's RDY, as it leaves reset after ISO
 FIRST_READ_NS = 30.0
 COLUMNS = 4
 ROW = 5                     # the row whose write the latches hold
-VDDP_START_V = 0.1          # VDDP and the latches' high nodes start near VDDP's settled level in deep sleep
+# VDDP and the latches' high nodes start at 100 mV, between VDDP's settled levels in deep sleep at ff_hot (3 mV) and
+# ss_cold (142 mV)
+VDDP_START_V = 0.1
 # the other 12 tiles' share of a row: their access or read gates and extracted wire, per line
 WWL_REST_FF = 29
 RWL_REST_FF = 23

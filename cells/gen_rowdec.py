@@ -172,7 +172,8 @@ for grp, hi, lo in (("PA", "A1", "A0"), ("PB", "A3", "A2")):
         o(dev(f"X{n}IN", n, f"{n}N", "VSS", "n", S["pd_n"]))
 o("")
 
-o("* write wordlines, NAND3(PA, PB, WSI), driver for 26 fF and the clamp that ISO turns on")
+o("* write wordlines, NAND3(PA, PB, WSI), driver for about 41 fF (32 access gates, the extracted wire and the wire")
+o("* between tiles) and the clamp that ISO turns on")
 o("* every idle driver leaks through its pull-up, so it is 2.4 um at L = 0.18 um: a third of the off-current")
 o("* of a minimum-length device for 0.6 of its drive")
 for r in range(16):

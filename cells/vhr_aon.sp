@@ -30,7 +30,8 @@ XHGP HDRG DSB VDD VDD sg13_lv_pmos w=0.6u l=0.3u ng=1 ad=0.204p as=0.204p pd=1.8
 XHGN1 HDRG DSB HGA VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XHGN2 HGA DSB VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
-* VDDP level, VOKN = 1 while VDDP is low: three stacked nmos against a 0.6 um pmos put the trip near 0.6 VDD
+* VDDP level, VOKN = 1 while VDDP is low: three stacked nmos against a 0.6 um pmos put the trip at 0.54 to
+* 0.56 VDD (ff_hot, tt, ss_cold; a DC sweep of the block alone)
 XVKP VOKN VDDP VDD VDD sg13_lv_pmos w=0.6u l=0.3u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 XVKN1 VOKN VDDP VKA VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XVKN2 VKA VDDP VKB VSS sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u

@@ -222,7 +222,8 @@ XPB3N2 PB3S A2L VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=
 XPB3IP PB3 PB3N VDD VDD sg13_lv_pmos w=0.9u l=0.13u ng=1 ad=0.306p as=0.306p pd=2.48u ps=2.48u
 XPB3IN PB3 PB3N VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
-* write wordlines, NAND3(PA, PB, WSI), driver for 26 fF and the clamp that ISO turns on
+* write wordlines, NAND3(PA, PB, WSI), driver for about 41 fF (32 access gates, the extracted wire and the wire
+* between tiles) and the clamp that ISO turns on
 * every idle driver leaks through its pull-up, so it is 2.4 um at L = 0.18 um: a third of the off-current
 * of a minimum-length device for 0.6 of its drive
 XW0P1 W0N WSI VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u

@@ -233,7 +233,7 @@ SLP and PARK high from VDD, so nothing that VDDP loses matters: the controller's
 the isolation gates, and DS's set input is ignored while ISO = 1. VDDP then settles where the header's off-current
 meets the periphery's own leakage (3 mV at ff_hot, 142 mV at ss_cold). SLEEP = 0 clears DS at once, by level and over
 its set, without CLK; RST_N = 0 clears it too. The header turns on, SLP and PARK fall (VGND discharges while VDDP
-charges), and ISO falls once VDDP is above about 0.6 VDD (a three-nmos level detector). While ISO = 1 the controller's
+charges), and ISO falls once VDDP is above about 0.55 VDD (a three-nmos level detector). While ISO = 1 the controller's
 reset input is held low (RST_N AND NOT ISO, formed on VDD) and the row decoder's RE and WE latches are reset, so a
 latch that powers up closed with CLK high fires no wordline. The controller then leaves reset as after RST_N. SLEEP
 raised again before ISO falls is seen by the controller once it leaves reset, and deep sleep is entered again through
