@@ -24,7 +24,7 @@ run is named, with the drawn tile simulated as its extraction and the periphery 
 | DR10 | Deep-sleep current at ff_hot did not add up | high | Per-device budget: long pull-ups, minimum-length pull-downs, narrow stacked footer | leak bench at ff_hot; `make split` prints the per-device split on the schematic | run: 192.8 pA per bit (leak, extracted tile, clean-clone `.ci/run` of 7a69b6d; the stretch figure of 150 pA is missed). A trial with an 18.6 um deep clamp gave 140.9 pA but lost hold samples and a neighbour cell at 0.9 V, and with the hold bench's finer steps still 1 of 300 samples at 1.08 V and 11 of 300 at 0.9 V, so after three attempts it was not adopted (design failures: deep-sleep current above the stretch figure) |
 | DR11 | The swept cell's crossover current lifts VGND during the butterfly | high | The margin is taken with VGND left to the tile's own gate block at every point | hold bench prints VGND at the trip point | run (clean-clone `.ci/run` of 7a69b6d): VGND at the trip point printed at every corner and temperature (`vgnd_trip_q0_mv`, `vgnd_trip_q1_mv`) |
 | DR12 | Without tmax the function bench runs for hours | medium | tmax on every long transient; run times recorded | README's table of run times | recorded |
-| SR1 | CLK stopped as soon as RDY falls: the edge that sets SLP and PARK never comes | high | The pin table requires one more CLK rise after RDY falls | func keeps that edge; the controller bench's check that stops CLK right after it | run: the controller bench's check that stops CLK right after the edge that follows RDY's fall finds SLP = 1 (474 cases in Icarus), 0 failures (clean-clone `.ci/run` of 7a69b6d) |
+| SR1 | CLK stopped as soon as RDY falls: the edge that sets SLP and PARK never comes | high | The pin table requires one more CLK rise after RDY falls | func keeps that edge; the controller bench's check that stops CLK right after it | run: the controller bench stops CLK right after the edge that follows RDY's fall in light sleep and after k+2 in deep sleep, held high and held low, with 0 failures in Icarus, Verilator and at gate level (`signoff sim signoff/sram.toml ctrl`, and the clean-clone `.ci/run` of 6d71164) |
 | SR2 | An address latched late leaves the predecoders on the previous row, so a short pulse writes it | high | Setup time in the pin table with margin over the shortest measured | rowdec_unit's setup over every wordline; setup bench: every other word written and read with A, WE, RE and D arriving exactly 0.5 ns before CLK rise, row func_setup at every corner | run (clean-clone `.ci/run` of 7a69b6d): 128 of 128 bits at every corner |
 | SR3 | RD's gate-oxide current leaves through RBL and is booked as periphery | medium | RA at the bitline, RD at VSS; leak takes the larger of the array's supply and ground currents, all cells at 0 and at 1 | leak bench (`i_bit_zeros_pa`, `i_bit_ones_pa`) | run (clean-clone `.ci/run` of 7a69b6d): 192.8 and 183.7 pA per bit at ff_hot |
 | L1 | hold_snm_deep at ff_hot and fs_hot, -40 C: samples give no value, a fresh operating point lands on an unstable balance | high | One noise voltage drives both series sources and is swept by DC continuation from the held state; a first point not held or a tile cell lost before the jump fails the run | pytest of the sweep reader (known jump, first point flipped, tile cell lost); row hold_snm_deep at every corner and temperature | run (clean-clone `.ci/run` of 7a69b6d): 194.8 mV worst (fs_hot 85 C), 300 of 300 samples at 1.08 V; at 0.9 V (stretch) 146.0 mV, 300 of 300, after finer steps past the knee (design failures: hold margin at 0.9 V) |
@@ -33,7 +33,7 @@ run is named, with the drawn tile simulated as its extraction and the periphery 
 | L4 | LVS refuses the tile's ideal VGND capacitor; the leak benches probe devices by names that an extraction renames | high | The tile's schematic is devices only; signed benches read terminal currents only; the split moves to `make split` on the schematic | tile.toml's LVS; leak and tile_leak on the extracted tile | run (clean-clone `.ci/run` of 7a69b6d): LVS match; tile_leak 183.1 pA per bit at ff_hot on the extraction |
 | L5 | RST_N released within a flop's recovery window with SLEEP = 1 splits the flops | high | Two-flop reset synchroniser; no re-encoding; illegal states recover | gate-level case with one flop's release an edge late | run: two-flop synchroniser, every register from the next state, RDY interlocked with SLP, Yosys -nofsm; the gate-level case with each state flop's release an edge late gives 0 failures; the planted fault ctrl_sync_one_flop (controller tapped at the first flop) is caught by ctrl_bench (486080 failed checks); func and wake at every corner with the new netlist (clean-clone `.ci/run` of 7a69b6d) |
 | L6 | CI took 80 min on 8 cores (about 660 core-minutes) | medium | KLU in transients, hold by continuation, wake started from its settled state, faults aimed at short benches, core-minutes recorded | README's table of run times | run: the clean-clone `.ci/run` of 7a69b6d took 44.0 min on 8 cores and 291 core-minutes (the run of 4e3e459: 97.8 min, 647). Whole-macro benches at ngspice's default truncation bound halve their time points; the controller's synthesis no longer stalls in a fault's copy; the machine's own speed varies about 2.5 times from day to day on the same deck (README: run time) |
-| L7 | Nothing compares the macro's shutdown current with the latches it replaces | medium | The datasheet compares array plus periphery with 256 sg13g2_dlhq_1 latches | datasheet | run: the datasheet compares the latch bank (latch_bank) with the macro's array and array plus periphery (leak) at the five corners: the array draws 18 to 90 times less, array plus periphery 4 to 6 times less; area per bit 30.8 um² (latch), 29.8 (array), 49.6 with the periphery's estimate (`make compare`) |
+| L7 | Nothing compares the macro's shutdown current with the latches it replaces | medium | The datasheet compares array plus periphery with 256 sg13g2_dlhq_1 latches | datasheet | run: the datasheet compares the latch bank (latch_bank) with the whole macro in deep sleep, its periphery switched off, and in light sleep at the five corners (leak and the wake bench's deep operating point, on the tree of 6d71164): 12 to 57 times less in deep sleep, 3.4 to 5.7 times less in light sleep |
 | L8 | The written tiles' VGND rises on every write, printed nowhere | medium | func prints the peak VGND of the written tiles; the alternating read-write bench runs at ss_cold and ff_hot as a crossing | func `vgnd_write_peak_mv`; power bench `reads_ok`, docs/crossings.md | run (clean-clone `.ci/run` of 7a69b6d): 278 mV at tt, 329 mV at ff_hot; power reads 128 of 128 at ss_cold and ff_hot |
 | L9 | Two documentation folders and two review tables | low | One folder (docs/), one table (this one) | this file | done |
 | N2 | Read at ss_cold on a column of four extracted tiles: the drawn tile's bitlines (Metal3) and wordlines (Metal2) stop short of its edges, so the wire between abutted tiles was in no bench and the array's wire subcircuit was empty | medium | The crossing segments' estimate in the array's wire until the array is drawn: 4.0 um a tile on each bitline through the gate strip and 2.33 um on each wordline past the strap column, at each line's own fF per um of the extracted tile (Magic, capacitance only: 3.48 fF over 18.24 um of RBL, 0.19 fF/um), which adds 3.05 fF to each RBL, 2.48 and 2.93 fF to WBL and WBLB, 2.91 fF to each WWL and 2.80 fF to each RWL | read bench and every whole-macro bench through vhr_array | run: read_access at ss_cold 0.857 ns without the segments and 0.948 ns with them, +0.091 ns (`signoff sim signoff/sram.toml read --corner ss_cold -j 1`, on the trees of f0b3279 and 84a3ee6); the model bench was not rerun; the tile's own lines are not drawn to its edges yet |
