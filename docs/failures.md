@@ -363,3 +363,32 @@ allow 100 mV, the bound on an unselected wordline during an access, so the plant
 caught. With the enable latches reset by ISO nothing drives a wordline while VDDP comes up; the clamps hold only the
 ramp's coupling through the drivers, and a cell in deep sleep has its low node at VGND, 0.3 V above the wordline. The
 fault stays entered as a listed miss in signoff/pending.
+
+## The wire between abutted tiles was in no bench
+
+Once the tile was drawn, the array's wire subcircuit was emptied on the reading that the extracted tiles hold every
+line. The drawn bitlines and wordlines stop short of the tile's edges, so the crossing segments (4.0 um a tile on
+each bitline through the gate strip, 2.33 um on each wordline past the strap column) were in no bench. They are back
+in vhr_array_wires at each line's extracted capacitance per um until the array is drawn: read at ss_cold went from
+0.857 to 0.948 ns.
+
+## Controller bench: unknown flops under ISO
+
+Making the controller's flops unknown while VDDP is down met three simulator limits. Icarus could not force the
+enum-typed state register to X, so the state register is a plain two-bit vector. Icarus 13 returned 1 from
+`$isunknown` on a concatenation of defined bits, giving 24118 false failures, so the check takes the reduction XOR of
+the bits and compares it with X. Verilator stopped on an active region that did not converge: blocks written as
+`always @(x)` were read as combinational (now explicit edges), the header model never turned on without an X at time
+0 (its first state now counts as a turn), and a random 0 in the synchroniser gave no falling edge (it is set to 1
+while VDDP is down).
+
+## The model's leakage fit and the model decks
+
+ln I quadratic in temperature missed its own points by 17.5 % at ss_cold while the held-out points passed; a flat
+floor plus an exponential still missed by 15.8 %, because the floor rises about 0.9 % a degree. The fit is now a floor
+and an exponential each with its own temperature and supply slopes (3.9 % worst). The ports that ISO added to the
+decoder, write driver and read column, and then the controller's DS port, broke the model bench's decks until they
+followed. The powered-down periphery's grid at ss_cold, swept in 31.25 C steps, landed on a negative current at
+-40 C; in 7.8 C steps every point is positive, but the -40 C points still depend on the path the sweep takes (305 pA
+on the grid against 77.5 pA on a sweep of temperature alone), which leaves the model's whole-macro deep current 75 %
+high at ss_cold (signoff/pending).
