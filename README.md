@@ -123,8 +123,10 @@ in light sleep and read back.
 The clean-clone `.ci/run` above took 59.4 min of wall time on this machine's 8 cores and 374 core-minutes of user
 time (`/usr/bin/time`), while other runs of this change shared the machine (the five-corner leak and latch bank runs
 of the datasheet and a split): build, tests and the rule script about 1 min, `signoff run signoff/sram.toml` 58.6 min
-(its benches 50.5 min, the planted faults 8.1 min), `signoff run signoff/tile.toml` 14 s. That is over the 300
-core-minutes and at the 60 min that CI is planned for on 8 cores. signoff runs one ngspice thread a run and fills
+(its benches 50.5 min, the planted faults 8.1 min), `signoff run signoff/tile.toml` 14 s. A second clean-clone run,
+of c222817 (comments and documents changed since), with the machine to itself, printed the same figure for every row
+and took 61.0 min and 402 core-minutes. Both are over the 300 core-minutes, and at the 60 min, that CI is planned for
+on 8 cores. signoff runs one ngspice thread a run and fills
 the cores; the five func runs set the floor. Core-minutes below are each bench's runs summed, from their run folders'
 file times, so they include the slowing of a full machine.
 
