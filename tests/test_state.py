@@ -65,3 +65,11 @@ def test_held_names_the_cells_that_lost_their_bit():
 def test_ic_lines():
     lines = state.ic_lines({"b": 1.2, "a": 0.30840680490}, per_line=1)
     assert lines == [".ic v(a)=0.308407", ".ic v(b)=1.2"]
+
+
+def test_last_values_of_a_temperature_sweep_take_its_last_point(tmp_path):
+    (tmp_path / "deep.txt").write_text("temp-sweep xdeep.xcore.vddp vdd#branch\n27 0.005 -3e-9\n-40 0.142 -2.6e-10\n")
+    values = state.last_values(tmp_path / "deep.txt", sweep="temp-sweep")
+    assert values == {"xdeep.xcore.vddp": pytest.approx(0.142)}
+    with pytest.raises(WaveError):
+        state.last_values(tmp_path / "deep.txt")

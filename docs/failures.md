@@ -344,7 +344,20 @@ added on the controller's outputs), and the wake bench at ss_cold at 168 ns, whi
 deck ran past the failing point with the capacitor left out, with tmax 0.5 ns or with trtol 7. The periphery's own
 gate and junction capacitance is several times 0.4 pF, so the capacitor bought little: it was removed, and the
 header's mean drop is 21.6 mV at tt. An lv gate is not a substitute: it leaks about 4 nA a square micron at ff_hot,
-which light sleep would draw.
+which light sleep would draw. Removing the capacitor was not enough on its own (next note).
+
+## Timestep too small with the periphery on its header
+
+Without the capacitor, signoff's run of the function bench at ss_cold still stopped on a timestep too small, at
+0.72 ns at the controller's LIGHT_N output, and the wake bench's light-sleep entry at ss_cold at 21 ns inside a pin
+buffer (xbclk_light). The entry deck, rerun under signoff's own ngspice settings, failed the same way at trtol 70
+(truncation bound reltol times trtol 7e-3, ngspice's default bound), with rshunt 1e12 and with gear of order 2, and
+ran through at trtol 35 and at 20. The whole-macro benches now run at trtol 20 (bound 2e-3) and start the always-on
+block and the controller's outputs at their reset levels; func then passed at every corner, at about 1.5 times its
+earlier core-minutes (README, run time). The leak bench, at ngspice's defaults, stopped the same way at tt at 51 ns,
+as DS powered the periphery down, and now takes the same settings. In the datasheet's five-corner leak run it still
+stopped at sf_cold at 1.3 ms, inside a pin buffer; that corner's deep-sleep figure comes from the wake bench's DC
+state instead, and its light-sleep figure is not measured.
 
 ## Power-up bench: latches started at VDDP's low level do not keep their state
 
