@@ -151,6 +151,8 @@ def deck():
               f".meas tran vddp_start find v(vddp) at={RELEASE_NS}n",
               ".meas tran vddp_start_mv param='1e3 * vddp_start'"]
     wl_terms = []
+    # from 1 ns: in the first half nanosecond every node that the start leaves at 0 V settles, and the wordlines
+    # couple up to about 50 mV before the release at 2 ns, an artefact of the start
     for kind in ("wwl", "rwl"):
         for r in rows:
             name = f"{kind}{r}_max"
