@@ -74,17 +74,19 @@ def test_estimate_of_a_known_netlist(tmp_path):
     assert parts["wdrv"]["count"] == 2
     assert parts["wdrv"]["area"] == pytest.approx(16.2)
     assert parts["rdsense"]["area"] == pytest.approx(3.96)
+    assert parts["aon"]["area"] == pytest.approx(2.61)
+    assert parts["psw"]["area"] == pytest.approx(15.24)
     assert parts["buffers"]["area"] == pytest.approx(2.88 * 3.78)
     assert parts["ctrl"]["area"] == pytest.approx(20.0)
     assert result["ctrl_cells"] == pytest.approx(2 * 1.44 * 3.78)
-    assert result["periphery"] == pytest.approx(53.4764)
+    assert result["periphery"] == pytest.approx(71.3264)
     assert result["bits"] == 4
     assert result["array"] == pytest.approx(53.16)
     assert result["latch"] == pytest.approx(8.16 * 3.78)
     text = area.report(result)
-    assert "macro_bit_um2 = 26.66" in text
+    assert "macro_bit_um2 = 31.12" in text
     assert "array_bit_um2 = 13.29" in text
-    assert "periphery_um2 = 53.5" in text
+    assert "periphery_um2 = 71.3" in text
 
 
 def test_garbled_netlists_fail(tmp_path):
@@ -122,3 +124,12 @@ def test_missing_inputs_fail(tmp_path):
     with pytest.raises(area.AreaError):
         area.estimate_files(**files(tmp_path, lef=lef))
     assert area.main(["--ctrl-report", str(tmp_path / "missing")]) == 1
+
+
+def test_top_without_always_on_block_or_header_fails(tmp_path):
+    text = (CASES / "periph_area_top.sp").read_text()
+    for line in ("XAON A B VDD VSS vhr_aon\n", "XPSW A B VDD VSS vhr_psw\n"):
+        top = tmp_path / "top.sp"
+        top.write_text(text.replace(line, ""))
+        with pytest.raises(area.AreaError):
+            area.estimate_files(**files(tmp_path, top=top))

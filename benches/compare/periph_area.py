@@ -2,7 +2,7 @@
 """Estimate of the periphery's area: the periphery is not drawn, so this is an estimate, not a measured layout.
 
 The macro top (macro/vhr_sram16x16.sp) places, around the array:
-- hand-drawn transistor blocks (row decoder, write drivers, read columns): each device at the footprint of the kit's
+- hand-drawn transistor blocks (row decoder, write drivers, read columns, always-on block, header): each device at the footprint of the kit's
   SG13_dev PCell (the bounding box of its Activ), summed and divided by the packing that the drawn tile achieves,
   which is the same footprint sum over the tile's netlists divided by the tile's drawn area;
 - kit standard cells (the sleep controller's output buffers): their LEF size;
@@ -26,7 +26,8 @@ LEF = PDK_ROOT / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
 
 TOP = ROOT / "macro/vhr_sram16x16.sp"
 TOP_CELL = "vhr_sram16x16_core"
-BLOCKS = [ROOT / "cells/vhr_rowdec.sp", ROOT / "cells/vhr_wdrv.sp", ROOT / "cells/vhr_rdsense.sp"]
+BLOCKS = [ROOT / "cells/vhr_rowdec.sp", ROOT / "cells/vhr_wdrv.sp", ROOT / "cells/vhr_rdsense.sp", ROOT / "cells/vhr_aon.sp",
+          ROOT / "cells/vhr_psw.sp"]
 ARRAY = ROOT / "macro/vhr_array.sp"
 TILE_NETLISTS = [ROOT / "macro/vhr_tile4x4.sp", ROOT / "cells/vhr_cell8t.sp", ROOT / "cells/vhr_gate.sp"]
 TILE = "vhr_tile4x4"
@@ -304,7 +305,7 @@ def estimate(top_text, block_paths, array_text, tile_paths, tile_area, lef_text,
             raise AreaError(f"{TOP_CELL}.{instance}: cell {cell} is neither a block, the controller nor a kit cell")
     if seen["vhr_array"] != 1 or seen[CTRL] != 1:
         raise AreaError(f"the top places {seen['vhr_array']} arrays and {seen[CTRL]} controllers")
-    for name in ("rowdec", "wdrv", "rdsense"):
+    for name in ("rowdec", "wdrv", "rdsense", "aon", "psw"):
         if name not in parts:
             raise AreaError(f"the top places no {name}")
     if LATCH not in cells:

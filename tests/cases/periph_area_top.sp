@@ -6,6 +6,8 @@ XDEC A B VDD VSS vhr_rowdec
 XWD0 A B VDD VSS vhr_wdrv
 XWD1 A B VDD VSS vhr_wdrv
 XRS0 A B VDD VSS vhr_rdsense
+XAON A B VDD VSS vhr_aon
+XPSW A B VDD VSS vhr_psw
 XARRAY A B VSS vhr_array
 CL A VSS 1.5f
 .ends vhr_sram16x16_core

@@ -212,11 +212,12 @@ Area per bit (`make compare`, benches/compare/periph_area.py):
 |---|---|---|
 | sg13g2_dlhq_1 latch | 30.8 um² (8.16 x 3.78 um) | the kit's LEF |
 | macro array | 29.8 um² (tile 477.05 um² for 16 bits) | the drawn tile |
-| macro with periphery | 49.6 um² (12,693 um² in all), an estimate | see below |
+| macro with periphery | 51.5 um² (13,190 um² in all), an estimate | see below |
 
-The periphery is not drawn, so its area is an estimate: 5,060 um². The kit cells count at their LEF size (the four
-buffers, 51 um²) and the controller at the flow's placed cell area (653 um²). Each hand-drawn transistor counts at
-the active area the kit's PCell draws for it, and that sum is divided by the packing the drawn tile reaches (its 134
-devices' active is 12.0 % of its area): row decoder 2,184 um², write drivers 865 um², read columns 1,308 um². The
-kit's own standard cells pack their active at 28 to 51 %, so a periphery drawn as tightly as those would take about
-half this area; 49.6 um² a bit is the pessimistic figure. The estimate predates the always-on block (64 devices) and the header (one 20 um device), which it leaves out.
+The periphery is not drawn, so its area is an estimate: 5,557 um² (periph_area.py run on this tree after the controller's
+flow run by `signoff sim signoff/sram.toml flow`). The controller counts at the flow's placed cell area (729 um²).
+Each hand-drawn transistor counts at the active area the kit's PCell draws for it, and that sum is divided by the
+packing the drawn tile reaches (its 134 devices' active is 12.0 % of its area): row decoder 2,263 um², write drivers
+865 um², read columns 1,373 um², always-on block 208 um² (64 devices), header 120 um² (one 20 um device). The kit's
+own standard cells pack their active at 28 to 51 %, so a periphery drawn as tightly as those would take about half
+this area; 51.5 um² a bit is the pessimistic figure.

@@ -377,6 +377,14 @@ caught. With the enable latches reset by ISO nothing drives a wordline while VDD
 ramp's coupling through the drivers, and a cell in deep sleep has its low node at VGND, 0.3 V above the wordline. The
 fault stays entered as a listed miss in signoff/pending.
 
+Two more looks found no bench that sees the clamps go. The power-up bench at the other three corners, on a copy
+with the fault's patch applied (`signoff sim signoff/sram.toml powerup --corner tt`, then sf_cold and fs_hot), gave
+68.0, 62.6 and 63.3 mV without the clamps against 15.5, 13.8 and 14.3 mV with them: every bit read back at each.
+The leak bench at ff_hot on copies with all 32 wordlines printed at the settled point put the unclamped wordlines at
+VDDP's own 4.0 mV (0.5 uV or less with the clamps), and the whole macro at 76.0 nA against 77.7 nA. A wordline that
+its driver does drive overpowers the 0.3 um clamp (rowdec_no_enable_reset reaches the supply), so the clamps are the
+second line behind the enable reset, which is what the plan asks of them, and their loss shows in no figure.
+
 ## The wire between abutted tiles was in no bench
 
 Once the tile was drawn, the array's wire subcircuit was emptied on the reading that the extracted tiles hold every
