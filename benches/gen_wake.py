@@ -9,7 +9,7 @@ import json
 import re
 from pathlib import Path
 
-from stimulus import (MACRO_OPTIONS, RESET_SYNC_EDGES, Stimulus, cell_states, checkerboard, heading, macro_lines,
+from stimulus import (WAKE_OPTIONS, RESET_SYNC_EDGES, Stimulus, cell_states, checkerboard, heading, macro_lines,
                       periphery_powered, save_lines, supplies)
 
 PERIOD_NS = 10.0
@@ -109,7 +109,7 @@ def probe_deck():
              "",
              "* the deep macro's operating point; wake_run.py writes it",
              ".include wake_deep_state.sp",
-             *MACRO_OPTIONS,
+             *WAKE_OPTIONS,
              ".save v(vdd) v(xdeep.xcore.iso) v(xdeep.xcore.vddp) v(sleep_deep)",
              ".control",
              f"tran 0.1n {PROBE_STOP_NS}n 0 0.2n",
@@ -131,7 +131,7 @@ def entry_deck():
     lines += periphery_powered("xlight.xcore")
     lines += [
         "",
-        *MACRO_OPTIONS,
+        *WAKE_OPTIONS,
         "* no operating point: with every latch of the macro in it, it fell back on gmin stepping for over ten minutes,",
         "* so the run starts from the cells' initial states under reset, every other node at 0 V",
         ".control",
@@ -171,7 +171,7 @@ def deck(iso_ns=ISO_NOMINAL_NS, period_ns=PERIOD_NS):
         "* 0 V and the glitch upsets the controller's flip-flops",
         ".include wake_state.sp",
         "",
-        *MACRO_OPTIONS,
+        *WAKE_OPTIONS,
         *save_lines(["vdd"] + nodes),
         *save_lines([f"xdeep.xcore.{kind}{row}" for kind in ("wwl", "rwl") for row in ROWS]),
         ".control",

@@ -188,8 +188,8 @@ XBRST_N rst_n rst_n_src vbench 0 sg13g2_buf_1
 .ic v(xdut.xcore.xarray.xt3_3.xc3_3_q)=0 v(xdut.xcore.xarray.xt3_3.xc3_3_qb)={vdd}
 .ic v(xdut.xcore.vddp)={vdd} v(xdut.xcore.light_n_i)={vdd} v(xdut.xcore.light_n)={vdd} v(xdut.xcore.xaon.dsb)={vdd} v(xdut.xcore.xaon.isob)={vdd} v(xdut.xcore.xaon.rdn)={vdd} v(xdut.xcore.xaon.slpn)={vdd} v(xdut.xcore.xaon.parkn)={vdd}
 
-* Newton to reltol 1e-4; the step's truncation bound, reltol times trtol, at 2e-3
-.option method=gear reltol=1e-4 trtol=20 klu
+* Newton to reltol 1e-4; the step's truncation bound, reltol times trtol, at 3.5e-3
+.option method=gear reltol=1e-4 trtol=35 klu
 .save v(clk) v(rdy) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5)
 .save v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13)
 .save v(q14) v(q15) v(xdut.xcore.wwl0) v(xdut.xcore.wwl1) v(xdut.xcore.wwl2) v(xdut.xcore.wwl3) v(xdut.xcore.wwl4) v(xdut.xcore.wwl5)

@@ -163,10 +163,18 @@ def transient(table, nodes, step, stop_ns, tmax):
 
 
 # the whole macro's transient: Newton held to reltol 1e-4, for at the default 1e-3 the function bench stopped at ss_cold
-# on a timestep too small at the controller's outputs; trtol 20 puts the step's truncation bound, reltol times trtol,
-# at 2e-3: with the periphery on its header the bound of ngspice's defaults (7e-3) stopped the sleep entry at ss_cold
-# on a timestep too small at a pin buffer, and 3.5e-3 only just passed there
+# on a timestep too small at the controller's outputs; trtol 35 puts the step's truncation bound, reltol times trtol,
+# at 3.5e-3: with the periphery on its header the bound of ngspice's defaults (7e-3) stopped the sleep entry at ss_cold
+# on a timestep too small at a pin buffer. func, setup and leak pass at every corner at 3.5e-3, func in about a fifth
+# fewer core-minutes than at 2e-3
 MACRO_OPTIONS = [
+    "* Newton to reltol 1e-4; the step's truncation bound, reltol times trtol, at 3.5e-3",
+    ".option method=gear reltol=1e-4 trtol=35 klu",
+]
+
+# the wake bench's decks keep a bound of 2e-3: at 3.5e-3 its release of both macros stopped at ss_cold at 87.5 ns on a
+# timestep too small at a read column's inner node (failure note: timestep too small with the periphery on its header)
+WAKE_OPTIONS = [
     "* Newton to reltol 1e-4; the step's truncation bound, reltol times trtol, at 2e-3",
     ".option method=gear reltol=1e-4 trtol=20 klu",
 ]

@@ -359,6 +359,16 @@ as DS powered the periphery down, and now takes the same settings. In the datash
 stopped at sf_cold at 1.3 ms, inside a pin buffer; that corner's deep-sleep figure comes from the wake bench's DC
 state instead, and its light-sleep figure is not measured.
 
+To bring CI back toward its budget the bound was then tried at 3.5e-3 (trtol 35) at every corner (`signoff sim
+signoff/sram.toml func wake setup leak powerup -j 8` on a copy of eb6cb26 with that one change). func read 512 of 512
+bits at all five corners in 22 to 24 min a run against about 30 min at 2e-3, setup 128 of 128 in about 6.7 min a
+run (no saving), leak at ff_hot 77.71 nA (77.7 at 2e-3), and leak at sf_cold, which had stopped at 1.3 ms at 2e-3,
+ran through (1.13 nA deep, 4.32 nA light). The wake bench's release of both macros stopped at ss_cold at 87.5 ns on a
+timestep too small at a read column's inner node (xdeep.xcore.xrs0.lin). Trapezoidal integration at trtol 35 had
+stopped func at sf_cold at 20.75 ns (LIGHT_N's inner node), and the same trtol-20 deck cut to 60 ns stopped at 2.5 ns
+though the whole deck runs: the steps these decks take are fragile, and a bound is only known good on the deck and
+corners it was run on. func, setup and leak now run at 3.5e-3 and the wake bench's decks stay at 2e-3.
+
 ## Power-up bench: latches started at VDDP's low level do not keep their state
 
 The power-up bench starts the row decoder's latches on a write of row 5 at VDDP's low level (100 mV) with .ic. With
