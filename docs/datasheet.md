@@ -186,18 +186,22 @@ at 0 and all at 1 for deep sleep, all at 0 for light sleep), run on the tree of 
 | tt | 76.2 nA | 3.08 nA | 1.94 nA | 0.12 nA | 15.8 nA | 25 | 4.8 |
 | ss_cold | 3.25 nA | 0.265 nA (VDDP not settled, see below) | 0.180 nA | 0.0001 nA | 0.948 nA | 12 | 3.4 |
 | ff_hot | 4.43 uA | 77.7 nA | 49.3 nA | 8.95 nA | 771 nA | 57 | 5.7 |
-| sf_cold | 16.6 nA | not measured by the leak bench (see below) | | | not measured | | |
+| sf_cold | 16.6 nA | 1.13 nA (bound 3.5e-3, see below) | 0.815 nA | 0.003 nA | 4.32 nA | 15 | 3.8 |
 | fs_hot | 539 nA | 16.5 nA | 10.1 nA | 1.20 nA | 103 nA | 33 | 5.3 |
 
 In deep sleep VDDP settles where the header's off-current meets the powered-down periphery's leakage: 4.5 mV at tt,
 2.8 mV at fs_hot and 2.7 mV at ff_hot within the 50 ms. At the cold corners those currents are femtoamperes and VDDP
-takes seconds: at ss_cold it is still 156 mV and falling 51 mV over the last 25 ms of the run, and at sf_cold the
-transient stopped at 1.3 ms on a timestep too small (a bench clock buffer's inner node). The wake bench takes the deep
+takes seconds: at ss_cold it is still 156 mV and falling 51 mV over the last 25 ms of the run. At sf_cold the
+transient stopped at 1.3 ms on a timestep too small (a bench clock buffer's inner node) at the truncation bound of
+2e-3 that the tree of 6d71164 used; the sf_cold row above is the leak bench at the bound of 3.5e-3 that the
+whole-macro benches use since 3de4acb (`signoff sim signoff/sram.toml leak --corner sf_cold` on a copy of eb6cb26 with
+only that bound changed, the leak deck as committed in 3de4acb but for its comment), where VDDP settles at 52.0 mV,
+moving 0.025 mV over the last 25 ms. At ff_hot the two bounds give 77.71 and 77.7 nA. The wake bench takes the deep
 state at DC instead (an operating point carried by a DC sweep of temperature), and its whole-macro current there is
 2.96 nA at tt, 0.256 nA at ss_cold (VDDP 142 mV), 76.5 nA at ff_hot, 1.12 nA at sf_cold (VDDP 52 mV) and 16.4 nA
 at fs_hot, with the cells on the checkerboard (the wake bench's wake_deep.txt, supply current at the sweep's last
 point, in the clean-clone `.ci/run` of 6d71164). Against it the latch bank draws 12.7 times more at ss_cold and
-14.9 times more at sf_cold.
+14.9 times more at sf_cold; the leak bench's 1.13 nA at sf_cold agrees with that DC state within 1.3 %.
 
 The latches' outputs Q are not loaded: the gate leakage of the logic a real bank would drive is not in its figure.
 The latch bank took 0.9 to 1.5 core-minutes a corner, and leak 3.4 core-minutes at ff_hot run alone.

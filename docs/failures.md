@@ -377,7 +377,7 @@ up on row 2 instead, and the write strobe never followed: every bit still read b
 at ss_cold and 1.32 V at ff_hot. The latches' contents at power-up are the simulator's choice, not the start's. The
 fault is caught by powerup_wordlines (at most 100 mV), not by powerup_bits.
 
-## Wordline clamps that no bench can miss
+## Wordline clamps that only the wake bench misses
 
 With the 32 wordline clamps removed, the highest wordline while the periphery powers up from deep sleep is 66.6 mV
 at ss_cold and 67.0 mV at ff_hot in the power-up bench (the planted fault's run in the clean-clone `.ci/run` of
@@ -393,7 +393,22 @@ with the fault's patch applied (`signoff sim signoff/sram.toml powerup --corner 
 The leak bench at ff_hot on copies with all 32 wordlines printed at the settled point put the unclamped wordlines at
 VDDP's own 4.0 mV (0.5 uV or less with the clamps), and the whole macro at 76.0 nA against 77.7 nA. A wordline that
 its driver does drive overpowers the 0.3 um clamp (rowdec_no_enable_reset reaches the supply), so the clamps are the
-second line behind the enable reset, which is what the plan asks of them, and their loss shows in no figure.
+second line behind the enable reset, which is what the plan asks of them, and their loss shows in none of those
+figures.
+
+The third look started from the settled state. The wake bench takes the deep macro from a DC operating point carried
+to the corner's temperature, and at ss_cold, where VDDP settles highest, that point puts the unclamped write
+wordlines at 99.3 mV with VDDP at 145.8 mV (0.0 mV with the clamps). Released from there, the write wordlines rise
+with VDDP to 141.97 mV, 1.2 ns after the release, and wake_wordlines misses (`signoff sim signoff/sram.toml wake
+--corner ss_cold` on a copy of 37da2af with the fault's patch; 18.88 mV with the clamps in the clean-clone run of
+6d71164); every bit still read back and the wake took 34.88 ns. So the clamps matter after a long deep sleep at the
+cold corner, and the power-up bench, whose nodes start at 0 V (uic), cannot see it. Run from an operating point
+with only the .ic nodes held (no uic), the power-up bench's operating point failed at ss_cold (gmin and source
+stepping, a read port's inner node singular) and gave 82.2 mV without the clamps and 16.7 mV with them at ff_hot.
+Aimed at wake_wordlines, a row at every corner, the fault would run the wake bench five times, about 85
+core-minutes, which CI's budget cannot carry, so the fault stays a listed miss on powerup_wordlines. A power-up bench
+that starts from a DC state carried down in temperature, as the wake bench's is, might catch it in two short runs;
+it was not built.
 
 ## The wire between abutted tiles was in no bench
 
