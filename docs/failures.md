@@ -406,9 +406,12 @@ cold corner, and the power-up bench, whose nodes start at 0 V (uic), cannot see 
 with only the .ic nodes held (no uic), the power-up bench's operating point failed at ss_cold (gmin and source
 stepping, a read port's inner node singular) and gave 82.2 mV without the clamps and 16.7 mV with them at ff_hot.
 Aimed at wake_wordlines, a row at every corner, the fault would run the wake bench five times, about 85
-core-minutes, which CI's budget cannot carry, so the fault stays a listed miss on powerup_wordlines. A power-up bench
-that starts from a DC state carried down in temperature, as the wake bench's is, might catch it in two short runs;
-it was not built.
+core-minutes, which CI's budget cannot carry, so the fault stays a listed miss on powerup_wordlines. Nor would a
+power-up bench started from a DC state carried down in temperature, as the wake bench's is: a DC sweep of the
+power-up bench's own circuit from 27 C to -40 C at ss (its .ic nodes as nodesets, the controller's DS set held high
+so that the always-on block stays in deep sleep) put the unclamped wordlines at 1.2 mV with VDDP at 206 mV (0.0 mV
+and 80 mV with the clamps). With CLK held high, as that bench holds it, the decoder drives its wordlines low even on
+VDDP's low level; in the macro's deep sleep CLK is stopped low and the unclamped wordlines follow VDDP.
 
 ## The wire between abutted tiles was in no bench
 
