@@ -410,8 +410,9 @@ core-minutes, which CI's budget cannot carry, so the fault stays a listed miss o
 power-up bench started from a DC state carried down in temperature, as the wake bench's is: a DC sweep of the
 power-up bench's own circuit from 27 C to -40 C at ss (its .ic nodes as nodesets, the controller's DS set held high
 so that the always-on block stays in deep sleep) put the unclamped wordlines at 1.2 mV with VDDP at 206 mV (0.0 mV
-and 80 mV with the clamps). With CLK held high, as that bench holds it, the decoder drives its wordlines low even on
-VDDP's low level; in the macro's deep sleep CLK is stopped low and the unclamped wordlines follow VDDP.
+and 80 mV with the clamps). That bench holds CLK high and its address, enable and data pins low, where the macro's
+deep sleep has CLK stopped low under the controller's outputs; which of these inputs holds the unclamped wordlines
+down was not traced.
 
 ## The wire between abutted tiles was in no bench
 
