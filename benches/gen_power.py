@@ -4,7 +4,7 @@
 import json
 from pathlib import Path
 
-from stimulus import Stimulus, cell_states, checkerboard, heading, macro_lines, periphery_powered, save_lines, supplies
+from stimulus import MACRO_OPTIONS, Stimulus, cell_states, checkerboard, heading, macro_lines, periphery_powered, save_lines, supplies
 
 PERIOD_NS = 10.0
 PAIRS = 8
@@ -37,7 +37,9 @@ def deck():
         *cell_states("xdut.xcore", checkerboard),
         *periphery_powered("xdut.xcore"),
         "",
-        ".option method=gear klu",
+        "* the whole-macro benches' settings: at ngspice's default tolerances this bench stopped at ss_cold at 21 ns on a",
+        "* timestep too small at the controller's LIGHT_N output, as the function bench had",
+        *MACRO_OPTIONS,
         *save_lines(["vdd", "clk", "xdut.xcore.vddp"] + [f"q{bit}" for bit in range(16)]),
         ".save i(vdd)",
         "* no operating point: with every latch of the macro in it, it fell back on gmin stepping for over ten minutes,",

@@ -188,7 +188,10 @@ XBRST_N rst_n rst_n_src vbench 0 sg13g2_buf_1
 .ic v(xdut.xcore.xarray.xt3_3.xc3_3_q)=0 v(xdut.xcore.xarray.xt3_3.xc3_3_qb)={vdd}
 .ic v(xdut.xcore.vddp)={vdd} v(xdut.xcore.light_n_i)={vdd} v(xdut.xcore.light_n)={vdd} v(xdut.xcore.xaon.dsb)={vdd} v(xdut.xcore.xaon.isob)={vdd} v(xdut.xcore.xaon.rdn)={vdd} v(xdut.xcore.xaon.slpn)={vdd} v(xdut.xcore.xaon.parkn)={vdd}
 
-.option method=gear klu
+* the whole-macro benches' settings: at ngspice's default tolerances this bench stopped at ss_cold at 21 ns on a
+* timestep too small at the controller's LIGHT_N output, as the function bench had
+* Newton to reltol 1e-4; the step's truncation bound, reltol times trtol, at 3.5e-3
+.option method=gear reltol=1e-4 trtol=35 klu
 .save v(vdd) v(clk) v(xdut.xcore.vddp) v(q0) v(q1) v(q2) v(q3) v(q4)
 .save v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12)
 .save v(q13) v(q14) v(q15)

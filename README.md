@@ -106,11 +106,11 @@ ff_hot (func [vgnd_write_peak_mv]). The highest unselected wordline during any a
 wordline's load.
 
 In deep sleep at ff_hot the always-on block draws 9.8 nA and the header 9.1 nA (`make split`, leak_split on the
-schematic, on the tree of df61709 with the SLEEP pull-up at its present length; the run's output is not committed);
-the datasheet gives the device-by-device split. The tile's own split per bit at ff_hot (tile_split on the schematic,
-an earlier run whose commit is not recorded) is 27 pA in the off pull-ups, 118 pA in the off pull-downs, 4 pA in the
-access devices, 5 pA of read-port gate current, 11 pA in the footer and 3 pA in its driver; the clamps return 171 pA.
-The corners' crossings are recorded in docs/crossings.md; they were not rerun for the periphery's new supply.
+schematic, on the tree of 3de4acb, the same to 0.1 pA as on df61709; the run's output is not committed); the
+datasheet gives the device-by-device split. The tile's own split per bit at ff_hot (tile_split on the schematic, same
+run, 184.0 pA a bit) is 27 pA in the off pull-ups, 118 pA in the off pull-downs, 4 pA in the access devices, 5 pA of
+read-port gate current, 11 pA in the footer and 3 pA in its driver; the clamps return 171 pA. The corners' crossings
+are recorded in docs/crossings.md, rerun on the tree of 3de4acb with the periphery's own supply.
 
 The function bench at tt (same run, extracted tile): the checkerboard is written, held 1 us in deep sleep with the
 clock stopped and the periphery switched off (VDDP decays, ISO up), read back, then the inverse is written, held 1 us

@@ -155,7 +155,8 @@ with one oxide and no island.
 
 ## Deep sleep at ff_hot, device by device
 
-`make split` (leak_split on the schematic at ff_hot, on the tree of df61709; the run's output is not committed) gives
+`make split` (leak_split on the schematic at ff_hot, on the trees of df61709 and 3de4acb, the same figures; the run's
+output is not committed) gives
 every device of the always-on block and the header in deep sleep, cells all at 0, VDDP settled at 3 mV. The block
 draws 9.8 nA from VDD and the header 9.1 nA, against 10 nA each in the plan's budget. The largest currents, as the
 drain current of the device named:

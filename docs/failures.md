@@ -367,7 +367,11 @@ ran through (1.13 nA deep, 4.32 nA light). The wake bench's release of both macr
 timestep too small at a read column's inner node (xdeep.xcore.xrs0.lin). Trapezoidal integration at trtol 35 had
 stopped func at sf_cold at 20.75 ns (LIGHT_N's inner node), and the same trtol-20 deck cut to 60 ns stopped at 2.5 ns
 though the whole deck runs: the steps these decks take are fragile, and a bound is only known good on the deck and
-corners it was run on. func, setup and leak now run at 3.5e-3 and the wake bench's decks stay at 2e-3.
+corners it was run on. func, setup and leak now run at 3.5e-3 and the wake bench's decks stay at 2e-3. The
+alternating read-write bench (power) had kept ngspice's default tolerances; run at ss_cold as a crossing (`make
+crossings` on the tree of 3de4acb) it stopped at 21 ns on a timestep too small at the controller's LIGHT_N output, as
+func had. It now takes the whole-macro settings too, and read 128 of 128 bits at tt, ss_cold and ff_hot (152.8,
+120.2 and 199.4 uW), in 8.2 min a run at tt against 5.5 min before.
 
 ## Power-up bench: latches started at VDDP's low level do not keep their state
 
