@@ -162,7 +162,8 @@ SIGNOFF OPEN for sram, with that item open, and SIGNOFF PASS for tile.
 
 Outside CI, `make compare` runs footer_hv (about 1 core-minute a corner), latch_bank (0.9 to 1.5) and leak at the
 five corners, and periph_area.py in under a second; `make datasheet` takes under a minute; `make wake-clock` runs two
-wake benches at ss_cold (about 15 core-minutes each).
+wake benches at ss_cold (about 15 core-minutes each) and `make wake-phase` three (24 core-minutes each when
+the three ran side by side on the tree of 5d46da6).
 
 ## Layout
 
@@ -211,11 +212,15 @@ off. A CLK stopped earlier leaves the array, or the periphery, at its active lea
 
 A synchronous macro's wake is counted in clock edges. From light sleep the first read is at the second CLK rise after
 the release (SLEEP seen at the first, RDY at the fall after it). From deep sleep the release starts the power-up at
-once; ISO falls 2.7 ns later at ss_cold, the controller leaves reset at the second rise after ISO falls and the first
+once; ISO falls 2.5 ns later at ss_cold (wake bench), the controller leaves reset at the second rise after ISO falls and the first
 read is at the third. At the worst release phase (ISO falling just after a rise) the deep wake is release to ISO plus
 three periods plus CLK to Q, so at ss_cold 40 ns holds up to a period of 11.67 ns (85.7 MHz) deep and 18.81 ns
 (53.2 MHz) light: the wake bench gives 34.98 / 22.39 ns at 10 ns, 42.49 / 27.39 ns at 12.5 ns and 64.98 / 42.39 ns
 at 20 ns (`make wake-clock`, on the tree of 0136221); the last two deep figures and the 20 ns light one miss 40 ns.
+Released later in a 10 ns period the deep wake shortens by the shift: 32.48, 29.98 and 27.48 ns at ss_cold for a
+release 2.5, 5 and 7.5 ns later than the worst phase, ISO falling 2.49 to 2.52 ns after the release in each
+(`make wake-phase` on the tree of 5d46da6, `signoff sim` on the schematic, 512 bits each). While CLK runs in deep
+sleep before the release its edges move VDDP: 142.2 mV settled, 159.9 mV after a rise and 93.0 mV after a fall.
 
 ## Operation
 

@@ -46,7 +46,7 @@ bitlines, and resets the row decoder's RE and WE latches.
 | hold after CLK rise | inputs may move 0.1 ns after each edge at the bench's sources, ahead of its drivers, so not exactly at the pins (func bench's awkward edges, 512 of 512 bits at every corner) | func bench, same run |
 | RWL rise to sense output | 0.948 ns ss_cold, 0.536 tt, 0.379 ff_hot, 0.754 sf_cold, 0.659 fs_hot (limit 4 ns), with the wire between abutted tiles | read bench, column of extracted tiles, run of 6d71164 |
 | CLK rise to Q | 1.34 ns tt, 2.08 ss_cold, 1.01 ff_hot, 1.70 sf_cold, 1.68 fs_hot at each corner's supply, from the model | model, parameters from the model bench's block runs at each corner, run of 6d71164 (`make datasheet`'s sweeps) |
-| wake, SLEEP released to first valid read, CLK at 10 ns | deep / light: 34.98 / 22.39 ns at ss_cold (limit 40 ns), with the deep release placed so that ISO falls just after a CLK rise, the worst phase; the deep wake is 3 CLK rises after ISO falls, ISO falling 2.50 ns after the release; the light wake is 2 rises after the release | wake bench, extracted tile, `signoff sim signoff/sram.toml wake --corner ss_cold` on the tree of 0136221 |
+| wake, SLEEP released to first valid read, CLK at 10 ns | deep / light: 34.98 / 22.39 ns at ss_cold (limit 40 ns), with the deep release placed so that ISO falls just after a CLK rise, the worst phase; the deep wake is 3 CLK rises after ISO falls, ISO falling 2.50 ns after the release; the light wake is 2 rises after the release | wake bench, extracted tile, `signoff sim signoff/sram.toml wake --corner ss_cold` on the tree of 0136221; released 2.5, 5 and 7.5 ns later in the period the deep wake is 32.48, 29.98 and 27.48 ns (`make wake-phase` on the tree of 5d46da6) |
 | wake over the clock period, ss_cold | deep / light: 34.98 / 22.39 ns at 10 ns, 42.49 / 27.39 ns at 12.5 ns (deep misses 40 ns), 64.98 / 42.39 ns at 20 ns (both miss); 40 ns holds up to a period of 11.67 ns (85.7 MHz) deep and 18.81 ns (53.2 MHz) light. The model gives 34.35 / 21.98, 41.85 / 26.98 and 64.35 / 41.98 ns and 11.88 / 19.01 ns | `make wake-clock` (the wake bench at ss_cold at 12.5 and 20 ns) on the tree of 0136221; model bench at ss_cold |
 | reset release to RDY = 1 | the second CLK rise after RST_N rises releases the controller; RDY rises at the fall after it | controller RTL, ctrl bench |
 
@@ -79,7 +79,7 @@ At ss_cold and 1.08 V the model's deep wake (34.35 ns) lies 0.63 ns below the wa
 - Wake from light sleep: SLEEP low seen at rise m: SLP = 0, PARK = 0; RDY rises at the fall after m; the first access
   is at rise m+1, two rises after the release at the worst phase.
 - Wake from deep sleep: SLEEP = 0 clears DS at once. The header turns on and SLP and PARK fall; ISO falls once VDDP is
-  up (2.7 ns after the release at ss_cold). The controller, held in reset while ISO = 1, leaves reset at the second
+  up (2.5 ns after the release at ss_cold). The controller, held in reset while ISO = 1, leaves reset at the second
   rise after ISO falls; RDY rises at the fall after it and the first access is at the third rise. Q is low until that
   read. SLEEP dropped before rise k+2 wakes as before, the first access at rise m+2.
 - RST_N = 0 in deep sleep clears DS, and the macro powers up into reset. SLEEP raised again before ISO falls: the
