@@ -220,7 +220,8 @@ at 20 ns (`make wake-clock`, on the tree of 0136221); the last two deep figures 
 Released later in a 10 ns period the deep wake shortens by the shift: 32.48, 29.98 and 27.48 ns at ss_cold for a
 release 2.5, 5 and 7.5 ns later than the worst phase, ISO falling 2.49 to 2.52 ns after the release in each
 (`make wake-phase` on the tree of 5d46da6, `signoff sim` on the schematic, 512 bits each). While CLK runs in deep
-sleep before the release its edges move VDDP: 142.2 mV settled, 159.9 mV after a rise and 93.0 mV after a fall.
+sleep its edges move VDDP: 142.2 mV settled, 159.9 mV after a rise; the 7.5 ns release falls on a CLK fall, which
+pulls VDDP to 82.5 mV before the header lifts it, 0.65 ns after the release.
 
 ## Operation
 
