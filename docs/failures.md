@@ -417,6 +417,12 @@ so that the always-on block stays in deep sleep) put the unclamped wordlines at 
 and 80 mV with the clamps). That bench holds CLK high and its address, enable and data pins low, where the macro's
 deep sleep has CLK stopped low under the controller's outputs; which of these inputs holds the unclamped wordlines
 down was not traced.
+A fourth look tried CLK stopped low in that DC sweep (its .ic nodes as nodesets, SLEEP high, RDY low): at ss the
+sweep fell back on gmin stepping and settled with DS at 0.55 V and VDDP at 1.08 V, out of deep sleep, with and
+without the clamps; a 1 GOhm keeper from DS and the header's gate to VDD and a 1e13 Ohm shunt on every node held the
+clamped circuit in deep sleep (VDDP 91.6 mV at -40 C) but not the unclamped one. A power-up bench started from its
+own settled deep state is therefore not built; the sweeps were hand-run decks derived from the power-up bench's run
+at ss_cold on the tree of ae5f4a4, not committed.
 
 ## The wire between abutted tiles was in no bench
 
