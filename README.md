@@ -42,7 +42,7 @@ periphery is simulated as schematic with estimated wire loads.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 6d71164 with an empty HOME, which ran
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 9a08e38 with an empty HOME, which ran
 `signoff run signoff/sram.toml` and `signoff run signoff/tile.toml` (figures as the benches printed them, in the run
 folders under build/signoff/). The tile is simulated as its extraction (Magic, capacitance only) in every bench, the
 periphery, the always-on block and the header as schematic; the hold bench's measured cell is the cell's schematic
@@ -71,8 +71,8 @@ from the same run.
 | wake_wordlines (project's row): highest wordline from a deep release to the first read | 100 mV | 19.9 mV at sf_cold, 13.6 to 18.9 at the others | every corner | wake [wl_powerup_deep_mv] |
 | powerup_bits (project's row): a column read back after a power-up with CLK high and the decoder's latches on a write | 64 | 64 at ss_cold and ff_hot | ss_cold, ff_hot | powerup [bits_ok] |
 | powerup_wordlines (project's row): highest wordline in that power-up | 100 mV | 12.0 mV ss_cold, 17.6 mV ff_hot | ss_cold, ff_hot | powerup [wl_powerup_max_mv] |
-| active_power at 100 MHz | 400 uW | 153.4 uW | tt | power [p_active_uw] |
-| header_drop (project's row): mean drop across the header at 100 MHz | 30 mV | 21.6 mV | tt | power [header_drop_mean_mv] |
+| active_power at 100 MHz | 400 uW | 152.8 uW | tt | power [p_active_uw] |
+| header_drop (project's row): mean drop across the header at 100 MHz | 30 mV | 21.5 mV | tt | power [header_drop_mean_mv] |
 | sleep_current_stretch (stretch) | 150 pA | 192.8 pA, missed; out of reach after three attempts with a longer deep clamp, where the hold bench loses samples (design failures) | ff_hot | leak [i_bit_pa] |
 | retention_0v9 (stretch), 0.9 V | 60 mV | 146.0 mV, worst at fs_hot 85 C; no sample lost of 300 | every corner | hold [snm_deep_mv] |
 | periphery_leakage (reported): the whole macro less its array in deep sleep | none | 28.4 nA | ff_hot | leak [i_periph_pa] |
@@ -96,14 +96,15 @@ Hold margin at 1.08 V per corner and temperature, mean minus three sigma (same r
 
 The deep macro in the wake bench starts from its settled deep sleep at DC: VGND 370 mV and VDDP 142 mV at ss_cold,
 296 mV and 2.7 mV at ff_hot; the light one from the operating point of one sleeping tile (VGND 305 mV at ss_cold,
-237 mV at ff_hot). Deep sleep wakes in 33.40 ns at tt and light sleep in 21.47. At the end of func's 1 us deep hold
-VDDP has fallen only to about 0.78 V at tt (a short power cycle; ISO is up the whole time) and VGND has reached -57
-to 58 mV; at the end of the light hold -63 to 95 mV, so func tests retention near full supply and settled retention
-is the wake bench's. While a row is written, the VGND of the tiles on that row rises to 287 mV at tt and 345 mV at
-ff_hot (func [vgnd_write_peak_mv]). The highest unselected wordline during any access is 49.8 mV at ff_hot (func
-[wl_unselected_max_mv]; 50.1 mV in setup). WSTB falls at least 0.197 ns after the written wordline at ff_hot
-(func [wl_wstb_gap_min_ns]; 0.266 ns tt, 0.415 ns ss_cold), now that the replica wordline carries the extracted
-wordline's load.
+237 mV at ff_hot). Deep sleep wakes in 33.40 ns at tt and light sleep in 21.47. In func's 1 us deep hold
+VDDP falls only to 0.771 V at tt and 0.419 V at ff_hot by its end (a short power cycle; ISO is up the whole time;
+read from func.txt), and VGND ends the deep hold at 1.8 to 58.3 mV over the corners and the light hold at -63.1 to
+94.8 mV (func [vgnd_deep_end_mv], [vgnd_light_end_mv]), so func tests retention near full supply and settled
+retention is the wake bench's. While a row is written, the VGND of the tiles on that row rises to 287.6 mV at tt and
+344.9 mV at ff_hot (func [vgnd_write_peak_mv]). The highest unselected wordline during any access is 50.0 mV at
+ff_hot (func [wl_unselected_max_mv]; 49.7 mV in setup). WSTB falls at least 0.198 ns after the written wordline at
+ff_hot (func [wl_wstb_gap_min_ns]; 0.266 ns tt, 0.416 ns ss_cold), now that the replica wordline carries the
+extracted wordline's load.
 
 In deep sleep at ff_hot the always-on block draws 9.8 nA and the header 9.1 nA (`make split`, leak_split on the
 schematic, on the tree of 3de4acb, the same to 0.1 pA as on df61709; the run's output is not committed); the
@@ -120,39 +121,41 @@ in light sleep and read back.
 
 ## Run time
 
-The clean-clone `.ci/run` above took 59.4 min of wall time on this machine's 8 cores and 374 core-minutes of user
-time (`/usr/bin/time`), while other runs of this change shared the machine (the five-corner leak and latch bank runs
-of the datasheet and a split): build, tests and the rule script about 1 min, `signoff run signoff/sram.toml` 58.6 min
-(its benches 50.5 min, the planted faults 8.1 min), `signoff run signoff/tile.toml` 14 s. A second clean-clone run,
-of c222817 (comments and documents changed since), with the machine to itself, printed the same figure for every row
-and took 61.0 min and 402 core-minutes. Both are over the 300 core-minutes, and at the 60 min, that CI is planned for
-on 8 cores. signoff runs one ngspice thread a run and fills
-the cores; the five func runs set the floor. Core-minutes below are each bench's runs summed, from their run folders'
-file times, so they include the slowing of a full machine.
+The clean-clone `.ci/run` above, of 9a08e38 with an empty HOME and the machine to itself, took 90.7 min of wall time
+on this machine's 8 cores and 608 core-minutes of user time (`/usr/bin/time`): build, tests and the rule script about
+1 min, `signoff run signoff/sram.toml` 89.5 min (its benches 79.2 min, the planted faults 10.3 min),
+`signoff run signoff/tile.toml` 14 s. That is far over the 300 core-minutes and the 60 min that CI is planned for
+on 8 cores, and a machine of five cores or fewer would not finish it within the 120 min that CI allows; it stands in
+signoff/pending (ci_core_minutes). signoff runs one ngspice thread a run and fills the cores. Core-minutes below are
+each bench's runs summed, from their run folders' file times, so they include the slowing of a full machine.
 
-| bench | runs | core-minutes | longest run |
-|---|---|---|---|
-| func | 5 corners | 149.1 | 31.1 min |
-| wake (deep macro's DC sweep, a release probe, tile operating point, light macro's sleep entry, release) | 5 corners | 90.8 | 19.5 min |
-| hold | 600 samples (two rows, 5 corners, 2 temperatures) | 51.9 | 0.2 min |
-| setup | 5 corners | 34.2 | 7.2 min |
-| read | 5 corners | 11.6 | 2.5 min |
-| model (block decks with the powered-down periphery, the column's first read, the model in Icarus) | 5 corners | 11.3 | 3.7 min |
-| powerup | ss_cold, ff_hot | 5.9 | 3.0 min |
-| leak (three macros) | ff_hot | 5.6 | 5.6 min |
-| power | tt | 5.2 | 5.2 min |
-| write | 30 samples | 1.3 | 0.1 min |
-| flow (stock OpenROAD flow on the controller) | one | 0.9 | 0.9 min |
-| ctrl (controller bench, Icarus and Verilator, gate-level) | one | 0.9 | 0.9 min |
-| planted faults: read under rdsense_no_keeper and rdsense_strong_keeper, ctrl under ctrl_sync_one_flop, powerup under rowdec_no_enable_reset and rowdec_no_wl_clamp | 5, 5, 1, 2, 2 | 48.1 | 6.3 min |
-| tile: DRC, LVS, extraction, tile_leak, planted layout fault | | under 0.5 | |
+| bench | runs | core-minutes | longest run | in the run of c222817 |
+|---|---|---|---|---|
+| func (truncation bound 3.5e-3) | 5 corners | 193.4 | 40.1 min | 149.1 (bound 2e-3) |
+| wake (deep macro's DC sweep, a release probe, tile operating point, light macro's sleep entry, release; bound 2e-3) | 5 corners | 158.6 | 35.4 min | 90.8 |
+| hold | 600 samples (two rows, 5 corners, 2 temperatures) | 99.1 | 0.3 min | 51.9 |
+| setup (bound 3.5e-3) | 5 corners | 50.4 | 10.6 min | 34.2 (bound 2e-3) |
+| model (block decks with the powered-down periphery, the column's first read, the model in Icarus) | 5 corners | 21.7 | 6.7 min | 11.3 |
+| read | 5 corners | 12.7 | 2.9 min | 11.6 |
+| power (bound 3.5e-3) | tt | 11.0 | 11.0 min | 5.2 (ngspice's default tolerances) |
+| powerup | ss_cold, ff_hot | 10.3 | 5.2 min | 5.9 |
+| leak (three macros; bound 3.5e-3) | ff_hot | 8.1 | 8.1 min | 5.6 (bound 2e-3) |
+| write | 30 samples | 3.4 | 0.1 min | 1.3 |
+| ctrl (controller bench, Icarus and Verilator, gate-level) | one | 2.3 | 2.3 min | 0.9 |
+| flow (stock OpenROAD flow on the controller) | one | 1.7 | 1.7 min | 0.9 |
+| planted faults: read under rdsense_no_keeper and rdsense_strong_keeper, ctrl under ctrl_sync_one_flop, powerup under rowdec_no_enable_reset and rowdec_no_wl_clamp | 5, 5, 1, 2, 2 | 61.4 | 8.2 min | 48.1 |
+| tile: DRC, LVS, extraction, tile_leak, planted layout fault | | under 0.5 | | under 0.5 |
 
-Against the run of 7a69b6d (44.0 min, 291 core-minutes) the growth is the periphery's own supply. func went from 99.9
-to 149.1 core-minutes and wake from 72.7 to 90.8: the whole-macro transients now run at trtol 20 (a truncation bound
-of 2e-3, against 7e-3 before), because at the old bound the sleep entry stopped on a timestep too small at ss_cold
-with the periphery on its header (design failures); the deep hold also powers the periphery down. The new benches
-(powerup, the two planted faults on it) add 24 core-minutes. A bound of 3.5e-3 passed the failing ss_cold entry but
-was not tried at every corner; it is the first saving to try.
+The benches whose decks and cells are the same as in the run of c222817 (only comments in the cells have changed
+since) took 1.75 to 1.9 times as long here (hold, model, wake), read 1.1 times, so this run's machine was slower than
+that run's for the large decks: the wake bench at ss_cold alone took 24 min a run with three side by side
+(`make wake-phase`) against about 15 for the `make wake-clock` runs on the tree of 0136221. func, now at a truncation
+bound of 3.5e-3 (reltol 1e-4, trtol 35) where it had 2e-3, took 1.30 times as long; against the 1.75 to 1.9 of the
+unchanged benches that suggests the looser bound saves about 30 % of func, an estimate across two machines, not a
+measurement on one. The wake bench keeps 2e-3, because at 3.5e-3 its release of both macros stopped at ss_cold on a
+timestep too small; setup, power and leak took the looser bound with func, with no saving seen in setup's trial and
+power slower at it (8.2 min at tt against 5.5 in a trial on one machine), and power now has it because its ss_cold
+crossing stopped at ngspice's default bound (docs/crossings.md).
 
 Of the planted faults, rdsense_no_keeper and rdsense_strong_keeper are caught by read_access, ctrl_sync_one_flop by
 ctrl_bench, rowdec_no_enable_reset by powerup_wordlines (a wordline at 1.08 V at ss_cold and 1.32 V at ff_hot) and

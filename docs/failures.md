@@ -372,6 +372,9 @@ alternating read-write bench (power) had kept ngspice's default tolerances; run 
 crossings` on the tree of 3de4acb) it stopped at 21 ns on a timestep too small at the controller's LIGHT_N output, as
 func had. It now takes the whole-macro settings too, and read 128 of 128 bits at tt, ss_cold and ff_hot (152.8,
 120.2 and 199.4 uW), in 8.2 min a run at tt against 5.5 min before.
+The clean-clone `.ci/run` of 9a08e38 with these settings passed every row at every corner but took 608
+core-minutes and 90.7 min, on a machine where the benches that had not changed ran 1.75 to 1.9 times slower than in
+the run of c222817; func took 1.30 times as long. CI's budget stays unmet (signoff/pending, ci_core_minutes).
 
 ## Power-up bench: latches started at VDDP's low level do not keep their state
 
