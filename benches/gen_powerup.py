@@ -116,6 +116,10 @@ def deck():
     word = checkerboard(ROW, inverse=True)
     ics = [f"v(vddp)={VDDP_START_V}"]
     high, low = VDDP_START_V, 0
+    # the 32 wordlines start at VDDP's level too: settled in deep sleep at ss_cold with CLK stopped low, the whole
+    # macro's DC point puts a write wordline that nothing clamps at 99.3 mV (the wake bench's start), so the clamps
+    # must take them down before the window opens at 1 ns and hold them there while VDDP comes up
+    ics += [f"v({kind}{r})={VDDP_START_V}" for kind in ("wwl", "rwl") for r in rows]
     # the decoder's latches hold a write of row 5 (RE and WE both latched), the write drivers the complement of its word
     ics += [f"v(xdec.wel)={high}", "v(xdec.web)=0", f"v(xdec.rel)={high}", "v(xdec.reb)=0"]
     for bit in range(4):
@@ -151,8 +155,8 @@ def deck():
               f".meas tran vddp_start find v(vddp) at={RELEASE_NS}n",
               ".meas tran vddp_start_mv param='1e3 * vddp_start'"]
     wl_terms = []
-    # from 1 ns: in the first half nanosecond every node that the start leaves at 0 V settles, and the wordlines
-    # couple up to about 50 mV before the release at 2 ns, an artefact of the start
+    # from 1 ns: the start's first step lifts the wordlines from 100 to about 150 mV and the clamps take them to 0 V
+    # by 0.9 ns (ss_cold); without them they stay at 125 to 145 mV and rise to about 164 mV as VDDP comes up
     for kind in ("wwl", "rwl"):
         for r in rows:
             name = f"{kind}{r}_max"

@@ -106,36 +106,41 @@ CLIGHT_N light_n 0 17.15f
 CISO iso 0 34.94f
 
 * asleep from the start: the always-on block in deep sleep, VDDP low, the latches on a write of row 5
-.ic v(vddp)=0.1 v(xdec.wel)=0.1 v(xdec.web)=0 v(xdec.rel)=0.1 v(xdec.reb)=0 v(xdec.a0l)=0.1
-.ic v(xdec.a0b)=0 v(xdec.a1l)=0 v(xdec.a1b)=0.1 v(xdec.a2l)=0.1 v(xdec.a2b)=0 v(xdec.a3l)=0
-.ic v(xdec.a3b)=0.1 v(xwd0.dl)=0 v(xwd0.db)=0.1 v(xwd1.dl)=0.1 v(xwd1.db)=0 v(xwd2.dl)=0
-.ic v(xwd2.db)=0.1 v(xwd3.dl)=0.1 v(xwd3.db)=0 v(ds)={vdd} v(xaon.dsb)=0 v(hdrg)={vdd}
-.ic v(xaon.vokn)={vdd} v(xaon.isob)=0 v(iso)={vdd} v(slp)={vdd} v(park)={vdd} v(light_n)={vdd}
-.ic v(xaon.rsn)={vdd} v(xaon.rdn)={vdd} v(xaon.slpn)=0 v(xaon.parkn)=0 v(xaon.lnn)=0 v(wbl0)={vdd}
-.ic v(wbl1)={vdd} v(wbl2)={vdd} v(wbl3)={vdd} v(wblb0)={vdd} v(wblb1)={vdd} v(wblb2)={vdd}
-.ic v(wblb3)={vdd} v(xt0.vgnd)=0.3 v(xt0.xc0_0.q)=0.3 v(xt0.xc0_0.qb)={vdd} v(xt0.xc0_1.q)={vdd} v(xt0.xc0_1.qb)=0.3
-.ic v(xt0.xc0_2.q)=0.3 v(xt0.xc0_2.qb)={vdd} v(xt0.xc0_3.q)={vdd} v(xt0.xc0_3.qb)=0.3 v(xt0.xc1_0.q)={vdd} v(xt0.xc1_0.qb)=0.3
-.ic v(xt0.xc1_1.q)=0.3 v(xt0.xc1_1.qb)={vdd} v(xt0.xc1_2.q)={vdd} v(xt0.xc1_2.qb)=0.3 v(xt0.xc1_3.q)=0.3 v(xt0.xc1_3.qb)={vdd}
-.ic v(xt0.xc2_0.q)=0.3 v(xt0.xc2_0.qb)={vdd} v(xt0.xc2_1.q)={vdd} v(xt0.xc2_1.qb)=0.3 v(xt0.xc2_2.q)=0.3 v(xt0.xc2_2.qb)={vdd}
-.ic v(xt0.xc2_3.q)={vdd} v(xt0.xc2_3.qb)=0.3 v(xt0.xc3_0.q)={vdd} v(xt0.xc3_0.qb)=0.3 v(xt0.xc3_1.q)=0.3 v(xt0.xc3_1.qb)={vdd}
-.ic v(xt0.xc3_2.q)={vdd} v(xt0.xc3_2.qb)=0.3 v(xt0.xc3_3.q)=0.3 v(xt0.xc3_3.qb)={vdd} v(xt1.vgnd)=0.3 v(xt1.xc0_0.q)=0.3
-.ic v(xt1.xc0_0.qb)={vdd} v(xt1.xc0_1.q)={vdd} v(xt1.xc0_1.qb)=0.3 v(xt1.xc0_2.q)=0.3 v(xt1.xc0_2.qb)={vdd} v(xt1.xc0_3.q)={vdd}
-.ic v(xt1.xc0_3.qb)=0.3 v(xt1.xc1_0.q)={vdd} v(xt1.xc1_0.qb)=0.3 v(xt1.xc1_1.q)=0.3 v(xt1.xc1_1.qb)={vdd} v(xt1.xc1_2.q)={vdd}
-.ic v(xt1.xc1_2.qb)=0.3 v(xt1.xc1_3.q)=0.3 v(xt1.xc1_3.qb)={vdd} v(xt1.xc2_0.q)=0.3 v(xt1.xc2_0.qb)={vdd} v(xt1.xc2_1.q)={vdd}
-.ic v(xt1.xc2_1.qb)=0.3 v(xt1.xc2_2.q)=0.3 v(xt1.xc2_2.qb)={vdd} v(xt1.xc2_3.q)={vdd} v(xt1.xc2_3.qb)=0.3 v(xt1.xc3_0.q)={vdd}
-.ic v(xt1.xc3_0.qb)=0.3 v(xt1.xc3_1.q)=0.3 v(xt1.xc3_1.qb)={vdd} v(xt1.xc3_2.q)={vdd} v(xt1.xc3_2.qb)=0.3 v(xt1.xc3_3.q)=0.3
-.ic v(xt1.xc3_3.qb)={vdd} v(xt2.vgnd)=0.3 v(xt2.xc0_0.q)=0.3 v(xt2.xc0_0.qb)={vdd} v(xt2.xc0_1.q)={vdd} v(xt2.xc0_1.qb)=0.3
-.ic v(xt2.xc0_2.q)=0.3 v(xt2.xc0_2.qb)={vdd} v(xt2.xc0_3.q)={vdd} v(xt2.xc0_3.qb)=0.3 v(xt2.xc1_0.q)={vdd} v(xt2.xc1_0.qb)=0.3
-.ic v(xt2.xc1_1.q)=0.3 v(xt2.xc1_1.qb)={vdd} v(xt2.xc1_2.q)={vdd} v(xt2.xc1_2.qb)=0.3 v(xt2.xc1_3.q)=0.3 v(xt2.xc1_3.qb)={vdd}
-.ic v(xt2.xc2_0.q)=0.3 v(xt2.xc2_0.qb)={vdd} v(xt2.xc2_1.q)={vdd} v(xt2.xc2_1.qb)=0.3 v(xt2.xc2_2.q)=0.3 v(xt2.xc2_2.qb)={vdd}
-.ic v(xt2.xc2_3.q)={vdd} v(xt2.xc2_3.qb)=0.3 v(xt2.xc3_0.q)={vdd} v(xt2.xc3_0.qb)=0.3 v(xt2.xc3_1.q)=0.3 v(xt2.xc3_1.qb)={vdd}
-.ic v(xt2.xc3_2.q)={vdd} v(xt2.xc3_2.qb)=0.3 v(xt2.xc3_3.q)=0.3 v(xt2.xc3_3.qb)={vdd} v(xt3.vgnd)=0.3 v(xt3.xc0_0.q)=0.3
-.ic v(xt3.xc0_0.qb)={vdd} v(xt3.xc0_1.q)={vdd} v(xt3.xc0_1.qb)=0.3 v(xt3.xc0_2.q)=0.3 v(xt3.xc0_2.qb)={vdd} v(xt3.xc0_3.q)={vdd}
-.ic v(xt3.xc0_3.qb)=0.3 v(xt3.xc1_0.q)={vdd} v(xt3.xc1_0.qb)=0.3 v(xt3.xc1_1.q)=0.3 v(xt3.xc1_1.qb)={vdd} v(xt3.xc1_2.q)={vdd}
-.ic v(xt3.xc1_2.qb)=0.3 v(xt3.xc1_3.q)=0.3 v(xt3.xc1_3.qb)={vdd} v(xt3.xc2_0.q)=0.3 v(xt3.xc2_0.qb)={vdd} v(xt3.xc2_1.q)={vdd}
-.ic v(xt3.xc2_1.qb)=0.3 v(xt3.xc2_2.q)=0.3 v(xt3.xc2_2.qb)={vdd} v(xt3.xc2_3.q)={vdd} v(xt3.xc2_3.qb)=0.3 v(xt3.xc3_0.q)={vdd}
-.ic v(xt3.xc3_0.qb)=0.3 v(xt3.xc3_1.q)=0.3 v(xt3.xc3_1.qb)={vdd} v(xt3.xc3_2.q)={vdd} v(xt3.xc3_2.qb)=0.3 v(xt3.xc3_3.q)=0.3
-.ic v(xt3.xc3_3.qb)={vdd}
+.ic v(vddp)=0.1 v(wwl0)=0.1 v(wwl1)=0.1 v(wwl2)=0.1 v(wwl3)=0.1 v(wwl4)=0.1
+.ic v(wwl5)=0.1 v(wwl6)=0.1 v(wwl7)=0.1 v(wwl8)=0.1 v(wwl9)=0.1 v(wwl10)=0.1
+.ic v(wwl11)=0.1 v(wwl12)=0.1 v(wwl13)=0.1 v(wwl14)=0.1 v(wwl15)=0.1 v(rwl0)=0.1
+.ic v(rwl1)=0.1 v(rwl2)=0.1 v(rwl3)=0.1 v(rwl4)=0.1 v(rwl5)=0.1 v(rwl6)=0.1
+.ic v(rwl7)=0.1 v(rwl8)=0.1 v(rwl9)=0.1 v(rwl10)=0.1 v(rwl11)=0.1 v(rwl12)=0.1
+.ic v(rwl13)=0.1 v(rwl14)=0.1 v(rwl15)=0.1 v(xdec.wel)=0.1 v(xdec.web)=0 v(xdec.rel)=0.1
+.ic v(xdec.reb)=0 v(xdec.a0l)=0.1 v(xdec.a0b)=0 v(xdec.a1l)=0 v(xdec.a1b)=0.1 v(xdec.a2l)=0.1
+.ic v(xdec.a2b)=0 v(xdec.a3l)=0 v(xdec.a3b)=0.1 v(xwd0.dl)=0 v(xwd0.db)=0.1 v(xwd1.dl)=0.1
+.ic v(xwd1.db)=0 v(xwd2.dl)=0 v(xwd2.db)=0.1 v(xwd3.dl)=0.1 v(xwd3.db)=0 v(ds)={vdd}
+.ic v(xaon.dsb)=0 v(hdrg)={vdd} v(xaon.vokn)={vdd} v(xaon.isob)=0 v(iso)={vdd} v(slp)={vdd}
+.ic v(park)={vdd} v(light_n)={vdd} v(xaon.rsn)={vdd} v(xaon.rdn)={vdd} v(xaon.slpn)=0 v(xaon.parkn)=0
+.ic v(xaon.lnn)=0 v(wbl0)={vdd} v(wbl1)={vdd} v(wbl2)={vdd} v(wbl3)={vdd} v(wblb0)={vdd}
+.ic v(wblb1)={vdd} v(wblb2)={vdd} v(wblb3)={vdd} v(xt0.vgnd)=0.3 v(xt0.xc0_0.q)=0.3 v(xt0.xc0_0.qb)={vdd}
+.ic v(xt0.xc0_1.q)={vdd} v(xt0.xc0_1.qb)=0.3 v(xt0.xc0_2.q)=0.3 v(xt0.xc0_2.qb)={vdd} v(xt0.xc0_3.q)={vdd} v(xt0.xc0_3.qb)=0.3
+.ic v(xt0.xc1_0.q)={vdd} v(xt0.xc1_0.qb)=0.3 v(xt0.xc1_1.q)=0.3 v(xt0.xc1_1.qb)={vdd} v(xt0.xc1_2.q)={vdd} v(xt0.xc1_2.qb)=0.3
+.ic v(xt0.xc1_3.q)=0.3 v(xt0.xc1_3.qb)={vdd} v(xt0.xc2_0.q)=0.3 v(xt0.xc2_0.qb)={vdd} v(xt0.xc2_1.q)={vdd} v(xt0.xc2_1.qb)=0.3
+.ic v(xt0.xc2_2.q)=0.3 v(xt0.xc2_2.qb)={vdd} v(xt0.xc2_3.q)={vdd} v(xt0.xc2_3.qb)=0.3 v(xt0.xc3_0.q)={vdd} v(xt0.xc3_0.qb)=0.3
+.ic v(xt0.xc3_1.q)=0.3 v(xt0.xc3_1.qb)={vdd} v(xt0.xc3_2.q)={vdd} v(xt0.xc3_2.qb)=0.3 v(xt0.xc3_3.q)=0.3 v(xt0.xc3_3.qb)={vdd}
+.ic v(xt1.vgnd)=0.3 v(xt1.xc0_0.q)=0.3 v(xt1.xc0_0.qb)={vdd} v(xt1.xc0_1.q)={vdd} v(xt1.xc0_1.qb)=0.3 v(xt1.xc0_2.q)=0.3
+.ic v(xt1.xc0_2.qb)={vdd} v(xt1.xc0_3.q)={vdd} v(xt1.xc0_3.qb)=0.3 v(xt1.xc1_0.q)={vdd} v(xt1.xc1_0.qb)=0.3 v(xt1.xc1_1.q)=0.3
+.ic v(xt1.xc1_1.qb)={vdd} v(xt1.xc1_2.q)={vdd} v(xt1.xc1_2.qb)=0.3 v(xt1.xc1_3.q)=0.3 v(xt1.xc1_3.qb)={vdd} v(xt1.xc2_0.q)=0.3
+.ic v(xt1.xc2_0.qb)={vdd} v(xt1.xc2_1.q)={vdd} v(xt1.xc2_1.qb)=0.3 v(xt1.xc2_2.q)=0.3 v(xt1.xc2_2.qb)={vdd} v(xt1.xc2_3.q)={vdd}
+.ic v(xt1.xc2_3.qb)=0.3 v(xt1.xc3_0.q)={vdd} v(xt1.xc3_0.qb)=0.3 v(xt1.xc3_1.q)=0.3 v(xt1.xc3_1.qb)={vdd} v(xt1.xc3_2.q)={vdd}
+.ic v(xt1.xc3_2.qb)=0.3 v(xt1.xc3_3.q)=0.3 v(xt1.xc3_3.qb)={vdd} v(xt2.vgnd)=0.3 v(xt2.xc0_0.q)=0.3 v(xt2.xc0_0.qb)={vdd}
+.ic v(xt2.xc0_1.q)={vdd} v(xt2.xc0_1.qb)=0.3 v(xt2.xc0_2.q)=0.3 v(xt2.xc0_2.qb)={vdd} v(xt2.xc0_3.q)={vdd} v(xt2.xc0_3.qb)=0.3
+.ic v(xt2.xc1_0.q)={vdd} v(xt2.xc1_0.qb)=0.3 v(xt2.xc1_1.q)=0.3 v(xt2.xc1_1.qb)={vdd} v(xt2.xc1_2.q)={vdd} v(xt2.xc1_2.qb)=0.3
+.ic v(xt2.xc1_3.q)=0.3 v(xt2.xc1_3.qb)={vdd} v(xt2.xc2_0.q)=0.3 v(xt2.xc2_0.qb)={vdd} v(xt2.xc2_1.q)={vdd} v(xt2.xc2_1.qb)=0.3
+.ic v(xt2.xc2_2.q)=0.3 v(xt2.xc2_2.qb)={vdd} v(xt2.xc2_3.q)={vdd} v(xt2.xc2_3.qb)=0.3 v(xt2.xc3_0.q)={vdd} v(xt2.xc3_0.qb)=0.3
+.ic v(xt2.xc3_1.q)=0.3 v(xt2.xc3_1.qb)={vdd} v(xt2.xc3_2.q)={vdd} v(xt2.xc3_2.qb)=0.3 v(xt2.xc3_3.q)=0.3 v(xt2.xc3_3.qb)={vdd}
+.ic v(xt3.vgnd)=0.3 v(xt3.xc0_0.q)=0.3 v(xt3.xc0_0.qb)={vdd} v(xt3.xc0_1.q)={vdd} v(xt3.xc0_1.qb)=0.3 v(xt3.xc0_2.q)=0.3
+.ic v(xt3.xc0_2.qb)={vdd} v(xt3.xc0_3.q)={vdd} v(xt3.xc0_3.qb)=0.3 v(xt3.xc1_0.q)={vdd} v(xt3.xc1_0.qb)=0.3 v(xt3.xc1_1.q)=0.3
+.ic v(xt3.xc1_1.qb)={vdd} v(xt3.xc1_2.q)={vdd} v(xt3.xc1_2.qb)=0.3 v(xt3.xc1_3.q)=0.3 v(xt3.xc1_3.qb)={vdd} v(xt3.xc2_0.q)=0.3
+.ic v(xt3.xc2_0.qb)={vdd} v(xt3.xc2_1.q)={vdd} v(xt3.xc2_1.qb)=0.3 v(xt3.xc2_2.q)=0.3 v(xt3.xc2_2.qb)={vdd} v(xt3.xc2_3.q)={vdd}
+.ic v(xt3.xc2_3.qb)=0.3 v(xt3.xc3_0.q)={vdd} v(xt3.xc3_0.qb)=0.3 v(xt3.xc3_1.q)=0.3 v(xt3.xc3_1.qb)={vdd} v(xt3.xc3_2.q)={vdd}
+.ic v(xt3.xc3_2.qb)=0.3 v(xt3.xc3_3.q)=0.3 v(xt3.xc3_3.qb)={vdd}
 
 .option method=gear reltol=1e-4 klu
 .save v(clk) v(sleep) v(vddp) v(iso) v(ds) v(hdrg) v(wstb) v(lopen) v(rdy_i) v(q0) v(q1) v(q2) v(q3)

@@ -49,8 +49,7 @@ periphery, the always-on block and the header as schematic; the hold bench's mea
 core on the extracted tile's VGND, and the model bench's column and sleeping tile are the extracted tile, its other
 blocks schematics. Mismatch rows give mean minus three sigma of 30 fixed-seed samples. Every row of the specification
 and of the project is met, and so is the stretch figure at 0.9 V; the stretch figure of the deep-sleep current per
-bit is not, and signoff prints it without gating. Of the planted faults, the wordline clamps' is not caught and is
-listed in signoff/pending (see the run time below). docs/datasheet_rows.md lists every row at every corner, made
+bit is not, and signoff prints it without gating. docs/datasheet_rows.md lists every row at every corner, made
 from the same run.
 
 | row | limit | figure | corner | bench [figure] |
@@ -70,7 +69,7 @@ from the same run.
 | retention_settled (project's row): every word after release from settled sleep | 512 | 512 at every corner | every corner | wake [bits_ok_settled] |
 | wake_wordlines (project's row): highest wordline from a deep release to the first read | 100 mV | 19.9 mV at sf_cold, 13.6 to 18.9 at the others | every corner | wake [wl_powerup_deep_mv] |
 | powerup_bits (project's row): a column read back after a power-up with CLK high and the decoder's latches on a write | 64 | 64 at ss_cold and ff_hot | ss_cold, ff_hot | powerup [bits_ok] |
-| powerup_wordlines (project's row): highest wordline in that power-up | 100 mV | 12.0 mV ss_cold, 17.6 mV ff_hot | ss_cold, ff_hot | powerup [wl_powerup_max_mv] |
+| powerup_wordlines (project's row): highest wordline in that power-up | 100 mV | 14.4 mV ss_cold, 20.1 mV ff_hot, the wordlines started at 100 mV | ss_cold, ff_hot | powerup [wl_powerup_max_mv] |
 | active_power at 100 MHz | 400 uW | 152.8 uW | tt | power [p_active_uw] |
 | header_drop (project's row): mean drop across the header at 100 MHz | 30 mV | 21.5 mV | tt | power [header_drop_mean_mv] |
 | sleep_current_stretch (stretch) | 150 pA | 192.8 pA, missed; out of reach after three attempts with a longer deep clamp, where the hold bench loses samples (design failures) | ff_hot | leak [i_bit_pa] |
@@ -159,9 +158,12 @@ crossing stopped at ngspice's default bound (docs/crossings.md).
 
 Of the planted faults, rdsense_no_keeper and rdsense_strong_keeper are caught by read_access, ctrl_sync_one_flop by
 ctrl_bench, rowdec_no_enable_reset by powerup_wordlines (a wordline at 1.08 V at ss_cold and 1.32 V at ff_hot) and
-the tile's planted layout fault by signoff/tile.toml. rowdec_no_wl_clamp is not caught (66.6 and 67.0 mV against the
-100 mV that powerup_wordlines allows) and stands in signoff/pending as a listed miss; signoff therefore ends
-SIGNOFF OPEN for sram, with that item open, and SIGNOFF PASS for tile.
+the tile's planted layout fault by signoff/tile.toml. rowdec_no_wl_clamp was not caught in the run of 9a08e38 (66.6
+and 67.0 mV against the 100 mV that powerup_wordlines allows), since the power-up bench started its wordlines at 0 V;
+it now starts them at VDDP's 100 mV, the level at which the whole macro's settled deep sleep leaves an unclamped write
+wordline at ss_cold, and without the clamps they reach 163.7 mV at ss_cold and 161.0 mV at ff_hot, caught by
+powerup_wordlines (`signoff sim` on a copy with the fault's patch; failure note: wordline clamps that only the wake
+bench missed).
 
 Outside CI, `make compare` runs footer_hv (about 1 core-minute a corner), latch_bank (0.9 to 1.5) and leak at the
 five corners, and periph_area.py in under a second; `make datasheet` takes under a minute; `make wake-clock` runs two

@@ -384,7 +384,7 @@ up on row 2 instead, and the write strobe never followed: every bit still read b
 at ss_cold and 1.32 V at ff_hot. The latches' contents at power-up are the simulator's choice, not the start's. The
 fault is caught by powerup_wordlines (at most 100 mV), not by powerup_bits.
 
-## Wordline clamps that only the wake bench misses
+## Wordline clamps that only the wake bench missed
 
 With the 32 wordline clamps removed, the highest wordline while the periphery powers up from deep sleep is 66.6 mV
 at ss_cold and 67.0 mV at ff_hot in the power-up bench (the planted fault's run in the clean-clone `.ci/run` of
@@ -392,7 +392,7 @@ at ss_cold and 67.0 mV at ff_hot in the power-up bench (the planted fault's run 
 allow 100 mV, the bound on an unselected wordline during an access, so the planted fault rowdec_no_wl_clamp is not
 caught. With the enable latches reset by ISO nothing drives a wordline while VDDP comes up; the clamps hold only the
 ramp's coupling through the drivers, and a cell in deep sleep has its low node at VGND, 0.3 V above the wordline. The
-fault stays entered as a listed miss in signoff/pending.
+fault was entered as a listed miss in signoff/pending.
 
 Two more looks found no bench that sees the clamps go. The power-up bench at the other three corners, on a copy
 with the fault's patch applied (`signoff sim signoff/sram.toml powerup --corner tt`, then sf_cold and fs_hot), gave
@@ -413,7 +413,7 @@ cold corner, and the power-up bench, whose nodes start at 0 V (uic), cannot see 
 with only the .ic nodes held (no uic), the power-up bench's operating point failed at ss_cold (gmin and source
 stepping, a read port's inner node singular) and gave 82.2 mV without the clamps and 16.7 mV with them at ff_hot.
 Aimed at wake_wordlines, a row at every corner, the fault would run the wake bench five times, about 85
-core-minutes, which CI's budget cannot carry, so the fault stays a listed miss on powerup_wordlines. Nor would a
+core-minutes, which CI's budget cannot carry, so the fault stayed a listed miss on powerup_wordlines. Nor would a
 power-up bench started from a DC state carried down in temperature, as the wake bench's is: a DC sweep of the
 power-up bench's own circuit from 27 C to -40 C at ss (its .ic nodes as nodesets, the controller's DS set held high
 so that the always-on block stays in deep sleep) put the unclamped wordlines at 1.2 mV with VDDP at 206 mV (0.0 mV
@@ -426,6 +426,15 @@ without the clamps; a 1 GOhm keeper from DS and the header's gate to VDD and a 1
 clamped circuit in deep sleep (VDDP 91.6 mV at -40 C) but not the unclamped one. A power-up bench started from its
 own settled deep state is therefore not built; the sweeps were hand-run decks derived from the power-up bench's run
 at ss_cold on the tree of ae5f4a4, not committed.
+
+Fix: the power-up bench now starts its 32 wordlines with the rest of the powered-down domain, at VDDP's start level
+of 100 mV, where the wake bench's settled DC point put the unclamped write wordlines at ss_cold (99.3 mV). The start
+is harsher than the clamped macro's own (0 V), and the clamps must take the wordlines down: the first step lifts
+them to about 150 mV and by 0.9 ns they are at 0 V, before the row's window opens at 1 ns. Without the clamps they
+stay at 125 to 145 mV and rise with VDDP to 163.7 mV at ss_cold (3.07 ns, the release at 2 ns) and 161.0 mV at
+ff_hot, and powerup_wordlines catches the fault; with them the highest is 14.4 and 20.1 mV (12.0 and 17.6 from 0 V),
+64 of 64 bits at both (`signoff sim signoff/sram.toml powerup --corner ss_cold`, then ff_hot, on the tree of 93e19d0
+with the change and on a copy with the fault's patch; the waveforms read from the same decks run to 30 ns by hand).
 
 ## The wire between abutted tiles was in no bench
 
