@@ -42,14 +42,15 @@ periphery is simulated as schematic with estimated wire loads.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 9a08e38 with an empty HOME, which ran
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 33f1cf5 with an empty HOME, which ran
 `signoff run signoff/sram.toml` and `signoff run signoff/tile.toml` (figures as the benches printed them, in the run
 folders under build/signoff/). The tile is simulated as its extraction (Magic, capacitance only) in every bench, the
 periphery, the always-on block and the header as schematic; the hold bench's measured cell is the cell's schematic
 core on the extracted tile's VGND, and the model bench's column and sleeping tile are the extracted tile, its other
 blocks schematics. Mismatch rows give mean minus three sigma of 30 fixed-seed samples. Every row of the specification
 and of the project is met, and so is the stretch figure at 0.9 V; the stretch figure of the deep-sleep current per
-bit is not, and signoff prints it without gating. docs/datasheet_rows.md lists every row at every corner, made
+bit is not, and signoff prints it without gating. Every planted fault is caught, and signoff ends SIGNOFF PASS for
+sram and for tile. docs/datasheet_rows.md lists every row at every corner, made
 from the same run.
 
 | row | limit | figure | corner | bench [figure] |
@@ -120,50 +121,52 @@ in light sleep and read back.
 
 ## Run time
 
-The clean-clone `.ci/run` above, of 9a08e38 with an empty HOME and the machine to itself, took 90.7 min of wall time
-on this machine's 8 cores and 608 core-minutes of user time (`/usr/bin/time`): build, tests and the rule script about
-1 min, `signoff run signoff/sram.toml` 89.5 min (its benches 79.2 min, the planted faults 10.3 min),
-`signoff run signoff/tile.toml` 14 s. That is far over the 300 core-minutes and the 60 min that CI is planned for
-on 8 cores, and a machine of five cores or fewer would not finish it within the 120 min that CI allows; it stands in
-signoff/pending (ci_core_minutes). signoff runs one ngspice thread a run and fills the cores. Core-minutes below are
-each bench's runs summed, from their run folders' file times, so they include the slowing of a full machine.
+The clean-clone `.ci/run` above, of 33f1cf5 with an empty HOME and the machine to itself, took 78.5 min of wall time
+on this machine's 8 cores and 526 core-minutes of user time (`/usr/bin/time`): build, tests and the rule script about
+1 min, `signoff run signoff/sram.toml` 77.5 min (its benches 67.7 min, the planted faults 9.8 min),
+`signoff run signoff/tile.toml` 16 s. The run of 9a08e38 just before it, whose decks differ only in the power-up
+bench's start, took 90.7 min and 608 core-minutes on the same machine. Both are far over the 300 core-minutes and
+the 60 min that CI is planned for on 8 cores, and a machine of five cores or fewer would not finish within the 120
+min that CI allows; it stands in signoff/pending (ci_core_minutes). signoff runs one ngspice thread a run and fills
+the cores. Core-minutes below are each bench's runs summed, from their run folders' file times, so they include the
+slowing of a full machine.
 
-| bench | runs | core-minutes | longest run | in the run of c222817 |
-|---|---|---|---|---|
-| func (truncation bound 3.5e-3) | 5 corners | 193.4 | 40.1 min | 149.1 (bound 2e-3) |
-| wake (deep macro's DC sweep, a release probe, tile operating point, light macro's sleep entry, release; bound 2e-3) | 5 corners | 158.6 | 35.4 min | 90.8 |
-| hold | 600 samples (two rows, 5 corners, 2 temperatures) | 99.1 | 0.3 min | 51.9 |
-| setup (bound 3.5e-3) | 5 corners | 50.4 | 10.6 min | 34.2 (bound 2e-3) |
-| model (block decks with the powered-down periphery, the column's first read, the model in Icarus) | 5 corners | 21.7 | 6.7 min | 11.3 |
-| read | 5 corners | 12.7 | 2.9 min | 11.6 |
-| power (bound 3.5e-3) | tt | 11.0 | 11.0 min | 5.2 (ngspice's default tolerances) |
-| powerup | ss_cold, ff_hot | 10.3 | 5.2 min | 5.9 |
-| leak (three macros; bound 3.5e-3) | ff_hot | 8.1 | 8.1 min | 5.6 (bound 2e-3) |
-| write | 30 samples | 3.4 | 0.1 min | 1.3 |
-| ctrl (controller bench, Icarus and Verilator, gate-level) | one | 2.3 | 2.3 min | 0.9 |
-| flow (stock OpenROAD flow on the controller) | one | 1.7 | 1.7 min | 0.9 |
-| planted faults: read under rdsense_no_keeper and rdsense_strong_keeper, ctrl under ctrl_sync_one_flop, powerup under rowdec_no_enable_reset and rowdec_no_wl_clamp | 5, 5, 1, 2, 2 | 61.4 | 8.2 min | 48.1 |
-| tile: DRC, LVS, extraction, tile_leak, planted layout fault | | under 0.5 | | under 0.5 |
+| bench | runs | core-minutes | longest run | run of 9a08e38 | run of c222817 |
+|---|---|---|---|---|---|
+| func (truncation bound 3.5e-3) | 5 corners | 174.5 | 36.2 min | 193.4 | 149.1 (bound 2e-3) |
+| wake (deep macro's DC sweep, a release probe, tile operating point, light macro's sleep entry, release; bound 2e-3) | 5 corners | 129.2 | 28.8 min | 158.6 | 90.8 |
+| hold | 600 samples (two rows, 5 corners, 2 temperatures) | 84.7 | 0.3 min | 99.1 | 51.9 |
+| setup (bound 3.5e-3) | 5 corners | 39.4 | 9.4 min | 50.4 | 34.2 (bound 2e-3) |
+| model (block decks with the powered-down periphery, the column's first read, the model in Icarus) | 5 corners | 19.1 | 5.7 min | 21.7 | 11.3 |
+| read | 5 corners | 10.7 | 2.3 min | 12.7 | 11.6 |
+| powerup (wordlines started at 100 mV) | ss_cold, ff_hot | 10.1 | 5.4 min | 10.3 | 5.9 |
+| power (bound 3.5e-3) | tt | 9.8 | 9.8 min | 11.0 | 5.2 (ngspice's default tolerances) |
+| leak (three macros; bound 3.5e-3) | ff_hot | 7.4 | 7.4 min | 8.1 | 5.6 (bound 2e-3) |
+| write | 30 samples | 2.4 | 0.1 min | 3.4 | 1.3 |
+| ctrl (controller bench, Icarus and Verilator, gate-level) | one | 2.2 | 2.2 min | 2.3 | 0.9 |
+| flow (stock OpenROAD flow on the controller) | one | 1.6 | 1.6 min | 1.7 | 0.9 |
+| planted faults: read under rdsense_no_keeper and rdsense_strong_keeper, ctrl under ctrl_sync_one_flop, powerup under rowdec_no_enable_reset and rowdec_no_wl_clamp | 5, 5, 1, 2, 2 | 59.1 | 7.6 min | 61.4 | 48.1 |
+| tile: DRC, LVS, extraction, tile_leak, planted layout fault | | under 0.5 | | under 0.5 | under 0.5 |
 
 The benches whose decks and cells are the same as in the run of c222817 (only comments in the cells have changed
-since) took 1.75 to 1.9 times as long here (hold, model, wake), read 1.1 times, so this run's machine was slower than
-that run's for the large decks: the wake bench at ss_cold alone took 24 min a run with three side by side
-(`make wake-phase`) against about 15 for the `make wake-clock` runs on the tree of 0136221. func, now at a truncation
-bound of 3.5e-3 (reltol 1e-4, trtol 35) where it had 2e-3, took 1.30 times as long; against the 1.75 to 1.9 of the
-unchanged benches that suggests the looser bound saves about 30 % of func, an estimate across two machines, not a
-measurement on one. The wake bench keeps 2e-3, because at 3.5e-3 its release of both macros stopped at ss_cold on a
-timestep too small; setup, power and leak took the looser bound with func, with no saving seen in setup's trial and
-power slower at it (8.2 min at tt against 5.5 in a trial on one machine), and power now has it because its ss_cold
-crossing stopped at ngspice's default bound (docs/crossings.md).
+since) took 1.4 to 1.9 times as long in the two runs here (hold, model, wake), read about the same, so this machine
+was slower than that run's for the large decks, and it varied by about 15 % between its own two runs: the wake bench
+at ss_cold alone took 24 min a run with three side by side (`make wake-phase`) against about 15 for the
+`make wake-clock` runs on the tree of 0136221. func, now at a truncation bound of 3.5e-3 (reltol 1e-4, trtol 35)
+where it had 2e-3, took 1.17 to 1.30 times as long; against the unchanged benches that suggests the looser bound
+saves about 20 to 30 % of func, an estimate across machines, not a measurement on one. The wake bench keeps 2e-3,
+because at 3.5e-3 its release of both macros stopped at ss_cold on a timestep too small; setup, power and leak took
+the looser bound with func, with no saving seen in setup's trial and power slower at it (8.2 min at tt against 5.5
+in a trial on one machine), and power now has it because its ss_cold crossing stopped at ngspice's default bound
+(docs/crossings.md).
 
 Of the planted faults, rdsense_no_keeper and rdsense_strong_keeper are caught by read_access, ctrl_sync_one_flop by
 ctrl_bench, rowdec_no_enable_reset by powerup_wordlines (a wordline at 1.08 V at ss_cold and 1.32 V at ff_hot) and
-the tile's planted layout fault by signoff/tile.toml. rowdec_no_wl_clamp was not caught in the run of 9a08e38 (66.6
-and 67.0 mV against the 100 mV that powerup_wordlines allows), since the power-up bench started its wordlines at 0 V;
-it now starts them at VDDP's 100 mV, the level at which the whole macro's settled deep sleep leaves an unclamped write
-wordline at ss_cold, and without the clamps they reach 163.7 mV at ss_cold and 161.0 mV at ff_hot, caught by
-powerup_wordlines (`signoff sim` on a copy with the fault's patch; failure note: wordline clamps that only the wake
-bench missed).
+the tile's planted layout fault by signoff/tile.toml, and rowdec_no_wl_clamp by powerup_wordlines (163.7 mV at
+ss_cold and 161.0 mV at ff_hot). That last one was not caught in the run of 9a08e38 (66.6 and 67.0 mV against the
+100 mV the row allows), since the power-up bench started its wordlines at 0 V; it now starts them at VDDP's 100 mV,
+the level at which the whole macro's settled deep sleep leaves an unclamped write wordline at ss_cold (failure note:
+wordline clamps that only the wake bench missed). signoff ends SIGNOFF PASS for sram and for tile.
 
 Outside CI, `make compare` runs footer_hv (about 1 core-minute a corner), latch_bank (0.9 to 1.5) and leak at the
 five corners, and periph_area.py in under a second; `make datasheet` takes under a minute; `make wake-clock` runs two

@@ -2,11 +2,12 @@
 
 This datasheet is kept in docs/, the project's one documentation folder. Each figure names the run that made it and
 whether it comes from the model, the schematic or the extracted tile. The sign-off figures come from the clean-clone
-`.ci/run` of commit 9a08e38 (`signoff run signoff/sram.toml` and `signoff/tile.toml`); its curves and the per-corner
-table docs/datasheet_rows.md were drawn from that run by `make datasheet BUILD=...` (scripts/plot_datasheet.py). Its
-rows print the same figures as the earlier run of 6d71164 that some sections below name, but for the active power
-(152.8 uW, was 153.4) and the header's drop (21.5 mV, was 21.6), which moved when the power bench took the
-whole-macro benches' tolerances. In
+`.ci/run` of commit 33f1cf5 (`signoff run signoff/sram.toml` and `signoff/tile.toml`, SIGNOFF PASS for both); its
+curves and the per-corner table docs/datasheet_rows.md were drawn from that run by `make datasheet BUILD=...`
+(scripts/plot_datasheet.py). Its rows print the same figures as the earlier run of 6d71164 that some sections below
+name, but for the active power (152.8 uW, was 153.4) and the header's drop (21.5 mV, was 21.6), which moved when the
+power bench took the whole-macro benches' tolerances, and the power-up bench's highest wordline (14.4 mV at ss_cold
+and 20.1 mV at ff_hot, was 12.0 and 17.6), which moved when that bench started its wordlines at 100 mV. In
 the run's values the netlist reads "schematic" wherever any block of a bench is a schematic: the read, hold, leak,
 func, setup, wake, power and powerup benches simulate the drawn tile as its extraction and the periphery, the
 always-on block and the header as schematic; the model bench's column and sleeping tile are the extracted tile, its

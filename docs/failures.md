@@ -374,7 +374,8 @@ func had. It now takes the whole-macro settings too, and read 128 of 128 bits at
 120.2 and 199.4 uW), in 8.2 min a run at tt against 5.5 min before.
 The clean-clone `.ci/run` of 9a08e38 with these settings passed every row at every corner but took 608
 core-minutes and 90.7 min, on a machine where the benches that had not changed ran 1.75 to 1.9 times slower than in
-the run of c222817; func took 1.30 times as long. CI's budget stays unmet (signoff/pending, ci_core_minutes).
+the run of c222817; func took 1.30 times as long. The next run, of 33f1cf5, took 526 core-minutes and 78.5 min on
+the same machine. CI's budget stays unmet (signoff/pending, ci_core_minutes).
 
 ## Power-up bench: latches started at VDDP's low level do not keep their state
 
@@ -435,6 +436,7 @@ stay at 125 to 145 mV and rise with VDDP to 163.7 mV at ss_cold (3.07 ns, the re
 ff_hot, and powerup_wordlines catches the fault; with them the highest is 14.4 and 20.1 mV (12.0 and 17.6 from 0 V),
 64 of 64 bits at both (`signoff sim signoff/sram.toml powerup --corner ss_cold`, then ff_hot, on the tree of 93e19d0
 with the change and on a copy with the fault's patch; the waveforms read from the same decks run to 30 ns by hand).
+The clean-clone `.ci/run` of 33f1cf5 gave the same figures and caught the fault.
 
 ## The wire between abutted tiles was in no bench
 

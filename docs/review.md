@@ -43,6 +43,6 @@ run is named, with the drawn tile simulated as its extraction and the periphery 
 | N5 | The flow let SLP, PARK and LIGHT_N arrive 8 ns after the rise: PARK must be low before the fall, and SLP plus VGND's discharge must end before a light wake's first wordline | medium | PARK timed as a half-cycle path (required at the fall less the always-on block's 0.3 ns); SLP given an output delay of 5.8 ns (10 + 0.8 - 6.3 - 0.3 = 4.2 ns after the rise at most); ds 1 ns | flow report's paths for park and slp, checked by flow/run.py | run: slow corner, park 3.97 ns slack against the fall, slp 3.48 ns; fast corner 4.29 and 3.79 ns (`signoff sim signoff/sram.toml flow`) |
 | P1 | Deep sleep at ff_hot: write bitlines held at VDD while the write driver's pmos sit on VDDP forward-bias their drains and power VDDP up (about 650 nA) | high | The write drivers' four bitline pmos and their well on VDD; their gates are WSTB, held at VSS by an isolation clamp while ISO = 1, so the idle pull-ups hold the bitlines; Q clamped low | leak prints VDDP's settled level and the header's current; macro_deep_current | run: VDDP 2.7 mV and the header 8.95 nA at ff_hot, the whole macro 77.7 nA (leak, clean-clone `.ci/run` of 6d71164) |
 | P2 | Deep wake at ss_cold with the release at the phase where the power-up just misses a rise: about 42 ns | high | Release to ISO fallen budgeted at 6 ns at ss_cold (row deep_release_iso); the wake bench releases so that ISO falls just after a rise, the worst phase; `make wake-phase` releases later in the period | wake bench `t_release_iso_deep_ns`, `t_first_read_deep_ns`; row deep_release_iso | run: release to ISO 2.50 ns at ss_cold and the deep wake 34.98 ns at the worst phase (clean-clone `.ci/run` of 6d71164, wake); `make wake-phase` (on the tree of 5d46da6, ss_cold, schematic): released 2.5, 5 and 7.5 ns later in the 10 ns period, release to ISO 2.49, 2.49 and 2.52 ns, the deep wake 32.48, 29.98 and 27.48 ns, the highest wordline 18.7, 17.1 and 16.8 mV, 512 bits each |
-| P3 | CLK high across the power-up: the input latches power up closed with random contents, and a random WE fires a wordline and the write strobe | high | ISO resets the RE and WE latches to disabled and clamps every wordline | powerup bench (rows powerup_bits and powerup_wordlines at ss_cold and ff_hot); planted faults rowdec_no_enable_reset and rowdec_no_wl_clamp | run (`signoff sim signoff/sram.toml powerup --corner ss_cold`, then ff_hot, on the tree of 93e19d0 with the bench's wordlines started at VDDP's 100 mV, and on a copy with each fault's patch): 64 of 64 bits, highest wordline 14.4 mV at ss_cold and 20.1 mV at ff_hot; with the clamps removed 163.7 and 161.0 mV, caught by powerup_wordlines; with the reset removed a wordline reached 1.08 and 1.32 V in the clean-clone `.ci/run` of 9a08e38 (caught by powerup_wordlines) |
+| P3 | CLK high across the power-up: the input latches power up closed with random contents, and a random WE fires a wordline and the write strobe | high | ISO resets the RE and WE latches to disabled and clamps every wordline | powerup bench (rows powerup_bits and powerup_wordlines at ss_cold and ff_hot); planted faults rowdec_no_enable_reset and rowdec_no_wl_clamp | run (clean-clone `.ci/run` of 33f1cf5, the bench's wordlines started at VDDP's 100 mV): 64 of 64 bits, highest wordline 14.4 mV at ss_cold and 20.1 mV at ff_hot; with the clamps removed 163.7 and 161.0 mV, with the reset removed a wordline at 1.08 and 1.32 V, both caught by powerup_wordlines |
 | P4 | Controller on wake from deep sleep: flops of two reset states need a dont_use cell; a short RST_N pulse in deep sleep is lost; SLEEP raised before ISO falls leaves the periphery on | high | ISO holds the controller in reset through its synchroniser (reset input RST_N AND NOT ISO, formed on VDD); the always-on block drives SLP, PARK and LIGHT_N from DS | controller bench with VDDP's flops unknown while ISO = 1, a 1 ns RST_N pulse with SLEEP high and low, SLEEP raised before ISO falls, CLK stopped after k+2; the flow's netlist checked for dont_use cells | run: 0 failures in Icarus, Verilator and at gate level; the planted synchroniser fault gives 1,103,931; no dont_use cell (`signoff sim signoff/sram.toml ctrl`, `flow`) |
 | P5 | Always-on block at ff_hot: 30 to 60 nA against its 10 nA with long-channel nmos | medium | Long-channel pmos, minimum-length nmos stacked where they are off in deep sleep, budgeted device by device | `make split`: leak_split prints every device of the always-on block and the header at ff_hot on the schematic | run: the always-on block 9.8 nA and the header 9.1 nA at ff_hot (`make split` on the tree of df61709); the whole macro 77.7 nA (leak, clean-clone `.ci/run` of 6d71164) |
