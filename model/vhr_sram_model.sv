@@ -13,6 +13,8 @@
 // half of it is lost to the discharge, as for a current that grows linearly over the rise.
 // V_kick: the precharge device's turn-off at CLK rise lifts the floating bitline above VDD before the read.
 //   t_clk_q  = t_wl + t_access + t_latch                         CLK rise to Q
+// with the decoder and the read column on VDD, as their block decks run them: the header's drop that VDDP takes during
+// an access in the macro is not in it, so the macro's CLK to Q is longer.
 // Sleep current, fitted per corner and mode, T in C and V in volts about (T_FIT_C, V_FIT):
 //   I(T, V) = exp(F0 + F_T dT + F_V dV) + exp(S0 + S_T dT + S_V dV),  dT = T - T_FIT_C, dV = V - V_FIT   pA
 // a floor and an exponential. The floor: the gate tunnelling of RD and the junctions, slow in T (about 0.9 %/C)

@@ -58,14 +58,14 @@ from the same run.
 | function_tt: bits read back | 512 | 512 | tt | func [bits_ok] |
 | function: bits read back, the deep hold with the periphery off | 512 | 512 at tt, ss_cold, ff_hot, sf_cold and fs_hot | every corner | func [bits_ok] |
 | func_setup (project's row): every other word written and read at the setup time | 128 | 128 at every corner | every corner | setup [bits_ok] |
-| read_access: RWL rise to sense output, 16-row column of extracted tiles with the wire between them | 4.0 ns | 0.948 ns (0.536 tt, 0.379 ff_hot, 0.754 sf_cold, 0.659 fs_hot) | ss_cold | read [t_access_ns] |
+| read_access: RWL rise to sense output, 16-row column of extracted tiles with the wire between them, the row decoder and the read columns on VDD, not on VDDP | 4.0 ns | 0.948 ns (0.536 tt, 0.379 ff_hot, 0.754 sf_cold, 0.659 fs_hot) | ss_cold | read [t_access_ns] |
 | hold_snm_deep, 1.08 V, -40 C and 85 C | 60 mV | 194.8 mV, worst at fs_hot 85 C; no sample lost of 300 | every corner | hold [snm_deep_mv] |
 | write_margin | 150 mV | 423.4 mV | ss_cold | write [write_margin_mv] |
 | sleep_current: array, footers and clamps per bit, extracted | 300 pA | 192.8 pA (all cells 0; 183.7 with all 1) | ff_hot | leak [i_bit_pa] |
 | tile_sleep_current: one extracted tile per bit | 300 pA | 183.1 pA | ff_hot | tile_leak [i_tile_bit_pa], signoff/tile.toml |
 | macro_deep_current (project's row): the whole macro in deep sleep, periphery off, settled | 100 nA | 77.7 nA: array 49.3, header 8.95 with VDDP at 2.7 mV, the always-on block and the rest 19.4 | ff_hot | leak [i_macro_deep_na] |
 | light_sleep_current (reported) | none | 770.8 nA, the header carrying 676.8 of it | ff_hot | leak [i_macro_light_na] |
-| wake_time: release to first valid read, slower of deep and light | 40 ns | 34.98 ns deep (ISO falling just after a rise), 22.39 ns light | ss_cold | wake [t_first_read_ns] |
+| wake_time: release to first valid read at 100 MHz, slower of deep and light | 40 ns | 34.98 ns deep (ISO falling just after a rise), 22.39 ns light | ss_cold | wake [t_first_read_ns] |
 | deep_release_iso (project's row): release to ISO falling from settled deep sleep | 6 ns | 2.50 ns (1.85 tt, 1.55 ff_hot, 2.22 sf_cold, 2.33 fs_hot) | ss_cold | wake [t_release_iso_deep_ns] |
 | retention_settled (project's row): every word after release from settled sleep | 512 | 512 at every corner | every corner | wake [bits_ok_settled] |
 | wake_wordlines (project's row): highest wordline from a deep release to the first read | 100 mV | 19.9 mV at sf_cold, 13.6 to 18.9 at the others | every corner | wake [wl_powerup_deep_mv] |
@@ -205,7 +205,7 @@ run pass 10 um, TopMetal2 5 um). It finds no violation on the tile. The extracte
 | pin | direction | function |
 |---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V; VSS is true ground for the read ports, substrate and periphery |
-| CLK | input | up to 100 MHz; high phase accesses, low phase precharges; may stop low or high after edge k+2 of a deep sleep entry or k+1 of a light one; must run to wake |
+| CLK | input | up to 100 MHz; the wake row's 40 ns needs a period of at most 11.67 ns from deep sleep and 18.81 ns from light sleep (ss_cold); high phase accesses, low phase precharges; may stop low or high after edge k+2 of a deep sleep entry or k+1 of a light one; must run to wake |
 | A[3:0], RE, WE, D[15:0] | input | sampled at CLK rise; setup 0.5 ns, hold 0.1 ns, exact at the benches' sources ahead of their buffers, not at the pins; RE and WE together write only |
 | Q[15:0] | output | read data, valid before CLK fall and held until the next read, also through light sleep; low from deep sleep's edge k+2 until the first read after it; Q moves during a read cycle |
 | SLEEP | input | sampled at CLK rise: 1 asks for sleep, 0 for wake; in deep sleep its fall starts the wake at once, without CLK |
