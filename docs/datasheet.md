@@ -49,7 +49,7 @@ bitlines, and resets the row decoder's RE and WE latches.
 | setup of A, RE, WE, D before CLK rise | 0.5 ns: every other word written and read back with every input arriving exactly 0.5 ns before the rise at the bench's sources, ahead of its sg13g2_buf_1 input and sg13g2_buf_4 clock drivers, so not exactly at the pins, 128 of 128 bits at every corner | setup bench, schematic periphery on the extracted tile (`signoff run signoff/sram.toml`, run of 6d71164) |
 | hold after CLK rise | inputs may move 0.1 ns after each edge at the bench's sources, ahead of its drivers, so not exactly at the pins (func bench's awkward edges, 512 of 512 bits at every corner) | func bench, same run |
 | RWL rise to sense output | 0.948 ns ss_cold, 0.536 tt, 0.379 ff_hot, 0.754 sf_cold, 0.659 fs_hot (limit 4 ns), with the wire between abutted tiles; the row decoder and the read columns on VDD, not on VDDP behind the header as in the macro | read bench, column of extracted tiles, run of 6d71164 |
-| CLK rise to Q | 1.34 ns tt, 2.08 ss_cold, 1.01 ff_hot, 1.70 sf_cold, 1.68 fs_hot at each corner's supply, from the model, whose row decoder and read columns sit on VDD; in the macro they sit on VDDP, and VDDP's drop across the header during an access, which the model leaves out, makes the macro's CLK to Q longer: on the power bench's reads at tt, which flip every bit, 1.49 ns from CLK at the macro's pin to the last Q bit through VDD/2, while VDDP falls to 1.10 V | model, parameters from the model bench's block runs at each corner, run of 6d71164 (`make datasheet`'s sweeps); the macro's figure read from the power bench's waveform (power.txt, extracted tile, schematic periphery), `signoff sim signoff/sram.toml power --corner tt` on the tree of a12dcca |
+| CLK rise to Q | 1.34 ns tt, 2.08 ss_cold, 1.01 ff_hot, 1.70 sf_cold, 1.68 fs_hot at each corner's supply, from the model, whose row decoder and read columns sit on VDD; in the macro they sit on VDDP, and VDDP's drop across the header during an access, which the model leaves out, makes the macro's CLK to Q longer: on the power bench's reads at tt, which flip every bit, 1.49 ns from CLK at the macro's pin to the last Q bit through VDD/2; VDDP falls to 1.10 V in those reads' high phase and 1.07 V in the precharge after them, and to 1.05 V in the high phase of the first read after reset | model, parameters from the model bench's block runs at each corner, run of 6d71164 (`make datasheet`'s sweeps); the macro's figure read from the power bench's waveform (power.txt, extracted tile, schematic periphery), `signoff sim signoff/sram.toml power --corner tt` on the tree of 582ee0b, and the same waveform, byte for byte, in the clean-clone `.ci/run` of 58a3dfe |
 | wake, SLEEP released to first valid read, CLK at 10 ns | deep / light: 34.98 / 22.39 ns at ss_cold (limit 40 ns), with the deep release placed so that ISO falls just after a CLK rise, the worst phase; the deep wake is 3 CLK rises after ISO falls, ISO falling 2.50 ns after the release; the light wake is 2 rises after the release | wake bench, extracted tile, `signoff sim signoff/sram.toml wake --corner ss_cold` on the tree of 0136221; released 2.5, 5 and 7.5 ns later in the period the deep wake is 32.48, 29.98 and 27.48 ns (`make wake-phase` on the tree of 5d46da6) |
 | wake over the clock period, ss_cold | deep / light: 34.98 / 22.39 ns at 10 ns, 42.49 / 27.39 ns at 12.5 ns (deep misses 40 ns), 64.98 / 42.39 ns at 20 ns (both miss); 40 ns holds up to a period of 11.67 ns (85.7 MHz) deep and 18.81 ns (53.2 MHz) light. The model gives 34.35 / 21.98, 41.85 / 26.98 and 64.35 / 41.98 ns and 11.88 / 19.01 ns | `make wake-clock` (the wake bench at ss_cold at 12.5 and 20 ns) on the tree of 0136221; model bench at ss_cold |
 | reset release to RDY = 1 | the second CLK rise after RST_N rises releases the controller; RDY rises at the fall after it | controller RTL, ctrl bench |

@@ -41,7 +41,7 @@ run is named, with the drawn tile simulated as its extraction and the periphery 
 | N1 | Deep wake at ss_cold with CLK at 50 MHz, SLEEP released just after a rise: about 62 ns (light about 42 ns); the datasheet gave the wake with no clock condition | high | The wake is stated in CLK rises, and the longest period at which 40 ns holds, deep and light, in the pin table, the datasheet and the README; the model gives the wake at 10, 12.5 and 20 ns periods; `make wake-clock` runs the wake bench at ss_cold at 12.5 and 20 ns | model bench figures `t_wake_*_12p5_ns`, `t_wake_*_20_ns`, `t_clk_max_*_ns`; `make wake-clock` | run: the wake bench at ss_cold gives 34.98 / 22.39 ns deep / light at 10 ns (clean-clone `.ci/run` of 6d71164), 42.49 / 27.39 ns at 12.5 ns and 64.98 / 42.39 ns at 20 ns (`make wake-clock` on the tree of 0136221): 40 ns holds to 11.67 ns deep and 18.81 ns light; the 12.5 ns deep and both 20 ns figures are recorded misses |
 | N3 | model_leak at ss_cold passed on its two held-out points (11.4 %) while the fit missed its own points by 17.5 % | medium | The row takes the larger of the fit's own worst miss and the held-out error; the fit is a floor plus an exponential, each with its own temperature and supply slopes | tests/test_model_run.py: a flat floor meeting an exponential (the old quadratic misses by over 15 %, the new form by under 2 %), the worse of two misses in both orders, missing and garbled points | run: model_leak at most 3.85 % (ss_cold) at the five corners, `signoff sim signoff/sram.toml model` on the tree of 2fdbe22 with the new fit |
 | N5 | The flow let SLP, PARK and LIGHT_N arrive 8 ns after the rise: PARK must be low before the fall, and SLP plus VGND's discharge must end before a light wake's first wordline | medium | PARK timed as a half-cycle path (required at the fall less the always-on block's 0.3 ns); SLP given an output delay of 5.8 ns (10 + 0.8 - 6.3 - 0.3 = 4.2 ns after the rise at most); ds 1 ns | flow report's paths for park and slp, checked by flow/run.py | run: slow corner, park 3.97 ns slack against the fall, slp 3.48 ns; fast corner 4.29 and 3.79 ns (`signoff sim signoff/sram.toml flow`) |
-| N6 | CLK to Q given from the model, whose decoder and read columns sit on VDD, not VDDP; the pin tables lacked the 40 ns wake's clock bound | medium | Stated in the datasheet and README | those documents | done |
+| N6 | CLK to Q from the model, decoder and read columns on VDD, not VDDP; pin tables lacked the 40 ns wake's clock bound | medium | Stated in datasheet and README | power bench's waveform, tt | run: macro 1.49 ns, model 1.34 |
 | P1 | Deep sleep at ff_hot: write bitlines held at VDD while the write driver's pmos sit on VDDP forward-bias their drains and power VDDP up (about 650 nA) | high | The write drivers' four bitline pmos and their well on VDD; their gates are WSTB, held at VSS by an isolation clamp while ISO = 1, so the idle pull-ups hold the bitlines; Q clamped low | leak prints VDDP's settled level and the header's current; macro_deep_current | run: VDDP 2.7 mV and the header 8.95 nA at ff_hot, the whole macro 77.7 nA (leak, clean-clone `.ci/run` of 6d71164) |
 | P2 | Deep wake at ss_cold with the release at the phase where the power-up just misses a rise: about 42 ns | high | Release to ISO fallen budgeted at 6 ns at ss_cold (row deep_release_iso); the wake bench releases so that ISO falls just after a rise, the worst phase; `make wake-phase` releases later in the period | wake bench `t_release_iso_deep_ns`, `t_first_read_deep_ns`; row deep_release_iso | run: release to ISO 2.50 ns at ss_cold and the deep wake 34.98 ns at the worst phase (clean-clone `.ci/run` of 6d71164, wake); `make wake-phase` (on the tree of 5d46da6, ss_cold, schematic): released 2.5, 5 and 7.5 ns later in the 10 ns period, release to ISO 2.49, 2.49 and 2.52 ns, the deep wake 32.48, 29.98 and 27.48 ns, the highest wordline 18.7, 17.1 and 16.8 mV, 512 bits each |
 | P3 | CLK high across the power-up: the input latches power up closed with random contents, and a random WE fires a wordline and the write strobe | high | ISO resets the RE and WE latches to disabled and clamps every wordline | powerup bench (rows powerup_bits and powerup_wordlines at ss_cold and ff_hot); planted faults rowdec_no_enable_reset and rowdec_no_wl_clamp | run (clean-clone `.ci/run` of 33f1cf5, the bench's wordlines started at VDDP's 100 mV): 64 of 64 bits, highest wordline 14.4 mV at ss_cold and 20.1 mV at ff_hot; with the clamps removed 163.7 and 161.0 mV, with the reset removed a wordline at 1.08 and 1.32 V, both caught by powerup_wordlines |
